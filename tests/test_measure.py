@@ -1,0 +1,319 @@
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+import measure  # noqa: E402
+
+VDD = 1.2
+STEP = 0.25e-6
+
+
+class Pixel:
+    """Ideal event pixel: fires after a change of ln intensity theta since its last reset release."""
+
+    def __init__(self, theta_on, theta_off, cmp_rise=20e-6, cmp_to_request=10e-6, ack_width=50e-6):
+        self.theta_on = theta_on
+        self.theta_off = theta_off
+        self.cmp_rise = cmp_rise
+        self.cmp_to_request = cmp_to_request
+        self.ack_width = ack_width
+
+    def run(self, light, end, armed=20e-6):
+        rows = []
+        reference = None
+        trip = None
+        time = 0.0
+        while time <= end:
+            level = light(time)
+            cmp_on = cmp_off = req_on = req_off = ack = 0.0
+            if reference is None and time >= armed:
+                reference = level
+            if trip is None and reference is not None:
+                if level - reference >= self.theta_on:
+                    trip = (time, 1)
+                elif level - reference <= self.theta_off:
+                    trip = (time, -1)
+            if trip is not None:
+                since = time - trip[0]
+                request = since - self.cmp_to_request
+                swing = min(1.0, since / self.cmp_rise) * VDD
+                if 0 <= request < 1e-6:
+                    req_on, req_off = (VDD, 0.0) if trip[1] > 0 else (0.0, VDD)
+                if request >= 0.5e-6:
+                    ack = VDD
+                    swing = 0.0
+                if request >= 0.5e-6 + self.ack_width:
+                    ack = 0.0
+                    trip = None
+                    reference = level
+                if trip is not None and trip[1] > 0:
+                    cmp_on = swing
+                elif trip is not None:
+                    cmp_off = swing
+            armed_level = VDD if time >= armed else 0.0
+            rows.append((time, level, cmp_on, VDD - cmp_off, req_on, req_off, ack, armed_level))
+            time += STEP
+        return rows
+
+
+def write(path, rows, extra=None):
+    names = ["time", "v(lnip)", "v(cmp_on)", "v(cmp_off)", "v(req_on)", "v(req_off)", "v(ack)", "v(armed)"]
+    with open(path, "w") as handle:
+        handle.write(" ".join(names + ["v(vdd)", "v(vd)", "v(en)", "v(vp)"]) + "\n")
+        for row in rows:
+            enable = VDD if row[0] >= 5e-6 else 0.0
+            values = list(row) + [VDD, 0.8, enable, 0.7]
+            handle.write(" ".join(f"{value:.10e}" for value in values) + "\n")
+
+
+def ramps(rate, span, flat=100e-6):
+    rise_end = flat + span / rate
+
+    def light(time):
+        if time < flat:
+            return -span / 2
+        if time < rise_end:
+            return -span / 2 + rate * (time - flat)
+        if time < rise_end + flat:
+            return span / 2
+        return max(-span / 2, span / 2 - rate * (time - rise_end - flat))
+
+    return light, 2 * (rise_end + flat)
+
+
+def threshold_file(tmp_path, theta_on, theta_off, name="threshold.txt", rate=1000.0):
+    light, end = ramps(rate, 2.6)
+    write(tmp_path / name, Pixel(theta_on, theta_off).run(light, end))
+
+
+def figures(capsys):
+    out = capsys.readouterr().out
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines()}
+
+
+def test_threshold_known_answer(tmp_path, capsys):
+    threshold_file(tmp_path, 0.25, -0.20)
+    measure.run_threshold(str(tmp_path))
+    result = figures(capsys)
+    # departure at 0.1 V of a 20 us swing adds 1.7 us, the request 10 us
+    assert result["theta_on"] == pytest.approx(0.25 + 1000 * 20e-6 / 12, abs=2e-3)
+    assert result["theta_off"] == pytest.approx(-0.20 - 1000 * 20e-6 / 12, abs=2e-3)
+    assert result["theta_on_at_request"] == pytest.approx(0.26, abs=2e-3)
+    assert result["theta_off_at_request"] == pytest.approx(-0.21, abs=2e-3)
+    assert result["wrong_sign_requests"] == 0
+    assert result["on_thresholds"] >= 5 and result["off_thresholds"] >= 5
+
+
+def test_threshold_scales_with_rate_and_sign(tmp_path, capsys):
+    threshold_file(tmp_path, 0.125, -0.25, rate=500.0)
+    measure.run_threshold(str(tmp_path))
+    result = figures(capsys)
+    assert result["theta_on"] == pytest.approx(0.125 + 500 * 20e-6 / 12, abs=2e-3)
+    assert result["theta_off"] == pytest.approx(-0.25 - 500 * 20e-6 / 12, abs=2e-3)
+
+
+def test_ramp_segments_sign_and_rate():
+    time = [0, 1e-3, 2e-3, 3e-3, 4e-3]
+    light = [0, 0, 1, 1, -1]
+    assert measure.ramp_segments(time, light) == [
+        (1e-3, 2e-3, pytest.approx(1000.0)),
+        (3e-3, 4e-3, pytest.approx(-2000.0)),
+    ]
+
+
+def test_crossings_edge_direction():
+    time = [0, 1, 2, 3]
+    values = [0, 1, 0, 1]
+    assert measure.crossings(time, values, 0.5, rising=True) == [0.5, 2.5]
+    assert measure.crossings(time, values, 0.5, rising=False) == [1.5]
+
+
+def test_drift_picks_worst_in_both_orders():
+    assert measure.worst_drift_pct(0.25, [0.20, 0.26]) == pytest.approx(20.0)
+    assert measure.worst_drift_pct(0.25, [0.26, 0.20]) == pytest.approx(20.0)
+    assert measure.worst_drift_pct(-0.25, [-0.30, -0.24]) == pytest.approx(20.0)
+    assert measure.worst_drift_pct(-0.25, [-0.24, -0.30]) == pytest.approx(20.0)
+
+
+def test_drift_known_answer(tmp_path, capsys):
+    threshold_file(tmp_path, 0.25, -0.25, name="drift_27.txt")
+    threshold_file(tmp_path, 0.275, -0.24, name="drift_0.txt")
+    threshold_file(tmp_path, 0.24, -0.20, name="drift_70.txt")
+    measure.run_drift(str(tmp_path))
+    result = figures(capsys)
+    assert result["theta_on_drift_pct"] == pytest.approx(10.0, abs=1.0)
+    assert result["theta_off_drift_pct"] == pytest.approx(20.0, abs=1.0)
+
+
+def test_latency_known_answer(tmp_path, capsys):
+    def light(time):
+        return 0.0 if time < 200e-6 else min(0.693, 0.693 * (time - 200e-6) / 1e-6)
+
+    rows = Pixel(0.25, -0.25, cmp_to_request=300e-6, cmp_rise=400e-6).run(light, 800e-6)
+    write(tmp_path / "latency.txt", rows)
+    measure.run_latency(str(tmp_path))
+    assert figures(capsys)["latency_us"] == pytest.approx(300.5, abs=2.0)
+
+
+def test_channel_counts_and_handshakes(tmp_path, capsys):
+    def light(time):
+        if time < 300e-6:
+            return 0.0
+        if time < 300e-6 + 1.386e-3:
+            return 1000 * (time - 300e-6)
+        if time < 2.0e-3:
+            return 1.386
+        return max(0.0, 1.386 - 1000 * (time - 2.0e-3))
+
+    rows = Pixel(0.25, -0.25).run(light, 4.0e-3)
+    write(tmp_path / "channel.txt", rows)
+    measure.run_channel(str(tmp_path))
+    result = figures(capsys)
+    assert result["errors"] == 0
+    assert 4 <= result["on_events"] <= 5
+    assert 4 <= result["off_events"] <= 5
+
+
+def test_channel_flags_request_withdrawn_before_ack(tmp_path):
+    path = tmp_path / "channel.txt"
+    rows = [
+        (0.0, 0, 0, VDD, 0, 0, 0, 0),
+        (1e-6, 0, 0, VDD, VDD, 0, 0, 0),
+        (2e-6, 0, 0, VDD, 0, 0, 0, 0),
+        (3e-6, 0, 0, VDD, 0, 0, VDD, 0),
+        (4e-6, 0, 0, VDD, 0, 0, 0, 0),
+    ]
+    write(path, rows)
+    waves = measure.Waveforms(str(path))
+    assert measure.handshake_errors(waves, VDD) == 1
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="no such file"):
+        measure.run_threshold(str(tmp_path))
+
+
+def test_empty_file_fails(tmp_path):
+    (tmp_path / "threshold.txt").write_text("")
+    with pytest.raises(measure.MeasureError, match="fewer than two samples"):
+        measure.run_threshold(str(tmp_path))
+
+
+def test_garbled_file_fails(tmp_path):
+    threshold_file(tmp_path, 0.25, -0.25)
+    path = tmp_path / "threshold.txt"
+    lines = path.read_text().splitlines()
+    lines[40] = lines[40].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError, match="not a number"):
+        measure.run_threshold(str(tmp_path))
+
+
+def test_short_row_fails(tmp_path):
+    threshold_file(tmp_path, 0.25, -0.25)
+    path = tmp_path / "threshold.txt"
+    lines = path.read_text().splitlines()
+    lines[10] = " ".join(lines[10].split()[:-1])
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError, match="fields for"):
+        measure.run_threshold(str(tmp_path))
+
+
+def test_missing_column_fails(tmp_path):
+    threshold_file(tmp_path, 0.25, -0.25)
+    path = tmp_path / "threshold.txt"
+    text = path.read_text().replace("v(cmp_on)", "v(other)", 1)
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError, match="no column cmp_on"):
+        measure.run_threshold(str(tmp_path))
+
+
+def test_too_few_events_fails(tmp_path):
+    threshold_file(tmp_path, 1.5, -1.5)
+    with pytest.raises(measure.MeasureError, match="at least 5 needed"):
+        measure.run_threshold(str(tmp_path))
+
+
+def test_command_line_reports_failure(tmp_path, capsys):
+    assert measure.main(["threshold", "--dir", str(tmp_path)]) == 1
+    assert "no such file" in capsys.readouterr().err
+
+
+def test_settle_time_known_answer():
+    time = [index * 1e-6 for index in range(200)]
+    values = [0.0 if when < 10e-6 else 1.0 - 0.5 ** ((when - 10e-6) / 5e-6) for when in time]
+    # within 1 % once 0.5^(t/5us) < 0.01, i.e. 33.2 us after the edge at 10 us
+    assert measure.settle_time(time, values, 0.0, 199e-6) == pytest.approx(43e-6, abs=1.5e-6)
+
+
+def test_settle_time_fails_without_settling():
+    time = [index * 1e-6 for index in range(10)]
+    values = [float(index) for index in range(10)]
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, values, 0.0, 9e-6)
+
+
+def test_startup_takes_the_slower_enable_in_both_orders(tmp_path, capsys):
+    for first, second, name in ((20e-6, 40e-6, "a"), (40e-6, 20e-6, "b")):
+        folder = tmp_path / name
+        folder.mkdir()
+        rows = []
+        for index in range(1200):
+            time = index * 1e-6
+            if time < 100e-6:
+                en, master = 0.0, 0.0
+            elif time < 500e-6:
+                en, master = VDD, (1.0 if time >= 100e-6 + first else 0.5)
+            elif time < 700e-6:
+                en, master = 0.0, 0.0
+            else:
+                en, master = VDD, (1.0 if time >= 700e-6 + second else 0.5)
+            rows.append((time, VDD, en, master))
+        with open(folder / "startup.txt", "w") as handle:
+            handle.write("time v(vdd) v(en) master\n")
+            for row in rows:
+                handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
+        measure.run_startup(str(folder))
+        assert figures(capsys)["settle_us"] == pytest.approx(40.0, abs=1.5)
+
+
+def test_slope_sign_and_size():
+    time = [index * 1e-3 for index in range(11)]
+    assert measure.slope(time, [2.0 - 0.5 * when for when in time], 0, 1) == pytest.approx(-0.5)
+    assert measure.slope(time, [0.25 * when for when in time], 0, 1) == pytest.approx(0.25)
+
+
+def handshake_rows(withdraw_at=None, off_at=None):
+    rows = []
+    for index in range(400):
+        time = index * 10e-6
+        armed = VDD if time >= 200e-6 else 0.0
+        req_on = VDD if 1.0e-3 <= time < 2.0e-3 + 1e-6 else 0.0
+        if withdraw_at is not None and time >= withdraw_at:
+            req_on = 0.0
+        req_off = VDD if off_at is not None and off_at <= time < 2.0e-3 else 0.0
+        ack = VDD if 2.0e-3 <= time < 2.05e-3 else 0.0
+        rows.append((time, 0.0, 0.0, VDD, req_on, req_off, ack, armed))
+    return rows
+
+
+def test_handshake_held_request_passes(tmp_path, capsys):
+    write(tmp_path / "handshake.txt", handshake_rows())
+    measure.run_handshake(str(tmp_path))
+    result = figures(capsys)
+    assert result["errors"] == 0
+    assert result["ack_wait_us"] == pytest.approx(1000.0, abs=15.0)
+
+
+def test_handshake_withdrawn_request_fails(tmp_path, capsys):
+    write(tmp_path / "handshake.txt", handshake_rows(withdraw_at=1.5e-3))
+    measure.run_handshake(str(tmp_path))
+    assert figures(capsys)["errors"] >= 1
+
+
+def test_handshake_other_sign_before_ack_fails(tmp_path, capsys):
+    write(tmp_path / "handshake.txt", handshake_rows(off_at=1.6e-3))
+    measure.run_handshake(str(tmp_path))
+    assert figures(capsys)["errors"] >= 1

@@ -1,0 +1,493 @@
+#!/usr/bin/env python3
+"""Event times, thresholds, latency and counts from the waveforms that the benches write."""
+
+import argparse
+import math
+import os
+import sys
+
+LOGIC_LEVEL = 0.5          # share of vdd at which a digital port is read
+CMP_DEPARTURE_V = 0.1      # comparator output swing that marks its static trip
+RAMP_SLOPE_TOLERANCE = 1e-3
+
+
+class MeasureError(Exception):
+    pass
+
+
+class Waveforms:
+    def __init__(self, path):
+        self.path = path
+        self.columns = {}
+        self._read()
+
+    def _read(self):
+        if not os.path.isfile(self.path):
+            raise MeasureError(f"{self.path}: no such file")
+        with open(self.path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+        if len(lines) < 3:
+            raise MeasureError(f"{self.path}: fewer than two samples")
+        names = lines[0]
+        if names[0] != "time" or len(set(names)) != len(names):
+            raise MeasureError(f"{self.path}: header must start with time and name each column once")
+        rows = []
+        for number, fields in enumerate(lines[1:], start=2):
+            if len(fields) != len(names):
+                raise MeasureError(f"{self.path}:{number}: {len(fields)} fields for {len(names)} columns")
+            try:
+                row = [float(field) for field in fields]
+            except ValueError:
+                raise MeasureError(f"{self.path}:{number}: not a number") from None
+            if not all(math.isfinite(value) for value in row):
+                raise MeasureError(f"{self.path}:{number}: value is not finite")
+            rows.append(row)
+        for index, name in enumerate(names):
+            self.columns[name] = [row[index] for row in rows]
+        time = self.columns["time"]
+        if any(later < earlier for earlier, later in zip(time, time[1:])):
+            raise MeasureError(f"{self.path}: time runs backwards")
+
+    @property
+    def time(self):
+        return self.columns["time"]
+
+    def __getitem__(self, name):
+        for key in (name, f"v({name})"):
+            if key in self.columns:
+                return self.columns[key]
+        raise MeasureError(f"{self.path}: no column {name}")
+
+    def value_at(self, name, when):
+        return interpolate(self.time, self[name], when)
+
+
+def interpolate(time, values, when):
+    if when <= time[0]:
+        return values[0]
+    if when >= time[-1]:
+        return values[-1]
+    low, high = 0, len(time) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if time[middle] <= when:
+            low = middle
+        else:
+            high = middle
+    span = time[high] - time[low]
+    if span == 0:
+        return values[high]
+    return values[low] + (values[high] - values[low]) * (when - time[low]) / span
+
+
+def crossings(time, values, level, rising):
+    """Times at which values cross level in the given direction, linearly interpolated."""
+    found = []
+    for index in range(1, len(time)):
+        before, after = values[index - 1], values[index]
+        if rising and before < level <= after or not rising and before > level >= after:
+            fraction = (level - before) / (after - before)
+            found.append(time[index - 1] + fraction * (time[index] - time[index - 1]))
+    return found
+
+
+def logic_edges(waves, name, vdd, rising):
+    return crossings(waves.time, waves[name], LOGIC_LEVEL * vdd, rising)
+
+
+def supply_level(waves):
+    vdd = max(waves["vdd"])
+    if vdd <= 0:
+        raise MeasureError(f"{waves.path}: vdd never rises")
+    return vdd
+
+
+def ramp_segments(time, light):
+    """Intervals of constant, non-zero slope of ln intensity, as (start, end, rate)."""
+    segments = []
+    start = None
+    rate = 0.0
+    for index in range(1, len(time)):
+        step = time[index] - time[index - 1]
+        if step <= 0:
+            continue
+        slope = (light[index] - light[index - 1]) / step
+        if start is not None and abs(slope - rate) <= RAMP_SLOPE_TOLERANCE * abs(rate):
+            continue
+        if start is not None:
+            segments.append((start, time[index - 1], rate))
+            start = None
+        if abs(slope) > 1.0:
+            start, rate = time[index - 1], slope
+    if start is not None:
+        segments.append((start, time[-1], rate))
+    return segments
+
+
+def segment_at(segments, when):
+    for start, end, rate in segments:
+        if start <= when <= end:
+            return start, end, rate
+    return None
+
+
+def last_before(times, when):
+    earlier = [value for value in times if value < when]
+    return earlier[-1] if earlier else None
+
+
+def comparator_departure(waves, name, release, request):
+    """Last time before the request at which the comparator output left its level at release."""
+    rest = waves.value_at(name, release)
+    time, values = waves.time, waves[name]
+    departure = None
+    for level, rising in ((rest + CMP_DEPARTURE_V, True), (rest - CMP_DEPARTURE_V, False)):
+        for crossing in crossings(time, values, level, rising):
+            if release < crossing <= request and (departure is None or crossing > departure):
+                departure = crossing
+    if departure is None:
+        raise MeasureError(f"{waves.path}: {name} never left its rest level before the request at {request:.6g} s")
+    return departure
+
+
+def thresholds(waves, sign):
+    """Θ of every request of one sign whose preceding reset release lies on the same ramp.
+
+    Returns (theta at the comparator's static trip, theta at the request, vdd - vd at the static trip).
+    """
+    vdd = supply_level(waves)
+    request_name = "req_on" if sign > 0 else "req_off"
+    comparator = "cmp_on" if sign > 0 else "cmp_off"
+    requests = logic_edges(waves, request_name, vdd, rising=True)
+    releases = logic_edges(waves, "ack", vdd, rising=False)
+    segments = ramp_segments(waves.time, waves["lnip"])
+    static, raw, headroom = [], [], []
+    for request in requests:
+        release = last_before(releases, request)
+        segment = segment_at(segments, request)
+        if release is None or segment is None or release < segment[0] or segment[2] * sign <= 0:
+            continue
+        rate = segment[2]
+        departure = comparator_departure(waves, comparator, release, request)
+        raw.append(rate * (request - release))
+        static.append(rate * (departure - release))
+        headroom.append(waves.value_at("vdd", departure) - waves.value_at("vd", departure))
+    return static, raw, headroom
+
+
+def wrong_sign_requests(waves):
+    """Requests raised on a ramp of the other sign."""
+    vdd = supply_level(waves)
+    segments = ramp_segments(waves.time, waves["lnip"])
+    wrong = 0
+    for name, sign in (("req_on", 1), ("req_off", -1)):
+        for request in logic_edges(waves, name, vdd, rising=True):
+            segment = segment_at(segments, request)
+            if segment is not None and segment[2] * sign < 0:
+                wrong += 1
+    return wrong
+
+
+def mean(values):
+    return sum(values) / len(values)
+
+
+def worst_drift_pct(reference, others):
+    """Largest move from the reference value, in percent of it."""
+    if reference == 0:
+        raise MeasureError("reference threshold is zero")
+    return max(abs(value - reference) / abs(reference) * 100.0 for value in others)
+
+
+def latency(waves, step_time):
+    vdd = supply_level(waves)
+    after = [edge for edge in logic_edges(waves, "req_on", vdd, rising=True) if edge >= step_time]
+    if not after:
+        raise MeasureError(f"{waves.path}: no ON request after the step at {step_time:.6g} s")
+    return after[0] - step_time
+
+
+def light_step_time(waves, after):
+    """First time after the given one at which ln intensity starts to move."""
+    time, light = waves.time, waves["lnip"]
+    base = waves.value_at("lnip", after)
+    for when, value in zip(time, light):
+        if when > after and abs(value - base) > 1e-6:
+            return last_before(time, when)
+    raise MeasureError(f"{waves.path}: ln intensity never moves after {after:.6g} s")
+
+
+def count_in(times, start, end):
+    return sum(1 for value in times if start <= value < end)
+
+
+def handshake_errors(waves, vdd):
+    """Requests never acknowledged or never withdrawn, and an acknowledge still high at the end."""
+    errors = 0
+    ack_rises = logic_edges(waves, "ack", vdd, rising=True)
+    for name in ("req_on", "req_off"):
+        rises = logic_edges(waves, name, vdd, rising=True)
+        falls = logic_edges(waves, name, vdd, rising=False)
+        for rise in rises:
+            acked = [edge for edge in ack_rises if edge >= rise]
+            withdrawn = [edge for edge in falls if edge > rise]
+            if not acked or not withdrawn or withdrawn[0] < acked[0]:
+                errors += 1
+        if waves[name][-1] > LOGIC_LEVEL * vdd:
+            errors += 1
+    if waves["ack"][-1] > LOGIC_LEVEL * vdd:
+        errors += 1
+    return errors
+
+
+def armed_time(waves, vdd):
+    rises = logic_edges(waves, "armed", vdd, rising=True)
+    if not rises:
+        raise MeasureError(f"{waves.path}: armed never rises")
+    return rises[0]
+
+
+def enable_time(waves, vdd):
+    rises = logic_edges(waves, "en", vdd, rising=True)
+    if not rises:
+        raise MeasureError(f"{waves.path}: en never rises")
+    return rises[-1]
+
+
+def theta_window_count(theta_min, theta_max, span, dead):
+    """Range of event counts that a ramp of the given ln span allows."""
+    low = max(1, math.floor(span / (theta_max + dead)) - 1)
+    high = math.ceil(span / theta_min)
+    return low, high
+
+
+def report(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def run_threshold(folder):
+    waves = Waveforms(os.path.join(folder, "threshold.txt"))
+    results = {}
+    for sign, label in ((1, "on"), (-1, "off")):
+        static, raw, headroom = thresholds(waves, sign)
+        if len(static) < 5:
+            raise MeasureError(f"{waves.path}: {len(static)} {label.upper()} thresholds, at least 5 needed")
+        results[label] = (mean(static), mean(raw), min(headroom), len(static))
+    report("theta_on", results["on"][0])
+    report("theta_off", results["off"][0])
+    report("theta_on_at_request", results["on"][1])
+    report("theta_off_at_request", results["off"][1])
+    report("on_thresholds", results["on"][3])
+    report("off_thresholds", results["off"][3])
+    report("wrong_sign_requests", wrong_sign_requests(waves))
+    vdd = supply_level(waves)
+    releases = logic_edges(waves, "ack", vdd, rising=False)
+    steps = [waves.value_at("vd", release + 2e-6) - waves.value_at("vd", release - 0.2e-6) for release in releases]
+    if not steps:
+        raise MeasureError(f"{waves.path}: no reset release")
+    report("vd_step_release_mv", 1000 * max(steps, key=abs))
+
+
+def run_drift(folder):
+    figures = {}
+    for temperature in (0, 27, 70):
+        waves = Waveforms(os.path.join(folder, f"drift_{temperature}.txt"))
+        on, _, _ = thresholds(waves, 1)
+        off, _, headroom = thresholds(waves, -1)
+        if len(on) < 5 or len(off) < 5:
+            raise MeasureError(f"{waves.path}: {len(on)} ON and {len(off)} OFF thresholds, at least 5 each needed")
+        figures[temperature] = (mean(on), mean(off), min(headroom))
+    report("theta_on_drift_pct", worst_drift_pct(figures[27][0], [figures[0][0], figures[70][0]]))
+    report("theta_off_drift_pct", worst_drift_pct(figures[27][1], [figures[0][1], figures[70][1]]))
+    for temperature, (on, off, headroom) in figures.items():
+        report(f"theta_on_{temperature}c", on)
+        report(f"theta_off_{temperature}c", off)
+        report(f"vsd_off_trip_{temperature}c_mv", 1000 * headroom)
+
+
+def run_latency(folder):
+    waves = Waveforms(os.path.join(folder, "latency.txt"))
+    vdd = supply_level(waves)
+    step = light_step_time(waves, armed_time(waves, vdd))
+    report("latency_us", 1e6 * latency(waves, step))
+
+
+def run_wakeup(folder, latency_limit=1e-3):
+    waves = Waveforms(os.path.join(folder, "wakeup.txt"))
+    vdd = supply_level(waves)
+    enable = enable_time(waves, vdd)
+    armed = armed_time(waves, vdd)
+    requests = [edge for name in ("req_on", "req_off") for edge in logic_edges(waves, name, vdd, rising=True)]
+    report("wake_us", 1e6 * (armed - enable))
+    report("spurious_events", count_in(requests, enable, waves.time[-1] + 1))
+    vp_armed = waves.value_at("vp", armed)
+    report("vp_drift_after_armed_mv", 1000 * (waves.value_at("vp", waves.time[-1]) - vp_armed))
+    for sign, label, request_name in ((-1, "down", "req_off"), (1, "up", "req_on")):
+        path = os.path.join(folder, f"wakeup_{label}.txt")
+        stepped = Waveforms(path)
+        armed = armed_time(stepped, vdd)
+        step = light_step_time(stepped, armed)
+        wanted = [edge for edge in logic_edges(stepped, request_name, vdd, rising=True)
+                  if step <= edge <= step + latency_limit]
+        other = "req_on" if sign < 0 else "req_off"
+        unwanted = logic_edges(stepped, other, vdd, rising=True)
+        early = [edge for edge in logic_edges(stepped, request_name, vdd, rising=True) if edge < step]
+        report(f"step_{label}_errors", int(not wanted) + len(unwanted) + len(early))
+        report(f"step_{label}_latency_us", 1e6 * (wanted[0] - step) if wanted else -1)
+
+
+def run_channel(folder, theta_min=0.20, theta_max=0.30, ack_width=50e-6):
+    waves = Waveforms(os.path.join(folder, "channel.txt"))
+    vdd = supply_level(waves)
+    enable = enable_time(waves, vdd)
+    armed_time(waves, vdd)
+    segments = ramp_segments(waves.time, waves["lnip"])
+    if len(segments) != 2 or segments[0][2] <= 0 or segments[1][2] >= 0:
+        raise MeasureError(f"{waves.path}: expected one rising and then one falling ramp")
+    on = logic_edges(waves, "req_on", vdd, rising=True)
+    off = logic_edges(waves, "req_off", vdd, rising=True)
+    errors = 0
+    counts = {}
+    for (start, end, rate), wanted, unwanted, label in ((segments[0], on, off, "on"), (segments[1], off, on, "off")):
+        span = abs(rate) * (end - start)
+        low, high = theta_window_count(theta_min, theta_max, span, abs(rate) * ack_width)
+        settle = end + 2e-4
+        counted = count_in(wanted, start, settle)
+        counts[label] = counted
+        errors += 0 if low <= counted <= high else abs(counted - (low if counted < low else high))
+        errors += count_in(unwanted, start, settle)
+    quiet_windows = [(enable, segments[0][0]), (segments[0][1] + 2e-4, segments[1][0]),
+                     (segments[1][1] + 2e-4, waves.time[-1] + 1)]
+    spurious = sum(count_in(on + off, start, end) for start, end in quiet_windows)
+    errors += spurious + handshake_errors(waves, vdd)
+    report("errors", errors)
+    report("on_events", counts["on"])
+    report("off_events", counts["off"])
+    report("spurious_events", spurious)
+
+
+def settle_time(time, values, start, end, tolerance=0.01):
+    """Time from start until values stay within tolerance of their value at end."""
+    final = interpolate(time, values, end)
+    if final == 0:
+        raise MeasureError("final value is zero")
+    last_out = start
+    for when, value in zip(time, values):
+        if start <= when <= end and abs(value - final) > tolerance * abs(final):
+            last_out = when
+    if last_out > start + 0.8 * (end - start):
+        raise MeasureError(f"still moving in the last fifth of the window before {end:.6g} s")
+    return last_out - start
+
+
+def slope(time, values, start, end):
+    """Least-squares slope of values over [start, end]."""
+    points = [(when, value) for when, value in zip(time, values) if start <= when <= end]
+    if len(points) < 3:
+        raise MeasureError(f"fewer than three samples between {start:.6g} s and {end:.6g} s")
+    mean_time = sum(when for when, _ in points) / len(points)
+    mean_value = sum(value for _, value in points) / len(points)
+    spread = sum((when - mean_time) ** 2 for when, _ in points)
+    return sum((when - mean_time) * (value - mean_value) for when, value in points) / spread
+
+
+def trip_steps(waves, sign):
+    """Move of vd from 2 us after each reset release to the comparator's static trip, one sign."""
+    vdd = supply_level(waves)
+    request_name = "req_on" if sign > 0 else "req_off"
+    comparator = "cmp_on" if sign > 0 else "cmp_off"
+    releases = logic_edges(waves, "ack", vdd, rising=False)
+    segments = ramp_segments(waves.time, waves["lnip"])
+    steps = []
+    for request in logic_edges(waves, request_name, vdd, rising=True):
+        release = last_before(releases, request)
+        segment = segment_at(segments, request)
+        if release is None or segment is None or release < segment[0]:
+            continue
+        departure = comparator_departure(waves, comparator, release, request)
+        steps.append(waves.value_at("vd", departure) - waves.value_at("vd", release + 2e-6))
+    return steps
+
+
+def run_leak(folder, guard=1e-3):
+    waves = Waveforms(os.path.join(folder, "leak.txt"))
+    vdd = supply_level(waves)
+    armed = armed_time(waves, vdd)
+    segments = ramp_segments(waves.time, waves["lnip"])
+    if not segments:
+        raise MeasureError(f"{waves.path}: no light ramp after the leak window")
+    start, end = armed + guard, segments[0][0]
+    requests = [edge for name in ("req_on", "req_off") for edge in logic_edges(waves, name, vdd, rising=True)]
+    early = count_in(requests, armed, end)
+    drift = slope(waves.time, waves["vd"], start, end)
+    steps = trip_steps(waves, 1 if drift < 0 else -1)
+    if not steps:
+        raise MeasureError(f"{waves.path}: no trip step of the sign that the drift approaches")
+    step = mean(steps)
+    rate = early / (end - armed) if early else abs(drift / step)
+    report("leak_rate_hz", rate)
+    report("vd_drift_mv_per_s", 1000 * drift)
+    report("trip_step_mv", 1000 * step)
+
+
+def run_startup(folder):
+    waves = Waveforms(os.path.join(folder, "startup.txt"))
+    vdd = supply_level(waves)
+    rises = logic_edges(waves, "en", vdd, rising=True)
+    falls = logic_edges(waves, "en", vdd, rising=False)
+    if len(rises) < 2:
+        raise MeasureError(f"{waves.path}: en must rise twice")
+    settles = []
+    for rise in rises:
+        later = [fall for fall in falls if fall > rise]
+        end = later[0] if later else waves.time[-1]
+        settles.append(settle_time(waves.time, waves["master"], rise, end - 1e-6))
+    report("settle_us", 1e6 * max(settles))
+    for index, value in enumerate(settles, start=1):
+        report(f"settle_{index}_us", 1e6 * value)
+
+
+def run_handshake(folder):
+    waves = Waveforms(os.path.join(folder, "handshake.txt"))
+    vdd = supply_level(waves)
+    armed = armed_time(waves, vdd)
+    on = [edge for edge in logic_edges(waves, "req_on", vdd, rising=True) if edge > armed]
+    off = logic_edges(waves, "req_off", vdd, rising=True)
+    acks = logic_edges(waves, "ack", vdd, rising=True)
+    errors = handshake_errors(waves, vdd)
+    if not on or not acks:
+        report("errors", errors + 1)
+        return
+    first_ack = acks[0]
+    errors += count_in(off, 0.0, first_ack) + count_in(on, 0.0, first_ack) - 1
+    report("errors", errors)
+    report("ack_wait_us", 1e6 * (first_ack - on[0]))
+
+
+BENCHES = {
+    "threshold": run_threshold,
+    "drift": run_drift,
+    "latency": run_latency,
+    "wakeup": run_wakeup,
+    "channel": run_channel,
+    "leak": run_leak,
+    "startup": run_startup,
+    "handshake": run_handshake,
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    arguments = parser.parse_args(argv)
+    try:
+        BENCHES[arguments.bench](arguments.dir)
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
