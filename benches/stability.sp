@@ -6,13 +6,13 @@ vdd vdd 0 {vdd}
 * bias references, stand-in for bias_gen
 Xref_pr vb_pr vb_pr vdd vdd sg13_lv_pmos w=1u l=2u
 Bref_pr vb_pr 0 i=1n*(temper+273.15)/300.15
-Xref_sf vb_sf vb_sf 0 0 sg13_lv_nmos w=1u l=2u
+Xref_sf vb_sf vb_sf 0 pixel_sink
 Bref_sf vdd vb_sf i=2n*(temper+273.15)/300.15
-Xref_d vb_d vb_d 0 0 sg13_lv_nmos w=1u l=2u
+Xref_d vb_d vb_d 0 pixel_sink
 Bref_d vdd vb_d i=2n*(temper+273.15)/300.15
-Xref_on vb_on vb_on 0 0 sg13_lv_nmos w=1u l=2u
+Xref_on vb_on vb_on 0 pixel_sink
 Bref_on vdd vb_on i=16n*(temper+273.15)/300.15
-Xref_off vb_off vb_off 0 0 sg13_lv_nmos w=1u l=2u
+Xref_off vb_off vb_off 0 pixel_sink
 Bref_off vdd vb_off i=0.25n*(temper+273.15)/300.15
 
 * photoreceptor loop, opened at the gate of the feedback device
@@ -24,6 +24,7 @@ Xp_fb vdd 0 p_gate p_pd photoreceptor_feedback
 Xp_sf vdd 0 p_vp p_vsf vb_sf follower
 Xp_cap 0 p_vsf p_vr p_vd coupling_caps
 Xp_amp2 vdd 0 p_vr p_vd vb_d vb_on diff_amp
+* the inductors stand in for the reset that sets vr, and are open far below the crossovers
 Lp_reset p_vd p_vr 1e12
 
 * differencing amplifier loop, switch open, opened at the amplifier gate
@@ -39,12 +40,10 @@ Xd_switch vdd 0 d_vr d_vd vdd reset_switch
 Xd_on vdd 0 d_vd d_con vb_on comparator_on
 Xd_off vdd 0 d_vd d_coff vb_off vb_on comparator_off
 Xd_clamps vdd 0 vdd d_pd d_vp d_vsf d_vd d_con d_coff power_clamps
-
-* the inductor stands in for the reset that sets vr, and is open well below the crossover
 Ld_reset d_vd d_vr 1e12
 
 * whole pixel on the live bias lines, held in power-down
-* Armed, its latches and Schmitt triggers leave the operating point without a unique solution and the solver gives up.
+* armed, its latches and schmitt triggers leave the operating point without a unique solution, and the solver can give up
 vx_light x_lnip 0 0
 Xx_diode x_pd 0 x_lnip photodiode
 Xpix vdd 0 x_pd 0 vdd 0 vb_pr vb_sf vb_d vb_on vb_off x_req_on x_req_off pixel_core

@@ -317,3 +317,12 @@ def test_handshake_other_sign_before_ack_fails(tmp_path, capsys):
     write(tmp_path / "handshake.txt", handshake_rows(off_at=1.6e-3))
     measure.run_handshake(str(tmp_path))
     assert figures(capsys)["errors"] >= 1
+
+
+def test_ramp_segments_ignore_picosecond_steps():
+    time = [0.0, 1e-4, 1e-4 + 1e-12, 2e-4, 3e-4, 3e-4 + 2e-12, 4e-4]
+    light = [1000 * when for when in time[:4]] + [0.2, 0.2, 0.2]
+    light = [round(value, 9) for value in light]
+    segments = measure.ramp_segments(time, light)
+    assert len(segments) == 1
+    assert segments[0][2] == pytest.approx(1000.0, rel=1e-3)

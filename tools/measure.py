@@ -102,25 +102,32 @@ def supply_level(waves):
     return vdd
 
 
-def ramp_segments(time, light):
-    """Intervals of constant, non-zero slope of ln intensity, as (start, end, rate)."""
+def ramp_segments(time, light, min_step=1e-7):
+    """Intervals of constant, non-zero slope of ln intensity, as (start, end, rate).
+
+    Slopes are taken over steps of at least min_step, because the printed values
+    carry about ten digits and a picosecond step would give a noisy slope.
+    """
     segments = []
     start = None
     rate = 0.0
+    anchor = 0
     for index in range(1, len(time)):
-        step = time[index] - time[index - 1]
-        if step <= 0:
+        step = time[index] - time[anchor]
+        if step < min_step:
             continue
-        slope = (light[index] - light[index - 1]) / step
+        slope = (light[index] - light[anchor]) / step
         if start is not None and abs(slope - rate) <= RAMP_SLOPE_TOLERANCE * abs(rate):
+            anchor = index
             continue
         if start is not None:
-            segments.append((start, time[index - 1], rate))
+            segments.append((start, time[anchor], rate))
             start = None
         if abs(slope) > 1.0:
-            start, rate = time[index - 1], slope
+            start, rate = time[anchor], slope
+        anchor = index
     if start is not None:
-        segments.append((start, time[-1], rate))
+        segments.append((start, time[anchor], rate))
     return segments
 
 

@@ -1,0 +1,199 @@
+* bias sink
+* four short devices in series keep the halo threshold, so the sink stays
+* below 0.1 nA of leakage at ff and 70 c, where a long device conducts
+* several nanoamps at zero gate voltage
+.subckt pixel_sink d g s
+Xn1 d g n1 s sg13_lv_nmos w=1u l=0.13u ; 0.52 um2 over the stack for matching
+Xn2 n1 g n2 s sg13_lv_nmos w=1u l=0.13u
+Xn3 n2 g n3 s sg13_lv_nmos w=1u l=0.13u
+Xn4 n3 g s s sg13_lv_nmos w=1u l=0.13u
+.ends pixel_sink
+
+* photoreceptor amplifier
+.subckt photoreceptor_amp vdd vss pd vp vb_pr
+Xn1 vp pd n1 vss sg13_lv_nmos w=0.15u l=0.13u ; two short devices in series keep pd above 4 UT at ff_hot
+Xn2 n1 pd vss vss sg13_lv_nmos w=0.15u l=0.13u ; as Xn1
+Xload vp vb_pr vdd vdd sg13_lv_pmos w=1u l=2u ; 1:1 copy of the bias_gen reference
+Xcvp vp vss cap_cmim w=10u l=10u ; 152 fF keeps the vp pole dominant, 45 deg at 100 pA and ff_hot
+Cw_pd pd vss 1f ; wire estimate
+Cw_vp vp vss 1f ; wire estimate
+.ends photoreceptor_amp
+
+* photoreceptor feedback
+.subckt photoreceptor_feedback vdd vss vp pd
+Xfb1 vdd vp f1 vss sg13_lv_nmos w=0.15u l=0.13u ; short stack raises vp so the follower sink stays saturated at ff_hot
+Xfb2 f1 vp pd vss sg13_lv_nmos w=0.15u l=0.13u ; as Xfb1
+.ends photoreceptor_feedback
+
+* source follower
+.subckt follower vdd vss vp vsf vb_sf
+Xsf vdd vp vsf vss sg13_lv_nmos w=1u l=2u ; long device, lowest threshold, most headroom for the sink
+Xsink vsf vb_sf vss pixel_sink ; 1:1 copy of the bias_gen reference
+Cw_vsf vsf vss 1f ; wire estimate
+.ends follower
+
+* coupling and feedback capacitors
+.subckt coupling_caps vss vsf vr vd
+XC1_1 vr vsf cap_cmim w=2u l=2u ; C1 unit 1 of 16, top plate on vr
+XC1_2 vr vsf cap_cmim w=2u l=2u ; C1 unit
+XC1_3 vr vsf cap_cmim w=2u l=2u ; C1 unit
+XC1_4 vr vsf cap_cmim w=2u l=2u ; C1 unit
+XC1_5 vr vsf cap_cmim w=2u l=2u ; C1 unit
+XC1_6 vr vsf cap_cmim w=2u l=2u ; C1 unit
+XC1_7 vr vsf cap_cmim w=2u l=2u ; C1 unit
+XC1_8 vr vsf cap_cmim w=2u l=2u ; C1 unit
+XC1_9 vr vsf cap_cmim w=2u l=2u ; C1 unit
+XC1_10 vr vsf cap_cmim w=2u l=2u ; C1 unit
+XC1_11 vr vsf cap_cmim w=2u l=2u ; C1 unit
+XC1_12 vr vsf cap_cmim w=2u l=2u ; C1 unit
+XC1_13 vr vsf cap_cmim w=2u l=2u ; C1 unit
+XC1_14 vr vsf cap_cmim w=2u l=2u ; C1 unit
+XC1_15 vr vsf cap_cmim w=2u l=2u ; C1 unit
+XC1_16 vr vsf cap_cmim w=2u l=2u ; C1 unit
+XC2 vr vd cap_cmim w=2u l=2u ; C2, one unit, top plate on vr
+Cw_c1 vsf vss 1.6f ; wire estimate, C1 bottom plates
+Cw_c2 vd vss 0.1f ; wire estimate, C2 bottom plate
+Cw_vr vr vss 2f ; wire estimate
+Cw_vd vd vss 2f ; wire estimate
+.ends coupling_caps
+
+* differencing amplifier
+.subckt diff_amp vdd vss vr vd vb_d vb_on
+Xin vd vr vdd vdd sg13_lv_pmos w=0.15u l=10u ; narrow and long for VSG headroom at the OFF trip, one device to limit gate leakage on vr
+Xcas vd vb_on x vss sg13_lv_nmos w=4u l=2u ; cascode on vb_on holds the sink drain near 4 UT, without it DIBL limits the gain to about 30
+Xsink x vb_d vss pixel_sink ; 1:1 copy of the bias_gen reference
+.ends diff_amp
+
+* reset switch
+.subckt reset_switch vdd vss vr vd rst_n
+Xs1 vd rst_n s1 vdd sg13_lv_pmos w=0.15u l=0.13u ; minimum size, well on vdd so body effect cuts the off-state leakage
+Xs2 s1 rst_n vr vdd sg13_lv_pmos w=0.15u l=0.13u ; as Xs1
+Xdum vr rst vr vdd sg13_lv_pmos w=0.15u l=0.13u ; half the channel area of Xs1 and Xs2, cancels their injection on vr
+Xbal vdd vr vdd vdd sg13_lv_pmos w=0.15u l=7u ; its gate leakage into vr balances the dummy's at typical
+Xin rst rst_n vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size
+Xip rst rst_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum length, twice minimum width
+.ends reset_switch
+
+* on comparator
+.subckt comparator_on vdd vss vd cmp_on vb_on
+Xin cmp_on vd vdd vdd sg13_lv_pmos w=0.185u l=10u ; amplifier input length, sets N_ON, trips in moderate inversion
+Xcas cmp_on vb_on x vss sg13_lv_nmos w=10u l=1u ; self-cascode, about 3 UT on the sink drain sharpens the trip
+Xsink x vb_on vss pixel_sink ; 1:1 copy of the bias_gen reference
+Cw_on cmp_on vss 1f ; wire estimate
+.ends comparator_on
+
+* off comparator
+.subckt comparator_off vdd vss vd cmp_off vb_off vb_on
+Xin1 cmp_off vd vdd vdd sg13_lv_pmos w=0.195u l=10u ; with Xin2 2.6 amplifier inputs, sets N_OFF
+Xin2 cmp_off vd vdd vdd sg13_lv_pmos w=0.195u l=10u ; as Xin1
+Xcas cmp_off vb_on x vss sg13_lv_nmos w=1u l=2u ; cascode on vb_on, sink drain at the same voltage as the amplifier sink
+Xsink x vb_off vss pixel_sink ; 1:1 copy of the bias_gen reference
+Cw_off cmp_off vss 1f ; wire estimate
+.ends comparator_off
+
+* reset gate and request latches
+.subckt request_logic vdd vss ack hold cmp_on cmp_off rst_n req_on req_off
+* reset gate, nor of ack and hold
+Xr1n rst_n ack vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size
+Xr2n rst_n hold vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size
+Xr1p r1 ack vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum length, twice minimum width
+Xr2p rst_n hold r1 vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum length, twice minimum width
+
+* latch reset
+Xcn rst rst_n vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size
+Xcp rst rst_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum length, twice minimum width
+
+* schmitt inputs
+Xon1n on_a cmp_on vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size
+Xon2n on_n cmp_on on_a vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size
+Xon3n vdd on_n on_a vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size, hysteresis
+Xon1p on_b cmp_on vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum length, twice minimum width
+Xon2p on_n cmp_on on_b vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum length, twice minimum width
+Xon3p vss on_n on_b vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum length, twice minimum width, hysteresis
+
+Xof1n off_a cmp_off vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size
+Xof2n off_n cmp_off off_a vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size
+Xof3n vdd off_n off_a vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size, hysteresis
+Xof1p off_b cmp_off vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum length, twice minimum width
+Xof2p off_n cmp_off off_b vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum length, twice minimum width
+Xof3p vss off_n off_b vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum length, twice minimum width, hysteresis
+Xofin off_d off_n vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size
+Xofip off_d off_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum length, twice minimum width
+
+* set gating, the first request blocks the other
+Xson1n set_on on_n vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size
+Xson2n set_on q_off vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size
+Xson1p so1 q_off vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; static input on the supply side, so the switching node cannot kick q_off
+Xson2p set_on on_n so1 vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum length, twice minimum width
+Xsof1n set_off off_d vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size
+Xsof2n set_off q_on vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size
+Xsof1p sf1 q_on vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; static input on the supply side, so the switching node cannot kick q_on
+Xsof2p set_off off_d sf1 vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum length, twice minimum width
+
+* on latch, reset-dominant
+Xqon1n q_on rst vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size
+Xqon2n q_on qb_on vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size
+Xqon1p qo1 rst vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum length, twice minimum width
+Xqon2p q_on qb_on qo1 vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum length, twice minimum width
+Xbon1n qb_on set_on vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size
+Xbon2n qb_on q_on vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size
+Xbon1p bo1 set_on vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum length, twice minimum width
+Xbon2p qb_on q_on bo1 vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum length, twice minimum width
+
+* off latch, reset-dominant
+Xqof1n q_off rst vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size
+Xqof2n q_off qb_off vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size
+Xqof1p qf1 rst vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum length, twice minimum width
+Xqof2p q_off qb_off qf1 vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum length, twice minimum width
+Xbof1n qb_off set_off vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size
+Xbof2n qb_off q_off vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size
+Xbof1p bf1 set_off vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum length, twice minimum width
+Xbof2p qb_off q_off bf1 vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum length, twice minimum width
+
+* output drivers
+Xbuf1n ron_n q_on vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size
+Xbuf1p ron_n q_on vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum length, twice minimum width
+Xout1n req_on ron_n vss vss sg13_lv_nmos w=0.5u l=0.13u ; drives 50 fF in about 1 ns
+Xout1p req_on ron_n vdd vdd sg13_lv_pmos w=1u l=0.13u ; drives 50 fF in about 1 ns
+Xbuf2n roff_n q_off vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size
+Xbuf2p roff_n q_off vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum length, twice minimum width
+Xout2n req_off roff_n vss vss sg13_lv_nmos w=0.5u l=0.13u ; drives 50 fF in about 1 ns
+Xout2p req_off roff_n vdd vdd sg13_lv_pmos w=1u l=0.13u ; drives 50 fF in about 1 ns
+
+Cw_rst rst_n vss 1f ; wire estimate
+Cw_onn on_n vss 0.5f ; wire estimate
+Cw_offn off_n vss 0.5f ; wire estimate
+Cw_offd off_d vss 0.5f ; wire estimate
+Cw_son set_on vss 0.5f ; wire estimate
+Cw_soff set_off vss 0.5f ; wire estimate
+Cw_qon q_on vss 0.5f ; wire estimate
+Cw_qbon qb_on vss 0.5f ; wire estimate
+Cw_qoff q_off vss 0.5f ; wire estimate
+Cw_qboff qb_off vss 0.5f ; wire estimate
+.ends request_logic
+
+* power-down clamps
+.subckt power_clamps vdd vss bias_en pd vp vsf vd cmp_on cmp_off
+Xen_n en_n bias_en vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size
+Xen_p en_n bias_en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum length, twice minimum width
+Xpd pd en_n vp vss sg13_lv_nmos w=0.15u l=0.13u ; returns to vp rather than vss, so its leakage into pd stays small
+Xvp vp en_n vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size
+Xvsf vsf en_n vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size
+Xvd vd bias_en vdd vdd sg13_lv_pmos w=0.15u l=0.13u ; minimum size, turns the amplifier and comparator inputs off
+Xcon cmp_on en_n vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size
+Xcoff cmp_off bias_en vdd vdd sg13_lv_pmos w=0.15u l=0.13u ; minimum size
+.ends power_clamps
+
+* pixel
+.subckt pixel_core vdd vss pd ack hold bias_en vb_pr vb_sf vb_d vb_on vb_off req_on req_off
+Xpr vdd vss pd vp vb_pr photoreceptor_amp
+Xfb vdd vss vp pd photoreceptor_feedback
+Xsf vdd vss vp vsf vb_sf follower
+Xcap vss vsf vr vd coupling_caps
+Xamp vdd vss vr vd vb_d vb_on diff_amp
+Xrst vdd vss vr vd rst_n reset_switch
+Xcon vdd vss vd cmp_on vb_on comparator_on
+Xcoff vdd vss vd cmp_off vb_off vb_on comparator_off
+Xlogic vdd vss ack hold cmp_on cmp_off rst_n req_on req_off request_logic
+Xpwr vdd vss bias_en pd vp vsf vd cmp_on cmp_off power_clamps
+.ends pixel_core
