@@ -3,8 +3,8 @@ drift: threshold ramps at 0, 27 and 70 C
 .param arbiter_delay=100n
 
 vsupply vdd 0 {vdd}
-vclk clk_source 0 pulse(0 {vdd} 5u 5n 5n 5u 10u 24)
-ven en_source 0 pwl(0 0 10u 0 10.01u {vdd})
+vclk clk_source 0 pulse(0 {vdd} 5u 0.5n 0.5n 5u 10u 24)
+ven en_source 0 pwl(0 0 12.5u 0 12.51u {vdd})
 vlight lnip 0 pwl(0 -1.2 300u -1.2 2.7m 1.2 2.8m 1.2 5.2m -1.2)
 
 .control
@@ -14,7 +14,7 @@ set wr_vecnames
 option numdgt=10
 foreach celsius 0 27 70
   option temp=$celsius
-  tran 0.5u 5.25m 0 1u
+  tran 0.2u 5.25m 0 200n
   let vd = v(xdut.xpix.vd)
   let cmp_on = v(xdut.xpix.cmp_on)
   let cmp_off = v(xdut.xpix.cmp_off)

@@ -3,8 +3,8 @@ startup: supply ramp with en low, en high, then en low and high again
 .param arbiter_delay=100n
 
 vsupply vdd 0 pwl(0 0 10u {vdd})
-vclk_first clk_source clk_idle pulse(0 {vdd} 35u 5n 5n 5u 10u 24)
-vclk_second clk_idle 0 pulse(0 {vdd} 705u 5n 5n 5u 10u 24)
+vclk_first clk_source clk_idle pulse(0 {vdd} 35u 0.5n 0.5n 5u 10u 24)
+vclk_second clk_idle 0 pulse(0 {vdd} 705u 0.5n 0.5n 5u 10u 24)
 ven en_source 0 pwl(0 0 30u 0 30.01u {vdd} 500u {vdd} 500.01u 0 700u 0 700.01u {vdd})
 vlight lnip 0 dc 0
 

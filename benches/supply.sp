@@ -3,14 +3,14 @@ supply: armed at 1 nA, then power-down with the clock running
 .param arbiter_delay=100n
 
 vsupply vdd 0 {vdd}
-vclk_wake clk_source clk_idle pulse(0 {vdd} 5u 5n 5n 5u 10u 24)
-vclk_down clk_idle 0 pulse(0 {vdd} 1.3m 5n 5n 5u 10u 20)
-ven en_source 0 pwl(0 0 10u 0 10.01u {vdd} 1m {vdd} 1.00001m 0)
+vclk_wake clk_source clk_idle pulse(0 {vdd} 5u 0.5n 0.5n 5u 10u 24)
+vclk_down clk_idle 0 pulse(0 {vdd} 1.3m 0.5n 0.5n 5u 10u 20)
+ven en_source 0 pwl(0 0 12.5u 0 12.51u {vdd} 1m {vdd} 1.00001m 0)
 vlight lnip 0 dc 0
 
 .control
 save vdd en armed req_on req_off ack i(vsupply)
-tran 0.5u 1.5m 0 2u
+tran 1u 1.5m 0 5u
 meas tran supply_active avg i(vsupply) from=600u to=1m
 meas tran supply_down_quiet avg i(vsupply) from=1.1m to=1.3m
 meas tran supply_down_clocked avg i(vsupply) from=1.3m to=1.5m

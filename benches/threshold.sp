@@ -3,13 +3,13 @@ threshold: exponential light ramps of +-1000/s through 1 nA
 .param arbiter_delay=100n
 
 vsupply vdd 0 {vdd}
-vclk clk_source 0 pulse(0 {vdd} 5u 5n 5n 5u 10u 24)
-ven en_source 0 pwl(0 0 10u 0 10.01u {vdd})
+vclk clk_source 0 pulse(0 {vdd} 5u 0.5n 0.5n 5u 10u 24)
+ven en_source 0 pwl(0 0 12.5u 0 12.51u {vdd})
 vlight lnip 0 pwl(0 -1.2 300u -1.2 2.7m 1.2 2.8m 1.2 5.2m -1.2)
 
 .control
 save lnip vdd en armed req_on req_off ack xdut.xpix.vd xdut.xpix.cmp_on xdut.xpix.cmp_off
-tran 0.5u 5.25m 0 1u
+tran 0.2u 5.25m 0 200n
 let vd = v(xdut.xpix.vd)
 let cmp_on = v(xdut.xpix.cmp_on)
 let cmp_off = v(xdut.xpix.cmp_off)

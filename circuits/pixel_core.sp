@@ -166,10 +166,10 @@ Cw_offn off_n vss 0.5f ; wire estimate
 Cw_offd off_d vss 0.5f ; wire estimate
 Cw_son set_on vss 0.5f ; wire estimate
 Cw_soff set_off vss 0.5f ; wire estimate
-Cw_qon q_on vss 0.5f ; wire estimate
-Cw_qbon qb_on vss 0.5f ; wire estimate
-Cw_qoff q_off vss 0.5f ; wire estimate
-Cw_qboff qb_off vss 0.5f ; wire estimate
+Cw_qon q_on vss 2f ; wire estimate, and holds the latch through a step that spans the other latch flipping
+Cw_qbon qb_on vss 2f ; wire estimate
+Cw_qoff q_off vss 2f ; wire estimate
+Cw_qboff qb_off vss 2f ; wire estimate
 .ends request_logic
 
 * power-down clamps

@@ -326,3 +326,81 @@ def test_ramp_segments_ignore_picosecond_steps():
     segments = measure.ramp_segments(time, light)
     assert len(segments) == 1
     assert segments[0][2] == pytest.approx(1000.0, rel=1e-3)
+
+
+def wakeup_files(folder, spurious_at=None, step_event=True):
+    names = "time v(lnip) v(vdd) v(en) v(armed) v(req_on) v(req_off) v(ack) vp\n"
+    for label, sign in (("", 0), ("_down", -1), ("_up", 1)):
+        with open(folder / f"wakeup{label}.txt", "w") as handle:
+            handle.write(names)
+            for index in range(1300):
+                time = index * 1e-6
+                enable = VDD if time >= 20e-6 else 0.0
+                armed = VDD if time >= 170e-6 else 0.0
+                light = -2.3 + (0.375 * sign if time >= 175e-6 else 0.0)
+                req_on = req_off = 0.0
+                if sign and step_event and 400e-6 <= time < 402e-6:
+                    req_on, req_off = (VDD, 0.0) if sign > 0 else (0.0, VDD)
+                if not sign and spurious_at is not None and spurious_at <= time < spurious_at + 2e-6:
+                    req_on = VDD
+                vp = 0.80 + 0.002 * min(time, 1e-3) / 1e-3
+                row = (time, light, VDD, enable, armed, req_on, req_off, 0.0, vp)
+                handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
+
+
+def test_wakeup_known_answer(tmp_path, capsys):
+    wakeup_files(tmp_path)
+    measure.run_wakeup(str(tmp_path))
+    result = figures(capsys)
+    assert result["wake_us"] == pytest.approx(150.0, abs=1.5)
+    assert result["spurious_events"] == 0
+    assert result["vp_drift_after_armed_mv"] == pytest.approx(2.0 * (1.0 - 0.170), abs=0.05)
+    assert result["step_down_errors"] == 0 and result["step_up_errors"] == 0
+    assert result["step_down_latency_us"] == pytest.approx(225.0, abs=1.5)
+
+
+def test_wakeup_counts_spurious_and_missing_events(tmp_path, capsys):
+    wakeup_files(tmp_path, spurious_at=300e-6, step_event=False)
+    measure.run_wakeup(str(tmp_path))
+    result = figures(capsys)
+    assert result["spurious_events"] == 1
+    assert result["step_down_errors"] == 1 and result["step_up_errors"] == 1
+
+
+def test_leak_rate_known_answer(tmp_path, capsys):
+    # vd falls 10 mV/s after armed, and every ON trip is a 100 mV fall: 0.1 Hz
+    with open(tmp_path / "leak_drift.txt", "w") as handle:
+        handle.write("time v(lnip) v(vdd) v(en) v(armed) v(req_on) v(req_off) vd\n")
+        for index in range(2000):
+            time = index * 1e-5
+            armed = VDD if time >= 1e-3 else 0.0
+            row = (time, 0.0, VDD, VDD, armed, 0.0, 0.0, 0.8 - 0.01 * time)
+            handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
+    with open(tmp_path / "leak_trip.txt", "w") as handle:
+        handle.write("time v(lnip) v(vdd) v(en) v(armed) v(req_on) v(req_off) v(ack) vd cmp_on cmp_off\n")
+        release = 0.4e-3
+        for index in range(3000):
+            time = index * 1e-6
+            armed = VDD if time >= 0.2e-3 else 0.0
+            light = 0.0 if time < 0.4e-3 else 1000 * (time - 0.4e-3)
+            vd, cmp_on, req_on, ack = 0.8, 0.0, 0.0, 0.0
+            if time >= 0.4e-3:
+                since = time - release
+                vd = 0.8 - 0.4 * since / 1e-3
+                if since >= 0.25e-3:
+                    cmp_on = VDD
+                    req_on = VDD if since < 0.26e-3 else 0.0
+                if since >= 0.255e-3:
+                    ack, vd = VDD, 0.8
+                if since >= 0.27e-3:
+                    cmp_on = 0.0
+                if since >= 0.3e-3:
+                    ack = 0.0
+                    release = time
+            row = (time, light, VDD, VDD, armed, req_on, 0.0, ack, vd, cmp_on, VDD)
+            handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
+    measure.run_leak(str(tmp_path))
+    result = figures(capsys)
+    assert result["vd_drift_mv_per_s"] == pytest.approx(-10.0, rel=0.02)
+    assert result["trip_step_mv"] == pytest.approx(-100.0, rel=0.1)
+    assert result["leak_rate_hz"] == pytest.approx(0.1, rel=0.1)

@@ -417,19 +417,17 @@ def trip_steps(waves, sign):
 
 
 def run_leak(folder, guard=1e-3):
-    waves = Waveforms(os.path.join(folder, "leak.txt"))
-    vdd = supply_level(waves)
-    armed = armed_time(waves, vdd)
-    segments = ramp_segments(waves.time, waves["lnip"])
-    if not segments:
-        raise MeasureError(f"{waves.path}: no light ramp after the leak window")
-    start, end = armed + guard, segments[0][0]
-    requests = [edge for name in ("req_on", "req_off") for edge in logic_edges(waves, name, vdd, rising=True)]
-    early = count_in(requests, armed, end)
-    drift = slope(waves.time, waves["vd"], start, end)
-    steps = trip_steps(waves, 1 if drift < 0 else -1)
+    drift_waves = Waveforms(os.path.join(folder, "leak_drift.txt"))
+    trip_waves = Waveforms(os.path.join(folder, "leak_trip.txt"))
+    vdd = supply_level(drift_waves)
+    armed = armed_time(drift_waves, vdd)
+    start, end = armed + guard, drift_waves.time[-1]
+    requests = [edge for name in ("req_on", "req_off") for edge in logic_edges(drift_waves, name, vdd, rising=True)]
+    early = count_in(requests, armed, end + 1)
+    drift = slope(drift_waves.time, drift_waves["vd"], start, end)
+    steps = trip_steps(trip_waves, 1 if drift < 0 else -1)
     if not steps:
-        raise MeasureError(f"{waves.path}: no trip step of the sign that the drift approaches")
+        raise MeasureError(f"{trip_waves.path}: no trip step of the sign that the drift approaches")
     step = mean(steps)
     rate = early / (end - armed) if early else abs(drift / step)
     report("leak_rate_hz", rate)
