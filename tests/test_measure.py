@@ -404,3 +404,17 @@ def test_leak_rate_known_answer(tmp_path, capsys):
     assert result["vd_drift_mv_per_s"] == pytest.approx(-10.0, rel=0.02)
     assert result["trip_step_mv"] == pytest.approx(-100.0, rel=0.1)
     assert result["leak_rate_hz"] == pytest.approx(0.1, rel=0.1)
+
+
+def test_handshake_request_falling_on_the_ack_edge_passes(tmp_path):
+    rows = [
+        (0.0, 0, 0, VDD, 0, 0, 0, 0),
+        (1e-6, 0, 0, VDD, VDD, 0, 0, 0),
+        (2e-6, 0, 0, VDD, VDD, 0, 0.3, 0),
+        (3e-6, 0, 0, VDD, 0, 0, 0.7, 0),
+        (4e-6, 0, 0, VDD, 0, 0, VDD, 0),
+        (5e-6, 0, 0, VDD, 0, 0, 0, 0),
+    ]
+    write(tmp_path / "channel.txt", rows)
+    waves = measure.Waveforms(str(tmp_path / "channel.txt"))
+    assert measure.handshake_errors(waves, VDD) == 0

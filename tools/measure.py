@@ -8,6 +8,7 @@ import sys
 
 LOGIC_LEVEL = 0.5          # share of vdd at which a digital port is read
 CMP_DEPARTURE_V = 0.1      # comparator output swing that marks its static trip
+ACK_SEEN = 0.1             # share of vdd at which an acknowledge counts as given
 RAMP_SLOPE_TOLERANCE = 1e-3
 
 
@@ -231,7 +232,9 @@ def count_in(times, start, end):
 def handshake_errors(waves, vdd):
     """Requests never acknowledged or never withdrawn, and an acknowledge still high at the end."""
     errors = 0
-    ack_rises = logic_edges(waves, "ack", vdd, rising=True)
+    # the pixel reads ack below mid-supply, so its request may fall while ack is
+    # still rising: take ack as given where it has risen by a tenth of vdd
+    ack_rises = crossings(waves.time, waves["ack"], ACK_SEEN * vdd, rising=True)
     for name in ("req_on", "req_off"):
         rises = logic_edges(waves, name, vdd, rising=True)
         falls = logic_edges(waves, name, vdd, rising=False)

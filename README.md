@@ -21,7 +21,30 @@ where N combines a current ratio with a device-size ratio (Temperature and Paras
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no layout is extracted yet) and was produced by one `signoff run signoff/event_channel.toml` inside `.ci/run` on a clean clone. Rows that print no figure are listed in signoff/pending with the reason.
+
+| figure | limit | corner | result |
+|---|---|---|---|
+| Θ_ON at 1 nA | 0.20 to 0.30 | tt | no figure, the threshold bench stops with ngspice "timestep too small" |
+| Θ_ON over the mismatch run | σ at most 0.03 | tt | 12 of 30 samples finish, mean 0.235, σ 0.028 |
+| Θ_OFF over the same 12 samples | −0.30 to −0.20 | tt | mean −0.242 |
+| Θ drift, 0 to 70 C | at most 15% | all | no figure, the drift bench stops |
+| latency, 100 pA doubled | at most 1000 us | tt, ss_cold, ff_hot | 20.9 us, 26.1 us, no figure |
+| wake-up, en to armed | at most 200 us | ss_cold | 147.5 us |
+| spurious events in wake-up | 0 | ss_cold | 0 |
+| vp drift over 5 ms after armed | | ss_cold | −0.81 mV |
+| first OFF request after a step of −0.375 | within 1 ms | ss_cold | 41.5 us |
+| first ON request after a step of +0.375 | within 1 ms | ss_cold | 45.1 us, then one event that raises both requests |
+| active supply current, 1 nA | at most 0.6 uA | tt | 0.131 uA |
+| power-down supply current, clk running | at most 10 nA | tt | 5.22 nA |
+| photoreceptor phase margin | at least 45° | all | 52.1° to 55.5° |
+| amplifier loop phase margin | at least 45° | all | 97.8° to 102.3° |
+| channel function | 0 errors | all | no figure, the channel bench stops during wake-up |
+| master start-up | at most 100 us | all | no figure, the startup bench stops |
+| ON request held through a 1 ms acknowledge delay | 0 errors | ss_cold | held for 980 us, no figure at tt and ff_hot |
+| leak-event rate (stretch) | at most 10 Hz | ff_hot | no figure |
+
+The benches that give no figure stop at single events (acknowledge edges, clock edges or the supply ramp) with ngspice's "timestep too small". The cause is not found yet, and doc/design_notes.md lists what was tried.
 
 ## Ports
 
@@ -68,4 +91,20 @@ Other benches run one at a time with `make bench BENCH=threshold CORNER=ss_cold`
 
 ## Run time
 
-CPU_TABLE
+Wall time of each run in the same CI run, with eight runs sharing eight cores, so close to the CPU time of one ngspice thread. A run that stopped early is marked.
+
+| bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| threshold | 414 s (stopped) | | |
+| threshold, 30 mismatch samples | mean 389 s, longest 541 s | | |
+| drift (three temperatures) | 1372 s (stopped) | 868 s (stopped) | 320 s (stopped) |
+| latency | 185 s | 191 s | 25 s (stopped) |
+| wakeup (three transients) | | 398 s | |
+| supply | 105 s | | |
+| leak | | | 131 s (stopped) |
+| channel | 61 s (stopped) | no figure | no figure |
+| handshake | 163 s (stopped) | 241 s | 24 s (stopped) |
+| stability | 6 s | 7 s | 8 s |
+| startup | 7 s (stopped) | 11 s (stopped) | 155 s (stopped) |
+
+The spec check of that run took 2278 s, and the whole of `.ci/run` about 38 minutes on eight cores. The threshold and drift benches are over the 60 s CPU plan, because the event benches hold ngspice to 200 ns steps.

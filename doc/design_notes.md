@@ -40,12 +40,14 @@ Each entry is a design failure met while building the channel, with its cause an
 
 **The armed pixel has no reliable DC operating point.** Gmin and source stepping fail at some temperatures, the transient then starts from a wrong state and a false OFF request follows. Every bench starts from power-down and wakes through the sequencer, and the stability bench holds its whole-pixel instance in power-down.
 
+**Both request latches set at the same instant.** In some runs with the sequencer in the deck, one event raises req_on and req_off within the same time step, which the blocking set gates should never allow (three times in 13 events of a private threshold run at tt, once in the ss_cold wake-up step run of CI). Latch wire estimates of 2 fF did not remove it. The cause is not found yet; the request latches and the solver's step at the set edge are the suspects.
+
 ## Simulation
 
 **The sequencer dominates the CPU time.** Its eight kit flops hold about 370 of the channel's 530 transistors, and each clock edge costs ngspice about 50 time points. The bias generator's parallel units were merged into single devices with m, which takes it from 258 to 86 transistors. Every bench stops its clock after 24 cycles.
 
 **Transients stopped with "timestep too small" during wake-up.** The failure sat on the sequencer's hold output at a falling edge of the gated clock, where armed closes the clock gate while the 5 ns clock edge is still moving. A clock driver of 100 ohm with 0.5 ns edges lets the edge finish before the flops switch, and a shunt of 1e15 ohm on every node (rshunt) removed the remaining failures. The shunt adds about 1 fA per volt to each node, which is small against the 35 fA that the leak budget allows on vr.
 
-**Transients stopped with "timestep too small" at reset release.** With a maximum step of 1 to 5 us, a step that lands on an acknowledge edge could not be cut back to convergence, and the run ended on whatever logic node had the largest error (hold, en_b, a counter node). Tighter tolerances, another integration method, more iterations, KLU, gmin and vntol all failed in the same place. A maximum step of 200 ns during every stretch with events passed every run, so the event benches use it. Stretches with constant light keep long steps, which is why the leak and wakeup benches run their quiet windows in a separate transient.
+**Transients stopped with "timestep too small" at reset release.** With a maximum step of 1 to 5 us, a step that lands on an acknowledge edge could not be cut back to convergence, and the run ended on whatever logic node had the largest error (hold, en_b, a counter node). Tighter tolerances, another integration method, more iterations, KLU, gmin and vntol all failed in the same place. A maximum step of 200 ns during every stretch with events passed the first threshold runs tried, so the event benches use it, but later runs at typical and in the mismatch set still stopped in the same way at single events. The cause is not found, and the rows whose benches stop are listed in signoff/pending. Stretches with constant light keep long steps, which is why the leak and wakeup benches run their quiet windows in a separate transient.
 
 **The XSPICE arbiter tightened the whole deck.** An XSPICE device makes ngspice cut trtol to 1 for the deck, which multiplied the time points. The arbiter stand-in is now built from smooth behavioural sources with an RC delay line and a hysteretic driver.
