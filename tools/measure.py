@@ -158,25 +158,32 @@ def comparator_departure(waves, name, release, request):
     return departure
 
 
+def ramp_events(waves, sign):
+    """(release, request, rate, departure) of every request of one sign on a ramp of that sign
+    whose preceding reset release lies on the same ramp."""
+    vdd = supply_level(waves)
+    request_name = "req_on" if sign > 0 else "req_off"
+    comparator = "cmp_on" if sign > 0 else "cmp_off"
+    releases = logic_edges(waves, "ack", vdd, rising=False)
+    segments = ramp_segments(waves.time, waves["lnip"])
+    events = []
+    for request in logic_edges(waves, request_name, vdd, rising=True):
+        release = last_before(releases, request)
+        segment = segment_at(segments, request)
+        if release is None or segment is None or release < segment[0] or segment[2] * sign <= 0:
+            continue
+        departure = comparator_departure(waves, comparator, release, request)
+        events.append((release, request, segment[2], departure))
+    return events
+
+
 def thresholds(waves, sign):
     """Θ of every request of one sign whose preceding reset release lies on the same ramp.
 
     Returns (theta at the comparator's static trip, theta at the request, vdd - vd at the static trip).
     """
-    vdd = supply_level(waves)
-    request_name = "req_on" if sign > 0 else "req_off"
-    comparator = "cmp_on" if sign > 0 else "cmp_off"
-    requests = logic_edges(waves, request_name, vdd, rising=True)
-    releases = logic_edges(waves, "ack", vdd, rising=False)
-    segments = ramp_segments(waves.time, waves["lnip"])
     static, raw, headroom = [], [], []
-    for request in requests:
-        release = last_before(releases, request)
-        segment = segment_at(segments, request)
-        if release is None or segment is None or release < segment[0] or segment[2] * sign <= 0:
-            continue
-        rate = segment[2]
-        departure = comparator_departure(waves, comparator, release, request)
+    for release, request, rate, departure in ramp_events(waves, sign):
         raw.append(rate * (request - release))
         static.append(rate * (departure - release))
         headroom.append(waves.value_at("vdd", departure) - waves.value_at("vd", departure))
@@ -403,20 +410,8 @@ def slope(time, values, start, end):
 
 def trip_steps(waves, sign):
     """Move of vd from 2 us after each reset release to the comparator's static trip, one sign."""
-    vdd = supply_level(waves)
-    request_name = "req_on" if sign > 0 else "req_off"
-    comparator = "cmp_on" if sign > 0 else "cmp_off"
-    releases = logic_edges(waves, "ack", vdd, rising=False)
-    segments = ramp_segments(waves.time, waves["lnip"])
-    steps = []
-    for request in logic_edges(waves, request_name, vdd, rising=True):
-        release = last_before(releases, request)
-        segment = segment_at(segments, request)
-        if release is None or segment is None or release < segment[0]:
-            continue
-        departure = comparator_departure(waves, comparator, release, request)
-        steps.append(waves.value_at("vd", departure) - waves.value_at("vd", release + 2e-6))
-    return steps
+    return [waves.value_at("vd", departure) - waves.value_at("vd", release + 2e-6)
+            for release, _, _, departure in ramp_events(waves, sign)]
 
 
 def run_leak(folder, guard=1e-3):
