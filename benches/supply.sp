@@ -9,8 +9,12 @@ ven en_source 0 pwl(0 0 12.5u 0 12.51u {vdd} 1m {vdd} 1.00001m 0)
 vlight lnip 0 dc 0
 
 .control
+if $?quiet_step = 0
+  set quiet_step = 10u
+end
+let supply_step = $quiet_step / 2
 save vdd en armed req_on req_off ack i(vsupply)
-tran 1u 1.5m 0 5u
+tran 1u 1.5m 0 $&supply_step
 meas tran supply_active avg i(vsupply) from=600u to=1m
 meas tran supply_down_quiet avg i(vsupply) from=1.1m to=1.3m
 meas tran supply_down_clocked avg i(vsupply) from=1.3m to=1.5m

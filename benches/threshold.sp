@@ -1,21 +1,23 @@
 threshold: exponential light ramps of +-1000/s through 1 nA
-.include $ROOT/benches/fixture.sp
+.include $ROOT/benches/fixture_pixel.sp
 .param arbiter_delay=100n
 
 vsupply vdd 0 {vdd}
-vclk clk_source 0 pulse(0 {vdd} 5u 0.5n 0.5n 5u 10u 24)
-ven en_source 0 pwl(0 0 12.5u 0 12.51u {vdd})
-vlight lnip 0 pwl(0 -1.2 300u -1.2 2.7m 1.2 2.8m 1.2 5.2m -1.2)
+vlight lnip 0 pwl(0 -1.1 200u -1.1 2.4m 1.1 4.6m -1.1)
 
 .control
-save lnip vdd en armed req_on req_off ack xdut.xpix.vd xdut.xpix.cmp_on xdut.xpix.cmp_off
-tran 0.2u 5.25m 0 200n
-let vd = v(xdut.xpix.vd)
-let cmp_on = v(xdut.xpix.cmp_on)
-let cmp_off = v(xdut.xpix.cmp_off)
+if $?event_step = 0
+  set event_step = 100n
+end
+save lnip vdd hold req_on req_off ack xpix.vd xpix.cmp_on xpix.cmp_off
+tran 0.1u 4.6m 0 $event_step
+let armed = v(vdd) - v(hold)
+let vd = v(xpix.vd)
+let cmp_on = v(xpix.cmp_on)
+let cmp_off = v(xpix.cmp_off)
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-wrdata threshold.txt v(lnip) v(vdd) v(en) v(armed) v(req_on) v(req_off) v(ack) vd cmp_on cmp_off
+wrdata threshold.txt v(lnip) v(vdd) armed v(req_on) v(req_off) v(ack) vd cmp_on cmp_off
 .endc
 .end

@@ -11,12 +11,12 @@ xn7 n6 g n7 b sg13_lv_nmos w={w} l=0.13u m={units}
 xn8 n7 g s b sg13_lv_nmos w={w} l=0.13u m={units}
 .ends bias_gen_nunit
 
-.subckt bias_gen_ref d g s
+.subckt bias_gen_ref d g s w=1u
 * the pixel sink, four short devices in series
-xn1 d g n1 s sg13_lv_nmos w=1u l=0.13u
-xn2 n1 g n2 s sg13_lv_nmos w=1u l=0.13u
-xn3 n2 g n3 s sg13_lv_nmos w=1u l=0.13u
-xn4 n3 g s s sg13_lv_nmos w=1u l=0.13u
+xn1 d g n1 s sg13_lv_nmos w={w} l=0.13u
+xn2 n1 g n2 s sg13_lv_nmos w={w} l=0.13u
+xn3 n2 g n3 s sg13_lv_nmos w={w} l=0.13u
+xn4 n3 g s s sg13_lv_nmos w={w} l=0.13u
 .ends bias_gen_ref
 
 .subckt bias_gen_clamp d g s b
@@ -78,8 +78,8 @@ xtap_pr boost_tap boost_b vb_pr vdd sg13_lv_pmos w=0.15u l=2u ; long, because it
 * references for the pixel
 xref_pr vb_pr vb_pr vdd vdd sg13_lv_pmos w=1u l=2u ; size of the pixel load
 xref_sf vb_sf vb_sf vss bias_gen_ref ; same stack as the pixel sink
-xref_d vb_d vb_d vss bias_gen_ref ; same stack as the pixel sink
-xref_on vb_on vb_on vss bias_gen_ref ; same stack as the pixel sink
+xref_d vb_d vb_d vss bias_gen_ref w=6u ; same stack as the pixel sink, 3.1 um2 for matching
+xref_on vb_on vb_on vss bias_gen_ref w=6u ; same stack as the pixel sink, 3.1 um2 for matching
 xref_off vb_off vb_off vss bias_gen_ref ; same stack as the pixel sink
 
 * power-down clamps

@@ -2,11 +2,11 @@
 * four short devices in series keep the halo threshold, so the sink stays
 * below 0.1 nA of leakage at ff and 70 c, where a long device conducts
 * several nanoamps at zero gate voltage
-.subckt pixel_sink d g s
-Xn1 d g n1 s sg13_lv_nmos w=1u l=0.13u ; 0.52 um2 over the stack for matching
-Xn2 n1 g n2 s sg13_lv_nmos w=1u l=0.13u
-Xn3 n2 g n3 s sg13_lv_nmos w=1u l=0.13u
-Xn4 n3 g s s sg13_lv_nmos w=1u l=0.13u
+.subckt pixel_sink d g s w=1u
+Xn1 d g n1 s sg13_lv_nmos w={w} l=0.13u
+Xn2 n1 g n2 s sg13_lv_nmos w={w} l=0.13u
+Xn3 n2 g n3 s sg13_lv_nmos w={w} l=0.13u
+Xn4 n3 g s s sg13_lv_nmos w={w} l=0.13u
 .ends pixel_sink
 
 * photoreceptor amplifier
@@ -61,7 +61,7 @@ Cw_vd vd vss 2f ; wire estimate
 .subckt diff_amp vdd vss vr vd vb_d vb_on
 Xin vd vr vdd vdd sg13_lv_pmos w=0.15u l=10u ; narrow and long for VSG headroom at the OFF trip, one device to limit gate leakage on vr
 Xcas vd vb_on x vss sg13_lv_nmos w=4u l=2u ; cascode on vb_on holds the sink drain near 4 UT, without it DIBL limits the gain to about 30
-Xsink x vb_d vss pixel_sink ; 1:1 copy of the bias_gen reference
+Xsink x vb_d vss pixel_sink w=6u ; 3.1 um2 of gate, sets N_ON with the on sink and both references
 .ends diff_amp
 
 * reset switch
@@ -78,7 +78,7 @@ Xip rst rst_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum length, twice minimu
 .subckt comparator_on vdd vss vd cmp_on vb_on
 Xin cmp_on vd vdd vdd sg13_lv_pmos w=0.185u l=10u ; amplifier input length, sets N_ON, trips in moderate inversion
 Xcas cmp_on vb_on x vss sg13_lv_nmos w=10u l=1u ; self-cascode, about 3 UT on the sink drain sharpens the trip
-Xsink x vb_on vss pixel_sink ; 1:1 copy of the bias_gen reference
+Xsink x vb_on vss pixel_sink w=6u ; 3.1 um2 of gate, sets N_ON with the amplifier sink and both references
 Cw_on cmp_on vss 1f ; wire estimate
 .ends comparator_on
 
@@ -172,16 +172,29 @@ Cw_qoff q_off vss 2f ; wire estimate
 Cw_qboff qb_off vss 2f ; wire estimate
 .ends request_logic
 
+* clamp stack
+* six minimum devices in series leak about 23 pA at ff and 70 c with the gate
+* at the source, where one leaks about 200 pA and a long one several nanoamps
+.subckt clamp_stack d g s
+Xn1 d g n1 s sg13_lv_nmos w=0.15u l=0.13u
+Xn2 n1 g n2 s sg13_lv_nmos w=0.15u l=0.13u
+Xn3 n2 g n3 s sg13_lv_nmos w=0.15u l=0.13u
+Xn4 n3 g n4 s sg13_lv_nmos w=0.15u l=0.13u
+Xn5 n4 g n5 s sg13_lv_nmos w=0.15u l=0.13u
+Xn6 n5 g s s sg13_lv_nmos w=0.15u l=0.13u
+.ends clamp_stack
+
 * power-down clamps
 .subckt power_clamps vdd vss bias_en pd vp vsf vd cmp_on cmp_off
 Xen_n en_n bias_en vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size
 Xen_p en_n bias_en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum length, twice minimum width
-Xpd pd en_n vp vss sg13_lv_nmos w=0.15u l=0.13u ; returns to vp rather than vss, so its leakage into pd stays small
-Xvp vp en_n vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size
-Xvsf vsf en_n vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size
-Xvd vd bias_en vdd vdd sg13_lv_pmos w=0.15u l=0.13u ; minimum size, turns the amplifier and comparator inputs off
-Xcon cmp_on en_n vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size
-Xcoff cmp_off bias_en vdd vdd sg13_lv_pmos w=0.15u l=0.13u ; minimum size
+Xpd pd en_n vp vss sg13_lv_nmos w=0.15u l=0.13u ; returns to vp, so its gate sits below its source and it leaks little into pd
+Xvp vp en_n vss clamp_stack ; vp carries only i_pr
+Xvsf vsf en_n vss clamp_stack ; vsf carries only i_sf
+Xvd vd bias_en vdd vdd sg13_lv_pmos w=0.15u l=2u ; long, 15 pA at ff and 70 c against i_d of 2.5 nA
+Xcon1 cmp_on en_n con vss sg13_lv_nmos w=0.15u l=0.13u ; two in series, cmp_on rests at vss and trips at i_on
+Xcon2 con en_n vss vss sg13_lv_nmos w=0.15u l=0.13u ; as Xcon1
+Xcoff cmp_off bias_en vdd vdd sg13_lv_pmos w=0.15u l=2u ; long, 15 pA at ff and 70 c against i_off of 315 pA
 .ends power_clamps
 
 * pixel

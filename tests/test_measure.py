@@ -59,13 +59,24 @@ class Pixel:
 
 
 def write(path, rows, extra=None):
+    """extra maps more column names to functions of a row."""
+    extra = extra or {}
     names = ["time", "v(lnip)", "v(cmp_on)", "v(cmp_off)", "v(req_on)", "v(req_off)", "v(ack)", "v(armed)"]
     with open(path, "w") as handle:
-        handle.write(" ".join(names + ["v(vdd)", "v(vd)", "v(en)", "v(vp)"]) + "\n")
+        handle.write(" ".join(names + ["v(vdd)", "v(vd)", "v(en)", "v(vp)"] + list(extra)) + "\n")
         for row in rows:
             enable = VDD if row[0] >= 5e-6 else 0.0
-            values = list(row) + [VDD, 0.8, enable, 0.7]
+            values = list(row) + [VDD, 0.8, enable, 0.7] + [column(row) for column in extra.values()]
             handle.write(" ".join(f"{value:.10e}" for value in values) + "\n")
+
+
+# amplifier input at 0.35 V of source-gate voltage, and the ON input at gm/I of half its
+# weak-inversion value once its output has moved, which is an inversion coefficient of 2
+DRIFT_COLUMNS = {
+    "vr": lambda row: VDD - 0.35,
+    "on_input_ids": lambda row: 1e-9,
+    "on_input_gm": lambda row: 16e-9 if row[2] > 0.05 else 32e-9,
+}
 
 
 def ramps(rate, span, flat=100e-6):
@@ -83,9 +94,9 @@ def ramps(rate, span, flat=100e-6):
     return light, 2 * (rise_end + flat)
 
 
-def threshold_file(tmp_path, theta_on, theta_off, name="threshold.txt", rate=1000.0):
+def threshold_file(tmp_path, theta_on, theta_off, name="threshold.txt", rate=1000.0, extra=None):
     light, end = ramps(rate, 2.6)
-    write(tmp_path / name, Pixel(theta_on, theta_off).run(light, end))
+    write(tmp_path / name, Pixel(theta_on, theta_off).run(light, end), extra)
 
 
 def figures(capsys):
@@ -138,13 +149,82 @@ def test_drift_picks_worst_in_both_orders():
 
 
 def test_drift_known_answer(tmp_path, capsys):
-    threshold_file(tmp_path, 0.25, -0.25, name="drift_27.txt")
-    threshold_file(tmp_path, 0.275, -0.24, name="drift_0.txt")
-    threshold_file(tmp_path, 0.24, -0.20, name="drift_70.txt")
+    threshold_file(tmp_path, 0.25, -0.25, name="drift_27.txt", extra=DRIFT_COLUMNS)
+    threshold_file(tmp_path, 0.275, -0.24, name="drift_0.txt", extra=DRIFT_COLUMNS)
+    threshold_file(tmp_path, 0.24, -0.20, name="drift_70.txt", extra=DRIFT_COLUMNS)
     measure.run_drift(str(tmp_path))
     result = figures(capsys)
     assert result["theta_on_drift_pct"] == pytest.approx(10.0, abs=1.0)
     assert result["theta_off_drift_pct"] == pytest.approx(20.0, abs=1.0)
+    assert result["protocol_errors"] == 0
+    assert result["vsg_balance_27c_mv"] == pytest.approx(350.0, abs=0.5)
+    assert result["on_trip_ic_70c"] == pytest.approx(2.0, abs=0.05)
+
+
+def test_drift_without_amplifier_input_fails(tmp_path):
+    for temperature in (0, 27, 70):
+        threshold_file(tmp_path, 0.25, -0.25, name=f"drift_{temperature}.txt")
+    with pytest.raises(measure.MeasureError):
+        measure.run_drift(str(tmp_path))
+
+
+def test_inversion_coefficient_known_answers():
+    assert measure.inversion_coefficient(1.0) == pytest.approx(0.0)
+    assert measure.inversion_coefficient(0.5) == pytest.approx(2.0)
+    assert measure.inversion_coefficient(2 / (1 + 5 ** 0.5)) == pytest.approx(1.0)
+    for ratio in (0.0, -0.5, 1.5):
+        with pytest.raises(measure.MeasureError):
+            measure.inversion_coefficient(ratio)
+
+
+def test_first_events_per_ramp():
+    events = [(0, 0, 1.0, 0, start) for start in (1, 1, 1, 2, 2, 2, 2)]
+    chosen = measure.first_events(events, 2)
+    assert [event[4] for event in chosen] == [1, 1, 2, 2]
+
+
+def test_threshold_takes_a_fixed_set_of_events(tmp_path, capsys):
+    threshold_file(tmp_path, 0.2, -0.2)
+    measure.run_threshold(str(tmp_path))
+    result = figures(capsys)
+    assert result["on_thresholds"] == 5 and result["off_thresholds"] == 5
+
+
+def write_requests(path, req_on, req_off, vd=None):
+    with open(path, "w") as handle:
+        handle.write("time v(vdd) v(req_on) v(req_off) v(ack) v(vd)\n")
+        for index, (on, off) in enumerate(zip(req_on, req_off)):
+            ack = VDD if 3 <= index < 6 else 0.0
+            level = vd[index] if vd else 0.8
+            handle.write(f"{index * 1e-6:.10e} {VDD} {on * VDD} {off * VDD} {ack} {level}\n")
+
+
+def test_double_requests_counted(tmp_path):
+    cases = [([0, 1, 1, 0, 0, 0, 0, 0], [0, 0, 0, 0, 1, 1, 0, 0], 0),
+             ([0, 1, 1, 0, 0, 0, 0, 0], [0, 0, 1, 1, 0, 0, 0, 0], 1),
+             ([0, 1, 1, 0, 1, 1, 0, 0], [0, 0, 1, 1, 1, 0, 0, 0], 2),
+             ([0, 0, 1, 1, 1, 0, 0, 0], [0, 1, 1, 0, 1, 1, 0, 0], 2)]
+    for on, off, expected in cases:
+        write_requests(tmp_path / "requests.txt", on, off)
+        assert measure.double_requests(measure.Waveforms(str(tmp_path / "requests.txt"))) == expected
+
+
+def test_release_peak_keeps_sign_in_both_orders(tmp_path):
+    # ack falls between samples 5 and 6, and vd moves two samples later
+    for kicks, expected in (((0.05, -0.08), -0.08), ((-0.08, 0.05), -0.08), ((0.08, -0.05), 0.08)):
+        vd = [0.8] * 8 + [0.8 + kicks[0], 0.8 + kicks[1]] + [0.8] * 38
+        write_requests(tmp_path / "release.txt", [0] * 48, [0] * 48, vd)
+        peak = measure.release_peak(measure.Waveforms(str(tmp_path / "release.txt")))
+        assert peak == pytest.approx(expected)
+
+
+def test_release_peak_needs_a_release(tmp_path):
+    with open(tmp_path / "release.txt", "w") as handle:
+        handle.write("time v(vdd) v(ack) v(vd)\n")
+        for index in range(10):
+            handle.write(f"{index * 1e-6:.10e} {VDD} 0 0.8\n")
+    with pytest.raises(measure.MeasureError):
+        measure.release_peak(measure.Waveforms(str(tmp_path / "release.txt")))
 
 
 def test_latency_known_answer(tmp_path, capsys):

@@ -9,6 +9,8 @@ import sys
 LOGIC_LEVEL = 0.5          # share of vdd at which a digital port is read
 CMP_DEPARTURE_V = 0.1      # comparator output swing that marks its static trip
 ACK_SEEN = 0.1             # share of vdd at which an acknowledge counts as given
+EVENTS_PER_RAMP = 5        # thresholds come from the first events of each ramp
+RELEASE_WINDOW = 30e-6     # time after a reset release searched for the largest vd excursion
 RAMP_SLOPE_TOLERANCE = 1e-3
 
 
@@ -159,8 +161,8 @@ def comparator_departure(waves, name, release, request):
 
 
 def ramp_events(waves, sign):
-    """(release, request, rate, departure) of every request of one sign on a ramp of that sign
-    whose preceding reset release lies on the same ramp."""
+    """(release, request, rate, departure, ramp start) of every request of one sign on a ramp of
+    that sign whose preceding reset release lies on the same ramp."""
     vdd = supply_level(waves)
     request_name = "req_on" if sign > 0 else "req_off"
     comparator = "cmp_on" if sign > 0 else "cmp_off"
@@ -173,17 +175,29 @@ def ramp_events(waves, sign):
         if release is None or segment is None or release < segment[0] or segment[2] * sign <= 0:
             continue
         departure = comparator_departure(waves, comparator, release, request)
-        events.append((release, request, segment[2], departure))
+        events.append((release, request, segment[2], departure, segment[0]))
     return events
 
 
-def thresholds(waves, sign):
-    """Θ of every request of one sign whose preceding reset release lies on the same ramp.
+def first_events(events, count=EVENTS_PER_RAMP):
+    """The first count events of every ramp, so that each run averages the same set."""
+    chosen, taken = [], {}
+    for event in events:
+        ramp_start = event[4]
+        if taken.get(ramp_start, 0) < count:
+            taken[ramp_start] = taken.get(ramp_start, 0) + 1
+            chosen.append(event)
+    return chosen
+
+
+def thresholds(waves, sign, count=EVENTS_PER_RAMP):
+    """Θ of the first count requests of one sign on each ramp whose preceding reset release
+    lies on the same ramp.
 
     Returns (theta at the comparator's static trip, theta at the request, vdd - vd at the static trip).
     """
     static, raw, headroom = [], [], []
-    for release, request, rate, departure in ramp_events(waves, sign):
+    for release, request, rate, departure, _ in first_events(ramp_events(waves, sign), count):
         raw.append(rate * (request - release))
         static.append(rate * (departure - release))
         headroom.append(waves.value_at("vdd", departure) - waves.value_at("vd", departure))
@@ -201,6 +215,63 @@ def wrong_sign_requests(waves):
             if segment is not None and segment[2] * sign < 0:
                 wrong += 1
     return wrong
+
+
+def double_requests(waves):
+    """Times that req_on and req_off become high together, which the request latches must never allow."""
+    level = LOGIC_LEVEL * supply_level(waves)
+    both = [on > level and off > level for on, off in zip(waves["req_on"], waves["req_off"])]
+    return sum(1 for index, high in enumerate(both) if high and (index == 0 or not both[index - 1]))
+
+
+def release_peak(waves, window=RELEASE_WINDOW):
+    """Largest move of vd within window after a reset release, from its level just before, signed."""
+    releases = logic_edges(waves, "ack", supply_level(waves), rising=False)
+    if not releases:
+        raise MeasureError(f"{waves.path}: no reset release")
+    time, vd = waves.time, waves["vd"]
+    peak = 0.0
+    for release in releases:
+        before = waves.value_at("vd", release - 0.2e-6)
+        moves = [value - before for when, value in zip(time, vd) if release <= when <= release + window]
+        moves.append(waves.value_at("vd", release + window) - before)
+        largest = max(moves, key=abs)
+        if abs(largest) > abs(peak):
+            peak = largest
+    return peak
+
+
+def balance_vsg(waves):
+    """Source-gate voltage of the amplifier input at balance, taken in reset just before each release."""
+    releases = logic_edges(waves, "ack", supply_level(waves), rising=False)
+    if not releases:
+        raise MeasureError(f"{waves.path}: no reset release")
+    return mean([waves.value_at("vdd", release - 0.2e-6) - waves.value_at("vr", release - 0.2e-6)
+                 for release in releases])
+
+
+def inversion_coefficient(ratio):
+    """EKV inversion coefficient from gm/I relative to its weak-inversion value."""
+    if not 0 < ratio <= 1.05:
+        raise MeasureError(f"gm/I ratio {ratio:.4g} to weak inversion is out of range")
+    return max(0.0, ((2.0 / ratio - 1.0) ** 2 - 1.0) / 4.0)
+
+
+def on_trip_inversion(waves, count=EVENTS_PER_RAMP):
+    """Inversion coefficient of the ON comparator input at its static trip, worst of the events.
+
+    gm/I in reset, where the input carries a fraction of I_d, stands for weak inversion."""
+    levels = []
+    for release, _, _, departure, _ in first_events(ramp_events(waves, 1), count):
+        def gm_over_id(when):
+            current = abs(waves.value_at("on_input_ids", when))
+            if current <= 0:
+                raise MeasureError(f"{waves.path}: no ON input current at {when:.6g} s")
+            return abs(waves.value_at("on_input_gm", when)) / current
+        levels.append(inversion_coefficient(gm_over_id(departure) / gm_over_id(release - 0.2e-6)))
+    if not levels:
+        raise MeasureError(f"{waves.path}: no ON event for the inversion level")
+    return max(levels)
 
 
 def mean(values):
@@ -237,7 +308,8 @@ def count_in(times, start, end):
 
 
 def handshake_errors(waves, vdd):
-    """Requests never acknowledged or never withdrawn, and an acknowledge still high at the end."""
+    """Requests never acknowledged or never withdrawn, an acknowledge still high at the end,
+    and both requests high at once."""
     errors = 0
     # the pixel reads ack below mid-supply, so its request may fall while ack is
     # still rising: take ack as given where it has risen by a tenth of vdd
@@ -254,7 +326,7 @@ def handshake_errors(waves, vdd):
             errors += 1
     if waves["ack"][-1] > LOGIC_LEVEL * vdd:
         errors += 1
-    return errors
+    return errors + double_requests(waves)
 
 
 def armed_time(waves, vdd):
@@ -287,8 +359,8 @@ def run_threshold(folder):
     results = {}
     for sign, label in ((1, "on"), (-1, "off")):
         static, raw, headroom = thresholds(waves, sign)
-        if len(static) < 5:
-            raise MeasureError(f"{waves.path}: {len(static)} {label.upper()} thresholds, at least 5 needed")
+        if len(static) < EVENTS_PER_RAMP:
+            raise MeasureError(f"{waves.path}: {len(static)} {label.upper()} thresholds, at least {EVENTS_PER_RAMP} needed")
         results[label] = (mean(static), mean(raw), min(headroom), len(static))
     report("theta_on", results["on"][0])
     report("theta_off", results["off"][0])
@@ -296,30 +368,34 @@ def run_threshold(folder):
     report("theta_off_at_request", results["off"][1])
     report("on_thresholds", results["on"][3])
     report("off_thresholds", results["off"][3])
-    report("wrong_sign_requests", wrong_sign_requests(waves))
-    vdd = supply_level(waves)
-    releases = logic_edges(waves, "ack", vdd, rising=False)
-    steps = [waves.value_at("vd", release + 2e-6) - waves.value_at("vd", release - 0.2e-6) for release in releases]
-    if not steps:
-        raise MeasureError(f"{waves.path}: no reset release")
-    report("vd_step_release_mv", 1000 * max(steps, key=abs))
+    wrong, double = wrong_sign_requests(waves), double_requests(waves)
+    report("protocol_errors", wrong + double)
+    report("wrong_sign_requests", wrong)
+    report("double_requests", double)
+    report("vd_release_peak_mv", 1000 * release_peak(waves))
 
 
 def run_drift(folder):
     figures = {}
+    protocol = 0
     for temperature in (0, 27, 70):
         waves = Waveforms(os.path.join(folder, f"drift_{temperature}.txt"))
         on, _, _ = thresholds(waves, 1)
         off, _, headroom = thresholds(waves, -1)
-        if len(on) < 5 or len(off) < 5:
-            raise MeasureError(f"{waves.path}: {len(on)} ON and {len(off)} OFF thresholds, at least 5 each needed")
-        figures[temperature] = (mean(on), mean(off), min(headroom))
+        if len(on) < EVENTS_PER_RAMP or len(off) < EVENTS_PER_RAMP:
+            raise MeasureError(f"{waves.path}: {len(on)} ON and {len(off)} OFF thresholds, "
+                               f"at least {EVENTS_PER_RAMP} each needed")
+        figures[temperature] = (mean(on), mean(off), min(headroom), balance_vsg(waves), on_trip_inversion(waves))
+        protocol += wrong_sign_requests(waves) + double_requests(waves)
     report("theta_on_drift_pct", worst_drift_pct(figures[27][0], [figures[0][0], figures[70][0]]))
     report("theta_off_drift_pct", worst_drift_pct(figures[27][1], [figures[0][1], figures[70][1]]))
-    for temperature, (on, off, headroom) in figures.items():
+    report("protocol_errors", protocol)
+    for temperature, (on, off, headroom, vsg, inversion) in figures.items():
         report(f"theta_on_{temperature}c", on)
         report(f"theta_off_{temperature}c", off)
+        report(f"vsg_balance_{temperature}c_mv", 1000 * vsg)
         report(f"vsd_off_trip_{temperature}c_mv", 1000 * headroom)
+        report(f"on_trip_ic_{temperature}c", inversion)
 
 
 def run_latency(folder):
@@ -327,9 +403,11 @@ def run_latency(folder):
     vdd = supply_level(waves)
     step = light_step_time(waves, armed_time(waves, vdd))
     report("latency_us", 1e6 * latency(waves, step))
+    off = logic_edges(waves, "req_off", vdd, rising=True)
+    report("protocol_errors", len(off) + double_requests(waves))
 
 
-def run_wakeup(folder, latency_limit=1e-3):
+def run_wakeup(folder, latency_limit=300e-6):
     waves = Waveforms(os.path.join(folder, "wakeup.txt"))
     vdd = supply_level(waves)
     enable = enable_time(waves, vdd)
@@ -344,6 +422,8 @@ def run_wakeup(folder, latency_limit=1e-3):
         stepped = Waveforms(path)
         armed = armed_time(stepped, vdd)
         step = light_step_time(stepped, armed)
+        if stepped.time[-1] < step + latency_limit - 1e-6:
+            raise MeasureError(f"{path}: ends before {1e6 * latency_limit:.0f} us after the light step")
         wanted = [edge for edge in logic_edges(stepped, request_name, vdd, rising=True)
                   if step <= edge <= step + latency_limit]
         other = "req_on" if sign < 0 else "req_off"
@@ -411,7 +491,7 @@ def slope(time, values, start, end):
 def trip_steps(waves, sign):
     """Move of vd from 2 us after each reset release to the comparator's static trip, one sign."""
     return [waves.value_at("vd", departure) - waves.value_at("vd", release + 2e-6)
-            for release, _, _, departure in ramp_events(waves, sign)]
+            for release, _, _, departure, _ in ramp_events(waves, sign)]
 
 
 def run_leak(folder, guard=1e-3):
