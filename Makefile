@@ -8,6 +8,7 @@ CORNER ?= tt
 all: sequencer
 
 include mk/sequencer.mk
+include mk/checks.mk
 
 sequencer: build/rtl/wake_sequencer.sp
 

@@ -1,0 +1,28 @@
+OPENVAF ?= openvaf
+CAPPED_DIR ?= build/psp103_capped
+CHECK_DIR ?= build/checks
+CHECK_CONFIG ?= signoff/event_channel.toml
+BENCHES ?= stability
+CORNERS ?= tt
+MODEL ?= capped
+
+.PHONY: capped-model capped-check numerics
+
+# psp103 and psp103_nqs compiled from the kit's verilog-a with the gate-channel
+# factor capped, and a kit tree of links that carries them in place of the kit's
+capped-model: $(CAPPED_DIR)/psp103.osdi
+
+$(CAPPED_DIR)/psp103.osdi: tools/psp103/gate_channel_cap.patch tools/psp103/build.sh
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+	OPENVAF=$(OPENVAF) tools/psp103/build.sh $(CAPPED_DIR)
+
+# BENCHES at CORNERS outside sign-off, MODEL = capped, kit or both (side by side),
+# figures printed and kept in $(CHECK_DIR)/$(MODEL).txt
+capped-check: sequencer capped-model
+	$(PYTHON) tools/bench_checks.py --config $(CHECK_CONFIG) --build $(CHECK_DIR) --benches "$(BENCHES)" \
+	  models --model $(MODEL) --capped $(CAPPED_DIR) --corners "$(CORNERS)"
+
+# BENCHES at tt with the CI settings and with reltol, abstol and chgtol ten times
+# tighter and the deck's step defaults halved, compared in $(CHECK_DIR)/numerics.txt
+numerics: sequencer
+	$(PYTHON) tools/bench_checks.py --config $(CHECK_CONFIG) --build $(CHECK_DIR) --benches "$(BENCHES)" numerics
