@@ -3,7 +3,7 @@ drift: threshold ramps at 0, 27 and 70 C
 .param arbiter_delay=100n
 
 vsupply vdd 0 {vdd}
-vlight lnip 0 pwl(0 -1.1 200u -1.1 2.4m 1.1 4.6m -1.1)
+vlight lnip 0 pwl(0 -1.2 200u -1.2 2.6m 1.2 5.2m -1.4)
 
 .control
 if $?event_step = 0
@@ -15,7 +15,7 @@ option numdgt=10
 foreach celsius 0 27 70
   option temp=$celsius
   save lnip vdd hold req_on req_off ack xpix.vd xpix.vr xpix.cmp_on xpix.cmp_off @n.xpix.xcon.xin.nsg13_lv_pmos[ids] @n.xpix.xcon.xin.nsg13_lv_pmos[gm]
-  tran 0.1u 4.6m 0 $event_step
+  tran 0.1u 5.2m 0 $event_step
   let armed = v(vdd) - v(hold)
   let vd = v(xpix.vd)
   let vr = v(xpix.vr)

@@ -10,6 +10,9 @@ if $?event_step = 0
   set event_step = 100n
 end
 save lnip vdd hold req_on req_off ack
+
+* the run ends at the first request, which is high at 0.95 V for any vdd of the range
+stop when v(req_on) > 0.95
 tran 0.1u 1.4m 0 $event_step
 let armed = v(vdd) - v(hold)
 set wr_singlescale

@@ -17,28 +17,37 @@ set wr_vecnames
 option numdgt=10
 
 * constant light
-* the drift is slow and no event is expected, so steps may be twice the quiet limit
+* no event is expected, so steps may be twice the quiet limit. a comparator that
+* leaves its rest level after armed ends the run before its output edge, because
+* such an edge needs event steps
 let drift_step = 2 * $quiet_step
-save lnip vdd hold req_on req_off xpix.vd
+save lnip vdd hold req_on req_off xpix.vd xpix.cmp_on xpix.cmp_off
+stop when time > 200u when v(xpix.cmp_on) > 0.3
+stop when time > 200u when v(xpix.cmp_off) < 0.75
 tran 2u 20m 0 $&drift_step
-let armed = v(vdd) - v(hold)
-let vd = v(xpix.vd)
-wrdata leak_drift.txt v(lnip) v(vdd) armed v(req_on) v(req_off) vd
-meas tran vd_early find v(xpix.vd) at=5m
-meas tran vd_late find v(xpix.vd) at=19m
-
-* ramp toward the drift, where a rising vd is an off event
-if vd_late > vd_early
-  alterparam ramp_span = -1.2
-end
-alterparam ramp_at = 200u
-reset
-save lnip vdd hold req_on req_off ack xpix.vd xpix.cmp_on xpix.cmp_off
-tran 0.1u 1.5m 0 $event_step
 let armed = v(vdd) - v(hold)
 let vd = v(xpix.vd)
 let cmp_on = v(xpix.cmp_on)
 let cmp_off = v(xpix.cmp_off)
-wrdata leak_trip.txt v(lnip) v(vdd) armed v(req_on) v(req_off) v(ack) vd cmp_on cmp_off
+wrdata leak_drift.txt v(lnip) v(vdd) armed v(req_on) v(req_off) vd cmp_on cmp_off
+let drift_end = time[length(time) - 1]
+let vd_end = vd[length(time) - 1]
+meas tran vd_armed find v(xpix.vd) at=180u
+
+* ramp toward the drift for the trip step, where a rising vd is an off event
+if vd_end > vd_armed
+  alterparam ramp_span = -1.2
+end
+if drift_end > 19.9m
+  alterparam ramp_at = 200u
+  reset
+  save lnip vdd hold req_on req_off ack xpix.vd xpix.cmp_on xpix.cmp_off
+  tran 0.1u 1.5m 0 $event_step
+  let armed = v(vdd) - v(hold)
+  let vd = v(xpix.vd)
+  let cmp_on = v(xpix.cmp_on)
+  let cmp_off = v(xpix.cmp_off)
+  wrdata leak_trip.txt v(lnip) v(vdd) armed v(req_on) v(req_off) v(ack) vd cmp_on cmp_off
+end
 .endc
 .end

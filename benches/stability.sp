@@ -3,17 +3,10 @@ Pixel loop stability
 
 vdd vdd 0 {vdd}
 
-* bias references, stand-in for bias_gen
-Xref_pr vb_pr vb_pr vdd vdd sg13_lv_pmos w=1u l=2u
-Bref_pr vb_pr 0 i=1n*(temper+273.15)/300.15
-Xref_sf vb_sf vb_sf 0 pixel_sink
-Bref_sf vdd vb_sf i=2n*(temper+273.15)/300.15
-Xref_d vb_d vb_d 0 pixel_sink
-Bref_d vdd vb_d i=2n*(temper+273.15)/300.15
-Xref_on vb_on vb_on 0 pixel_sink
-Bref_on vdd vb_on i=16n*(temper+273.15)/300.15
-Xref_off vb_off vb_off 0 pixel_sink
-Bref_off vdd vb_off i=0.25n*(temper+273.15)/300.15
+* bias generator, enabled
+vbias_en bias_en 0 {vdd}
+vboost boost 0 0
+xbias vdd 0 bias_en boost vb_pr vb_sf vb_d vb_on vb_off bias_gen
 
 * photoreceptor loop, opened at the gate of the feedback device
 vp_light p_lnip 0 0
@@ -53,11 +46,17 @@ set num_threads=1
 let pm_worst = 1000
 let pr_fail = 0
 let diff_fail = 0
+let bias_fail = 0
+let master_mv = 1000
 
 * photoreceptor at 100 pA, then at 1 nA
 foreach light -2.302585 0
   alter vp_light dc = $light
   op
+  let master_now = 1000*(v(xbias.rm_top) - v(xbias.rm_bot))
+  if master_now < master_mv
+    let master_mv = master_now
+  end
   if v(p_pd) < 0.03 | v(p_vd) > v(vdd) - 0.15
     let pr_fail = 1
   end
@@ -91,6 +90,10 @@ end
 
 * differencing amplifier
 op
+let master_now = 1000*(v(xbias.rm_top) - v(xbias.rm_bot))
+if master_now < master_mv
+  let master_mv = master_now
+end
 if v(d_pd) < 0.03 | v(d_vd) > v(vdd) - 0.15
   let diff_fail = 1
 end
@@ -119,6 +122,17 @@ if diff_fail = 0
 end
 
 * a failed run prints a word, never a number
+* about 56 mV across the master resistor when it runs, none when it rests at zero
+if master_mv < 30
+  let bias_fail = 1
+end
+if bias_fail > 0
+  echo "master_mv = failed, the bias generator rests at zero current"
+  let pr_fail = 1
+  let diff_fail = 1
+else
+  echo "master_mv = $&master_mv"
+end
 if pr_fail > 0
   echo "pr_phase_margin_deg = failed, bad operating point or no unity-gain crossing"
 else

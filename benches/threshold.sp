@@ -3,14 +3,14 @@ threshold: exponential light ramps of +-1000/s through 1 nA
 .param arbiter_delay=100n
 
 vsupply vdd 0 {vdd}
-vlight lnip 0 pwl(0 -1.1 200u -1.1 2.4m 1.1 4.6m -1.1)
+vlight lnip 0 pwl(0 -1.2 200u -1.2 2.6m 1.2 5.2m -1.4)
 
 .control
 if $?event_step = 0
   set event_step = 100n
 end
 save lnip vdd hold req_on req_off ack xpix.vd xpix.cmp_on xpix.cmp_off
-tran 0.1u 4.6m 0 $event_step
+tran 0.1u 5.2m 0 $event_step
 let armed = v(vdd) - v(hold)
 let vd = v(xpix.vd)
 let cmp_on = v(xpix.cmp_on)

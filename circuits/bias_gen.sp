@@ -20,11 +20,8 @@ xn4 n3 g s s sg13_lv_nmos w={w} l=0.13u
 .ends bias_gen_ref
 
 .subckt bias_gen_clamp d g s b
-* four narrow devices in series keep the off leakage near 1 percent of i_off
 xn1 d g n1 b sg13_lv_nmos w=0.15u l=0.13u
-xn2 n1 g n2 b sg13_lv_nmos w=0.15u l=0.13u
-xn3 n2 g n3 b sg13_lv_nmos w=0.15u l=0.13u
-xn4 n3 g s b sg13_lv_nmos w=0.15u l=0.13u
+xn2 n1 g s b sg13_lv_nmos w=0.15u l=0.13u
 .ends bias_gen_clamp
 
 .subckt bias_gen vdd vss bias_en boost vb_pr vb_sf vb_d vb_on vb_off
@@ -32,6 +29,8 @@ xn4 n3 g s b sg13_lv_nmos w=0.15u l=0.13u
 * control inverters
 xen_n en_b bias_en vss vss sg13_lv_nmos w=0.3u l=0.13u ; minimum logic device
 xen_p en_b bias_en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; twice the nmos width for a centred trip point
+xreturn_n clamp_return en_b vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size, off while enabled
+xreturn_p clamp_return en_b vdd vdd sg13_lv_pmos w=0.15u l=1u ; long, so it leaks little in power-down
 xboost_n boost_b boost vss vss sg13_lv_nmos w=0.3u l=0.13u ; minimum logic device
 xboost_p boost_b boost vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; twice the nmos width for a centred trip point
 
@@ -46,13 +45,15 @@ xhead rm_top en_b vdd vdd sg13_lv_pmos w=4u l=0.5u ; about 2 kilohm on, 0.13 per
 xrm rm_top rm_bot vss rppd w=0.5u l=128.5u b=21 ; 1.05 x u_t ln 8 over 1.44 megohm gives 39 na
 
 * start-up
-* the start node is held low in power-down, so every enable kicks the master.
-* once the master runs, the sense copy holds it at vdd and the branch carries
-* no current.
+* start compares a copy of the master with the off current of a long nmos.
+* a running master holds it at vdd. a stopped one lets it fall, and the kick
+* then feeds the master diode until the copy wins again. the margin is about
+* five both ways at the worst corner (running at ff_hot, stopped at ss_cold).
 xkick_en kick_src en_b vdd vdd sg13_lv_pmos w=0.15u l=2u ; long, so the kick path leaks little in power-down
-xkick vgn start kick_src vdd sg13_lv_pmos w=0.3u l=1u ; about 2 ua kick into the master diode
-xsense start vgp vdd vdd sg13_lv_pmos w=0.5u l=2u ; 1/28 of the master, only fights leakage
-xstart_clamp start en_b vss vss sg13_lv_nmos w=0.3u l=0.13u ; minimum length for low leakage
+xkick vgn start kick_src vdd sg13_lv_pmos w=0.3u l=1u ; 1 to 3 ua kick into the master diode
+xsense start vgp vdd vdd sg13_lv_pmos w=0.35u l=0.5u ; 3.4 na at tt, 7 na at ff_hot against 1.4 na of reference
+xstart_ref start vss vss vss sg13_lv_nmos w=0.15u l=10u ; reference, 20 pa at tt, ten times the sense leakage
+xstart_clamp start en_b vss vss sg13_lv_nmos w=0.15u l=0.13u ; small, because its gate leaks in power-down
 
 * splitter
 * three units from vdd feed split_x, and 81 identical units share that current.
@@ -83,14 +84,18 @@ xref_on vb_on vb_on vss bias_gen_ref w=6u ; same stack as the pixel sink, 3.1 um
 xref_off vb_off vb_off vss bias_gen_ref ; same stack as the pixel sink
 
 * power-down clamps
+* the line clamps return to clamp_return rather than vss. it sits at vdd while
+* enabled, so their gates sit below the lines and they leak at most 12 pa at
+* ff_hot. it is en_b inverted and rises only after the gates have fallen,
+* because a return that rose with bias_en would kick the lines up by 0.3 v.
 xclamp_gp vgp bias_en vdd vdd sg13_lv_pmos w=0.15u l=2u ; long, because a short pmos leaks 0.5 na at ff and 70 c
 xclamp_gn vgn en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ; minimum length for low leakage
 xclamp_prg pr_gate en_b vss vss sg13_lv_nmos w=0.3u l=0.13u ; minimum length for low leakage
 xclamp_pr vb_pr bias_en vdd vdd sg13_lv_pmos w=0.15u l=2u ; long, because its leakage lands on vb_pr
-xclamp_on vb_on en_b vss vss bias_gen_clamp
-xclamp_d vb_d en_b vss vss bias_gen_clamp
-xclamp_sf vb_sf en_b vss vss bias_gen_clamp
-xclamp_off vb_off en_b vss vss bias_gen_clamp
+xclamp_on vb_on en_b clamp_return vss sg13_lv_nmos w=0.15u l=0.13u ; 16 na line, one device is enough
+xclamp_sf vb_sf en_b clamp_return vss sg13_lv_nmos w=0.15u l=0.13u ; 4 pa at ff_hot
+xclamp_d vb_d en_b clamp_return vss bias_gen_clamp ; 11 pa at ff_hot, where vb_d is lowest
+xclamp_off vb_off en_b clamp_return vss bias_gen_clamp ; 9 pa at ff_hot, where vb_off is lowest
 
 * wire estimates
 cw_pr vb_pr vss 30f
@@ -102,6 +107,7 @@ cw_gp vgp vss 10f
 cw_gn vgn vss 5f
 cw_prg pr_gate vss 5f
 cw_en en_b vss 5f
+cw_return clamp_return vss 2f
 cw_boost boost_b vss 3f
 cw_tap boost_tap vss 3f
 

@@ -5,8 +5,10 @@ CHECK_CONFIG ?= signoff/event_channel.toml
 BENCHES ?= stability
 CORNERS ?= tt
 MODEL ?= capped
+SAMPLES ?= 0
+STEPS ?= 80n 100n 125n
 
-.PHONY: capped-model capped-check numerics
+.PHONY: capped-model capped-check numerics step-limits
 
 # psp103 and psp103_nqs compiled from the kit's verilog-a with the gate-channel
 # factor capped, and a kit tree of links that carries them in place of the kit's
@@ -17,10 +19,17 @@ $(CAPPED_DIR)/psp103.osdi: tools/psp103/gate_channel_cap.patch tools/psp103/buil
 	OPENVAF=$(OPENVAF) tools/psp103/build.sh $(CAPPED_DIR)
 
 # BENCHES at CORNERS outside sign-off, MODEL = capped, kit or both (side by side),
-# figures printed and kept in $(CHECK_DIR)/$(MODEL).txt
+# SAMPLES mismatch samples where a row asks for them, figures printed and kept in
+# $(CHECK_DIR)/$(MODEL).txt
 capped-check: sequencer capped-model
 	$(PYTHON) tools/bench_checks.py --config $(CHECK_CONFIG) --build $(CHECK_DIR) --benches "$(BENCHES)" \
-	  models --model $(MODEL) --capped $(CAPPED_DIR) --corners "$(CORNERS)"
+	  models --model $(MODEL) --capped $(CAPPED_DIR) --corners "$(CORNERS)" --samples $(SAMPLES)
+
+# BENCHES at CORNERS with event_step set to each of STEPS, on MODEL = kit or capped,
+# kept in $(CHECK_DIR)/steps.$(MODEL).txt
+step-limits: sequencer capped-model
+	$(PYTHON) tools/bench_checks.py --config $(CHECK_CONFIG) --build $(CHECK_DIR) --benches "$(BENCHES)" \
+	  steps --model $(MODEL) --capped $(CAPPED_DIR) --corners "$(CORNERS)" --values "$(STEPS)"
 
 # BENCHES at tt with the CI settings and with reltol, abstol and chgtol ten times
 # tighter and the deck's step defaults halved, compared in $(CHECK_DIR)/numerics.txt

@@ -335,28 +335,69 @@ def test_settle_time_fails_without_settling():
         measure.settle_time(time, values, 0.0, 9e-6)
 
 
+def startup_file(folder, first, second, dip_settle, dip_at=1000):
+    """Supply ramp, enables at 100 us and 700 us and a 12 us dip to half of vdd, times in whole microseconds."""
+    rows = []
+    for us in range(1300):
+        vdd = VDD * min(1.0, us / 10)
+        if dip_at is not None and dip_at <= us < dip_at + 12:
+            vdd = VDD / 2
+        if us < 100:
+            en, master = 0.0, 0.0
+        elif us < 500:
+            en, master = VDD, (1.0 if us >= 100 + first else 0.5)
+        elif us < 700:
+            en, master = 0.0, 0.0
+        elif dip_at is None or us < dip_at:
+            en, master = VDD, (1.0 if us >= 700 + second else 0.5)
+        else:
+            en, master = VDD, (1.0 if us >= dip_at + 12 + dip_settle else 0.3)
+        rows.append((us * 1e-6, vdd, en, master))
+    folder.mkdir()
+    with open(folder / "startup.txt", "w") as handle:
+        handle.write("time v(vdd) v(en) master\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
+    return str(folder)
+
+
 def test_startup_takes_the_slower_enable_in_both_orders(tmp_path, capsys):
-    for first, second, name in ((20e-6, 40e-6, "a"), (40e-6, 20e-6, "b")):
-        folder = tmp_path / name
-        folder.mkdir()
-        rows = []
-        for index in range(1200):
-            time = index * 1e-6
-            if time < 100e-6:
-                en, master = 0.0, 0.0
-            elif time < 500e-6:
-                en, master = VDD, (1.0 if time >= 100e-6 + first else 0.5)
-            elif time < 700e-6:
-                en, master = 0.0, 0.0
-            else:
-                en, master = VDD, (1.0 if time >= 700e-6 + second else 0.5)
-            rows.append((time, VDD, en, master))
-        with open(folder / "startup.txt", "w") as handle:
-            handle.write("time v(vdd) v(en) master\n")
-            for row in rows:
-                handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
-        measure.run_startup(str(folder))
-        assert figures(capsys)["settle_us"] == pytest.approx(40.0, abs=1.5)
+    for first, second, name in ((20, 40, "a"), (40, 20, "b")):
+        measure.run_startup(startup_file(tmp_path / name, first, second, dip_settle=10))
+        result = figures(capsys)
+        assert result["settle_us"] == pytest.approx(40.0, abs=1.5)
+        assert result["settle_dip_us"] == pytest.approx(9.2, abs=0.5)
+
+
+def test_startup_settle_after_dip(tmp_path, capsys):
+    # vdd is back at 90 percent at 1011.8 us and the master last lies outside 1 percent at 1071 us
+    measure.run_startup(startup_file(tmp_path / "dip", 20, 30, dip_settle=60))
+    result = figures(capsys)
+    assert result["settle_dip_us"] == pytest.approx(59.2, abs=0.5)
+    assert result["settle_us"] == pytest.approx(59.2, abs=0.5)
+    assert result["settle_2_us"] == pytest.approx(29.5, abs=0.5)
+
+
+def test_startup_without_dip_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="no supply dip"):
+        measure.run_startup(startup_file(tmp_path / "flat", 20, 30, dip_settle=0, dip_at=None))
+
+
+def test_startup_dip_without_recovery_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="does not recover"):
+        measure.run_startup(startup_file(tmp_path / "late", 20, 30, dip_settle=0, dip_at=1295))
+
+
+def test_startup_garbled_file_fails(tmp_path):
+    folder = startup_file(tmp_path / "garbled", 20, 30, dip_settle=10)
+    path = os.path.join(folder, "startup.txt")
+    with open(path) as handle:
+        lines = handle.readlines()
+    lines[1005] = lines[1005].replace("e-", "x-", 1)
+    with open(path, "w") as handle:
+        handle.writelines(lines)
+    with pytest.raises(measure.MeasureError, match="not a number"):
+        measure.run_startup(folder)
 
 
 def test_slope_sign_and_size():
@@ -449,13 +490,7 @@ def test_wakeup_counts_spurious_and_missing_events(tmp_path, capsys):
 
 def test_leak_rate_known_answer(tmp_path, capsys):
     # vd falls 10 mV/s after armed, and every ON trip is a 100 mV fall: 0.1 Hz
-    with open(tmp_path / "leak_drift.txt", "w") as handle:
-        handle.write("time v(lnip) v(vdd) v(en) v(armed) v(req_on) v(req_off) vd\n")
-        for index in range(2000):
-            time = index * 1e-5
-            armed = VDD if time >= 1e-3 else 0.0
-            row = (time, 0.0, VDD, VDD, armed, 0.0, 0.0, 0.8 - 0.01 * time)
-            handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
+    leak_drift_file(tmp_path, lambda time: VDD)
     with open(tmp_path / "leak_trip.txt", "w") as handle:
         handle.write("time v(lnip) v(vdd) v(en) v(armed) v(req_on) v(req_off) v(ack) vd cmp_on cmp_off\n")
         release = 0.4e-3
@@ -484,6 +519,31 @@ def test_leak_rate_known_answer(tmp_path, capsys):
     assert result["vd_drift_mv_per_s"] == pytest.approx(-10.0, rel=0.02)
     assert result["trip_step_mv"] == pytest.approx(-100.0, rel=0.1)
     assert result["leak_rate_hz"] == pytest.approx(0.1, rel=0.1)
+
+
+def leak_drift_file(tmp_path, cmp_off):
+    with open(tmp_path / "leak_drift.txt", "w") as handle:
+        handle.write("time v(lnip) v(vdd) v(en) v(armed) v(req_on) v(req_off) vd cmp_on cmp_off\n")
+        for index in range(2000):
+            time = index * 1e-5
+            armed = VDD if time >= 1e-3 else 0.0
+            row = (time, 0.0, VDD, VDD, armed, 0.0, 0.0, 0.8 - 0.01 * time, 0.0, cmp_off(time))
+            handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
+
+
+def test_leak_rate_from_an_early_trip(tmp_path, capsys):
+    # armed at 1 ms, cmp_off leaves its rest level 5 ms later: 200 Hz
+    leak_drift_file(tmp_path, lambda time: VDD if time < 6e-3 else 0.5)
+    measure.run_leak(str(tmp_path))
+    result = figures(capsys)
+    assert result["leak_rate_hz"] == pytest.approx(200.0, rel=0.01)
+    assert result["leak_trip_ms"] == pytest.approx(5.0, rel=0.01)
+
+
+def test_leak_without_trip_needs_the_trip_run(tmp_path):
+    leak_drift_file(tmp_path, lambda time: VDD)
+    with pytest.raises(measure.MeasureError):
+        measure.run_leak(str(tmp_path))
 
 
 def test_handshake_request_falling_on_the_ack_edge_passes(tmp_path):

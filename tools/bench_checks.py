@@ -21,10 +21,11 @@ PARALLEL_RUNS = 2
 
 
 class Run:
-    def __init__(self, label, config, bench, corner, out, kit=None):
+    def __init__(self, label, config, bench, corner, out, kit=None, samples=0):
         self.label, self.config, self.bench, self.corner = label, config, bench, corner
-        self.out, self.kit = Path(out), kit
+        self.out, self.kit, self.samples = Path(out), kit, samples
         self.figures, self.status, self.cpu, self.model = {}, "not run", 0.0, "?"
+        self.rows = []
 
     def start(self):
         environment = dict(os.environ)
@@ -32,7 +33,8 @@ class Run:
             environment["PDK_ROOT"] = str(self.kit)
         self.out.parent.mkdir(parents=True, exist_ok=True)
         self.console = self.out.parent / f"{self.out.name}.signoff.log"
-        command = ["signoff", "sim", str(self.config), self.bench, "--corner", self.corner, "--samples", "0", "-j", "1", "--out", str(self.out)]
+        command = ["signoff", "sim", str(self.config), self.bench, "--corner", self.corner,
+                   "--samples", str(self.samples), "-j", "4" if self.samples else "1", "--out", str(self.out)]
         with open(self.console, "w") as log:
             self.process = subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT, env=environment)
 
@@ -48,7 +50,9 @@ class Run:
             self.figures[name if count == 1 else f"{name}#{count}"] = float(value)
         self.model = loaded_psp103(self.out / "spice" / ".spiceinit")
         heading = f"{self.bench} {self.corner}: "
-        said = [line[len(heading):] for line in self.console.read_text().splitlines() if line.startswith(heading)]
+        console = self.console.read_text().splitlines()
+        said = [line[len(heading):] for line in console if line.startswith(heading)]
+        self.rows = [line for line in console if line.startswith("row ")]
         stop = STOP.search(text)
         if stop:
             self.status = f"stopped at {stop[1]} s (timestep too small)"
@@ -62,6 +66,8 @@ class Run:
     def text(self):
         lines = [f"{self.bench} {self.corner} {self.label}: {self.status}, {self.cpu:.1f} s CPU, psp103 from {self.model}"]
         lines += [f"    {name} = {value:.6g}" for name, value in self.figures.items()]
+        if self.samples:
+            lines += [f"    {row}" for row in self.rows]
         return "\n".join(lines)
 
 
@@ -126,7 +132,8 @@ def write_results(path, blocks):
 def models(arguments):
     kits = {"kit": None, "capped": Path(arguments.capped, "pdk").resolve()}
     labels = ["kit", "capped"] if arguments.model == "both" else [arguments.model]
-    runs = [Run(label, arguments.config, bench, corner, Path(arguments.build, label, f"{bench}.{corner}"), kits[label])
+    runs = [Run(label, arguments.config, bench, corner, Path(arguments.build, label, f"{bench}.{corner}"), kits[label],
+                arguments.samples)
             for bench in arguments.benches.split() for corner in arguments.corners.split() for label in labels]
     run_all(runs)
 
@@ -151,24 +158,27 @@ def tightened(options):
     return " ".join(name if value is None else f"{name}={value}" for name, value in words.items())
 
 
-def numerics_config(config, bench, path):
-    """The configuration with ten times tighter tolerances and the bench's own step defaults halved."""
+def variant_config(config, bench, path, tighten=False, step_scale=1.0, steps=None):
+    """The configuration with tolerances ten times tighter if asked, and the bench's step
+    variables scaled from the deck's defaults or set to the values given."""
     text = Path(config).read_text()
     settings = tomllib.loads(text)
     spice = dict(settings.get("spice", {}))
     deck = next(entry["deck"] for entry in settings.get("bench", []) if entry["name"] == bench)
-    steps = dict(STEP_DEFAULT.findall(Path(deck).read_text()))
+    defaults = dict(STEP_DEFAULT.findall(Path(deck).read_text()))
     init = []
     for line in map(str, spice.get("init", [])):
         given = STEP_GIVEN.fullmatch(line.strip())
         if given:
-            steps[given[1]] = given[2]
+            defaults[given[1]] = given[2]
         else:
             init.append(line)
-    steps = {name: spice_number(value) / 2 for name, value in steps.items()}
+    values = {name: spice_number(value) * step_scale for name, value in defaults.items()}
+    values.update({name: spice_number(value) for name, value in (steps or {}).items() if name in defaults})
 
-    spice["options"] = tightened(spice.get("options", ""))
-    spice["init"] = init + [f"set {name} = {value:g}" for name, value in steps.items()]
+    if tighten:
+        spice["options"] = tightened(spice.get("options", ""))
+    spice["init"] = init + [f"set {name} = {value:g}" for name, value in values.items()]
     section = "[spice]\n" + "".join(f"{key} = {json.dumps(value)}\n" for key, value in spice.items()) + "\n"
     if re.search(r"(?m)^\[spice\]", text):
         text = re.sub(r"(?ms)^\[spice\]\n.*?(?=^\[|\Z)", lambda _: section, text, count=1)
@@ -176,7 +186,7 @@ def numerics_config(config, bench, path):
         text += "\n" + section
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
-    return spice["options"], steps
+    return spice.get("options", ""), values
 
 
 def numerics(arguments):
@@ -184,7 +194,7 @@ def numerics(arguments):
     runs = []
     for bench in arguments.benches.split():
         config = root / f"{bench}.toml"
-        options, steps = numerics_config(arguments.config, bench, config)
+        options, steps = variant_config(arguments.config, bench, config, tighten=True, step_scale=0.5)
         halved = ", ".join(f"{name} {value:g}" for name, value in steps.items()) or "none, the deck sets no step variables"
         print(f"{bench}: options {options}; halved steps: {halved}")
         runs += [Run("ci", arguments.config, bench, "tt", root / "ci" / bench),
@@ -194,6 +204,22 @@ def numerics(arguments):
     blocks = [run.text() for run in runs] + [table(runs[index], runs[index + 1]) for index in range(0, len(runs), 2)]
     print("\n" + "\n\n".join(blocks[len(runs):]))
     write_results(Path(arguments.build, "numerics.txt"), blocks)
+    return 0
+
+
+def step_limits(arguments):
+    """BENCHES at CORNERS with each event step of the list, on the kit's or the capped binary."""
+    kit = None if arguments.model == "kit" else Path(arguments.capped, "pdk").resolve()
+    root = Path(arguments.build, "steps", arguments.model)
+    runs = []
+    for bench in arguments.benches.split():
+        for value in arguments.values.split():
+            config = root / f"{bench}.{value}.toml"
+            variant_config(arguments.config, bench, config, steps={"event_step": value})
+            runs += [Run(f"{arguments.model} {value}", config, bench, corner, root / value / f"{bench}.{corner}", kit)
+                     for corner in arguments.corners.split()]
+    run_all(runs)
+    write_results(Path(arguments.build, f"steps.{arguments.model}.txt"), [run.text() for run in runs])
     return 0
 
 
@@ -207,9 +233,15 @@ def main(argv=None):
     capped.add_argument("--model", choices=["capped", "kit", "both"], default="capped")
     capped.add_argument("--capped", default="build/psp103_capped")
     capped.add_argument("--corners", default="tt")
+    capped.add_argument("--samples", type=int, default=0)
     commands.add_parser("numerics")
+    limits = commands.add_parser("steps")
+    limits.add_argument("--model", choices=["capped", "kit"], default="kit")
+    limits.add_argument("--capped", default="build/psp103_capped")
+    limits.add_argument("--corners", default="tt")
+    limits.add_argument("--values", default="80n 100n 125n")
     arguments = parser.parse_args(argv)
-    return {"models": models, "numerics": numerics}[arguments.command](arguments)
+    return {"models": models, "numerics": numerics, "steps": step_limits}[arguments.command](arguments)
 
 
 if __name__ == "__main__":

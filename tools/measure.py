@@ -9,8 +9,11 @@ import sys
 LOGIC_LEVEL = 0.5          # share of vdd at which a digital port is read
 CMP_DEPARTURE_V = 0.1      # comparator output swing that marks its static trip
 ACK_SEEN = 0.1             # share of vdd at which an acknowledge counts as given
+DIP_LEVEL = 0.9            # share of vdd below which the supply counts as dipped
 EVENTS_PER_RAMP = 5        # thresholds come from the first events of each ramp
 RELEASE_WINDOW = 30e-6     # time after a reset release searched for the largest vd excursion
+LEAK_TRIP_ON = 0.3         # cmp_on level, in volts, at which the leak bench ends its drift run
+LEAK_TRIP_OFF = 0.75       # cmp_off level, in volts, likewise
 RAMP_SLOPE_TOLERANCE = 1e-3
 
 
@@ -494,23 +497,49 @@ def trip_steps(waves, sign):
             for release, _, _, departure, _ in ramp_events(waves, sign)]
 
 
+def leak_trip_time(waves, after):
+    """First time after the given one at which a comparator leaves its rest level, as the
+    leak bench's stop conditions see it, or None."""
+    times = [edge for name, level, rising in (("cmp_on", LEAK_TRIP_ON, True), ("cmp_off", LEAK_TRIP_OFF, False))
+             for edge in crossings(waves.time, waves[name], level, rising) if edge > after]
+    return min(times) if times else None
+
+
 def run_leak(folder, guard=1e-3):
     drift_waves = Waveforms(os.path.join(folder, "leak_drift.txt"))
-    trip_waves = Waveforms(os.path.join(folder, "leak_trip.txt"))
     vdd = supply_level(drift_waves)
     armed = armed_time(drift_waves, vdd)
+    trip = leak_trip_time(drift_waves, armed)
+    if trip is not None:
+        report("leak_rate_hz", 1.0 / (trip - armed))
+        report("leak_trip_ms", 1e3 * (trip - armed))
+        return
+    trip_waves = Waveforms(os.path.join(folder, "leak_trip.txt"))
     start, end = armed + guard, drift_waves.time[-1]
-    requests = [edge for name in ("req_on", "req_off") for edge in logic_edges(drift_waves, name, vdd, rising=True)]
-    early = count_in(requests, armed, end + 1)
     drift = slope(drift_waves.time, drift_waves["vd"], start, end)
     steps = trip_steps(trip_waves, 1 if drift < 0 else -1)
     if not steps:
         raise MeasureError(f"{trip_waves.path}: no trip step of the sign that the drift approaches")
     step = mean(steps)
-    rate = early / (end - armed) if early else abs(drift / step)
-    report("leak_rate_hz", rate)
+    report("leak_rate_hz", abs(drift / step))
     report("vd_drift_mv_per_s", 1000 * drift)
     report("trip_step_mv", 1000 * step)
+
+
+def supply_dips(waves, vdd):
+    """Intervals in which vdd falls below DIP_LEVEL of its level after the ramp, as (start, end)."""
+    level = DIP_LEVEL * vdd
+    rises = crossings(waves.time, waves["vdd"], level, rising=True)
+    if waves["vdd"][0] >= level:
+        rises.insert(0, waves.time[0])
+    starts = [when for when in crossings(waves.time, waves["vdd"], level, rising=False) if when > rises[0]]
+    dips = []
+    for start in starts:
+        ends = [when for when in rises if when > start]
+        if not ends:
+            raise MeasureError(f"{waves.path}: vdd does not recover from the dip at {start:.6g} s")
+        dips.append((start, ends[0]))
+    return dips
 
 
 def run_startup(folder):
@@ -520,14 +549,24 @@ def run_startup(folder):
     falls = logic_edges(waves, "en", vdd, rising=False)
     if len(rises) < 2:
         raise MeasureError(f"{waves.path}: en must rise twice")
-    settles = []
-    for rise in rises:
-        later = [fall for fall in falls if fall > rise]
-        end = later[0] if later else waves.time[-1]
-        settles.append(settle_time(waves.time, waves["master"], rise, end - 1e-6))
-    report("settle_us", 1e6 * max(settles))
+    dips = [(start, end) for start, end in supply_dips(waves, vdd)
+            if waves.value_at("en", start) > LOGIC_LEVEL * vdd]
+    if not dips:
+        raise MeasureError(f"{waves.path}: no supply dip while en is high")
+
+    # each settle window closes at the next en fall or dip
+    stops = sorted(falls + [start for start, _ in dips])
+
+    def window_end(start):
+        later = [stop for stop in stops if stop > start]
+        return (later[0] if later else waves.time[-1]) - 1e-6
+
+    settles = [settle_time(waves.time, waves["master"], rise, window_end(rise)) for rise in rises]
+    dip_settles = [settle_time(waves.time, waves["master"], end, window_end(end)) for _, end in dips]
+    report("settle_us", 1e6 * max(settles + dip_settles))
     for index, value in enumerate(settles, start=1):
         report(f"settle_{index}_us", 1e6 * value)
+    report("settle_dip_us", 1e6 * max(dip_settles))
 
 
 def run_handshake(folder):
@@ -547,6 +586,96 @@ def run_handshake(folder):
     report("ack_wait_us", 1e6 * (first_ack - on[0]))
 
 
+REARM_TIME = 5e-6          # a request this soon after a reset release is the old event again
+
+
+def request_sequence(waves, vdd):
+    """Rising request edges in time order, as (time, +1) for ON and (time, -1) for OFF."""
+    on = [(edge, 1) for edge in logic_edges(waves, "req_on", vdd, rising=True)]
+    off = [(edge, -1) for edge in logic_edges(waves, "req_off", vdd, rising=True)]
+    return sorted(on + off)
+
+
+def request_errors(waves, rearm=REARM_TIME):
+    """Errors of a run whose sign column gives the wanted sign of each event (+1 ON, -1 OFF, 0 none)
+    and whose left column counts the events still wanted at the end."""
+    vdd = supply_level(waves)
+    signs = waves["sign"]
+    if any(abs(value) > 1.05 for value in signs):
+        raise MeasureError(f"{waves.path}: sign outside -1 to 1")
+    left = waves["left"][-1]
+    if left < -0.25 or abs(left - round(left)) > 0.25:
+        raise MeasureError(f"{waves.path}: events left at the end is {left:.6g}, not a count")
+    releases = logic_edges(waves, "ack", vdd, rising=False)
+    requests = request_sequence(waves, vdd)
+    if not requests:
+        raise MeasureError(f"{waves.path}: no request at all")
+    wrong = doubled = 0
+    previous = None
+    for when, sign in requests:
+        release = last_before(releases, when)
+        if sign != round(waves.value_at("sign", when)):
+            wrong += 1
+        elif previous is not None and (release is None or release < previous or when - release < rearm):
+            doubled += 1
+        previous = when
+    level = LOGIC_LEVEL * vdd
+    both = [min(on, off) for on, off in zip(waves["req_on"], waves["req_off"])]
+    double = len(crossings(waves.time, both, level, rising=True)) + int(both[0] > level)
+    return {
+        "missed": round(left),
+        "doubled": doubled,
+        "wrong_sign": wrong,
+        "double_requests": double,
+        "handshake": handshake_errors(waves, vdd),
+        "on_events": sum(1 for _, sign in requests if sign > 0),
+        "off_events": sum(1 for _, sign in requests if sign < 0),
+    }
+
+
+def comparator_edges(waves):
+    """Median time of cmp_on from 10% to 50% of vdd, and median fall rate of cmp_off from 90% to 80%,
+    each taken before the request that it raised."""
+    vdd = supply_level(waves)
+    on_low = crossings(waves.time, waves["cmp_on"], 0.1 * vdd, rising=True)
+    on_high = crossings(waves.time, waves["cmp_on"], 0.5 * vdd, rising=True)
+    off_high = crossings(waves.time, waves["cmp_off"], 0.9 * vdd, rising=False)
+    off_low = crossings(waves.time, waves["cmp_off"], 0.8 * vdd, rising=False)
+    rise, fall = [], []
+    for when, sign in request_sequence(waves, vdd):
+        start = last_before(on_low if sign > 0 else off_high, when)
+        end = last_before(on_high if sign > 0 else off_low, when)
+        if start is None or end is None or end <= start:
+            continue
+        if sign > 0:
+            rise.append(end - start)
+        else:
+            fall.append(0.1 * vdd / (end - start))
+    return median(rise), median(fall)
+
+
+def median(values):
+    return sorted(values)[len(values) // 2] if values else None
+
+
+def run_request_logic(folder):
+    kinds = ("missed", "doubled", "wrong_sign", "double_requests", "handshake")
+    waves = {suffix: Waveforms(os.path.join(folder, f"request_logic{suffix}.txt")) for suffix in ("", "_low")}
+    runs = {suffix: request_errors(run) for suffix, run in waves.items()}
+    report("errors", sum(run[kind] for run in runs.values() for kind in kinds))
+    report("on_events", runs[""]["on_events"])
+    report("off_events", runs[""]["off_events"])
+    report("on_events_100pa", runs["_low"]["on_events"])
+    report("off_events_100pa", runs["_low"]["off_events"])
+    for kind in kinds:
+        report(kind, sum(run[kind] for run in runs.values()))
+    rise, fall = comparator_edges(waves[""])
+    if rise is not None:
+        report("cmp_on_rise_us", 1e6 * rise)
+    if fall is not None:
+        report("cmp_off_fall_mv_per_us", 1e-3 * fall)
+
+
 BENCHES = {
     "threshold": run_threshold,
     "drift": run_drift,
@@ -556,6 +685,7 @@ BENCHES = {
     "leak": run_leak,
     "startup": run_startup,
     "handshake": run_handshake,
+    "request_logic": run_request_logic,
 }
 
 
