@@ -78,7 +78,7 @@ Xip rst rst_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum length, twice minimu
 .subckt comparator_on vdd vss vd cmp_on vb_on
 Xin cmp_on vd vdd vdd sg13_lv_pmos w=0.185u l=10u ; amplifier input length, sets N_ON, trips in moderate inversion
 Xcas cmp_on vb_on x vss sg13_lv_nmos w=10u l=1u ; self-cascode, about 3 UT on the sink drain sharpens the trip
-Xsink x vb_on vss pixel_sink w=6u ; 3.1 um2 of gate, sets N_ON with the amplifier sink and both references
+Xsink x vb_on vss pixel_sink w=12u ; 6.2 um2 of gate, its error counts about twice as much as the amplifier sink's, because the input trips in moderate inversion
 Cw_on cmp_on vss 1f ; wire estimate
 .ends comparator_on
 
@@ -92,7 +92,7 @@ Cw_off cmp_off vss 1f ; wire estimate
 .ends comparator_off
 
 * reset gate and request latches
-.subckt request_logic vdd vss ack hold cmp_on cmp_off rst_n req_on req_off
+.subckt request_logic vdd vss ack hold bias_en vb_on cmp_on cmp_off rst_n req_on req_off
 * reset gate, nor of ack and hold
 Xr1n rst_n ack vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size
 Xr2n rst_n hold vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size
@@ -103,22 +103,35 @@ Xr2p rst_n hold r1 vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum length, twice minim
 Xcn rst rst_n vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size
 Xcp rst rst_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum length, twice minimum width
 
-* schmitt inputs
-Xon1n on_a cmp_on vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size
-Xon2n on_n cmp_on on_a vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size
-Xon3n vdd on_n on_a vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size, hysteresis
-Xon1p on_b cmp_on vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum length, twice minimum width
-Xon2p on_n cmp_on on_b vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum length, twice minimum width
-Xon3p vss on_n on_b vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum length, twice minimum width, hysteresis
+* enable for the clamp
+Xenn en_n bias_en vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size
+Xenp en_n bias_en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum length, twice minimum width
 
-Xof1n off_a cmp_off vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size
-Xof2n off_n cmp_off off_a vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size
-Xof3n vdd off_n off_a vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size, hysteresis
-Xof1p off_b cmp_off vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum length, twice minimum width
-Xof2p off_n cmp_off off_b vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum length, twice minimum width
-Xof3p vss off_n off_b vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum length, twice minimum width, hysteresis
-Xofin off_d off_n vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size
-Xofip off_d off_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum length, twice minimum width
+* comparator gain stages
+* Each comparator output drives an inverter whose pull-down is starved from
+* vb_on, so an output resting mid-rail draws a few nanoamps, and then plain
+* inverters, so the set gates and latches see edges of tens of nanoseconds
+* rather than the comparator's microseconds.
+Xgon_p a_on cmp_on vdd vdd sg13_lv_pmos w=0.15u l=0.13u ; minimum size, trips where it passes the tail, about vdd - 0.3 V
+Xgon_n1 a_on cmp_on gon vss sg13_lv_nmos w=0.15u l=0.13u ; two in series leak 90 pA at ff and 70 c while cmp_on rests low, one 290 pA
+Xgon_n2 gon cmp_on t_on vss sg13_lv_nmos w=0.15u l=0.13u ; as Xgon_n1
+Xgon_t t_on vb_on vss vss sg13_lv_nmos w=0.15u l=0.13u ; tail, 2.2 nA at tt, 0.6 nA at ss_cold, 6.9 nA at ff_hot
+Xon1n b_on a_on vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size
+Xon1p b_on a_on vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum length, twice minimum width
+Xon2n on_n b_on vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size
+Xon2p on_n b_on vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum length, twice minimum width
+
+Xgof_p1 gof cmp_off vdd vdd sg13_lv_pmos w=0.15u l=0.13u ; two in series leak 110 pA at ff and 70 c while cmp_off rests high, one 400 pA
+Xgof_p2 a_off cmp_off gof vdd sg13_lv_pmos w=0.15u l=0.13u ; as Xgof_p1
+Xgof_n a_off cmp_off t_off vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size
+Xgof_t t_off vb_on vss vss sg13_lv_nmos w=0.15u l=0.13u ; tail, as Xgon_t
+Xgof_c a_off en_n vss clamp_stack ; with the tail off in power-down a_off would float
+Xof1n b_off a_off vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size
+Xof1p b_off a_off vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum length, twice minimum width
+Xof2n c_off b_off vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size
+Xof2p c_off b_off vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum length, twice minimum width
+Xof3n off_d c_off vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size
+Xof3p off_d c_off vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum length, twice minimum width
 
 * set gating, the first request blocks the other
 Xson1n set_on on_n vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size
@@ -161,8 +174,12 @@ Xout2n req_off roff_n vss vss sg13_lv_nmos w=0.5u l=0.13u ; drives 50 fF in abou
 Xout2p req_off roff_n vdd vdd sg13_lv_pmos w=1u l=0.13u ; drives 50 fF in about 1 ns
 
 Cw_rst rst_n vss 1f ; wire estimate
+Cw_aon a_on vss 0.5f ; wire estimate
+Cw_bon b_on vss 0.5f ; wire estimate
 Cw_onn on_n vss 0.5f ; wire estimate
-Cw_offn off_n vss 0.5f ; wire estimate
+Cw_aoff a_off vss 0.5f ; wire estimate
+Cw_boff b_off vss 0.5f ; wire estimate
+Cw_coff c_off vss 0.5f ; wire estimate
 Cw_offd off_d vss 0.5f ; wire estimate
 Cw_son set_on vss 0.5f ; wire estimate
 Cw_soff set_off vss 0.5f ; wire estimate
@@ -207,6 +224,6 @@ Xamp vdd vss vr vd vb_d vb_on diff_amp
 Xrst vdd vss vr vd rst_n reset_switch
 Xcon vdd vss vd cmp_on vb_on comparator_on
 Xcoff vdd vss vd cmp_off vb_off vb_on comparator_off
-Xlogic vdd vss ack hold cmp_on cmp_off rst_n req_on req_off request_logic
+Xlogic vdd vss ack hold bias_en vb_on cmp_on cmp_off rst_n req_on req_off request_logic
 Xpwr vdd vss bias_en pd vp vsf vd cmp_on cmp_off power_clamps
 .ends pixel_core
