@@ -115,7 +115,7 @@ Xenp en_n bias_en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum length, twice mi
 Xgon_p a_on cmp_on vdd vdd sg13_lv_pmos w=0.15u l=0.13u ; minimum size, trips where it passes the tail, about vdd - 0.3 V
 Xgon_n1 a_on cmp_on gon vss sg13_lv_nmos w=0.15u l=0.13u ; two in series leak 90 pA at ff and 70 c while cmp_on rests low, one 290 pA
 Xgon_n2 gon cmp_on t_on vss sg13_lv_nmos w=0.15u l=0.13u ; as Xgon_n1
-Xgon_t t_on vb_on vss vss sg13_lv_nmos w=0.15u l=0.13u ; tail, 2.2 nA at tt, 0.6 nA at ss_cold, 6.9 nA at ff_hot
+Xgon_t t_on vb_on vss vss sg13_lv_nmos w=0.5u l=0.13u ; tail, 1.8 nA at tt, 0.6 nA at ss_cold, 4.1 nA at ff_hot
 Xon1n b_on a_on vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size
 Xon1p b_on a_on vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum length, twice minimum width
 Xon2n on_n b_on vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size
@@ -124,8 +124,9 @@ Xon2p on_n b_on vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum length, twice mini
 Xgof_p1 gof cmp_off vdd vdd sg13_lv_pmos w=0.15u l=0.13u ; two in series leak 110 pA at ff and 70 c while cmp_off rests high, one 400 pA
 Xgof_p2 a_off cmp_off gof vdd sg13_lv_pmos w=0.15u l=0.13u ; as Xgof_p1
 Xgof_n a_off cmp_off t_off vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size
-Xgof_t t_off vb_on vss vss sg13_lv_nmos w=0.15u l=0.13u ; tail, as Xgon_t
-Xgof_c a_off en_n vss clamp_stack ; with the tail off in power-down a_off would float
+Xgof_t t_off vb_on vss vss sg13_lv_nmos w=0.5u l=0.13u ; tail, as Xgon_t
+Xgof_c a_off en_n gof_c clamp_stack ; with the tail off in power-down a_off would float
+Xgof_c7 gof_c en_n vss vss sg13_lv_nmos w=0.15u l=0.13u ; seventh in series, 22 pA at ff and 70 c where six leak 25 pA
 Xof1n b_off a_off vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size
 Xof1p b_off a_off vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum length, twice minimum width
 Xof2n c_off b_off vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size

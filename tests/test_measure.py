@@ -472,6 +472,7 @@ def wakeup_files(folder, spurious_at=None, step_event=True):
 def test_wakeup_known_answer(tmp_path, capsys):
     wakeup_files(tmp_path)
     measure.run_wakeup(str(tmp_path))
+    measure.run_wakeup_step(str(tmp_path))
     result = figures(capsys)
     assert result["wake_us"] == pytest.approx(150.0, abs=1.5)
     assert result["spurious_events"] == 0
@@ -483,6 +484,7 @@ def test_wakeup_known_answer(tmp_path, capsys):
 def test_wakeup_counts_spurious_and_missing_events(tmp_path, capsys):
     wakeup_files(tmp_path, spurious_at=300e-6, step_event=False)
     measure.run_wakeup(str(tmp_path))
+    measure.run_wakeup_step(str(tmp_path))
     result = figures(capsys)
     assert result["spurious_events"] == 1
     assert result["step_down_errors"] == 1 and result["step_up_errors"] == 1

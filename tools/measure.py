@@ -12,6 +12,7 @@ ACK_SEEN = 0.1             # share of vdd at which an acknowledge counts as give
 DIP_LEVEL = 0.9            # share of vdd below which the supply counts as dipped
 EVENTS_PER_RAMP = 5        # thresholds come from the first events of each ramp
 RELEASE_WINDOW = 30e-6     # time after a reset release searched for the largest vd excursion
+MIN_RAMP = 10e-6           # shortest light ramp that the channel bench counts as one
 LEAK_TRIP_ON = 0.3         # cmp_on level, in volts, at which the leak bench ends its drift run
 LEAK_TRIP_OFF = 0.75       # cmp_off level, in volts, likewise
 RAMP_SLOPE_TOLERANCE = 1e-3
@@ -410,7 +411,7 @@ def run_latency(folder):
     report("protocol_errors", len(off) + double_requests(waves))
 
 
-def run_wakeup(folder, latency_limit=300e-6):
+def run_wakeup(folder):
     waves = Waveforms(os.path.join(folder, "wakeup.txt"))
     vdd = supply_level(waves)
     enable = enable_time(waves, vdd)
@@ -420,9 +421,13 @@ def run_wakeup(folder, latency_limit=300e-6):
     report("spurious_events", count_in(requests, enable, waves.time[-1] + 1))
     vp_armed = waves.value_at("vp", armed)
     report("vp_drift_after_armed_mv", 1000 * (waves.value_at("vp", waves.time[-1]) - vp_armed))
+
+
+def run_wakeup_step(folder, latency_limit=300e-6):
     for sign, label, request_name in ((-1, "down", "req_off"), (1, "up", "req_on")):
         path = os.path.join(folder, f"wakeup_{label}.txt")
         stepped = Waveforms(path)
+        vdd = supply_level(stepped)
         armed = armed_time(stepped, vdd)
         step = light_step_time(stepped, armed)
         if stepped.time[-1] < step + latency_limit - 1e-6:
@@ -441,7 +446,8 @@ def run_channel(folder, theta_min=0.20, theta_max=0.30, ack_width=50e-6):
     vdd = supply_level(waves)
     enable = enable_time(waves, vdd)
     armed_time(waves, vdd)
-    segments = ramp_segments(waves.time, waves["lnip"])
+    # the printed light carries about ten digits, so a PWL corner can show as a ramp of a few samples
+    segments = [segment for segment in ramp_segments(waves.time, waves["lnip"]) if segment[1] - segment[0] > MIN_RAMP]
     if len(segments) != 2 or segments[0][2] <= 0 or segments[1][2] >= 0:
         raise MeasureError(f"{waves.path}: expected one rising and then one falling ramp")
     on = logic_edges(waves, "req_on", vdd, rising=True)
@@ -681,6 +687,7 @@ BENCHES = {
     "drift": run_drift,
     "latency": run_latency,
     "wakeup": run_wakeup,
+    "wakeup_step": run_wakeup_step,
     "channel": run_channel,
     "leak": run_leak,
     "startup": run_startup,
