@@ -7,6 +7,7 @@ CORNERS ?= tt
 MODEL ?= capped
 SAMPLES ?= 0
 STEPS ?= 80n 100n 125n
+JOBS ?= 2
 
 .PHONY: capped-model capped-check numerics step-limits
 
@@ -22,16 +23,16 @@ $(CAPPED_DIR)/psp103.osdi: tools/psp103/gate_channel_cap.patch tools/psp103/buil
 # SAMPLES mismatch samples where a row asks for them, figures printed and kept in
 # $(CHECK_DIR)/$(MODEL).txt
 capped-check: sequencer capped-model
-	$(PYTHON) tools/bench_checks.py --config $(CHECK_CONFIG) --build $(CHECK_DIR) --benches "$(BENCHES)" \
+	$(PYTHON) tools/bench_checks.py --config $(CHECK_CONFIG) --build $(CHECK_DIR) --benches "$(BENCHES)" --jobs $(JOBS) \
 	  models --model $(MODEL) --capped $(CAPPED_DIR) --corners "$(CORNERS)" --samples $(SAMPLES)
 
 # BENCHES at CORNERS with event_step set to each of STEPS, on MODEL = kit or capped,
 # kept in $(CHECK_DIR)/steps.$(MODEL).txt
 step-limits: sequencer capped-model
-	$(PYTHON) tools/bench_checks.py --config $(CHECK_CONFIG) --build $(CHECK_DIR) --benches "$(BENCHES)" \
+	$(PYTHON) tools/bench_checks.py --config $(CHECK_CONFIG) --build $(CHECK_DIR) --benches "$(BENCHES)" --jobs $(JOBS) \
 	  steps --model $(MODEL) --capped $(CAPPED_DIR) --corners "$(CORNERS)" --values "$(STEPS)"
 
 # BENCHES at tt with the CI settings and with reltol, abstol and chgtol ten times
 # tighter and the deck's step defaults halved, compared in $(CHECK_DIR)/numerics.txt
 numerics: sequencer
-	$(PYTHON) tools/bench_checks.py --config $(CHECK_CONFIG) --build $(CHECK_DIR) --benches "$(BENCHES)" numerics
+	$(PYTHON) tools/bench_checks.py --config $(CHECK_CONFIG) --build $(CHECK_DIR) --benches "$(BENCHES)" --jobs $(JOBS) numerics

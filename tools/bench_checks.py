@@ -82,10 +82,10 @@ def loaded_psp103(spiceinit):
     return "?"
 
 
-def run_all(runs):
+def run_all(runs, jobs=PARALLEL_RUNS):
     waiting, active = list(runs), {}
     while waiting or active:
-        while waiting and len(active) < PARALLEL_RUNS:
+        while waiting and len(active) < jobs:
             run = waiting.pop(0)
             run.start()
             active[run.process.pid] = run
@@ -135,7 +135,7 @@ def models(arguments):
     runs = [Run(label, arguments.config, bench, corner, Path(arguments.build, label, f"{bench}.{corner}"), kits[label],
                 arguments.samples)
             for bench in arguments.benches.split() for corner in arguments.corners.split() for label in labels]
-    run_all(runs)
+    run_all(runs, arguments.jobs)
 
     blocks = [run.text() for run in runs]
     if arguments.model == "both":
@@ -199,7 +199,7 @@ def numerics(arguments):
         print(f"{bench}: options {options}; halved steps: {halved}")
         runs += [Run("ci", arguments.config, bench, "tt", root / "ci" / bench),
                  Run("tight", config, bench, "tt", root / "tight" / bench)]
-    run_all(runs)
+    run_all(runs, arguments.jobs)
 
     blocks = [run.text() for run in runs] + [table(runs[index], runs[index + 1]) for index in range(0, len(runs), 2)]
     print("\n" + "\n\n".join(blocks[len(runs):]))
@@ -218,7 +218,7 @@ def step_limits(arguments):
             variant_config(arguments.config, bench, config, steps={"event_step": value})
             runs += [Run(f"{arguments.model} {value}", config, bench, corner, root / value / f"{bench}.{corner}", kit)
                      for corner in arguments.corners.split()]
-    run_all(runs)
+    run_all(runs, arguments.jobs)
     write_results(Path(arguments.build, f"steps.{arguments.model}.txt"), [run.text() for run in runs])
     return 0
 
@@ -228,6 +228,7 @@ def main(argv=None):
     parser.add_argument("--config", default="signoff/event_channel.toml")
     parser.add_argument("--build", default="build/checks")
     parser.add_argument("--benches", required=True)
+    parser.add_argument("--jobs", type=int, default=PARALLEL_RUNS, help="runs at once")
     commands = parser.add_subparsers(dest="command", required=True)
     capped = commands.add_parser("models")
     capped.add_argument("--model", choices=["capped", "kit", "both"], default="capped")
