@@ -1,7 +1,7 @@
 Design review of the event channel
 ===================================
 
-The plan of the event channel was reviewed by hand calculation before any circuit was drawn, and a second reading of the plan and the specification followed. Each fault below was shown with a concrete failing case. The table gives the case, its severity, the fix or the reason for none, the run that covers it and its status in the current design. R1 to R9 come from the first reading and C1 to C4 from the second. Figures quoted as status come from the schematic benches named in the README.
+The plan of the event channel was reviewed by hand calculation before any circuit was drawn, and a second reading of the plan and the specification followed. The first cut was then reviewed from its netlists, waveforms and small decks cut from it. Each fault below was shown with a concrete failing case. The table gives the case, its severity, the fix or the reason for none, the run that covers it and its status in the current design. R1 to R9 come from the first reading of the plan, C1 to C4 from the second, and F1 to F11 from the review of the first cut. Figures quoted as status come from the schematic benches named in the README.
 
 .. list-table::
    :header-rows: 1
@@ -18,19 +18,19 @@ The plan of the event channel was reviewed by hand calculation before any circui
      - blocks idd_powerdown and idd_active
      - Clock gated by en and armed with a plain gate, 100 kHz clock, every transistor bench runs the synthesised sequencer in kit cells on the channel supply.
      - supply bench, idd_pd_na taken with clk running
-     - met at tt: 5.22 nA in power-down with clk running, 0.131 uA active
+     - met at tt: 5.29 nA in power-down with clk running, 0.131 uA active
    * - R2
      - C_vp sized at typical leaves 38 to 42 degrees of photoreceptor phase margin at ff, 70 C, where I_pr is 1.26 times typical.
      - blocks photoreceptor_stability
      - C_vp sized at ff_hot.
      - stability bench at every corner
-     - met at every corner: 52.1 to 55.5 degrees
+     - met at every corner, now biased from bias_gen: 46.2 to 58.2 degrees
    * - R3
      - Power-down parks vp at vss, and at ss_cold 1 nA of I_pr slews it up for 100 to 150 us, so vp is still moving when the pixel is armed and an ON request follows.
      - blocks wakeup and wakeup_spurious
      - I_pr boosted about eight times during wake-up, counts taken from the wakeup bench.
      - wakeup bench at ss_cold (wake_us, spurious_events, vp_drift_after_armed_mv)
-     - met at ss_cold: armed after 147.5 us, no spurious event, vp moves 0.81 mV in 5 ms
+     - met at ss_cold: armed after 147.5 us, no spurious event, vp moves 0.62 mV in 5 ms
    * - R4
      - The ON comparator's inversion level at its trip is N_ON times that of the amplifier input. Keeping both weak leaves the amplifier input so little V_SD at an OFF trip at ff_hot that its gain collapses and Θ_OFF drifts.
      - blocks theta_off_drift at ff_hot
@@ -42,7 +42,7 @@ The plan of the event channel was reviewed by hand calculation before any circui
      - blocks threshold and function rows with a long switch
      - Minimum stacked PMOS switch with a half-size dummy in antiphase.
      - threshold bench (vd_step_release_mv), drift rows, channel bench
-     - about 4 mV of vd step at release at tt in a private threshold run; the threshold bench in CI stops before it prints one
+     - vd_release_peak_mv 14.6 mV at tt
    * - R6
      - With no power-on reset and en high during the supply ramp, the sequencer flops start at random and may arm with no bias.
      - blocks bias_startup and function from a supply ramp
@@ -72,7 +72,7 @@ The plan of the event channel was reviewed by hand calculation before any circui
      - loses events under a busy arbiter
      - Each request is latched, the first one blocks the other, and ack clears both.
      - handshake bench (request_held row, ack delayed 1 ms while the light reverses)
-     - fixed: at ss_cold the ON request is held 980 us until ack; the bench stops in ngspice at tt and ff_hot
+     - open: the ON request is held 980 us until ack, but the handshake bench counts 2, 5 and 3 errors at tt, ss_cold and ff_hot
    * - C2
      - Rows that the specification binds to the extracted core (drift, sigma, latency, leak) are judged on the schematic only, so a coupling wire in the layout would pass unseen.
      - hides layout faults
@@ -84,10 +84,76 @@ The plan of the event channel was reviewed by hand calculation before any circui
      - can pass a dead comparator at armed
      - The wakeup bench steps the light by 1.5 thresholds 5 us after armed, down in one run and up in another, and requires the right request within 1 ms.
      - wakeup bench (wakeup_first_off and wakeup_first_on rows)
-     - built: the OFF step gives its request in 41.5 us; the ON step gives it in 45.1 us but a later double event fails the row
+     - met at ss_cold: OFF request 34.0 us and ON request 46.6 us after the step, no other request
    * - C4
      - Θ taken at the request includes the comparator's own delay, which at 250 pA and 1000/s adds about 0.04 to |Θ_OFF|.
      - hides an out-of-window slow-light threshold
      - Θ is taken at the comparator's static trip, marked where its output has left its rest level by 0.1 V. The figure at the request is printed beside it.
      - threshold and drift benches (theta_*_at_request beside theta_*)
-     - fixed in tools/measure.py with its tests; the 12 finished mismatch samples read 0.235 at the static trip
+     - fixed in tools/measure.py with its tests; Θ_ON reads 0.234 at the static trip and 0.258 at the request at tt
+   * - F1
+     - Event benches stop with "timestep too small" at single events, in 30 of 39 runs of the first cut's threshold deck at tt. The kit's PSP 103.6 binary has an unbounded gate-channel current factor, so a Newton overshoot at a fast event makes the gate current explode.
+     - blocks every event row
+     - Benches whose rows start after armed run bias_gen and the pixel alone with event steps of 100 ns, and each comparator reaches the latches through a current-starved gain stage and plain inverters. Rows whose benches still stop are pending with a 'tool:' reason, and ``make capped-check`` runs them with the gate-channel factor capped at 20.
+     - benches/request_logic.sp, ``make step-limits``, ``make capped-check``
+     - open: with the kit binary the threshold run at tt finishes, but 7 of 30 mismatch samples, drift at ff_hot, channel at ss_cold and ff_hot, startup at ss_cold and every request logic run stop; those rows are pending with a tool: reason
+   * - F2
+     - Simulator settings alone moved Θ_OFF by 6% between finished runs, one reset release kicked vd by +77 mV and −134 mV, and one run raised both requests at once.
+     - a drift or sigma figure can be a numerical artefact
+     - Θ from the first five events of each ramp, vd_release_peak_mv over 30 us after each release, double requests counted in every bench, and a numerics run with tolerances ten times tighter and half the step.
+     - ``make numerics``, threshold bench (vd_release_peak_mv, protocol_errors)
+     - open: Θ moves by up to 3% between 80 ns and 125 ns steps, and the threshold run at tt raises 4 wrong-sign or double requests; vd_release_peak_mv reads 14.6 mV at tt
+   * - F3
+     - The start-up kicked only at enable, so an operating point with bias_en high could land at zero current and a supply dip could stop the master.
+     - the channel can stay dead while armed
+     - The start node compares a copy of the master with the off current of a long NMOS, so it kicks whenever the master stops. The stability bench biases its loops from bias_gen.
+     - stability bench (master_mv), startup bench
+     - fixed: bias_gen alone lands on the running master at every corner, and the stability bench reads 56.8, 50.7 and 67.0 mV across the master resistor at tt, ss_cold and ff_hot
+   * - F4
+     - σ(Θ_ON) = 0.028 over 12 of 30 samples from 0.52 um² sinks and references.
+     - 7% margin on theta_on_sigma
+     - I_d stacks of 3.1 um² and I_ON stacks of 6.2 um², the ON pair larger because its input trips in moderate inversion. Budget in doc/design_notes.md.
+     - theta_on_sigma
+     - limit met, target not: 23 finished samples give σ 0.0229 against the 0.02 target
+   * - F5
+     - The sequencer is evaluated at every time point of every bench, so CI took 38 minutes.
+     - CI over its 30-minute aim
+     - Benches whose rows start after armed drive bias_en, boost and hold from sources through 1 kOhm.
+     - README run-time table
+     - open: a threshold run takes about 300 s of CPU and a drift run about 900 s, and CI took 64 minutes while sharing its cores
+   * - F6
+     - The first cut's notes blamed junction areas that default to zero, which the SG13G2 subcircuits compute.
+     - none
+     - None needed.
+     - —
+     - closed
+   * - F7
+     - The arbiter stand-in's ack driver is a tanh of 2 mV width with positive feedback, so its edges follow the step control.
+     - bench only
+     - Kept, with its width and feedback stated in the bench. The request logic bench runs it at a 20 us hold.
+     - benches/request_logic.sp
+     - kept as it is
+   * - F8
+     - On an OFF event only I_OFF pulls cmp_off down, about 55 mV/us at 250 pA and 22 mV/us at 100 pA, into the latch.
+     - keeps the slow edge of F1 on the OFF path
+     - A current-starved inverter and three plain inverters between cmp_off and the OFF set gate.
+     - request logic bench with a 100 pA OFF sink
+     - built; the request logic bench stops at every corner with the kit binary
+   * - F9
+     - 0.15u/0.13u PMOS clamps on cmp_off and vd leak 319 pA at ff and 70 C, against about 315 pA of I_OFF.
+     - function and theta_off_drift at ff_hot
+     - 0.15u/2u PMOS on vd and cmp_off, six-device NMOS stacks on vp and vsf, and bias-line clamps returned to a node at vdd while enabled. Every clamp leaks at most 22 pA at ff_hot.
+     - clamps bench at ff_hot, table in doc/design_notes.md
+     - fixed: every clamp at most 22 pA at ff_hot
+   * - F10
+     - Whether V_SG at balance holds the OFF swing with 7 U_T to spare while the ON input stays below IC of about 1 has not been shown at any corner.
+     - theta_off_drift at ff_hot or theta_on_drift
+     - The drift bench prints vsg_balance, vsd_off_trip and on_trip_ic at each temperature.
+     - drift bench figures
+     - printed at tt with the capped build (tree of commit a82b53a): V_SG at balance 355 mV at 27 C, V_SD at the OFF trip 207 mV at 70 C, ON trip at IC 1.1; no sign-off figure, the drift bench stops
+   * - F11
+     - The startup bench toggled en, which re-arms a one-shot kick, so it could not tell the fixed start-up from the first cut's.
+     - bias_startup did not cover F3
+     - A dip of vdd to 0.6 V for 10 us while enabled. It does not stop this master even with the first cut's start-up, so the operating points in the stability bench and of bias_gen alone show F3.
+     - startup bench (settle_dip_us), stability bench (master_mv)
+     - built: the master returns within 5.9, 6.4 and 4.8 us of the dip at tt, ss_cold (capped) and ff_hot

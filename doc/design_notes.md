@@ -18,9 +18,17 @@ Each entry is a design failure met while building the channel, with its cause an
 
 **The master spread was 18% over mismatch.** The master NMOS mirror used 2 um wide stacks. Widening them to 16 um brought the spread to 8.7%.
 
+**A one-shot start-up left the zero-current state as a solution.** The first cut's start node was pulled low only in power-down, so an operating point with bias_en high could land at zero current and a supply dip could stop the master for good. The start node now compares a copy of the master (0.35u/0.5u PMOS) with the off current of a 0.15u/10u NMOS whose gate sits on vss, and the kick feeds 1.2 to 2.8 uA into the master diode whenever the copy loses. The margin is about five both ways at the worst corner (3.4 nA against 31 pA at tt, 7.2 nA against 1.4 nA at ff_hot, 118 mV on the start node with the master stopped at ss_cold). An operating point of bias_gen with bias_en high lands on the running master at every corner (39.3 nA at tt, 32.1 nA at ss_cold, 51.2 nA at ff_hot), and with the loop broken at vgn each corner has one equilibrium.
+
+**The start-up decision was set by leakage.** A first version used the clamp as the reference, and at ss_cold the sense copy leaked more than the clamp (0.08 pA against 0.02 pA), so the kick stayed off with the master stopped. The reference became a device of its own, and gating that long reference from en_b cost 1.35 nA of gate leakage in power-down, so its gate sits on vss and a separate minimum clamp holds the start node low.
+
+**Four-device line clamps leaked 28 to 32 pA at ff_hot.** The clamps on vb_d, vb_off, vb_sf and vb_on now return to a node that an inverter of en_b holds at vdd while enabled, so their gates sit below the lines (4 to 11 pA). Returning them to bias_en directly lifted every line by 0.24 to 0.43 V at enable.
+
+**The dip to 0.6 V never stops this master.** In weak inversion it keeps 95% of its current at 0.6 V and 60% at 0.3 V, and a 10 us dip to 0 V recovers even with the first cut's start-up. The startup bench shows the recovery within the settle limit, and the operating points above show the continuous sensing.
+
 ## Pixel
 
-**A long NMOS sink cannot hold 250 pA at ff and 70 C.** A W=1u L=2u sg13_lv NMOS conducts about 5 nA at zero gate voltage at ff_hot, so the diode-connected reference for I_OFF sat at 4 mV, out of saturation, and the pixel's current ratios collapsed (I_d/I_OFF fell from 8 to 1.8). Every pixel sink and its reference in the bias generator are now the same stack of four 1u/0.13u devices, whose halo threshold keeps its zero-gate leakage near 0.1 nA at ff_hot.
+**A long NMOS sink cannot hold 250 pA at ff and 70 C.** A W=1u L=2u sg13_lv NMOS conducts about 5 nA at zero gate voltage at ff_hot, so the diode-connected reference for I_OFF sat at 4 mV, out of saturation, and the pixel's current ratios collapsed (I_d/I_OFF fell from 8 to 1.8). Every pixel sink and its reference in the bias generator are now the same stack of four 0.13u devices, whose halo threshold keeps its zero-gate leakage near 0.1 nA per um of width at ff_hot. The OFF and follower stacks are 1u wide, the I_d stacks 6u and the I_ON stacks 12u (see Matching).
 
 **The amplifier gain was about 30.** The Early voltage of the sink is about 1 V at 2 nA. A cascode gated by vb_on raised the open-loop gain to about 730 at tt.
 
@@ -38,16 +46,77 @@ Each entry is a design failure met while building the channel, with its cause an
 
 **A set gate kicked the other latch.** A NOR set gate with its switching input on the supply side coupled into the other latch, and ngspice flipped it. The static input is now on the supply side and the latch inputs are Schmitt triggers.
 
-**The armed pixel has no reliable DC operating point.** Gmin and source stepping fail at some temperatures, the transient then starts from a wrong state and a false OFF request follows. Every bench starts from power-down and wakes through the sequencer, and the stability bench holds its whole-pixel instance in power-down.
+**The armed pixel has no reliable DC operating point.** Gmin and source stepping fail at some temperatures, the transient then starts from a wrong state and a false OFF request follows. Every transient bench starts from power-down, and the stability bench holds its whole-pixel instance in power-down.
 
-**Both request latches set at the same instant.** In some runs with the sequencer in the deck, one event raises req_on and req_off within the same time step, which the blocking set gates should never allow (three times in 13 events of a private threshold run at tt, once in the ss_cold wake-up step run of CI). Latch wire estimates of 2 fF did not remove it. The cause is not found yet; the request latches and the solver's step at the set edge are the suspects.
+**Both request latches set at the same instant.** One event could raise req_on and req_off within the same time step, which the blocking set gates should never allow. A latch that regenerates on a slow comparator edge is decided inside one Newton solve, and a coarse step lets it land in either state. The first stage after each comparator is now an inverter whose pull-down is starved from vb_on (1.8 nA at tt), followed by plain inverters, so the set gates and latches see edges of tens of nanoseconds and a comparator output resting mid-rail draws no more than the tail current. The Schmitt triggers went. Double and wrong-sign requests are still seen at reset releases and at OFF events in the threshold and channel benches, with the kit's binary and with the capped build, so the latches do not yet hold their state against a step that spans the release (see Simulation).
+
+## Matching
+
+**σ(Θ_ON) had 7% margin on 0.52 um² sinks.** N_ON is set by the I_d and I_ON references in bias_gen, the two sinks in the pixel, and the amplifier and ON comparator inputs. With four 1u/0.13u devices in each stack the first cut read σ(Θ_ON) = 0.028 over the 12 samples that finished. The I_d stacks became four 6u/0.13u devices (3.1 um²). With the I_ON stacks at 6u as well, 30 samples with the capped PSP build gave σ(Θ_ON) = 0.023 (schematic, tt, commit 33a5d66's parent), above the 0.02 target. The ON input trips at an inversion coefficient of about 1.1, where its gm/I is 0.6 of its weak-inversion value, so a current error of the ON pair moves the trip by 1.7 times the voltage that the same error of the I_d pair moves the balance. The I_ON stacks are now 12u wide (6.2 um²).
+
+Setting I_ON with eight amplifier sink units on vb_d, which halves the variance of the ratio, was tried first and dropped. The 33 um of ON-sink gate on vb_d coupled the comparator's approach to its trip back into I_d, which raised the slope of vd on ON ramps by 10% and pulled Θ_ON from 0.227 to 0.200 at tt.
+
+The budget below takes σ(V_T) from the kit's Pelgrom figures (3.9 mV·um for sg13_lv_nmos, 2.2 mV·um for sg13_lv_pmos) over each stack's total gate area, and gm/I from an operating point at tt in reset. Each share is referred to the amplifier input at balance (gm/I = 23.9 /V), so that shares add in squares into σ(ln N_ON). ΔV_ON from balance to the static ON trip is about 90 mV, which is ln N = 2.15 in the same units, and Θ_ON = 0.234.
+
+| device | gate area | σ(V_T) | gm/I at its point | inversion | share of σ(ln N_ON) |
+|---|---|---|---|---|---|
+| xref_d (bias_gen) | 3.1 um² | 2.21 mV | 27.5 /V | weak | 0.061 |
+| amplifier sink | 3.1 um² | 2.21 mV | 27.5 /V | weak | 0.061 |
+| xref_on (bias_gen) | 6.2 um² | 1.56 mV | 27.7 /V | weak | 0.073 |
+| ON comparator sink | 6.2 um² | 1.56 mV | 27.7 /V | weak | 0.073 |
+| amplifier input | 1.5 um² | 1.80 mV | 23.9 /V | IC about 0.01 | 0.043 |
+| ON comparator input | 1.85 um² | 1.62 mV | 14.1 /V at the trip | IC about 1.1 | 0.039 |
+| total | | | | | 0.146 |
+
+The total predicts σ(Θ_ON) = 0.234 × 0.146 / 2.15 = 0.016. The same calculation for the 6u ON stacks predicts 0.019 against the 0.023 that the 30 samples gave, so the budget reads about 15% low. The 30-sample run of the present design is given under Simulation.
+
+## Clamps
+
+Every power-down clamp on a node that carries less than about 2 nA is long or stacked, so that its leakage at ff and 70 C stays below 1% of I_d (30 pA there) and 10% of I_OFF (38 pA). The pixel figures come from the clamps bench at ff_hot (schematic, kit binary, one operating point in reset at 1 nA, `make bench BENCH=clamps CORNER=ff_hot`), and the bias_gen figures from one operating point of bias_gen at ff_hot.
+
+| clamp | node | device | leakage at ff_hot |
+|---|---|---|---|
+| Xpd | pd | 0.15u/0.13u NMOS to vp, gate below source | 2.7 pA |
+| Xvp | vp | six 0.15u/0.13u NMOS in series | 21.8 pA |
+| Xvsf | vsf | six 0.15u/0.13u NMOS in series | 21.7 pA |
+| Xvd | vd | 0.15u/2u PMOS | 14.8 pA |
+| Xcon1, Xcon2 | cmp_on | two 0.15u/0.13u NMOS in series | 12.1 pA |
+| Xcoff | cmp_off | 0.15u/2u PMOS | 1.2 pA at rest, 15 pA with vdd across |
+| Xgof_c, Xgof_c7 | a_off | seven 0.15u/0.13u NMOS in series | 22 pA |
+| xclamp_pr | vb_pr | 0.15u/2u PMOS | 14.7 pA |
+| xclamp_sf | vb_sf | 0.15u/0.13u NMOS returned to vdd | 4.0 pA |
+| xclamp_d | vb_d | two 0.15u/0.13u NMOS returned to vdd | 11.2 pA |
+| xclamp_off | vb_off | two 0.15u/0.13u NMOS returned to vdd | 8.9 pA |
+| xclamp_on | vb_on | 0.15u/0.13u NMOS returned to vdd | 4.9 pA |
+
+A single minimum device leaks about 200 pA (NMOS) and 400 pA (PMOS) there, and a long NMOS several nanoamps, because the long sg13_lv NMOS has no halo threshold. xtap_pr and xclamp_pr together put 29 pA on vb_pr at ff_hot, 1.9% of I_pr.
 
 ## Simulation
 
-**The sequencer dominates the CPU time.** Its eight kit flops hold about 370 of the channel's 530 transistors, and each clock edge costs ngspice about 50 time points. The bias generator's parallel units were merged into single devices with m, which takes it from 258 to 86 transistors. Every bench stops its clock after 24 cycles.
+**The sequencer dominates the CPU time.** Its eight kit flops hold about 370 of the channel's 530 transistors, and each clock edge costs ngspice about 50 time points. The bias generator's parallel units were merged into single devices with m, which takes it from 258 to 86 transistors, and every bench stops its clock after 24 cycles. The benches whose rows start after armed (threshold, drift, latency, leak, handshake) now run bias_gen and the pixel alone, with bias_en, boost and hold driven from sources through 1 kOhm at 30 us, 70 us and 160 us, the times the sequencer gives for en at 12.5 us. Even so each time point costs about 5 ms of CPU (2.2 Newton iterations over about 200 PSP devices, 10 us each), so a 5.2 ms threshold run at 100 ns steps takes about 300 s, over the 180 s planned. Eight-device stacks in bias_gen could not go to four without moving the master by 4.5% and I_pr by 6% to 20%.
 
 **Transients stopped with "timestep too small" during wake-up.** The failure sat on the sequencer's hold output at a falling edge of the gated clock, where armed closes the clock gate while the 5 ns clock edge is still moving. A clock driver of 100 ohm with 0.5 ns edges lets the edge finish before the flops switch, and a shunt of 1e15 ohm on every node (rshunt) removed the remaining failures. The shunt adds about 1 fA per volt to each node, which is small against the 35 fA that the leak budget allows on vr.
 
-**Transients stopped with "timestep too small" at reset release.** With a maximum step of 1 to 5 us, a step that lands on an acknowledge edge could not be cut back to convergence, and the run ended on whatever logic node had the largest error (hold, en_b, a counter node). Tighter tolerances, another integration method, more iterations, KLU, gmin and vntol all failed in the same place. A maximum step of 200 ns during every stretch with events passed the first threshold runs tried, so the event benches use it, but later runs at typical and in the mismatch set still stopped in the same way at single events. The cause is not found, and the rows whose benches stop are listed in signoff/pending. Stretches with constant light keep long steps, which is why the leak and wakeup benches run their quiet windows in a separate transient.
+**Event benches stop with "timestep too small" at single events.** The stops sit at acknowledge edges, latch flips and reset releases, and ngspice names whichever node heads its list (xbias.en_b, hold), not the cause. The cause is the gate-to-channel current of PSP 103.6 as the kit's binary computes it: its partition factor grows as e^x/x with x = dps/(2 u0), nothing bounds it, and a Newton overshoot at a fast event makes the gate current explode. One stop was cut down to a deck of bias_gen and the pixel with one ON event (16 start times at 100 ns steps, one stop): the ON latch had just flipped, and the gate coupling of q_on had kicked the floating middle nodes of two stacked set and latch gates to 1.33 V, above vdd, where only off devices and junctions hold them. The attempts, each with the kit's binary at tt unless named:
+
+| attempt | change | run | result |
+|---|---|---|---|
+| 1 | benches whose rows start after armed run bias_gen and the pixel alone, with bias_en, boost and hold from sources, and every ramp at 100 ns steps | threshold bench, commit a82b53a | stopped at 1.448 ms, at an acknowledge edge |
+| 2 | an adaptive step limit: two capacitors driven in quadrature while a comparator had left its rest level, a request or ack was high, or for 25 us after a release, 1 us steps elsewhere (capped build, to compare) | threshold bench at tt | finished, Θ within 0.5% of the plain 100 ns run, but 64,901 time points against about 52,000, because the ramps' own truncation error holds the steps near 200 ns, so it was dropped |
+| 3 | a current-starved gain stage and plain inverters between each comparator and the latches, Schmitt triggers removed | `signoff run` of commit 33a5d66's design tree, and `make step-limits BENCHES=threshold STEPS="80n 100n 125n"` | see below |
+
+With attempt 3 in place, `make step-limits BENCHES=threshold CORNERS=tt MODEL=kit STEPS="80n 100n 125n"` (schematic, kit binary) finished at all three limits, but every run raised protocol errors, and more at longer steps: 2 at 80 ns (one wrong-sign, one double), 4 at 100 ns, 7 at 125 ns. Θ_ON read 0.2279, 0.2341 and 0.2314, and Θ_OFF −0.2483, −0.2404 and −0.2455, so the step alone moves the thresholds by up to 3%. The wrong-sign requests come at reset releases: ack falls, and within the same time step the OFF latch sets with cmp_off resting at vdd. The latches and the set gates still decide inside one Newton solve when a release and a coupling kick share a step, and that, not the PSP binary, is what the protocol errors show.
+
+The capped build (tools/psp103/gate_channel_cap.patch, x capped at 20) removes the stops. Before relying on it, runs that finish with both binaries were compared (`make capped-check MODEL=both` on the first cut's tree): the stability bench at every corner within 0.001%, the supply bench within 0.013%, and a three-event threshold deck within 0.54% on its event intervals. The uncapped compile of the same sources reproduces the kit's binary to every printed digit, so those differences come from the cap itself. The rows whose benches still stop with the kit's binary stand in signoff/pending with a reason that starts with 'tool:', and their figures from the capped build are given below.
+
+The figures from the capped build for the present design (commit 46247f7, `make capped-check` in a clean clone) are these. With `SAMPLES=30` on the threshold bench, 14 of the 30 samples had finished when the run was ended for lack of time, with σ(Θ_ON) = 0.0236 and a mean of 0.2231. On the 12 samples that finish with both binaries, the capped Θ_ON differs from the kit's by −0.91% to +1.43%, more than the 1% of the first cut's comparison, which matches the step sensitivity below rather than a change of the device. The startup bench at ss_cold, which the kit's binary stops at the second enable, settles in 31.1 us (29.5 us at the second enable, 6.4 us after the dip), and at ff_hot in 25.3 us as with the kit's binary. The drift, channel, handshake and request logic benches were started with the capped build at all three corners and ended before they finished, so this note gives no capped figure for them. The drift bench with the capped build on the tree of commit a82b53a (before the ON stacks were widened and before the present request logic) gave 5.5% on Θ_ON and 13.3% on Θ_OFF at tt, with Θ_OFF at −0.275 at 70 C against −0.243 at 27 C, and two protocol errors at 0 C.
+
+**The numerics check was not run on the present design.** `make numerics BENCHES="threshold latency"` compares each bench at tt with the CI settings and with reltol, abstol and chgtol ten times tighter and half the step limits. It ran on the first cut's tree only, where halving its 200 ns steps moved the event intervals by up to 5.3%. On the present design the step-limit runs above already move Θ by up to 3% between 80 ns and 125 ns, so the 1% agreement is not met, and the latches' decisions at release are the first suspect.
+
+**The leak at ff_hot is about 1.3 pA out of vr.** At ff and 70 C vd drifts toward the OFF trip at about 0.2 mV/us after a release, a leak event within 0.75 ms (1326 Hz against the 10 Hz stretch goal, capped build, tree of commit a82b53a). The reset dummy sits with its gate at 0 V and vr near 1 V, and its gate tunnelling draws current out of vr, which Xbal balances only at typical. The same leak moves Θ at 70 C, and the amplifier's V_SG at balance leaves about 0.21 V at the OFF trip at 70 C even at tt (7 U_T there), so both are left for the corner work.
+
+**Steps of about 100 ns are needed wherever events happen.** With the capped build, 1 us and 2 us steps gave wrong-sign and double requests, and kit runs at 118 to 150 ns raised double requests. Every event transient takes its step limit from the deck variable event_step (100 ns) and every quiet one from quiet_step (10 us), so a run can set both from its .spiceinit. The wake-up main run, the supply bench and the leak bench's drift run use the quiet limit, and the leak drift run ends when a comparator leaves its rest level, because at ff_hot a leak event comes within a millisecond.
+
+**The startup bench stopped in the supply ramp and at clock edges.** It stopped at 2.09 us, in the sequencer's flops at vdd of about 0.25 V. Writing the ramp in 0.1 us pieces fixed it. A deck of the sequencer alone then stopped at clock edges in 4 of 9 runs, and neither 2 ns nor 0.1 ns edges, a 0.2 us breakpoint grid nor 5 to 10 us steps helped, so each enable gets three clock cycles, enough for bias_en. The remaining stops sit at the pixel's cmp_off passing slowly through the gain stage after an enable. At 0.25 us and 0.3 us steps the bench finishes at every corner, at 0.2 us it stops at ss_cold and at 1 us at tt and ss_cold, so 0.25 us is the bench's limit and not a fix.
 
 **The XSPICE arbiter tightened the whole deck.** An XSPICE device makes ngspice cut trtol to 1 for the deck, which multiplied the time points. The arbiter stand-in is now built from smooth behavioural sources with an RC delay line and a hysteretic driver.
