@@ -105,6 +105,18 @@ A single minimum device leaks about 200 pA (NMOS) and 400 pA (PMOS) there, and a
 | 2 | an adaptive step limit: two capacitors driven in quadrature while a comparator had left its rest level, a request or ack was high, or for 25 us after a release, 1 us steps elsewhere (capped build, to compare) | threshold bench at tt | finished, Θ within 0.5% of the plain 100 ns run, but 64,901 time points against about 52,000, because the ramps' own truncation error holds the steps near 200 ns, so it was dropped |
 | 3 | a current-starved gain stage and plain inverters between each comparator and the latches, Schmitt triggers removed | `signoff run` of commit 33a5d66's design tree, and `make step-limits BENCHES=threshold STEPS="80n 100n 125n"` | see below |
 
+Attempt 3 was counted on the request logic bench, three stimulus timings and two transients a run (six transients), 40 events a transient, tt, kit binary:
+
+| step limit | stops before | errors before | stops after | errors after |
+|---|---|---|---|---|
+| 1 us | 4 of 6 | 18, 19, 26 | 6 of 6 | 31, none, 36 |
+| 500 ns | 2 of 6 | 13, 16, 23 | 4 of 6 | 23, 28, 29 |
+| 250 ns | 1 of 6 | 8, 1, 7 | 3 of 6 | 12, 31, 25 |
+| 150 ns | 4 of 6 | 37, 4, 4 | 1 of 6 | 23, 0, 0 |
+| 100 ns | 2 of 6 | 20, 0, 0 | 0 of 6 | 6, 11, 13 |
+
+The starved stage stops less at 100 to 150 ns but more at longer steps, and every finished run at 100 ns still counts errors (33 to 47 at ss_cold, mostly request glitches at each release). With fixed ack pulses (10 kOhm and 50 fF, one every 300 us) in place of the arbiter stand-in, the new logic ran six of six transients at 250 ns with no stop and no error, where the old logic stopped once and counted 5 errors in one run. The stand-in's driver, a tanh of 2 mV width with positive feedback from ack, is therefore a large part of the stops in this deck. With the capped build the idle latch is seen to flip, or to sit at its metastable point, inside a sub-nanosecond step while the other path switches. Also tried on the small deck without effect: chgtol of 1e-16, 10 fF and 50 fF on the stage outputs, 10 fF on the latch nodes, 1 pF on vb_on, the starved stage straight into the set gates, blocking taken from the request outputs, a Schmitt trigger after the starved stage and an unstarved OFF pull-down. A finished run of the request logic bench takes about 300 s of CPU, over the 60 s planned.
+
 With attempt 3 in place, `make step-limits BENCHES=threshold CORNERS=tt MODEL=kit STEPS="80n 100n 125n"` (schematic, kit binary) finished at all three limits, but every run raised protocol errors, and more at longer steps: 2 at 80 ns (one wrong-sign, one double), 4 at 100 ns, 7 at 125 ns. Θ_ON read 0.2279, 0.2341 and 0.2314, and Θ_OFF −0.2483, −0.2404 and −0.2455, so the step alone moves the thresholds by up to 3%. The wrong-sign requests come at reset releases: ack falls, and within the same time step the OFF latch sets with cmp_off resting at vdd. The latches and the set gates still decide inside one Newton solve when a release and a coupling kick share a step, and that, not the PSP binary, is what the protocol errors show.
 
 The capped build (tools/psp103/gate_channel_cap.patch, x capped at 20) removes the stops. Before relying on it, runs that finish with both binaries were compared (`make capped-check MODEL=both` on the first cut's tree): the stability bench at every corner within 0.001%, the supply bench within 0.013%, and a three-event threshold deck within 0.54% on its event intervals. The uncapped compile of the same sources reproduces the kit's binary to every printed digit, so those differences come from the cap itself. The rows whose benches still stop with the kit's binary stand in signoff/pending with a reason that starts with 'tool:', and their figures from the capped build are given below.
