@@ -312,8 +312,7 @@ def count_in(times, start, end):
 
 
 def handshake_errors(waves, vdd):
-    """Requests never acknowledged or never withdrawn, an acknowledge still high at the end,
-    and both requests high at once."""
+    """Requests never acknowledged or never withdrawn, and an acknowledge still high at the end."""
     errors = 0
     # the pixel reads ack below mid-supply, so its request may fall while ack is
     # still rising: take ack as given where it has risen by a tenth of vdd
@@ -330,7 +329,7 @@ def handshake_errors(waves, vdd):
             errors += 1
     if waves["ack"][-1] > LOGIC_LEVEL * vdd:
         errors += 1
-    return errors + double_requests(waves)
+    return errors
 
 
 def armed_time(waves, vdd):
@@ -465,7 +464,7 @@ def run_channel(folder, theta_min=0.20, theta_max=0.30, ack_width=50e-6):
     quiet_windows = [(enable, segments[0][0]), (segments[0][1] + 2e-4, segments[1][0]),
                      (segments[1][1] + 2e-4, waves.time[-1] + 1)]
     spurious = sum(count_in(on + off, start, end) for start, end in quiet_windows)
-    errors += spurious + handshake_errors(waves, vdd)
+    errors += spurious + handshake_errors(waves, vdd) + double_requests(waves)
     report("errors", errors)
     report("on_events", counts["on"])
     report("off_events", counts["off"])
@@ -582,7 +581,7 @@ def run_handshake(folder):
     on = [edge for edge in logic_edges(waves, "req_on", vdd, rising=True) if edge > armed]
     off = logic_edges(waves, "req_off", vdd, rising=True)
     acks = logic_edges(waves, "ack", vdd, rising=True)
-    errors = handshake_errors(waves, vdd)
+    errors = handshake_errors(waves, vdd) + double_requests(waves)
     if not on or not acks:
         report("errors", errors + 1)
         return
@@ -625,14 +624,11 @@ def request_errors(waves, rearm=REARM_TIME):
         elif previous is not None and (release is None or release < previous or when - release < rearm):
             doubled += 1
         previous = when
-    level = LOGIC_LEVEL * vdd
-    both = [min(on, off) for on, off in zip(waves["req_on"], waves["req_off"])]
-    double = len(crossings(waves.time, both, level, rising=True)) + int(both[0] > level)
     return {
         "missed": round(left),
         "doubled": doubled,
         "wrong_sign": wrong,
-        "double_requests": double,
+        "double_requests": double_requests(waves),
         "handshake": handshake_errors(waves, vdd),
         "on_events": sum(1 for _, sign in requests if sign > 0),
         "off_events": sum(1 for _, sign in requests if sign < 0),
