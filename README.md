@@ -28,7 +28,7 @@ Every figure below comes from the schematic (no layout is extracted yet). Figure
 | Θ_ON at 1 nA | 0.20 to 0.30 | tt | 0.2341 | sign-off |
 | Θ_OFF at 1 nA | −0.30 to −0.20 | tt | −0.2404 | sign-off |
 | Θ_ON over the mismatch run | σ at most 0.03 | tt | 23 of 30 samples finish, σ 0.0229, mean 0.2233. 14 samples with the capped build give σ 0.0236 | sign-off, capped |
-| Θ drift, 0 to 70 C | at most 15% | all | no figure, the drift bench stops at ff_hot and ran past 30 minutes at tt and ss_cold | sign-off |
+| Θ drift, 0 to 70 C | at most 15% | all | no figure: the drift bench stops at ff_hot; at tt and ss_cold it ran past 30 minutes in the run of 81ac053, and in a later run of 46498f7 with the cores to itself it stopped at tt and at ss_cold an OFF request came with cmp_off at rest | sign-off |
 | latency, 100 pA doubled | at most 1000 us | tt, ss_cold, ff_hot | 21.5 us, 27.8 us, 23.5 us | sign-off |
 | wake-up, en to armed | at most 200 us | ss_cold | 147.5 us | sign-off |
 | spurious events in wake-up | 0 | ss_cold | 0 | sign-off |
