@@ -1,7 +1,7 @@
 request_logic: comparators and request latches from a vd stimulus
 .include $ROOT/circuits/pixel_core.sp
 .include $ROOT/benches/arbiter.sp
-.param first=0 events=84 low_off=0 rsource=12g pace=7u
+.param first=0 events=84 low_off=0 rsource=12g pace=5u
 
 vsupply vdd 0 {vdd}
 
@@ -63,15 +63,18 @@ creq_off req_off 0 50f
 Xarb req_on req_off ack vdd 0 arbiter hold_time=20u
 
 * step governor
-* A 1 pF node carries a sine of period pace while a comparator output nears its
-* trip or ack has just moved, so the truncation control holds the step to about
+* A 1 pF node carries a sine of 1 V and period pace while a comparator output
+* nears its trip, ack has just moved or the arbiter's delay line nears the
+* level at which ack falls, so the truncation control holds the step to about
 * 100 ns there and the ramps between events run at long_step.  Events need
 * steps of about 100 ns with the kit's PSP build, and the ramps are most of the
-* run.
+* run.  Without the last term the step grew to 3 us while ack was high, and the
+* run stopped at the ack edge that followed.
 bslow 0 ack_slow i=1p/2u*(v(ack) - v(ack_slow))
 cslow ack_slow 0 1p
-bnear near 0 v=min(1, 0.5*(1 + tanh((v(cmp_on)/v(vdd) - 0.5)/0.03)) + 0.5*(1 + tanh((0.95 - v(cmp_off)/v(vdd))/0.01)) + 10*abs(v(ack) - v(ack_slow))/v(vdd))
-bpace pacer 0 v=0.1*v(near)*sin(2*pi*time/{pace})
+bnear near 0 v=min(1, 0.5*(1 + tanh((v(cmp_on)/v(vdd) - 0.5)/0.03)) + 0.5*(1 + tanh((0.95 - v(cmp_off)/v(vdd))/0.01)) + 10*abs(v(ack) - v(ack_slow))/v(vdd)
++ + v(ack)/v(vdd)*0.5*(1 + tanh((0.3 - v(xarb.delayed))/0.03)))
+bpace pacer 0 v=v(near)*sin(2*pi*time/{pace})
 cpace pacer 0 1p
 
 .ic v(next)={first} v(count)={first}

@@ -144,21 +144,26 @@ Xsof2n set_off q_on vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size
 Xsof1p sf1 q_on vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; static input on the supply side, so the switching node cannot kick q_on
 Xsof2p set_off off_d sf1 vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum length, twice minimum width
 
-* on latch, reset-dominant
+* on latch, reset-dominant, and cleared by the off latch, so that the two can
+* never hold a request together
 Xqon1n q_on rst vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size
 Xqon2n q_on qb_on vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size
-Xqon1p qo1 rst vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum length, twice minimum width
-Xqon2p q_on qb_on qo1 vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum length, twice minimum width
+Xqon3n q_on q_off vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size
+Xqon3p qo2 q_off vdd vdd sg13_lv_pmos w=0.45u l=0.13u ; three in series, three times minimum width
+Xqon1p qo1 rst qo2 vdd sg13_lv_pmos w=0.45u l=0.13u ; as Xqon3p
+Xqon2p q_on qb_on qo1 vdd sg13_lv_pmos w=0.45u l=0.13u ; as Xqon3p
 Xbon1n qb_on set_on vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size
 Xbon2n qb_on q_on vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size
 Xbon1p bo1 set_on vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum length, twice minimum width
 Xbon2p qb_on q_on bo1 vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum length, twice minimum width
 
-* off latch, reset-dominant
+* off latch, reset-dominant, and cleared by the on latch
 Xqof1n q_off rst vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size
 Xqof2n q_off qb_off vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size
-Xqof1p qf1 rst vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum length, twice minimum width
-Xqof2p q_off qb_off qf1 vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum length, twice minimum width
+Xqof3n q_off q_on vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size
+Xqof3p qf2 q_on vdd vdd sg13_lv_pmos w=0.45u l=0.13u ; three in series, three times minimum width
+Xqof1p qf1 rst qf2 vdd sg13_lv_pmos w=0.45u l=0.13u ; as Xqof3p
+Xqof2p q_off qb_off qf1 vdd sg13_lv_pmos w=0.45u l=0.13u ; as Xqof3p
 Xbof1n qb_off set_off vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size
 Xbof2n qb_off q_off vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size
 Xbof1p bf1 set_off vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum length, twice minimum width
