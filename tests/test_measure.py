@@ -560,3 +560,48 @@ def test_handshake_request_falling_on_the_ack_edge_passes(tmp_path):
     write(tmp_path / "channel.txt", rows)
     waves = measure.Waveforms(str(tmp_path / "channel.txt"))
     assert measure.handshake_errors(waves, VDD) == 0
+
+
+def with_unprompted_off_request(rows):
+    """rows with a 1 us OFF request 20 us after the second reset release of the OFF ramp,
+    while cmp_off rests at vdd, as a latch that sets with its input at rest would give."""
+    releases = [index for index in range(1, len(rows))
+                if rows[index - 1][6] > 0 and rows[index][6] == 0 and rows[index][1] < 1.0
+                and rows[index][1] < rows[index - 1][1] + 1e-9 and rows[index][0] > 2e-3]
+    start = releases[1] + int(20e-6 / STEP)
+    assert rows[start][3] == VDD and rows[start][5] == 0.0
+    changed = list(rows)
+    for index in range(start, start + 4):
+        row = list(changed[index])
+        row[5] = VDD
+        changed[index] = tuple(row)
+    return changed
+
+
+def test_unprompted_request_counted_and_left_out(tmp_path, capsys):
+    light, end = ramps(1000.0, 2.6)
+    rows = Pixel(0.2, -0.2).run(light, end)
+    write(tmp_path / "threshold.txt", rows)
+    measure.run_threshold(str(tmp_path))
+    clean = figures(capsys)
+    assert clean["unprompted_requests"] == 0 and clean["protocol_errors"] == 0
+    write(tmp_path / "threshold.txt", with_unprompted_off_request(rows))
+    measure.run_threshold(str(tmp_path))
+    result = figures(capsys)
+    assert result["unprompted_requests"] == 1
+    assert result["protocol_errors"] == 1
+    assert result["wrong_sign_requests"] == 0
+    assert result["theta_off"] == pytest.approx(clean["theta_off"], abs=1e-4)
+    assert result["theta_on"] == pytest.approx(clean["theta_on"], abs=1e-4)
+
+
+def test_unprompted_request_on_the_on_side_counted(tmp_path, capsys):
+    light, end = ramps(1000.0, 2.6)
+    rows = Pixel(0.2, -0.2).run(light, end)
+    swapped = [(row[0], -row[1], VDD - row[3], VDD - row[2], row[5], row[4], row[6], row[7])
+               for row in with_unprompted_off_request(rows)]
+    write(tmp_path / "threshold.txt", swapped)
+    measure.run_threshold(str(tmp_path))
+    result = figures(capsys)
+    assert result["unprompted_requests"] == 1
+    assert result["theta_on"] == pytest.approx(0.2 + 1000 * 20e-6 / 12, abs=2e-3)

@@ -151,7 +151,8 @@ def last_before(times, when):
 
 
 def comparator_departure(waves, name, release, request):
-    """Last time before the request at which the comparator output left its level at release."""
+    """Last time before the request at which the comparator output left its level at release,
+    or None if it never left it."""
     rest = waves.value_at(name, release)
     time, values = waves.time, waves[name]
     departure = None
@@ -159,28 +160,37 @@ def comparator_departure(waves, name, release, request):
         for crossing in crossings(time, values, level, rising):
             if release < crossing <= request and (departure is None or crossing > departure):
                 departure = crossing
-    if departure is None:
-        raise MeasureError(f"{waves.path}: {name} never left its rest level before the request at {request:.6g} s")
     return departure
 
 
-def ramp_events(waves, sign):
-    """(release, request, rate, departure, ramp start) of every request of one sign on a ramp of
-    that sign whose preceding reset release lies on the same ramp."""
+def ramp_requests(waves, sign):
+    """(release, request, rate, departure or None, ramp start) of every request of one sign on a
+    ramp of that sign whose preceding reset release lies on the same ramp."""
     vdd = supply_level(waves)
     request_name = "req_on" if sign > 0 else "req_off"
     comparator = "cmp_on" if sign > 0 else "cmp_off"
     releases = logic_edges(waves, "ack", vdd, rising=False)
     segments = ramp_segments(waves.time, waves["lnip"])
-    events = []
+    requests = []
     for request in logic_edges(waves, request_name, vdd, rising=True):
         release = last_before(releases, request)
         segment = segment_at(segments, request)
         if release is None or segment is None or release < segment[0] or segment[2] * sign <= 0:
             continue
         departure = comparator_departure(waves, comparator, release, request)
-        events.append((release, request, segment[2], departure, segment[0]))
-    return events
+        requests.append((release, request, segment[2], departure, segment[0]))
+    return requests
+
+
+def ramp_events(waves, sign):
+    """The ramp requests of one sign that their comparator raised."""
+    return [event for event in ramp_requests(waves, sign) if event[3] is not None]
+
+
+def unprompted_requests(waves):
+    """Ramp requests of either sign whose comparator never left its rest level after the
+    release: a latch that set with its set input at rest."""
+    return sum(1 for sign in (1, -1) for event in ramp_requests(waves, sign) if event[3] is None)
 
 
 def first_events(events, count=EVENTS_PER_RAMP):
@@ -371,10 +381,11 @@ def run_threshold(folder):
     report("theta_off_at_request", results["off"][1])
     report("on_thresholds", results["on"][3])
     report("off_thresholds", results["off"][3])
-    wrong, double = wrong_sign_requests(waves), double_requests(waves)
-    report("protocol_errors", wrong + double)
+    wrong, double, unprompted = wrong_sign_requests(waves), double_requests(waves), unprompted_requests(waves)
+    report("protocol_errors", wrong + double + unprompted)
     report("wrong_sign_requests", wrong)
     report("double_requests", double)
+    report("unprompted_requests", unprompted)
     report("vd_release_peak_mv", 1000 * release_peak(waves))
 
 
@@ -389,7 +400,7 @@ def run_drift(folder):
             raise MeasureError(f"{waves.path}: {len(on)} ON and {len(off)} OFF thresholds, "
                                f"at least {EVENTS_PER_RAMP} each needed")
         figures[temperature] = (mean(on), mean(off), min(headroom), balance_vsg(waves), on_trip_inversion(waves))
-        protocol += wrong_sign_requests(waves) + double_requests(waves)
+        protocol += wrong_sign_requests(waves) + double_requests(waves) + unprompted_requests(waves)
     report("theta_on_drift_pct", worst_drift_pct(figures[27][0], [figures[0][0], figures[70][0]]))
     report("theta_off_drift_pct", worst_drift_pct(figures[27][1], [figures[0][1], figures[70][1]]))
     report("protocol_errors", protocol)

@@ -48,7 +48,7 @@ Each entry is a design failure met while building the channel, with its cause an
 
 **The armed pixel has no reliable DC operating point.** Gmin and source stepping fail at some temperatures, the transient then starts from a wrong state and a false OFF request follows. Every transient bench starts from power-down, and the stability bench holds its whole-pixel instance in power-down.
 
-**Both request latches set at the same instant.** One event could raise req_on and req_off within the same time step, which the blocking set gates should never allow. A latch that regenerates on a slow comparator edge is decided inside one Newton solve, and a coarse step lets it land in either state. The first stage after each comparator is now an inverter whose pull-down is starved from vb_on (1.8 nA at tt), followed by plain inverters, so the set gates and latches see edges of tens of nanoseconds and a comparator output resting mid-rail draws no more than the tail current. The Schmitt triggers went. Double and wrong-sign requests are still seen at reset releases and at OFF events in the threshold and channel benches, with the kit's binary and with the capped build, so the latches do not yet hold their state against a step that spans the release (see Simulation).
+**Both request latches set at the same instant.** One event could raise req_on and req_off within the same time step, which the blocking set gates should never allow. A latch that regenerates on a slow comparator edge is decided inside one Newton solve, and a coarse step lets it land in either state. The first stage after each comparator is now an inverter whose pull-down is starved from vb_on (1.8 nA at tt), followed by plain inverters, so the set gates and latches see edges of tens of nanoseconds and a comparator output resting mid-rail draws no more than the tail current. The Schmitt triggers went. Double and wrong-sign requests were still seen at reset releases and at events, with the kit's binary and with the capped build. Each latch is now also cleared by the other, so no state of the circuit holds both requests; the wrong-sign requests that remain are latches set with their set input at rest, which the simulator causes (see Simulation).
 
 ## Matching
 
@@ -117,7 +117,16 @@ Attempt 3 was counted on the request logic bench, three stimulus timings and two
 
 The starved stage stops less at 100 to 150 ns but more at longer steps, and every finished run at 100 ns still counts errors (33 to 47 at ss_cold, mostly request glitches at each release). With fixed ack pulses (10 kOhm and 50 fF, one every 300 us) in place of the arbiter stand-in, the new logic ran six of six transients at 250 ns with no stop and no error, where the old logic stopped once and counted 5 errors in one run. The stand-in's driver, a tanh of 2 mV width with positive feedback from ack, is therefore a large part of the stops in this deck. With the capped build the idle latch is seen to flip, or to sit at its metastable point, inside a sub-nanosecond step while the other path switches. Also tried on the small deck without effect: chgtol of 1e-16, 10 fF and 50 fF on the stage outputs, 10 fF on the latch nodes, 1 pF on vb_on, the starved stage straight into the set gates, blocking taken from the request outputs, a Schmitt trigger after the starved stage and an unstarved OFF pull-down. A finished run of the request logic bench takes about 300 s of CPU, over the 60 s planned.
 
-With attempt 3 in place, `make step-limits BENCHES=threshold CORNERS=tt MODEL=kit STEPS="80n 100n 125n"` (schematic, kit binary) finished at all three limits, but every run raised protocol errors, and more at longer steps: 2 at 80 ns (one wrong-sign, one double), 4 at 100 ns, 7 at 125 ns. Θ_ON read 0.2279, 0.2341 and 0.2314, and Θ_OFF −0.2483, −0.2404 and −0.2455, so the step alone moves the thresholds by up to 3%. The wrong-sign requests come at reset releases: ack falls, and within the same time step the OFF latch sets with cmp_off resting at vdd. The latches and the set gates still decide inside one Newton solve when a release and a coupling kick share a step, and that, not the PSP binary, is what the protocol errors show.
+With attempt 3 in place, `make step-limits BENCHES=threshold CORNERS=tt MODEL=kit STEPS="80n 100n 125n"` (schematic, kit binary) finished at all three limits, but every run raised protocol errors, and more at longer steps: 2 at 80 ns (one wrong-sign, one double), 4 at 100 ns, 7 at 125 ns. Θ_ON read 0.2279, 0.2341 and 0.2314, and Θ_OFF −0.2483, −0.2404 and −0.2455, so the step alone moves the thresholds by up to 3%. The wrong-sign requests come at reset releases: ack falls, and within the same time step the OFF latch sets with cmp_off resting at vdd. The latches and the set gates decide inside one Newton solve when a release or an event shares a step with them; the next paragraphs find why.
+
+**The request latches take the state of a rejected time step.** Cut down to the request logic bench with the capped build at tt (the deck of `signoff sim` with every node of the request logic saved, 3 ms), both latches went from reset to set inside one accepted step of 376 ps, from 1.3413664762 ms to 1.3413668518 ms, while their inputs sat at rest: on_n at 1.200 V, set_on and set_off at 0 V, and the ON gain stage had only begun to move (b_on at 0.08 V). No physical path sets a latch whose set input is low, so the state came from the simulator. The step before was 268 ns, so this short step followed a rejected one. ngspice-45 retries a step rejected for its truncation error, or cut for non-convergence, from the last solution it computed, and its built-in devices then start their Newton iteration from voltages extrapolated over the accepted points, but devices loaded through OSDI, as the kit's PSP is, read the node voltages of that last solution (ngspice source, src/osdi/osdiload.c and src/spicelib/analysis/dctran.c). A latch that switched in the rejected longer step, rightly or during a wild Newton path, therefore starts the retry switched and stays so, because both of its states solve the circuit while its set input is low. The same retry from the last iterate is why, after a non-convergence with the kit's binary, no smaller step recovers: the retry starts where the gate current has already exploded. With `option itl4=50` the same deck gave the same 9808 time points and the same flip, so no Newton failure was involved there; with steps held near 100 ns through each event (a sine governor of 2 us period, or a 100 ns step limit throughout) the first 3 ms ran without a false request, against three with the bench's governor. The fault sits in the simulator's handling of the kit's model and it hits both binaries, so the rows that still count such requests carry a 'tool:' reason.
+
+| attempt | change | run | result |
+|---|---|---|---|
+| 4 | chgtol from 10 fC to 0.1 fC, below the charge of a 0.5 fF logic node, so that the truncation control sees the logic edges | threshold bench at tt (kit), and its 30-sample run | tt: protocol errors 4 to 0, Θ_ON 0.2341 to 0.2341, Θ_OFF −0.2404 to −0.2405, CPU 300 s to 421 s (chgtol 1e-17: 0 errors, 445 s); 30 samples (before attempt 6): 7 of the 26 runs that finished (tt and 25 samples) raise protocol errors, against 15 of 24 before, and 5 samples stop |
+| 5 | 20 fF of MIM on each latch node, so that over a short retried step its charge outweighs the latch's feedback | request logic bench at tt, capped | errors 17 to 13, dropped |
+| 6 | each latch cleared by the other (three-input NOR), so that no solution holds both requests | request logic bench at tt, capped | errors 17 to 7, double requests 4 to 0; the remaining 5 wrong-sign and 2 doubled requests are latches set with their set input at rest |
+| 7 | the request logic bench's step governor also active while the arbiter's delay line nears the level at which ack falls, with a 1 V sine of 5 us period | request logic bench at tt, kit | the first stop moved from 0.46 ms (a 3 us step that ended on the ack edge) to 12.8 ms |
 
 The capped build (tools/psp103/gate_channel_cap.patch, x capped at 20) removes the stops. Before relying on it, runs that finish with both binaries were compared (`make capped-check MODEL=both` on the first cut's tree): the stability bench at every corner within 0.001%, the supply bench within 0.013%, and a three-event threshold deck within 0.54% on its event intervals. The uncapped compile of the same sources reproduces the kit's binary to every printed digit, so those differences come from the cap itself. The rows whose benches still stop with the kit's binary stand in signoff/pending with a reason that starts with 'tool:', and their figures from the capped build are given below.
 
