@@ -132,7 +132,39 @@ The capped build (tools/psp103/gate_channel_cap.patch, x capped at 20) removes t
 
 The figures from the capped build for the present design (commit 46247f7, `make capped-check` in a clean clone) are these. With `SAMPLES=30` on the threshold bench, 14 of the 30 samples had finished when the run was ended for lack of time, with σ(Θ_ON) = 0.0236 and a mean of 0.2231. On the 12 samples that finish with both binaries, the capped Θ_ON differs from the kit's by −0.91% to +1.43%, more than the 1% of the first cut's comparison, which matches the step sensitivity below rather than a change of the device. The startup bench at ss_cold, which the kit's binary stops at the second enable, settles in 31.1 us (29.5 us at the second enable, 6.4 us after the dip), and at ff_hot in 25.3 us as with the kit's binary. The drift, channel, handshake and request logic benches were started with the capped build at all three corners and ended before they finished, so this note gives no capped figure for them. The drift bench with the capped build on the tree of commit a82b53a (before the ON stacks were widened and before the present request logic) gave 5.5% on Θ_ON and 13.3% on Θ_OFF at tt, with Θ_OFF at −0.275 at 70 C against −0.243 at 27 C, and two protocol errors at 0 C.
 
-**The numerics check was not run on the present design.** `make numerics BENCHES="threshold latency"` compares each bench at tt with the CI settings and with reltol, abstol and chgtol ten times tighter and half the step limits. It ran on the first cut's tree only, where halving its 200 ns steps moved the event intervals by up to 5.3%. On the present design the step-limit runs above already move Θ by up to 3% between 80 ns and 125 ns, so the 1% agreement is not met, and the latches' decisions at release are the first suspect.
+**Θ_ON moves by 1.5% with half the step limit.** `make numerics BENCHES="threshold latency drift"` (commit 5ec2edc, schematic, tt, kit binary) runs each bench with the CI settings (reltol 1e-4, chgtol 1e-16, default abstol, event_step 100 ns) and with reltol, abstol and chgtol ten times tighter and event_step 50 ns:
+
+| figure | CI settings | tight | difference |
+|---|---|---|---|
+| Θ_ON | 0.23406 | 0.23763 | +1.52% |
+| Θ_OFF | −0.24055 | −0.23888 | −0.69% |
+| latency | 21.553 us | 21.666 us | +0.52% |
+| vd_release_peak_mv | 14.59 | 14.72 | +0.9% |
+
+Θ_OFF and the latency agree within 1%, Θ_ON does not. Single changes at tt, one run each: reltol 1e-5 alone gave Θ_ON 0.23412 and Θ_OFF −0.24044 (within 0.05% of the CI settings), event_step 50 ns alone gave 0.23753 and −0.23790, the whole of the difference. Steps of about 25 ns held from just before each ack fall until 20 us after it (a sine governor keyed to the arbiter's delay line), with 100 ns elsewhere, gave 0.23389 and −0.24080 and one wrong-sign request, so the reset release is not the part that the step limit resolves badly, and the governor was dropped. With Θ_ON at 0.2341 at 100 ns and 0.2375 at 50 ns, a global error that falls as the square of the step puts the limit near 0.239 and 50 ns within 0.7% of it; 50 ns in CI would double the threshold bench's CPU, already over its plan, so CI keeps 100 ns and Θ_ON carries this 1.5% of numerical error. The drift bench moves further, and it is the figure that the step limit hurts most. At tt (CI settings 1064 s of CPU, tight 2358 s):
+
+| figure | CI settings | tight | difference |
+|---|---|---|---|
+| Θ_ON at 0 C, 27 C, 70 C | 0.2321, 0.2341, 0.2229 | 0.2263, 0.2376, 0.2181 | −2.5%, +1.5%, −2.2% |
+| Θ_OFF at 0 C, 27 C, 70 C | −0.2337, −0.2405, −0.2727 | −0.2407, −0.2389, −0.2810 | +3.0%, −0.7%, +3.0% |
+| theta_on_drift_pct | 4.76 | 8.21 | |
+| theta_off_drift_pct | 13.38 | 17.63 | |
+| protocol errors | 1 | 0 | |
+| V_SG at balance, V_SD at the OFF trip, ON-trip IC | 364/354/336 mV, 263/242/207 mV, 1.14/1.13/1.13 | the same within 0.07% | |
+
+So at 100 ns the drift bench reads Θ_OFF drift 4 points low, and with the tight settings theta_off_drift is 17.6% at tt, over the 15% limit. Both Θ move toward the ON side at 0 C and at 70 C against 27 C, Θ_ON down and |Θ_OFF| up, which reads as a net leak into vr at both ends of the range at tt (about 0.25 pA at 70 C from the size of the move), while at ff_hot the leak runs out of vr (see below). The operating-point figures do not move, so the step limit acts on the event timing, not on the bias. The drift rows stay in signoff/pending: their CI figures come from 100 ns steps, which this comparison shows too coarse for a drift figure, and a CI at 50 ns would double the threshold and drift CPU, already over plan. The next step is the vr leak balance over temperature and then CI steps of 50 ns with a 25 ns check.
+
+**The reset dummy sets the leak of vr, and it changes sign across the corners.** Each device on vr was biased alone at its operating point (vr and vd 0.846 V at tt with vdd 1.2 V, 1.05 V at ff with vdd 1.32 V, rst at 0 V, rst_n at vdd; operating points of the kit's models, one deck per device), with the current into vr:
+
+| device | tt 0 C | tt 27 C | tt 70 C | ff 0 C | ff 27 C | ff 70 C |
+|---|---|---|---|---|---|---|
+| Xdum, reset dummy, gate at 0 V over an inverted channel | −0.24 pA | −0.29 pA | −0.26 pA | −1.61 pA | −1.98 pA | −2.54 pA |
+| Xbal, balance device | +0.13 pA | +0.20 pA | +0.33 pA | +0.18 pA | +0.27 pA | +0.48 pA |
+| Xin, amplifier input | +0.09 pA | +0.13 pA | +0.23 pA | +0.11 pA | +0.17 pA | +0.31 pA |
+| Xs2, reset switch | +0.01 pA | +0.01 pA | +0.09 pA | +0.03 pA | +0.04 pA | +0.12 pA |
+| sum | −0.01 pA | +0.06 pA | +0.39 pA | −1.29 pA | −1.50 pA | −1.63 pA |
+
+The current reaches vd through C2 (about 6 fF), so −1.5 pA moves vd toward the OFF trip at about 0.25 mV/us at ff, which is what the handshake bench shows at ff_hot (vd 10 mV above its reset level 40 us after armed, and no ON request on a ramp of +0.4), and at tt 70 C +0.39 pA moves it toward the ON trip, which is the sign of the drift bench's move of Θ at 70 C. The dummy's gate tunnelling is 6 to 9 times larger at ff than at tt and follows no other device, so Xbal cannot balance it over the corners. It is left for the corner work, where the dummy's charge must be matched by a device that does not sit over an inverted thin-oxide channel at rest.
 
 **The leak at ff_hot is about 1.3 pA out of vr.** At ff and 70 C vd drifts toward the OFF trip at about 0.2 mV/us after a release, a leak event within 0.75 ms (1326 Hz against the 10 Hz stretch goal, capped build, tree of commit a82b53a). The reset dummy sits with its gate at 0 V and vr near 1 V, and its gate tunnelling draws current out of vr, which Xbal balances only at typical. The same leak moves Θ at 70 C, and the amplifier's V_SG at balance leaves about 0.21 V at the OFF trip at 70 C even at tt (7 U_T there), so both are left for the corner work.
 
