@@ -102,7 +102,7 @@ The plan of the event channel was reviewed by hand calculation before any circui
      - a drift or sigma figure can be a numerical artefact
      - Θ from the first five events of each ramp, vd_release_peak_mv over 30 us after each release, double requests counted in every bench, and a numerics run with tolerances ten times tighter and half the step.
      - ``make numerics``, threshold bench (vd_release_peak_mv, protocol_errors)
-     - open: Θ moves by up to 3% between 80 ns and 125 ns steps, and the threshold run at tt raises 4 wrong-sign or double requests; vd_release_peak_mv reads 14.6 mV at tt
+     - open: with tolerances ten times tighter and 50 ns steps Θ_OFF and the latency move by 0.7% and 0.5%, but Θ_ON by 1.5% and the drift bench's Θ at 0 C and 70 C by 2% to 3% (theta_off_drift 13.4% becomes 17.6% at tt); the step limit alone makes the difference. chgtol sized to the logic nodes took the threshold run at tt from 4 protocol errors to none; vd_release_peak_mv reads 14.6 mV at tt
    * - F3
      - The start-up kicked only at enable, so an operating point with bias_en high could land at zero current and a supply dip could stop the master.
      - the channel can stay dead while armed
@@ -130,7 +130,7 @@ The plan of the event channel was reviewed by hand calculation before any circui
    * - F7
      - The arbiter stand-in's ack driver is a tanh of 2 mV width with positive feedback, so its edges follow the step control.
      - bench only
-     - Kept, with its width and feedback stated in the bench. The request logic bench runs it at a 20 us hold.
+     - Kept, with its width and feedback stated in the bench. The request logic bench runs it at a 20 us hold, and its step governor also holds short steps while the stand-in's delay line nears the level at which ack falls, since a 3 us step that ended on that edge stopped the run.
      - benches/request_logic.sp
      - kept as it is
    * - F8
@@ -150,7 +150,7 @@ The plan of the event channel was reviewed by hand calculation before any circui
      - theta_off_drift at ff_hot or theta_on_drift
      - The drift bench prints vsg_balance, vsd_off_trip and on_trip_ic at each temperature.
      - drift bench figures
-     - printed at tt with the capped build (tree of commit a82b53a): V_SG at balance 355 mV at 27 C, V_SD at the OFF trip 207 mV at 70 C, ON trip at IC 1.1; no sign-off figure, the drift bench stops
+     - printed at tt and ss_cold (kit binary): V_SG at balance 364, 354 and 336 mV at 0, 27 and 70 C at tt, 425, 414 and 394 mV at ss_cold; V_SD at the OFF trip 263, 242 and 207 mV at tt (7.0 U_T at 70 C) and 319, 298 and 261 mV at ss_cold; ON trip at IC 1.13 to 1.14 at tt and 0.97 to 0.99 at ss_cold. No figure at ff_hot, where the drift bench stops with the kit's binary and with the capped build gives only three ON events at 0 C, because about 1.5 pA leaks out of vr there
    * - F11
      - The startup bench toggled en, which re-arms a one-shot kick, so it could not tell the fixed start-up from the first cut's.
      - bias_startup did not cover F3
