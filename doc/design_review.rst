@@ -36,7 +36,7 @@ The plan of the event channel was reviewed by hand calculation before any circui
      - blocks theta_off_drift at ff_hot
      - V_SG at balance held above ΔV_OFF + 7 U_T at ff_hot, ON comparator allowed into moderate inversion, C1/C2 between 16 and 20.
      - drift bench (vsd_off_trip_*c_mv), threshold bench
-     - open: the drift bench stops in ngspice before it gives a figure, listed in signoff/pending
+     - open: V_SD at the OFF trip is 207 mV at tt 70 C (7.0 U_T) and 261 mV at ss_cold 70 C; no figure at ff_hot, where the drift bench stops and about 1.5 pA leaks out of vr; listed in signoff/pending
    * - R5
      - A long reset switch injects about one ON threshold at ff, 1.32 V, and the pixel fires again after every acknowledge. A minimum switch still gives a fixed offset in volts against a PTAT threshold.
      - blocks threshold and function rows with a long switch
@@ -48,19 +48,19 @@ The plan of the event channel was reviewed by hand calculation before any circui
      - blocks bias_startup and function from a supply ramp
      - en is the reset and must be low while vdd ramps, stated in the datasheet. The startup and channel benches ramp vdd with en low.
      - startup bench, channel bench, sequencer reset test
-     - built into every bench; the startup and channel benches stop in ngspice, listed in signoff/pending
+     - built into every bench; the startup bench settles at every corner (24.6, 30.8 and 25.3 us), the channel bench stops at ff_hot
    * - R7
      - A 1 MHz clock running through long decks costs hours of CPU, past the CI limit on two cores.
      - breaks CI time
      - Ramps at 1000/s, clock at 100 kHz and stopped once armed (24 cycles in every bench), CPU recorded per bench.
      - README bench CPU table, CI wall time
-     - clock stopped after 24 cycles; the event benches take 185 to 1372 s of CPU at 200 ns steps, over the plan
+     - clock stopped after 24 cycles; a threshold run takes about 400 s and a drift run about 1060 s of CPU at 100 ns steps, over the plan, and the sign-off run took 52 minutes
    * - R8
      - Drift budget items added to 10% against an 8% target, and a slow ramp let the leak term use the whole stretch goal.
      - costs drift margin
      - Budget rebalanced to 7.5%, ramps at 1000/s with Θ taken from each reset release.
      - drift rows, leak bench
-     - open: the drift bench stops in ngspice, listed in signoff/pending
+     - open: 4.8% and 13.4% at tt, 5.5% and 12.2% at ss_cold at 100 ns steps, but 8.2% and 17.6% at tt with 50 ns steps; ff_hot stops; listed in signoff/pending
    * - R9
      - The 5:1 triangle gives Θ = ln 5/(N + 1) with a whole N, so a perfect model can miss a 10% agreement at a corner.
      - blocks model_agreement at some corners
@@ -72,7 +72,7 @@ The plan of the event channel was reviewed by hand calculation before any circui
      - loses events under a busy arbiter
      - Each request is latched, the first one blocks the other, and ack clears both.
      - handshake bench (request_held row, ack delayed 1 ms while the light reverses)
-     - open: the ON request is held 980 us until ack, but the handshake bench counts 2, 5 and 3 errors at tt, ss_cold and ff_hot
+     - met at tt and ss_cold (the ON request held 980 us until ack, no error); 3 errors at ff_hot, where the leak out of vr keeps the ON request from coming at all
    * - C2
      - Rows that the specification binds to the extracted core (drift, sigma, latency, leak) are judged on the schematic only, so a coupling wire in the layout would pass unseen.
      - hides layout faults
@@ -96,7 +96,7 @@ The plan of the event channel was reviewed by hand calculation before any circui
      - blocks every event row
      - Benches whose rows start after armed run bias_gen and the pixel alone with event steps of 100 ns, and each comparator reaches the latches through a current-starved gain stage and plain inverters. Rows whose benches still stop are pending with a 'tool:' reason, and ``make capped-check`` runs them with the gate-channel factor capped at 20.
      - benches/request_logic.sp, ``make step-limits``, ``make capped-check``
-     - open: with the kit binary the threshold run at tt finishes, but 7 of 30 mismatch samples, drift at ff_hot, channel at ss_cold and ff_hot, startup at ss_cold and every request logic run stop; those rows are pending with a tool: reason
+     - open: with the kit binary the threshold run at tt and the drift runs at tt and ss_cold finish, but 5 of 30 mismatch samples, drift, channel and leak at ff_hot and every request logic run stop. Requests from latches set with their input at rest remain with either binary: ngspice retries a rejected step from that step's solution for OSDI devices (doc/design_notes.md). Each latch is now cleared by the other, so no double request is possible. The rows concerned are pending
    * - F2
      - Simulator settings alone moved Θ_OFF by 6% between finished runs, one reset release kicked vd by +77 mV and −134 mV, and one run raised both requests at once.
      - a drift or sigma figure can be a numerical artefact
@@ -114,13 +114,13 @@ The plan of the event channel was reviewed by hand calculation before any circui
      - 7% margin on theta_on_sigma
      - I_d stacks of 3.1 um² and I_ON stacks of 6.2 um², the ON pair larger because its input trips in moderate inversion. Budget in doc/design_notes.md.
      - theta_on_sigma
-     - limit met, target not: 23 finished samples give σ 0.0229 against the 0.02 target
+     - limit met, target not: 25 finished samples give σ 0.0214 (kit binary) and all 30 give 0.0228 (capped build) against the 0.02 target
    * - F5
      - The sequencer is evaluated at every time point of every bench, so CI took 38 minutes.
      - CI over its 30-minute aim
      - Benches whose rows start after armed drive bias_en, boost and hold from sources through 1 kOhm.
      - README run-time table
-     - open: a threshold run takes about 300 s of CPU and a drift run about 900 s, and CI took 64 minutes while sharing its cores
+     - open: a threshold run takes about 400 s of CPU and a drift run about 1060 s, and the sign-off run took 52 minutes
    * - F6
      - The first cut's notes blamed junction areas that default to zero, which the SG13G2 subcircuits compute.
      - none
@@ -138,7 +138,7 @@ The plan of the event channel was reviewed by hand calculation before any circui
      - keeps the slow edge of F1 on the OFF path
      - A current-starved inverter and three plain inverters between cmp_off and the OFF set gate.
      - request logic bench with a 100 pA OFF sink
-     - built; the request logic bench stops at every corner with the kit binary
+     - built; the request logic bench stops at every corner with the kit binary, and with the capped build at tt its comparator edges read 15.8 us (ON, 10% to 50%) and 15.8 mV/us (OFF)
    * - F9
      - 0.15u/0.13u PMOS clamps on cmp_off and vd leak 319 pA at ff and 70 C, against about 315 pA of I_OFF.
      - function and theta_off_drift at ff_hot

@@ -21,34 +21,39 @@ where N combines a current ratio with a device-size ratio (Temperature and Paras
 
 ## Results
 
-Every figure below comes from the schematic (no layout is extracted yet). Figures marked sign-off come from the one `signoff run signoff/event_channel.toml` inside `.ci/run` on a clean clone of commit 81ac053, with the kit's PSP binary. Figures marked capped come from `make capped-check` on the same design, which runs the same benches outside sign-off with the kit's PSP Verilog-A compiled with its gate-channel factor capped (tools/psp103/gate_channel_cap.patch), where the kit's binary stops a bench with "timestep too small". Rows that are not met are listed in signoff/pending with the reason.
+Every figure below comes from the schematic (no layout is extracted yet). Figures marked sign-off come from `signoff run signoff/event_channel.toml` on a clean clone of commit ead37f2 with shared/ beside it, with the kit's PSP binary; the commits after it change only documents and signoff/pending. Figures marked capped come from `make capped-check` on the same design, which runs the same benches outside sign-off with the kit's PSP Verilog-A compiled with its gate-channel factor capped (tools/psp103/gate_channel_cap.patch), where the kit's binary stops a bench with "timestep too small". Rows that are not met are listed in signoff/pending with the reason.
 
 | figure | limit | corner | result | source |
 |---|---|---|---|---|
 | Θ_ON at 1 nA | 0.20 to 0.30 | tt | 0.2341 | sign-off |
-| Θ_OFF at 1 nA | −0.30 to −0.20 | tt | −0.2404 | sign-off |
-| Θ_ON over the mismatch run | σ at most 0.03 | tt | 23 of 30 samples finish, σ 0.0229, mean 0.2233. 14 samples with the capped build give σ 0.0236 | sign-off, capped |
-| Θ drift, 0 to 70 C | at most 15% | all | no figure: the drift bench stops at ff_hot; at tt and ss_cold it ran past 30 minutes in the run of 81ac053, and in a later run of 46498f7 with the cores to itself it stopped at tt and at ss_cold an OFF request came with cmp_off at rest | sign-off |
-| latency, 100 pA doubled | at most 1000 us | tt, ss_cold, ff_hot | 21.5 us, 27.8 us, 23.5 us | sign-off |
+| Θ_OFF at 1 nA | −0.30 to −0.20 | tt | −0.2405 | sign-off |
+| Θ_ON over the mismatch run | σ at most 0.03 | tt | 25 of 30 samples finish, σ 0.0214, mean 0.2227; all 30 with the capped build give σ 0.0228, mean 0.2257 | sign-off, capped |
+| Θ_ON drift, 0 to 70 C | at most 15% | tt, ss_cold, ff_hot | 4.76%, 5.48%, no figure (the bench stops); 4.73%, 5.41% capped | sign-off, capped |
+| Θ_OFF drift, 0 to 70 C | at most 15% | tt, ss_cold, ff_hot | 13.38%, 12.17%, no figure (the bench stops); 13.42%, 12.17% capped; 17.63% at tt with 50 ns steps and tolerances ten times tighter | sign-off, capped, `make numerics` |
+| protocol errors of the drift bench | 0 | tt, ss_cold | 1, 4 | sign-off |
+| amplifier V_SG at balance, 0/27/70 C | | tt, ss_cold | 364/354/336 mV, 425/414/394 mV | sign-off |
+| amplifier V_SD at the OFF trip, 0/27/70 C | at least 7 U_T | tt, ss_cold | 263/242/207 mV, 319/298/261 mV | sign-off |
+| ON input inversion coefficient at the trip | about 1 | tt, ss_cold | 1.13 to 1.14, 0.97 to 0.99 | sign-off |
+| latency, 100 pA doubled | at most 1000 us | tt, ss_cold, ff_hot | 21.6 us, 27.8 us, 23.5 us | sign-off |
 | wake-up, en to armed | at most 200 us | ss_cold | 147.5 us | sign-off |
 | spurious events in wake-up | 0 | ss_cold | 0 | sign-off |
-| vp drift over 5 ms after armed | | ss_cold | −0.62 mV | sign-off |
+| vp drift over 5 ms after armed | | ss_cold | −0.54 mV | sign-off |
 | first OFF and ON request after a step of ∓0.375 | within 300 us | ss_cold | 34.0 us and 46.6 us, no other request | sign-off |
 | active supply current, 1 nA | at most 0.6 uA | tt | 0.1315 uA | sign-off |
-| power-down supply current, clk running | at most 10 nA | tt | 5.29 nA | sign-off |
+| power-down supply current, clk running | at most 10 nA | tt | 5.31 nA | sign-off |
 | photoreceptor phase margin | at least 45° | tt, ss_cold, ff_hot | 51.9°, 58.2°, 46.2° | sign-off |
 | amplifier loop phase margin | at least 45° | tt, ss_cold, ff_hot | 98.3°, 98.0°, 100.0° | sign-off |
 | master voltage at the stability operating point | | tt, ss_cold, ff_hot | 56.8 mV, 50.7 mV, 67.0 mV | sign-off |
 | channel function | 0 errors | tt | 0 errors, 3 ON and 3 OFF events | sign-off |
-| channel function | 0 errors | ss_cold, ff_hot | no figure, the channel bench stops | sign-off |
-| master start-up, including a dip to 0.6 V | at most 100 us | tt, ss_cold, ff_hot | 24.6 us, 31.1 us, 25.3 us (dip 5.9 us, 6.4 us, 4.8 us) | sign-off at tt and ff_hot, capped at ss_cold |
-| ON request held through a 1 ms acknowledge delay | 0 errors | tt, ss_cold, ff_hot | 2, 5, 3 errors | sign-off |
-| wrong-sign and double requests on the threshold ramps | 0 | tt | 4 | sign-off |
-| request logic from a vd stimulus | 0 errors | all | no figure, the bench stops | sign-off |
+| channel function | 0 errors | ss_cold, ff_hot | 2 errors at ss_cold (an OFF request of under a nanosecond at a reset release); no figure at ff_hot, the bench stops | sign-off |
+| master start-up, including a dip to 0.6 V | at most 100 us | tt, ss_cold, ff_hot | 24.6 us, 30.8 us, 25.3 us (dip 5.7 us, 6.5 us, 4.8 us) | sign-off |
+| ON request held through a 1 ms acknowledge delay | 0 errors | tt, ss_cold, ff_hot | 0, 0, 3 | sign-off |
+| wrong-sign, double and unprompted requests on the threshold ramps | 0 | tt | 0 | sign-off |
+| request logic from a vd stimulus | 0 errors | all | no figure, the bench stops; 7 errors at tt with the capped build | sign-off, capped |
 | largest vd move within 30 us of a reset release | | tt | 14.6 mV | sign-off |
-| leak-event rate (stretch) | at most 10 Hz | ff_hot | 1326 Hz from a capped run on the tree of commit a82b53a, no figure in sign-off, where the bench stops | capped |
+| leak-event rate (stretch) | at most 10 Hz | ff_hot | no figure, the bench stops; 1326 Hz from a capped run on the tree of commit a82b53a | capped |
 
-The leak rate at ff_hot comes from about 1.3 pA drawn out of vr, through the gate of the reset switch's dummy, which sits at 0 V with vr near 1 V. That leak also moves Θ at 70 C, and it is left for the corner work together with the amplifier's headroom at ff_hot.
+At ff the reset dummy's gate draws about 1.5 pA out of vr, which carries vd toward the OFF trip at about 0.25 mV/us: it sets the leak rate, keeps the handshake bench's +0.4 ramp from raising an ON request at ff_hot, and at tt 70 C the balance turns into a net 0.4 pA into vr, which moves both thresholds toward the ON side (doc/design_notes.md, the table of the devices on vr). The drift figures at 100 ns steps read Θ_OFF drift about 4 points lower than a run with 50 ns steps and tighter tolerances, so the drift rows stay open whatever their CI figure.
 
 ## Ports
 
@@ -105,22 +110,22 @@ These make targets run benches through `signoff sim` and print their figures. Th
 
 ## Run time
 
-Wall time of each run in the clean-clone CI run of commit 81ac053. That run shared the eight cores with up to six runs of the checks outside sign-off, so the times are up to about 1.7 times the CPU time of one ngspice thread. A run that stopped early is marked.
+Wall time of each run in the `signoff run` of commit ead37f2 on a clean clone. For its first 30 minutes it shared the eight cores with three runs of `make capped-check`, so the threshold and drift times are up to about 1.3 times the CPU time of one ngspice thread. A run that stopped early is marked.
 
 | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| threshold | 813 s | | |
-| threshold, 30 mismatch samples | mean 606 s, longest 839 s | | |
-| drift (three temperatures) | 1597 s, past its 30-minute limit | 1616 s, past its limit | 1137 s (stopped) |
-| latency | 38 s | 44 s | 42 s |
-| handshake | 184 s | 177 s | 165 s |
-| leak | | | 21 s (stopped) |
-| channel | 661 s | 137 s (stopped) | 309 s (stopped) |
-| wakeup | | 188 s | |
-| wakeup_step | | 426 s | |
-| supply | 228 s | | |
-| startup | 184 s | 122 s (stopped) | 187 s |
-| stability | 38 s | 31 s | 25 s |
-| request_logic | 65 s (stopped) | 70 s (stopped) | 371 s (stopped) |
+| threshold | 565 s | | |
+| threshold, 30 mismatch samples | mean 424 s, longest 553 s (25 finish) | | |
+| drift (three temperatures) | 1657 s | 1604 s | 930 s (stopped) |
+| latency | 25 s | 28 s | 19 s |
+| handshake | 94 s | 103 s | 81 s |
+| leak | | | 8 s (stopped) |
+| channel | 508 s | 539 s | 382 s (stopped) |
+| wakeup | | 204 s | |
+| wakeup_step | | 700 s | |
+| supply | 220 s | | |
+| startup | 144 s | 158 s | 154 s |
+| stability | 12 s | 11 s | 14 s |
+| request_logic | 215 s (stopped) | 110 s (stopped) | 201 s (stopped) |
 
-The spec check took 3808 s and the whole of `.ci/run` 64 minutes. Measured alone, a threshold run takes about 300 s of CPU (5.2 ms at 100 ns steps, about 5 ms of CPU a time point over some 200 PSP devices), over the 180 s planned, and a drift run about 900 s, over the 600 s planned. With the cores to itself the CI run is expected near 35 to 40 minutes, over the 30-minute aim.
+The spec check took 3103 s and the run 52 minutes. In single runs at tt, a threshold run took 388 to 421 s of CPU (5.2 ms at 100 ns steps, about 7 ms of CPU a time point with chgtol at 0.1 fC), over the 180 s planned, a drift run 1064 s, over the 600 s planned, and the request logic bench about 630 s with the capped build, over the 60 s planned, so CI is over its 30-minute aim.

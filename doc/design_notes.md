@@ -130,7 +130,7 @@ With attempt 3 in place, `make step-limits BENCHES=threshold CORNERS=tt MODEL=ki
 
 The capped build (tools/psp103/gate_channel_cap.patch, x capped at 20) removes the stops. Before relying on it, runs that finish with both binaries were compared (`make capped-check MODEL=both` on the first cut's tree): the stability bench at every corner within 0.001%, the supply bench within 0.013%, and a three-event threshold deck within 0.54% on its event intervals. The uncapped compile of the same sources reproduces the kit's binary to every printed digit, so those differences come from the cap itself. The rows whose benches still stop with the kit's binary stand in signoff/pending with a reason that starts with 'tool:', and their figures from the capped build are given below.
 
-The figures from the capped build for the present design (commit 46247f7, `make capped-check` in a clean clone) are these. With `SAMPLES=30` on the threshold bench, 14 of the 30 samples had finished when the run was ended for lack of time, with σ(Θ_ON) = 0.0236 and a mean of 0.2231. On the 12 samples that finish with both binaries, the capped Θ_ON differs from the kit's by −0.91% to +1.43%, more than the 1% of the first cut's comparison, which matches the step sensitivity below rather than a change of the device. The startup bench at ss_cold, which the kit's binary stops at the second enable, settles in 31.1 us (29.5 us at the second enable, 6.4 us after the dip), and at ff_hot in 25.3 us as with the kit's binary. The drift, channel, handshake and request logic benches were started with the capped build at all three corners and ended before they finished, so this note gives no capped figure for them. The drift bench with the capped build on the tree of commit a82b53a (before the ON stacks were widened and before the present request logic) gave 5.5% on Θ_ON and 13.3% on Θ_OFF at tt, with Θ_OFF at −0.275 at 70 C against −0.243 at 27 C, and two protocol errors at 0 C.
+The figures from the capped build for the present design (commit ead37f2's design, `make capped-check`, against the kit's binary in the `signoff run` of the same commit) are these. All 30 mismatch samples finish, with σ(Θ_ON) = 0.0228 and a mean of 0.2257, where the kit's binary finishes 25 with σ 0.0214. On the 10 samples that finish without a protocol error with both binaries, Θ_ON and Θ_OFF agree within 1% in 18 of 20 figures and differ by 1.43% and 1.59% in the other two (samples 26 and 21); at the nominal point they agree within 0.08%. The drift bench agrees within 0.16% on every Θ at tt and ss_cold (drift 4.73% and 13.42% at tt, 5.41% and 12.17% at ss_cold, against 4.76%, 13.38%, 5.48% and 12.17%). So the cap moves a figure by more than 1% only where the step sequence differs enough to show the 1.5% step sensitivity above, and the capped figures stand in for the rows that stop, with that margin. At ff_hot the capped drift run finishes but gives only three ON events at 0 C, where five are needed, because the leak out of vr (below) stretches each ON event to about 0.5 ms; the request logic bench at tt counts 7 errors (5 wrong-sign, 2 doubled), every one a latch set with its input at rest. The drift bench with the capped build on the tree of commit a82b53a gave 5.5% and 13.3% at tt, close to the present figures.
 
 **Θ_ON moves by 1.5% with half the step limit.** `make numerics BENCHES="threshold latency drift"` (commit 5ec2edc, schematic, tt, kit binary) runs each bench with the CI settings (reltol 1e-4, chgtol 1e-16, default abstol, event_step 100 ns) and with reltol, abstol and chgtol ten times tighter and event_step 50 ns:
 
