@@ -102,7 +102,7 @@ The plan of the event channel was reviewed by hand calculation before any circui
      - a drift or sigma figure can be a numerical artefact
      - Θ from the first five events of each ramp, vd_release_peak_mv over 30 us after each release, double requests counted in every bench, and a numerics run with tolerances ten times tighter and half the step.
      - ``make numerics``, threshold bench (vd_release_peak_mv, protocol_errors)
-     - open: with tolerances ten times tighter and 50 ns steps Θ_OFF and the latency move by 0.7% and 0.5%, but Θ_ON by 1.5% and the drift bench's Θ at 0 C and 70 C by 2% to 3% (theta_off_drift 13.4% becomes 17.6% at tt); the step limit alone makes the difference. chgtol sized to the logic nodes took the threshold run at tt from 4 protocol errors to none; vd_release_peak_mv reads 14.6 mV at tt
+     - open: with tolerances ten times tighter and 50 ns steps Θ_OFF and the latency move by 0.7% and 0.5%, but Θ_ON by 1.5% and the drift bench's Θ at 0 C and 70 C by 2% to 3% (theta_off_drift 13.4% becomes 17.6% at tt); the step limit alone makes the difference, and Θ moves by up to 3% between 50, 80, 100 and 125 ns in no order (Θ_OFF drift 9.1% to 17.6% at tt). chgtol sized to the logic nodes took the threshold run at tt from 4 protocol errors to none; vd_release_peak_mv reads 14.6 mV at tt
    * - F3
      - The start-up kicked only at enable, so an operating point with bias_en high could land at zero current and a supply dip could stop the master.
      - the channel can stay dead while armed

@@ -29,7 +29,7 @@ Every figure below comes from the schematic (no layout is extracted yet). Figure
 | Θ_OFF at 1 nA | −0.30 to −0.20 | tt | −0.2405 | sign-off |
 | Θ_ON over the mismatch run | σ at most 0.03 | tt | 25 of 30 samples finish, σ 0.0214, mean 0.2227; all 30 with the capped build give σ 0.0228, mean 0.2257 | sign-off, capped |
 | Θ_ON drift, 0 to 70 C | at most 15% | tt, ss_cold, ff_hot | 4.76%, 5.48%, no figure (the bench stops); 4.73%, 5.41% capped | sign-off, capped |
-| Θ_OFF drift, 0 to 70 C | at most 15% | tt, ss_cold, ff_hot | 13.38%, 12.17%, no figure (the bench stops); 13.42%, 12.17% capped; 17.63% at tt with 50 ns steps and tolerances ten times tighter | sign-off, capped, `make numerics` |
+| Θ_OFF drift, 0 to 70 C | at most 15% | tt, ss_cold, ff_hot | 13.38%, 12.17%, no figure (the bench stops); 13.42%, 12.17% capped; 17.63% at tt with 50 ns steps and tolerances ten times tighter, 9.06% with 125 ns steps | sign-off, capped, `make numerics` |
 | protocol errors of the drift bench | 0 | tt, ss_cold | 1, 4 | sign-off |
 | amplifier V_SG at balance, 0/27/70 C | | tt, ss_cold | 364/354/336 mV, 425/414/394 mV | sign-off |
 | amplifier V_SD at the OFF trip, 0/27/70 C | at least 7 U_T | tt, ss_cold | 263/242/207 mV, 319/298/261 mV | sign-off |
@@ -53,7 +53,7 @@ Every figure below comes from the schematic (no layout is extracted yet). Figure
 | largest vd move within 30 us of a reset release | | tt | 14.6 mV | sign-off |
 | leak-event rate (stretch) | at most 10 Hz | ff_hot | no figure, the bench stops; 1326 Hz from a capped run on the tree of commit a82b53a | capped |
 
-At ff the reset dummy's gate draws about 1.5 pA out of vr, which carries vd toward the OFF trip at about 0.25 mV/us: it sets the leak rate, keeps the handshake bench's +0.4 ramp from raising an ON request at ff_hot, and at tt 70 C the balance turns into a net 0.4 pA into vr, which moves both thresholds toward the ON side (doc/design_notes.md, the table of the devices on vr). The drift figures at 100 ns steps read Θ_OFF drift about 4 points lower than a run with 50 ns steps and tighter tolerances, so the drift rows stay open whatever their CI figure.
+At ff the reset dummy's gate draws about 1.5 pA out of vr, which carries vd toward the OFF trip at about 0.25 mV/us: it sets the leak rate, keeps the handshake bench's +0.4 ramp from raising an ON request at ff_hot, and at tt 70 C the balance turns into a net 0.4 pA into vr, which moves both thresholds toward the ON side (doc/design_notes.md, the table of the devices on vr). Θ moves by up to 3% between step limits of 50, 80, 100 and 125 ns, in no order, so the drift figures move by several points with the step (Θ_OFF drift 9.1% to 17.6% at tt) and the drift rows stay open whatever their CI figure.
 
 ## Ports
 

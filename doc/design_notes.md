@@ -141,7 +141,7 @@ The figures from the capped build for the present design (commit ead37f2's desig
 | latency | 21.553 us | 21.666 us | +0.52% |
 | vd_release_peak_mv | 14.59 | 14.72 | +0.9% |
 
-Θ_OFF and the latency agree within 1%, Θ_ON does not. Single changes at tt, one run each: reltol 1e-5 alone gave Θ_ON 0.23412 and Θ_OFF −0.24044 (within 0.05% of the CI settings), event_step 50 ns alone gave 0.23753 and −0.23790, the whole of the difference. Steps of about 25 ns held from just before each ack fall until 20 us after it (a sine governor keyed to the arbiter's delay line), with 100 ns elsewhere, gave 0.23389 and −0.24080 and one wrong-sign request, so the reset release is not the part that the step limit resolves badly, and the governor was dropped. With Θ_ON at 0.2341 at 100 ns and 0.2375 at 50 ns, a global error that falls as the square of the step puts the limit near 0.239 and 50 ns within 0.7% of it; 50 ns in CI would double the threshold bench's CPU, already over its plan, so CI keeps 100 ns and Θ_ON carries this 1.5% of numerical error. The drift bench moves further, and it is the figure that the step limit hurts most. At tt (CI settings 1064 s of CPU, tight 2358 s):
+Θ_OFF and the latency agree within 1%, Θ_ON does not. Single changes at tt, one run each: reltol 1e-5 alone gave Θ_ON 0.23412 and Θ_OFF −0.24044 (within 0.05% of the CI settings), event_step 50 ns alone gave 0.23753 and −0.23790, the whole of the difference. Steps of about 25 ns held from just before each ack fall until 20 us after it (a sine governor keyed to the arbiter's delay line), with 100 ns elsewhere, gave 0.23389 and −0.24080 and one wrong-sign request, so the reset release is not the part that the step limit resolves badly, and the governor was dropped. The step-limit runs below show that Θ does not converge smoothly with the step, so no single smaller limit is known to be enough; 50 ns in CI would double the threshold bench's CPU, already over its plan, so CI keeps 100 ns and Θ carries up to 3% of numerical error. The drift bench moves further, and it is the figure that the step limit hurts most. At tt (CI settings 1064 s of CPU, tight 2358 s):
 
 | figure | CI settings | tight | difference |
 |---|---|---|---|
@@ -153,6 +153,17 @@ The figures from the capped build for the present design (commit ead37f2's desig
 | V_SG at balance, V_SD at the OFF trip, ON-trip IC | 364/354/336 mV, 263/242/207 mV, 1.14/1.13/1.13 | the same within 0.07% | |
 
 So at 100 ns the drift bench reads Θ_OFF drift 4 points low, and with the tight settings theta_off_drift is 17.6% at tt, over the 15% limit. Both Θ move toward the ON side at 0 C and at 70 C against 27 C, Θ_ON down and |Θ_OFF| up, which reads as a net leak into vr at both ends of the range at tt (about 0.25 pA at 70 C from the size of the move), while at ff_hot the leak runs out of vr (see below). The operating-point figures do not move, so the step limit acts on the event timing, not on the bias. The drift rows stay in signoff/pending: their CI figures come from 100 ns steps, which this comparison shows too coarse for a drift figure, and a CI at 50 ns would double the threshold and drift CPU, already over plan. The next step is the vr leak balance over temperature and then CI steps of 50 ns with a 25 ns check.
+
+**The step limit moves Θ by up to 3%, and not smoothly.** `make step-limits BENCHES="threshold latency drift" STEPS="80n 125n" MODEL=kit` on commit 3e22f26 (schematic, tt), beside the CI run at 100 ns and the numerics run at 50 ns:
+
+| event_step | Θ_ON | Θ_OFF | protocol errors | latency | theta_on_drift_pct | theta_off_drift_pct |
+|---|---|---|---|---|---|---|
+| 50 ns, tolerances ten times tighter | 0.2376 | −0.2389 | 0 | 21.67 us | 8.21 | 17.63 |
+| 80 ns | 0.2279 | −0.2484 | 0 | 21.34 us | 4.56 | 13.60 |
+| 100 ns (CI) | 0.2341 | −0.2405 | 0 | 21.55 us | 4.76 | 13.38 |
+| 125 ns | 0.2314 | −0.2455 | 0 | 21.44 us | 2.31 | 9.06 |
+
+Every run finishes with no protocol error, which the first cut's runs at these limits did not, but Θ does not converge with the step: it moves by up to 3% between neighbouring limits, in no order, and the latency by 0.5%. A drift figure is a difference of three such Θ, so it moves by several points (2.3% to 8.2% for Θ_ON, 9.1% to 17.6% for Θ_OFF at tt), and no drift figure of these benches can be trusted to better than that until the cause is found. The release offset does not explain it (vd_release_peak_mv moves by 0.35 mV, a tenth of what the Θ moves ask for), so the next check is each event's Θ against the step, event by event.
 
 **The reset dummy sets the leak of vr, and it changes sign across the corners.** Each device on vr was biased alone at its operating point (vr and vd 0.846 V at tt with vdd 1.2 V, 1.05 V at ff with vdd 1.32 V, rst at 0 V, rst_n at vdd; operating points of the kit's models, one deck per device), with the current into vr:
 
