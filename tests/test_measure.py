@@ -605,3 +605,13 @@ def test_unprompted_request_on_the_on_side_counted(tmp_path, capsys):
     result = figures(capsys)
     assert result["unprompted_requests"] == 1
     assert result["theta_on"] == pytest.approx(0.2 + 1000 * 20e-6 / 12, abs=2e-3)
+
+
+def test_leak_trip_steps_fail_on_an_unprompted_request(tmp_path):
+    light, end = ramps(1000.0, 2.6)
+    rows = Pixel(0.2, -0.2).run(light, end)
+    write(tmp_path / "leak_trip.txt", rows)
+    assert measure.trip_steps(measure.Waveforms(str(tmp_path / "leak_trip.txt")), -1)
+    write(tmp_path / "leak_trip.txt", with_unprompted_off_request(rows))
+    with pytest.raises(measure.MeasureError):
+        measure.trip_steps(measure.Waveforms(str(tmp_path / "leak_trip.txt")), -1)

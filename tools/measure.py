@@ -508,9 +508,14 @@ def slope(time, values, start, end):
 
 
 def trip_steps(waves, sign):
-    """Move of vd from 2 us after each reset release to the comparator's static trip, one sign."""
+    """Move of vd from 2 us after each reset release to the comparator's static trip, one sign.
+    A request that its comparator did not raise leaves no trip step, so it fails the run."""
+    requests = ramp_requests(waves, sign)
+    for _, request, _, departure, _ in requests:
+        if departure is None:
+            raise MeasureError(f"{waves.path}: a request at {request:.6g} s came while its comparator rested")
     return [waves.value_at("vd", departure) - waves.value_at("vd", release + 2e-6)
-            for release, _, _, departure, _ in ramp_events(waves, sign)]
+            for release, _, _, departure, _ in requests]
 
 
 def leak_trip_time(waves, after):
