@@ -1,25 +1,40 @@
 * arbiter stand-in
-* ack rises about ack_delay after either request and stays high for at least
-* hold_time after the request falls, the minimum acknowledge width of the
-* datasheet.  It is built from smooth behavioural sources rather than XSPICE
-* gates, because an XSPICE device makes ngspice cut trtol to 1 for the whole
-* deck, which multiplies the time points and ends runs with timestep too small.
+* ack rises about ack_delay after either request and falls hold_time after
+* the request falls, the minimum acknowledge width of the datasheet, with
+* edges of about 30 ns through 10 kOhm into the 50 fF of the ack line.  It is
+* built from smooth behavioural sources rather than XSPICE gates, because an
+* XSPICE device makes ngspice cut trtol to 1 for the whole deck, which
+* multiplies the time points and ends runs with timestep too small.  No source
+* in it feeds back on itself and none jumps: each is a smooth function of a
+* capacitor's voltage, and each edge takes tens of nanoseconds, so that the
+* truncation control follows it.  Drivers that switched inside one time step
+* (a hysteretic tanh of 2 mV, a tanh of 20 uV) stopped runs with the kit's PSP
+* build just before ack rose.
 .subckt arbiter req_on req_off ack vdd vss ack_delay=100n hold_time=50u
-.param sharp=0.002
+.param edge_time=20n
 
 * request seen at mid-supply
 bseen seen vss v = 0.5*(1 + tanh((max(v(req_on,vss), v(req_off,vss)) - 0.5*v(vdd,vss))/0.02))
 
-* delay line, charged with ack_delay/ln2 and discharged with hold_time/ln2
-bdelay vss delayed i = (v(seen,vss) - v(delayed,vss))*1p*0.693
-+ * (0.5*(1 + tanh((v(seen,vss) - v(delayed,vss))/0.01))/{ack_delay}
-+ + 0.5*(1 - tanh((v(seen,vss) - v(delayed,vss))/0.01))/{hold_time})
+* delay line, charged and discharged with ack_delay/ln2, so that it crosses
+* one half ack_delay after the request rises or falls
+bdelay vss delayed i = (v(seen,vss) - v(delayed,vss))*1p*0.693/{ack_delay}
 cdelay delayed vss 1p
+bpass pass vss v = 0.5*(1 + tanh((v(delayed,vss) - 0.5)/0.0005))
 
-* driver with hysteresis, 10 kOhm into the 50 fF of the ack line
-* the threshold drops from 0.5 to 0.15 while ack is high, so ack
-* falls 1 to 1.7 hold_time after a request that was withdrawn at once
-bdrive drive vss v = v(vdd,vss)*0.5*(1 + tanh((v(delayed,vss) - 0.5 + 0.35*v(ack,vss)/v(vdd,vss))/{sharp}))
+* hold timer, reset while the delay line is high and charged toward 2 with
+* hold_time/ln2 once it has fallen back, so that it crosses 1 after hold_time
+btimer vss timer i = 1p*((1 - v(pass,vss))*(2 - v(timer,vss))*0.693/{hold_time} - v(pass,vss)*v(timer,vss)/{edge_time})
+ctimer timer vss 1p
+bdone done vss v = 0.5*(1 + tanh((v(timer,vss) - 1)/0.001))
+
+* acknowledge state, set once the delay line has crossed and cleared once the
+* timer has run out, each with time constant edge_time
+bstate vss state i = 1p*(v(pass,vss)*(1 - v(state,vss)) - v(done,vss)*(1 - v(pass,vss))*v(state,vss))/{edge_time}
+cstate state vss 1p
+
+* driver, 10 kOhm into the 50 fF of the ack line
+bdrive drive vss v = v(vdd,vss)*0.5*(1 + tanh((v(state,vss) - 0.5)/0.05))
 rsrc drive ack 10k
 cload ack vss 50f
 .ends arbiter

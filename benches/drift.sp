@@ -9,13 +9,19 @@ vlight lnip 0 pwl(0 -1.2 200u -1.2 2.6m 1.2 5.2m -1.4)
 if $?event_step = 0
   set event_step = 100n
 end
+if $?ramp_step = 0
+  set ramp_step = 0.5u
+end
+let pace_value = 20 * $event_step
+alterparam pace = $&pace_value
+reset
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
 foreach celsius 0 27 70
   option temp=$celsius
   save lnip vdd hold req_on req_off ack xpix.vd xpix.vr xpix.cmp_on xpix.cmp_off @n.xpix.xcon.xin.nsg13_lv_pmos[ids] @n.xpix.xcon.xin.nsg13_lv_pmos[gm]
-  tran 0.1u 5.2m 0 $event_step
+  tran 0.1u 5.2m 0 $ramp_step
   let armed = v(vdd) - v(hold)
   let vd = v(xpix.vd)
   let vr = v(xpix.vr)

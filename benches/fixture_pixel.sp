@@ -24,3 +24,25 @@ vhold hold_source 0 pwl(0 {vdd} {t_armed} {vdd} {t_armed + 1n} 0)
 rbias_en bias_en_source bias_en 1k
 rboost boost_source boost 1k
 rhold hold_source hold 1k
+
+* step governor
+* Two 1 pF nodes carry a sine and a cosine of 1 V and period pace, so that the
+* truncation error of one of them is large at every phase, while a comparator output
+* nears the level at which its gain stage switches, while ack moves, and just
+* before the arbiter raises or drops ack, so the truncation control holds the step near
+* pace/25 or below there; elsewhere the ramps run at the deck's ramp_step (0.5 us).
+* Events need steps of about 100 ns or less with the kit's PSP build.  Each
+* deck sets pace to 20 times its event_step, and the 1% floor keeps the
+* governor's tails from holding the steps between events.
+.param pace=2u
+bslow 0 ack_slow i=1p/0.3u*(v(ack) - v(ack_slow))
+cslow ack_slow 0 1p
+bnear near 0 v=max(0, min(1, 0.5*(1 + tanh((v(xpix.cmp_on)/v(vdd) - 0.4)/0.02))
++ + 0.5*(1 + tanh((0.85 - v(xpix.cmp_off)/v(vdd))/0.01))
++ + 10*abs(v(ack) - v(ack_slow))/v(vdd)
++ + v(ack)/v(vdd)*0.5*(1 + tanh((v(xarb.timer) - 0.95)/0.01))
++ + (1 - v(ack)/v(vdd))*0.5*(1 + tanh((v(xarb.delayed) - 0.47)/0.005))) - 0.01)
+bpace pacer 0 v=v(near)*sin(2*pi*time/{pace})
+cpace pacer 0 1p
+bpace2 pacer2 0 v=v(near)*cos(2*pi*time/{pace})
+cpace2 pacer2 0 1p

@@ -9,8 +9,14 @@ vlight lnip 0 pwl(0 0 200u 0 600u 0.4 700u 0.4 1.5m -0.4)
 if $?event_step = 0
   set event_step = 100n
 end
+if $?ramp_step = 0
+  set ramp_step = 0.5u
+end
+let pace_value = 20 * $event_step
+alterparam pace = $&pace_value
+reset
 save lnip vdd hold req_on req_off ack
-tran 0.1u 1.7m 0 $event_step
+tran 0.1u 1.7m 0 $ramp_step
 let armed = v(vdd) - v(hold)
 set wr_singlescale
 set wr_vecnames

@@ -9,11 +9,17 @@ vlight lnip 0 pwl(0 -2.302585 300u -2.302585 301u -1.609438)
 if $?event_step = 0
   set event_step = 100n
 end
+if $?ramp_step = 0
+  set ramp_step = 0.5u
+end
+let pace_value = 20 * $event_step
+alterparam pace = $&pace_value
+reset
 save lnip vdd hold req_on req_off ack
 
 * the run ends at the first request, which is high at 0.95 V for any vdd of the range
 stop when v(req_on) > 0.95
-tran 0.1u 1.4m 0 $event_step
+tran 0.1u 1.4m 0 $ramp_step
 let armed = v(vdd) - v(hold)
 set wr_singlescale
 set wr_vecnames

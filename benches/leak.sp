@@ -9,6 +9,12 @@ vlight lnip 0 pwl(0 0 {ramp_at} 0 {ramp_at + abs(ramp_span)*1m} {ramp_span})
 if $?event_step = 0
   set event_step = 100n
 end
+if $?ramp_step = 0
+  set ramp_step = 0.5u
+end
+let pace_value = 20 * $event_step
+alterparam pace = $&pace_value
+reset
 if $?quiet_step = 0
   set quiet_step = 10u
 end
@@ -42,7 +48,7 @@ if drift_end > 19.9m
   alterparam ramp_at = 200u
   reset
   save lnip vdd hold req_on req_off ack xpix.vd xpix.cmp_on xpix.cmp_off
-  tran 0.1u 1.5m 0 $event_step
+  tran 0.1u 1.5m 0 $ramp_step
   let armed = v(vdd) - v(hold)
   let vd = v(xpix.vd)
   let cmp_on = v(xpix.cmp_on)

@@ -58,13 +58,12 @@ Xpwr vdd 0 vdd 0 0 0 vd cmp_on cmp_off power_clamps
 creq_on req_on 0 50f
 creq_off req_off 0 50f
 
-* arbiter stand-in, whose ack driver is a tanh of 2 mV width with positive
-* feedback from ack, so its edges follow the step control
+* arbiter stand-in, acknowledging for 20 us after each request
 Xarb req_on req_off ack vdd 0 arbiter hold_time=20u
 
 * step governor
 * A 1 pF node carries a sine of 1 V and period pace while a comparator output
-* nears its trip, ack has just moved or the arbiter's delay line nears the
+* nears its trip, ack has just moved or the arbiter's hold timer nears the
 * level at which ack falls, so the truncation control holds the step to about
 * 100 ns there and the ramps between events run at long_step.  Events need
 * steps of about 100 ns with the kit's PSP build, and the ramps are most of the
@@ -73,7 +72,7 @@ Xarb req_on req_off ack vdd 0 arbiter hold_time=20u
 bslow 0 ack_slow i=1p/2u*(v(ack) - v(ack_slow))
 cslow ack_slow 0 1p
 bnear near 0 v=min(1, 0.5*(1 + tanh((v(cmp_on)/v(vdd) - 0.5)/0.03)) + 0.5*(1 + tanh((0.95 - v(cmp_off)/v(vdd))/0.01)) + 10*abs(v(ack) - v(ack_slow))/v(vdd)
-+ + v(ack)/v(vdd)*0.5*(1 + tanh((0.3 - v(xarb.delayed))/0.03)))
++ + v(ack)/v(vdd)*0.5*(1 + tanh((v(xarb.timer) - 0.95)/0.01)))
 bpace pacer 0 v=v(near)*sin(2*pi*time/{pace})
 cpace pacer 0 1p
 

@@ -9,8 +9,14 @@ vlight lnip 0 pwl(0 -1.2 200u -1.2 2.6m 1.2 5.2m -1.4)
 if $?event_step = 0
   set event_step = 100n
 end
+if $?ramp_step = 0
+  set ramp_step = 0.5u
+end
+let pace_value = 20 * $event_step
+alterparam pace = $&pace_value
+reset
 save lnip vdd hold req_on req_off ack xpix.vd xpix.cmp_on xpix.cmp_off
-tran 0.1u 5.2m 0 $event_step
+tran 0.1u 5.2m 0 $ramp_step
 let armed = v(vdd) - v(hold)
 let vd = v(xpix.vd)
 let cmp_on = v(xpix.cmp_on)

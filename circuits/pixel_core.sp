@@ -33,26 +33,31 @@ Cw_vsf vsf vss 1f ; wire estimate
 .ends follower
 
 * coupling and feedback capacitors
+* The bottom plates sit on vr.  The kit's cap_cmim puts a 55 mOhm resistor in
+* series with its top plate; seventeen of them (18 S each) on the floating vr
+* made its charge carry the rounding of their currents, a drift of vd that
+* changed with the step limit (doc/design_notes.md).  The bottom-plate
+* parasitic on vr is divided by the amplifier's loop gain of about 730.
 .subckt coupling_caps vss vsf vr vd
-XC1_1 vr vsf cap_cmim w=2u l=2u ; C1 unit 1 of 16, top plate on vr
-XC1_2 vr vsf cap_cmim w=2u l=2u ; C1 unit
-XC1_3 vr vsf cap_cmim w=2u l=2u ; C1 unit
-XC1_4 vr vsf cap_cmim w=2u l=2u ; C1 unit
-XC1_5 vr vsf cap_cmim w=2u l=2u ; C1 unit
-XC1_6 vr vsf cap_cmim w=2u l=2u ; C1 unit
-XC1_7 vr vsf cap_cmim w=2u l=2u ; C1 unit
-XC1_8 vr vsf cap_cmim w=2u l=2u ; C1 unit
-XC1_9 vr vsf cap_cmim w=2u l=2u ; C1 unit
-XC1_10 vr vsf cap_cmim w=2u l=2u ; C1 unit
-XC1_11 vr vsf cap_cmim w=2u l=2u ; C1 unit
-XC1_12 vr vsf cap_cmim w=2u l=2u ; C1 unit
-XC1_13 vr vsf cap_cmim w=2u l=2u ; C1 unit
-XC1_14 vr vsf cap_cmim w=2u l=2u ; C1 unit
-XC1_15 vr vsf cap_cmim w=2u l=2u ; C1 unit
-XC1_16 vr vsf cap_cmim w=2u l=2u ; C1 unit
-XC2 vr vd cap_cmim w=2u l=2u ; C2, one unit, top plate on vr
-Cw_c1 vsf vss 1.6f ; wire estimate, C1 bottom plates
-Cw_c2 vd vss 0.1f ; wire estimate, C2 bottom plate
+XC1_1 vsf vr cap_cmim w=2u l=2u ; C1 unit 1 of 16, top plate (the kit's pin with 55 mOhm) on vsf, see above
+XC1_2 vsf vr cap_cmim w=2u l=2u ; C1 unit
+XC1_3 vsf vr cap_cmim w=2u l=2u ; C1 unit
+XC1_4 vsf vr cap_cmim w=2u l=2u ; C1 unit
+XC1_5 vsf vr cap_cmim w=2u l=2u ; C1 unit
+XC1_6 vsf vr cap_cmim w=2u l=2u ; C1 unit
+XC1_7 vsf vr cap_cmim w=2u l=2u ; C1 unit
+XC1_8 vsf vr cap_cmim w=2u l=2u ; C1 unit
+XC1_9 vsf vr cap_cmim w=2u l=2u ; C1 unit
+XC1_10 vsf vr cap_cmim w=2u l=2u ; C1 unit
+XC1_11 vsf vr cap_cmim w=2u l=2u ; C1 unit
+XC1_12 vsf vr cap_cmim w=2u l=2u ; C1 unit
+XC1_13 vsf vr cap_cmim w=2u l=2u ; C1 unit
+XC1_14 vsf vr cap_cmim w=2u l=2u ; C1 unit
+XC1_15 vsf vr cap_cmim w=2u l=2u ; C1 unit
+XC1_16 vsf vr cap_cmim w=2u l=2u ; C1 unit
+XC2 vd vr cap_cmim w=2u l=2u ; C2, one unit, top plate on vd
+Cw_c1 vr vss 1.6f ; wire estimate, C1 bottom plates
+Cw_c2 vr vss 0.1f ; wire estimate, C2 bottom plate
 Cw_vr vr vss 2f ; wire estimate
 Cw_vd vd vss 2f ; wire estimate
 .ends coupling_caps
