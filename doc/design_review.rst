@@ -96,13 +96,13 @@ The plan of the event channel was reviewed by hand calculation before any circui
      - blocks every event row
      - Benches whose rows start after armed run bias_gen and the pixel alone with event steps of 100 ns, and each comparator reaches the latches through a current-starved gain stage and plain inverters. Rows whose benches still stop are pending with a 'tool:' reason, and ``make capped-check`` runs them with the gate-channel factor capped at 20.
      - benches/request_logic.sp, ``make step-limits``, ``make capped-check``
-     - open: with the kit binary the threshold run at tt and the drift runs at tt and ss_cold finish, but 5 of 30 mismatch samples, drift, channel and leak at ff_hot and every request logic run stop. Requests from latches set with their input at rest remain with either binary: ngspice retries a rejected step from that step's solution for OSDI devices (doc/design_notes.md). Each latch is now cleared by the other, so no double request is possible. The rows concerned are pending
+     - open: in the sign-off run of commit 8881b62 (kit binary) 2 of 30 mismatch samples, the channel and handshake benches at ss_cold, the leak bench at ff_hot and the request logic bench at tt and ss_cold stop; the drift bench now runs to its end at every corner, though at ff_hot it gives too few ON events to measure. The arbiter stand-in was rebuilt without feedback and the pixel benches hold short steps only where events happen. Requests from latches set with their input at rest remain with either binary (one wrong-sign request in the threshold run at tt, one in the drift run at tt): ngspice retries a rejected step from that step's solution for OSDI devices (doc/design_notes.md). Each latch is cleared by the other, so no double request is possible. The rows concerned are pending
    * - F2
      - Simulator settings alone moved Θ_OFF by 6% between finished runs, one reset release kicked vd by +77 mV and −134 mV, and one run raised both requests at once.
      - a drift or sigma figure can be a numerical artefact
      - Θ from the first five events of each ramp, vd_release_peak_mv over 30 us after each release, double requests counted in every bench, and a numerics run with tolerances ten times tighter and half the step.
      - ``make numerics``, threshold bench (vd_release_peak_mv, protocol_errors)
-     - open: with tolerances ten times tighter and 50 ns steps Θ_OFF and the latency move by 0.7% and 0.5%, but Θ_ON by 1.5% and the drift bench's Θ at 0 C and 70 C by 2% to 3% (theta_off_drift 13.4% becomes 17.6% at tt); the step limit alone makes the difference, and Θ moves by up to 3% between 50, 80, 100 and 125 ns in no order (Θ_OFF drift 9.1% to 17.6% at tt). chgtol sized to the logic nodes took the threshold run at tt from 4 protocol errors to none; vd_release_peak_mv reads 14.6 mV at tt
+     - fixed: the 55 mOhm that the kit's cap_cmim puts in series with its top plate sat seventeen times on the floating vr and made its charge depend on the step limit, which moved Θ by up to 3% between 50, 80, 100 and 125 ns in no order. With the bottom plates on vr, ``make numerics`` moves Θ_ON by 0.02%, Θ_OFF by 0.03% and the latency by 0.20% at tt, and Θ agrees within 0.1% at 80, 100 and 125 ns (doc/design_notes.md); vd_release_peak_mv reads 14.6 mV at tt
    * - F3
      - The start-up kicked only at enable, so an operating point with bias_en high could land at zero current and a supply dip could stop the master.
      - the channel can stay dead while armed
@@ -114,13 +114,13 @@ The plan of the event channel was reviewed by hand calculation before any circui
      - 7% margin on theta_on_sigma
      - I_d stacks of 3.1 um² and I_ON stacks of 6.2 um², the ON pair larger because its input trips in moderate inversion. Budget in doc/design_notes.md.
      - theta_on_sigma
-     - limit met, target not: 25 finished samples give σ 0.0214 (kit binary) and all 30 give 0.0228 (capped build) against the 0.02 target
+     - limit met, target not: 28 finished samples give σ 0.0215 (kit binary), and 0.0219 over 30 with the capped build's figures for the two that stop, against the 0.02 target
    * - F5
      - The sequencer is evaluated at every time point of every bench, so CI took 38 minutes.
      - CI over its 30-minute aim
      - Benches whose rows start after armed drive bias_en, boost and hold from sources through 1 kOhm.
      - README run-time table
-     - open: a threshold run takes about 400 s of CPU and a drift run about 1060 s, and the sign-off run took 52 minutes
+     - open: a step governor holds short steps only in event windows, so a threshold run takes 26,668 time points against 57,639; the drift, channel, wakeup_step, supply, wakeup, startup and request logic benches are still over their plan and the `.ci/run` took 43 minutes (README run-time table)
    * - F6
      - The first cut's notes blamed junction areas that default to zero, which the SG13G2 subcircuits compute.
      - none
@@ -130,9 +130,9 @@ The plan of the event channel was reviewed by hand calculation before any circui
    * - F7
      - The arbiter stand-in's ack driver is a tanh of 2 mV width with positive feedback, so its edges follow the step control.
      - bench only
-     - Kept, with its width and feedback stated in the bench. The request logic bench runs it at a 20 us hold, and its step governor also holds short steps while the stand-in's delay line nears the level at which ack falls, since a 3 us step that ended on that edge stopped the run.
-     - benches/request_logic.sp
-     - kept as it is
+     - Rebuilt without feedback: a delay line, a hold timer and a state node, each a capacitor driven by smooth sources, and a driver of about 30 ns edges through 10 kOhm and 50 fF. The step governors hold short steps just before ack rises and falls.
+     - benches/arbiter.sp, benches/fixture_pixel.sp, benches/request_logic.sp
+     - rebuilt; stops at acknowledge edges remain with the kit's binary (F1)
    * - F8
      - On an OFF event only I_OFF pulls cmp_off down, about 55 mV/us at 250 pA and 22 mV/us at 100 pA, into the latch.
      - keeps the slow edge of F1 on the OFF path
@@ -150,7 +150,7 @@ The plan of the event channel was reviewed by hand calculation before any circui
      - theta_off_drift at ff_hot or theta_on_drift
      - The drift bench prints vsg_balance, vsd_off_trip and on_trip_ic at each temperature.
      - drift bench figures
-     - printed at tt and ss_cold (kit binary): V_SG at balance 364, 354 and 336 mV at 0, 27 and 70 C at tt, 425, 414 and 394 mV at ss_cold; V_SD at the OFF trip 263, 242 and 207 mV at tt (7.0 U_T at 70 C) and 319, 298 and 261 mV at ss_cold; ON trip at IC 1.13 to 1.14 at tt and 0.97 to 0.99 at ss_cold. No figure at ff_hot, where the drift bench stops with the kit's binary and with the capped build gives only three ON events at 0 C, because about 1.5 pA leaks out of vr there
+     - printed at tt and ss_cold (kit binary): V_SG at balance 364, 354 and 336 mV at 0, 27 and 70 C at tt, 425, 414 and 394 mV at ss_cold; V_SD at the OFF trip 263, 242 and 207 mV at tt (7.0 U_T at 70 C) and 319, 298 and 261 mV at ss_cold; ON trip at IC 1.13 to 1.14 at tt and 0.97 to 0.99 at ss_cold. No figure at ff_hot, where the drift bench gives only three ON events at 0 C, because about 1.5 pA leaks out of vr there
    * - F11
      - The startup bench toggled en, which re-arms a one-shot kick, so it could not tell the fixed start-up from the first cut's.
      - bias_startup did not cover F3

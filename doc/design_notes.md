@@ -68,7 +68,7 @@ The budget below takes σ(V_T) from the kit's Pelgrom figures (3.9 mV·um for sg
 | ON comparator input | 1.85 um² | 1.62 mV | 14.1 /V at the trip | IC about 1.1 | 0.039 |
 | total | | | | | 0.146 |
 
-The total predicts σ(Θ_ON) = 0.234 × 0.146 / 2.15 = 0.016. The same calculation for the 6u ON stacks predicts 0.019 against the 0.023 that the 30 samples gave, so the budget reads about 15% low. The 30-sample run of the present design is given under Simulation.
+The total predicts σ(Θ_ON) = 0.234 × 0.146 / 2.15 = 0.016. The same calculation for the 6u ON stacks predicts 0.019 against the 0.023 that the 30 samples gave, so the budget reads about 15% low. In the sign-off run of commit 8881b62 (schematic, tt, kit binary) 28 of the 30 samples finish, with σ(Θ_ON) = 0.0215 and a mean of 0.2242; with the capped build's figures for the two that stop (samples 6 and 8), the 30 give 0.0219, within the 0.03 limit and over the 0.02 target, and above the 0.016 that the budget predicts.
 
 ## Clamps
 
@@ -93,7 +93,7 @@ A single minimum device leaks about 200 pA (NMOS) and 400 pA (PMOS) there, and a
 
 ## Simulation
 
-**The sequencer dominates the CPU time.** Its eight kit flops hold about 370 of the channel's 530 transistors, and each clock edge costs ngspice about 50 time points. The bias generator's parallel units were merged into single devices with m, which takes it from 258 to 86 transistors, and every bench stops its clock after 24 cycles. The benches whose rows start after armed (threshold, drift, latency, leak, handshake) now run bias_gen and the pixel alone, with bias_en, boost and hold driven from sources through 1 kOhm at 30 us, 70 us and 160 us, the times the sequencer gives for en at 12.5 us. Even so each time point costs about 5 ms of CPU (2.2 Newton iterations over about 200 PSP devices, 10 us each), so a 5.2 ms threshold run at 100 ns steps takes about 300 s, over the 180 s planned. Eight-device stacks in bias_gen could not go to four without moving the master by 4.5% and I_pr by 6% to 20%.
+**The sequencer dominates the CPU time.** Its eight kit flops hold about 370 of the channel's 530 transistors, and each clock edge costs ngspice about 50 time points. The bias generator's parallel units were merged into single devices with m, which takes it from 258 to 86 transistors, and every bench stops its clock after 24 cycles. The benches whose rows start after armed (threshold, drift, latency, leak, handshake) now run bias_gen and the pixel alone, with bias_en, boost and hold driven from sources through 1 kOhm at 30 us, 70 us and 160 us, the times the sequencer gives for en at 12.5 us. Even so each time point costs about 5 ms of CPU (2.2 Newton iterations over about 200 PSP devices, 10 us each), so a 5.2 ms threshold run at 100 ns steps took about 300 s, over the 180 s planned; the step governor below brought it to 26,668 points. Eight-device stacks in bias_gen could not go to four without moving the master by 4.5% and I_pr by 6% to 20%.
 
 **Transients stopped with "timestep too small" during wake-up.** The failure sat on the sequencer's hold output at a falling edge of the gated clock, where armed closes the clock gate while the 5 ns clock edge is still moving. A clock driver of 100 ohm with 0.5 ns edges lets the edge finish before the flops switch, and a shunt of 1e15 ohm on every node (rshunt) removed the remaining failures. The shunt adds about 1 fA per volt to each node, which is small against the 35 fA that the leak budget allows on vr.
 
@@ -127,43 +127,25 @@ With attempt 3 in place, `make step-limits BENCHES=threshold CORNERS=tt MODEL=ki
 | 5 | 20 fF of MIM on each latch node, so that over a short retried step its charge outweighs the latch's feedback | request logic bench at tt, capped | errors 17 to 13, dropped |
 | 6 | each latch cleared by the other (three-input NOR), so that no solution holds both requests | request logic bench at tt, capped | errors 17 to 7, double requests 4 to 0; the remaining 5 wrong-sign and 2 doubled requests are latches set with their set input at rest |
 | 7 | the request logic bench's step governor also active while the arbiter's delay line nears the level at which ack falls, with a 1 V sine of 5 us period | request logic bench at tt, kit | the first stop moved from 0.46 ms (a 3 us step that ended on the ack edge) to 12.8 ms |
+| 8 | the pixel benches' ramps at 0.5 us with a step governor (sine and cosine) in the event windows, and an arbiter stand-in with no feedback and edges of tens of nanoseconds, on top of the bottom plates on vr | `.ci/run` of commit 8881b62, and `make step-limits BENCHES=threshold STEPS="80n 125n"` | the threshold run at tt finishes at 80, 100 and 125 ns with 0, 1 and 1 protocol errors; 28 of 30 samples finish (25 before); the drift bench runs to its end at every corner and the channel bench at ff_hot, which stopped before; the channel and handshake benches at ss_cold, the leak bench at ff_hot and the request logic bench at tt and ss_cold stop. Trials on the way, each one run at tt: a sine governor alone let the step grow to 119 ns at an ack fall and the drift run stopped there; ramps at 1 us stopped the handshake bench in a quiet step; an arbiter driver of 20 uV width, or of 2 mV with feedback, stopped threshold runs within 20 ns of ack rising |
 
 The capped build (tools/psp103/gate_channel_cap.patch, x capped at 20) removes the stops. Before relying on it, runs that finish with both binaries were compared (`make capped-check MODEL=both` on the first cut's tree): the stability bench at every corner within 0.001%, the supply bench within 0.013%, and a three-event threshold deck within 0.54% on its event intervals. The uncapped compile of the same sources reproduces the kit's binary to every printed digit, so those differences come from the cap itself. The rows whose benches still stop with the kit's binary stand in signoff/pending with a reason that starts with 'tool:', and their figures from the capped build are given below.
 
-The figures from the capped build for the present design (commit ead37f2's design, `make capped-check`, against the kit's binary in the `signoff run` of the same commit) are these. All 30 mismatch samples finish, with σ(Θ_ON) = 0.0228 and a mean of 0.2257, where the kit's binary finishes 25 with σ 0.0214. On the 10 samples that finish without a protocol error with both binaries, Θ_ON and Θ_OFF agree within 1% in 18 of 20 figures and differ by 1.43% and 1.59% in the other two (samples 26 and 21); at the nominal point they agree within 0.08%. The drift bench agrees within 0.16% on every Θ at tt and ss_cold (drift 4.73% and 13.42% at tt, 5.41% and 12.17% at ss_cold, against 4.76%, 13.38%, 5.48% and 12.17%). So the cap moves a figure by more than 1% only where the step sequence differs enough to show the 1.5% step sensitivity above, and the capped figures stand in for the rows that stop, with that margin. At ff_hot the capped drift run finishes but gives only three ON events at 0 C, where five are needed, because the leak out of vr (below) stretches each ON event to about 0.5 ms; the request logic bench at tt counts 7 errors (5 wrong-sign, 2 doubled), every one a latch set with its input at rest. The drift bench with the capped build on the tree of commit a82b53a gave 5.5% and 13.3% at tt, close to the present figures.
+With the MIM units' bottom plates on vr (commit 8881b62, `make capped-check BENCHES=threshold SAMPLES=10 MODEL=capped` against the kit's binary in the `.ci/run` of the same commit), the capped build and the kit's binary agree within 0.04% on Θ_ON and Θ_OFF at the nominal point and on all nine of samples 1 to 10 that finish with the kit's binary (the largest difference 0.037%, Θ_ON of sample 3; 0.028%, Θ_OFF of sample 4); sample 8 stops with the kit's binary and gives Θ_ON 0.2590 capped, and sample 6 (stopped with the kit's binary in the sign-off run) gives 0.2413 capped. So the cap moves no figure by more than 1%, and the capped figures stand in for the runs that stop. Before the change the two builds differed by up to 1.6% on single samples, the step sensitivity that the bottom plates removed (commit ead37f2: 18 of 20 figures within 1%). With the earlier design the capped drift run at ff_hot also gave only three ON events at 0 C, because the leak out of vr (below) stretches each ON event, and the capped request logic bench at tt counted 7 errors, every one a latch set with its input at rest.
 
-**Θ_ON moves by 1.5% with half the step limit.** `make numerics BENCHES="threshold latency drift"` (commit 5ec2edc, schematic, tt, kit binary) runs each bench with the CI settings (reltol 1e-4, chgtol 1e-16, default abstol, event_step 100 ns) and with reltol, abstol and chgtol ten times tighter and event_step 50 ns:
+**The kit's MIM series resistor made Θ move with the step limit.** With the C1 and C2 units' top plates on vr, `make step-limits` and `make numerics` (commits 3e22f26 and 5ec2edc, schematic, tt, kit binary) read Θ_ON 0.2279, 0.2341, 0.2314 and 0.2376 at event steps of 80, 100 and 125 ns and at 50 ns with tolerances ten times tighter, and Θ_OFF −0.2484, −0.2405, −0.2455 and −0.2389, in no order; the drift figures moved with them (Θ_ON drift 2.3% to 8.2%, Θ_OFF drift 9.1% to 17.6% at tt). reltol 1e-5 alone moved nothing. Within one run every event gave the same Θ to 0.2%, and vd started each event from the same level and tripped at the same level (0.8497 V and 0.7529 V at 80 and 100 ns), so only the time between them changed: the charge on vr moved differently with the step. In a deck of the amplifier, the reset switch and the coupling capacitors alone, with constant light and ideal bias voltages, vd drifted by −8.3, −2.5 and −0.2 mV in the 400 us after the release at 80, 100 and 50 ns steps. Ideal capacitors in place of the kit's cap_cmim gave the same drift to 1 uV at every step, and so did the kit's MIM core model without its subcircuit, while ideal capacitors with 55 mOhm in series moved again with the step. The kit's cap_cmim puts 55 mOhm in series with its top plate, so seventeen conductances of 18 S hung on the floating vr, where the currents are femtoamps: the rounding of each resistor's current in the solution, about 18 S times 1e-16 V, is charge that the step-by-step integration keeps on vr, a few attocoulombs a step that add up to tens over an event, which is the size of the drift. The units now have their bottom plates on vr and their top plates on the driven nodes (vsf for C1, vd for C2), so no stiff conductance sits on vr; the bottom-plate parasitic that this puts on vr is divided by the amplifier's loop gain of about 730. In the same small deck the drift then changed by at most 0.1 mV between steps of 50 and 125 ns.
 
-| figure | CI settings | tight | difference |
-|---|---|---|---|
-| Θ_ON | 0.23406 | 0.23763 | +1.52% |
-| Θ_OFF | −0.24055 | −0.23888 | −0.69% |
-| latency | 21.553 us | 21.666 us | +0.52% |
-| vd_release_peak_mv | 14.59 | 14.72 | +0.9% |
-
-Θ_OFF and the latency agree within 1%, Θ_ON does not. Single changes at tt, one run each: reltol 1e-5 alone gave Θ_ON 0.23412 and Θ_OFF −0.24044 (within 0.05% of the CI settings), event_step 50 ns alone gave 0.23753 and −0.23790, the whole of the difference. Steps of about 25 ns held from just before each ack fall until 20 us after it (a sine governor keyed to the arbiter's delay line), with 100 ns elsewhere, gave 0.23389 and −0.24080 and one wrong-sign request, so the reset release is not the part that the step limit resolves badly, and the governor was dropped. The step-limit runs below show that Θ does not converge smoothly with the step, so no single smaller limit is known to be enough; 50 ns in CI would double the threshold bench's CPU, already over its plan, so CI keeps 100 ns and Θ carries up to 3% of numerical error. The drift bench moves further, and it is the figure that the step limit hurts most. At tt (CI settings 1064 s of CPU, tight 2358 s):
+With the bottom plates on vr, the step governor and the arbiter stand-in described below (commit 8881b62, schematic, tt, kit binary), `make numerics BENCHES="threshold latency"` runs each bench with the CI settings (reltol 1e-4, chgtol 1e-16, default abstol, event_step 100 ns, ramp_step 0.5 us) and with reltol, abstol and chgtol ten times tighter and both steps halved:
 
 | figure | CI settings | tight | difference |
 |---|---|---|---|
-| Θ_ON at 0 C, 27 C, 70 C | 0.2321, 0.2341, 0.2229 | 0.2263, 0.2376, 0.2181 | −2.5%, +1.5%, −2.2% |
-| Θ_OFF at 0 C, 27 C, 70 C | −0.2337, −0.2405, −0.2727 | −0.2407, −0.2389, −0.2810 | +3.0%, −0.7%, +3.0% |
-| theta_on_drift_pct | 4.76 | 8.21 | |
-| theta_off_drift_pct | 13.38 | 17.63 | |
-| protocol errors | 1 | 0 | |
-| V_SG at balance, V_SD at the OFF trip, ON-trip IC | 364/354/336 mV, 263/242/207 mV, 1.14/1.13/1.13 | the same within 0.07% | |
+| Θ_ON | 0.234558 | 0.234608 | +0.02% |
+| Θ_OFF | −0.242456 | −0.242373 | −0.03% in magnitude |
+| latency | 21.540 us | 21.582 us | +0.20% |
+| vd_release_peak_mv | 14.617 | 14.617 | 0.00% |
+| protocol errors | 1 (one wrong-sign request) | 0 | |
 
-So at 100 ns the drift bench reads Θ_OFF drift 4 points low, and with the tight settings theta_off_drift is 17.6% at tt, over the 15% limit. Both Θ move toward the ON side at 0 C and at 70 C against 27 C, Θ_ON down and |Θ_OFF| up, which reads as a net leak into vr at both ends of the range at tt (about 0.25 pA at 70 C from the size of the move), while at ff_hot the leak runs out of vr (see below). The operating-point figures do not move, so the step limit acts on the event timing, not on the bias. The drift rows stay in signoff/pending: their CI figures come from 100 ns steps, which this comparison shows too coarse for a drift figure, and a CI at 50 ns would double the threshold and drift CPU, already over plan. The next step is the vr leak balance over temperature and then CI steps of 50 ns with a 25 ns check.
-
-**The step limit moves Θ by up to 3%, and not smoothly.** `make step-limits BENCHES="threshold latency drift" STEPS="80n 125n" MODEL=kit` on commit 3e22f26 (schematic, tt), beside the CI run at 100 ns and the numerics run at 50 ns:
-
-| event_step | Θ_ON | Θ_OFF | protocol errors | latency | theta_on_drift_pct | theta_off_drift_pct |
-|---|---|---|---|---|---|---|
-| 50 ns, tolerances ten times tighter | 0.2376 | −0.2389 | 0 | 21.67 us | 8.21 | 17.63 |
-| 80 ns | 0.2279 | −0.2484 | 0 | 21.34 us | 4.56 | 13.60 |
-| 100 ns (CI) | 0.2341 | −0.2405 | 0 | 21.55 us | 4.76 | 13.38 |
-| 125 ns | 0.2314 | −0.2455 | 0 | 21.44 us | 2.31 | 9.06 |
-
-Every run finishes with no protocol error, which the first cut's runs at these limits did not, but Θ does not converge with the step: it moves by up to 3% between neighbouring limits, in no order, and the latency by 0.5%. A drift figure is a difference of three such Θ, so it moves by several points (2.3% to 8.2% for Θ_ON, 9.1% to 17.6% for Θ_OFF at tt), and no drift figure of these benches can be trusted to better than that until the cause is found. The release offset does not explain it (vd_release_peak_mv moves by 0.35 mV, a tenth of what the Θ moves ask for), so the next check is each event's Θ against the step, event by event.
+`make step-limits BENCHES=threshold STEPS="80n 125n"` on the same commit gives Θ_ON 0.234589 and 0.234579 and Θ_OFF −0.242453 and −0.242463 at event steps of 80 and 125 ns, with 0 and 1 protocol errors. Θ now agrees within 0.1% across the step limits and the tolerances, against up to 3% before. The protocol errors and the stops that remain are latches set with their set input at rest and gate-current blow-ups at latch flips and acknowledge edges (see the entries above and below), which no step limit removes.
 
 **The reset dummy sets the leak of vr, and it changes sign across the corners.** Each device on vr was biased alone at its operating point (vr and vd 0.846 V at tt with vdd 1.2 V, 1.05 V at ff with vdd 1.32 V, rst at 0 V, rst_n at vdd; operating points of the kit's models, one deck per device), with the current into vr:
 
@@ -179,8 +161,12 @@ The current reaches vd through C2 (about 6 fF), so −1.5 pA moves vd toward the
 
 **The leak at ff_hot is about 1.3 pA out of vr.** At ff and 70 C vd drifts toward the OFF trip at about 0.2 mV/us after a release, a leak event within 0.75 ms (1326 Hz against the 10 Hz stretch goal, capped build, tree of commit a82b53a). The reset dummy sits with its gate at 0 V and vr near 1 V, and its gate tunnelling draws current out of vr, which Xbal balances only at typical. The same leak moves Θ at 70 C, and the amplifier's V_SG at balance leaves about 0.21 V at the OFF trip at 70 C even at tt (7 U_T there), so both are left for the corner work.
 
-**Steps of about 100 ns are needed wherever events happen.** With the capped build, 1 us and 2 us steps gave wrong-sign and double requests, and kit runs at 118 to 150 ns raised double requests. Every event transient takes its step limit from the deck variable event_step (100 ns) and every quiet one from quiet_step (10 us), so a run can set both from its .spiceinit. The wake-up main run, the supply bench and the leak bench's drift run use the quiet limit, and the leak drift run ends when a comparator leaves its rest level, because at ff_hot a leak event comes within a millisecond.
+**Steps of about 100 ns are needed wherever events happen.** With the capped build, 1 us and 2 us steps gave wrong-sign and double requests, and kit runs at 118 to 150 ns raised double requests. Every event transient takes its step from the deck variable event_step (100 ns) and every quiet one from quiet_step (10 us), so a run can set both from its .spiceinit. The wake-up main run, the supply bench and the leak bench's drift run use the quiet limit, and the leak drift run ends when a comparator leaves its rest level, because at ff_hot a leak event comes within a millisecond.
+
+**A threshold run spent most of its points between events.** At 100 ns throughout, a threshold run took 57,639 time points and 263 s of CPU alone (schematic, tt, kit binary), about 420 s beside other runs, over the 180 s planned. The benches on benches/fixture_pixel.sp (threshold, drift, latency, handshake, leak) now run their ramps at ramp_step (0.5 us) and carry a step governor: two 1 pF nodes driven with a sine and a cosine of period pace, 20 times event_step, whose amplitude is 1 V while a comparator output nears the level at which its gain stage switches (cmp_on above 0.4 vdd, cmp_off below 0.85 vdd), while ack moves, and in the 6 us before the arbiter drops ack, and zero elsewhere. The truncation control then holds the step near event_step or below in those windows. A sine alone let the step grow to 119 ns where its third derivative passes through zero, and a drift run stopped on the ack fall that followed; the cosine covers those phases. The governor's tails (1e-4 of its amplitude at rest) first held the steps between events near 300 ns, so it now starts above a 1% floor. With ramps at 1 us the handshake bench stopped at tt at 1.238 ms, in a 1 us step with both comparators at rest and nothing switching, so the ramps run at 0.5 us. With the governor a threshold run takes about 15,000 time points; the figures are under Simulation and in the README.
 
 **The startup bench stopped in the supply ramp and at clock edges.** It stopped at 2.09 us, in the sequencer's flops at vdd of about 0.25 V. Writing the ramp in 0.1 us pieces fixed it. A deck of the sequencer alone then stopped at clock edges in 4 of 9 runs, and neither 2 ns nor 0.1 ns edges, a 0.2 us breakpoint grid nor 5 to 10 us steps helped, so each enable gets three clock cycles, enough for bias_en. The remaining stops sit at the pixel's cmp_off passing slowly through the gain stage after an enable. At 0.25 us and 0.3 us steps the bench finishes at every corner, at 0.2 us it stops at ss_cold and at 1 us at tt and ss_cold, so 0.25 us is the bench's limit and not a fix.
 
-**The XSPICE arbiter tightened the whole deck.** An XSPICE device makes ngspice cut trtol to 1 for the deck, which multiplied the time points. The arbiter stand-in is now built from smooth behavioural sources with an RC delay line and a hysteretic driver.
+**The XSPICE arbiter tightened the whole deck.** An XSPICE device makes ngspice cut trtol to 1 for the deck, which multiplied the time points. The arbiter stand-in is built from smooth behavioural sources.
+
+**The arbiter stand-in was a bistable element.** Its driver was a tanh of 2 mV width with positive feedback from ack, a hysteretic switch that the solver had to flip inside one time step, and stops sat at its edges. It is now a delay line (ack_delay/ln2 both ways), a stretcher that charges in about 5 ns once the delay line has crossed one half and falls with hold_time/ln2, and a driver that is a tanh of the stretcher's voltage, so that no source in it feeds back on itself; ack still rises about 100 ns after a request and holds for hold_time (50 us) after the request falls. A driver of 2 mV width gave a fall of 0.6 us, which moved Θ_ON from 0.2328 to 0.2361 through the charge that the reset switch injects as it opens, so the width is 20 uV, a fall of about 5 ns. The stops did not go: with the new stand-in the kit's binary still stops some runs at latch flips (below).
