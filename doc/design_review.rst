@@ -120,7 +120,7 @@ The plan of the event channel was reviewed by hand calculation before any circui
      - CI over its 30-minute aim
      - Benches whose rows start after armed drive bias_en, boost and hold from sources through 1 kOhm.
      - README run-time table
-     - open: a step governor holds short steps only in event windows, so a threshold run takes 26,668 time points against 57,639; the drift, channel, wakeup_step, supply, wakeup, startup and request logic benches are still over their plan and the `.ci/run` took 43 minutes (README run-time table)
+     - open: a step governor holds short steps only in event windows, so a threshold run takes 26,668 time points against 57,639; the drift, channel, wakeup_step, supply, wakeup, startup and request logic benches are still over their plan and the `.ci/run` took 36 minutes (README run-time table)
    * - F6
      - The first cut's notes blamed junction areas that default to zero, which the SG13G2 subcircuits compute.
      - none

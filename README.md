@@ -113,22 +113,22 @@ These make targets run benches through `signoff sim` and print their figures. Th
 
 ## Run time
 
-Wall time of each run in the `signoff run` of the `.ci/run` on commit 8881b62 (clean clone, eight cores). For all of its length it shared the cores with three to four other ngspice runs (`make numerics`, `make step-limits` and `make capped-check`), so each figure is up to about 1.5 times the CPU time of one ngspice thread alone. A run that stopped early is marked.
+Wall time of each run in the `signoff run` of the `.ci/run` on a clean clone of commit b94caa2 (whose circuits and benches are those of 8881b62), with the eight cores to itself and eight runs at a time. A run that stopped early is marked.
 
 | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| threshold | 318 s | | |
-| threshold, 30 mismatch samples | mean 316 s, longest 470 s (28 finish) | | |
-| drift (three temperatures) | 727 s | 710 s | 700 s (too few ON events) |
-| latency | 28 s | 22 s | 20 s |
-| handshake | 169 s | 132 s (stopped) | 138 s |
-| leak | | | 25 s (stopped) |
-| channel | 718 s | 254 s (stopped) | 660 s |
-| wakeup | | 355 s | |
-| wakeup_step | | 665 s | |
-| supply | 378 s | | |
-| startup | 233 s | 242 s | 219 s |
-| stability | 38 s | 15 s | 13 s |
-| request_logic | 448 s (stopped) | 277 s (stopped) | 590 s |
+| threshold | 284 s | | |
+| threshold, 30 mismatch samples | mean 218 s, longest 273 s (28 finish) | | |
+| drift (three temperatures) | 732 s | 663 s | 723 s (too few ON events) |
+| latency | 13 s | 17 s | 12 s |
+| handshake | 121 s | 90 s (stopped) | 113 s |
+| leak | | | 10 s (stopped) |
+| channel | 624 s | 175 s (stopped) | 570 s |
+| wakeup | | 218 s | |
+| wakeup_step | | 756 s | |
+| supply | 222 s | | |
+| startup | 180 s | 178 s | 178 s |
+| stability | 22 s | 13 s | 11 s |
+| request_logic | 392 s (stopped) | 242 s (stopped) | 672 s |
 
-The spec check took 2536 s and the whole `.ci/run` 43 minutes. Alone on the cores, a threshold run at tt took 26,668 time points and 182 s of wall time (`signoff sim`, schematic, kit binary), against 57,639 points and 263 s at 100 ns steps throughout before the step governor, so it sits at the 180 s planned; latency, handshake, leak and stability are within their plan, but the drift, channel, wakeup_step, supply, wakeup, startup and request logic benches are over it (600 s for drift and channel, 180 s for the others), and CI is over its 30-minute aim. The benches that carry the sequencer still run at 100 ns (channel, wakeup_step) or 0.25 us (startup) throughout.
+The spec check took 2137 s and the whole `.ci/run` 2160 s (36 minutes). Alone on the cores, a threshold run at tt took 26,668 time points and 182 s of wall time (`signoff sim`, schematic, kit binary), against 57,639 points and 263 s at 100 ns steps throughout before the step governor, so it sits at the 180 s planned; latency, handshake, leak, startup and stability are within their plan, but the drift, channel, wakeup_step, supply, wakeup and request logic benches are over it (600 s for drift and channel, 180 s for the others), and CI is over its 30-minute aim. The benches that carry the sequencer still run at 100 ns (channel, wakeup_step) or 0.25 us (startup) throughout.
