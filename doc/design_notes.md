@@ -163,10 +163,10 @@ The current reaches vd through C2 (about 6 fF), so −1.5 pA moves vd toward the
 
 **Steps of about 100 ns are needed wherever events happen.** With the capped build, 1 us and 2 us steps gave wrong-sign and double requests, and kit runs at 118 to 150 ns raised double requests. Every event transient takes its step from the deck variable event_step (100 ns) and every quiet one from quiet_step (10 us), so a run can set both from its .spiceinit. The wake-up main run, the supply bench and the leak bench's drift run use the quiet limit, and the leak drift run ends when a comparator leaves its rest level, because at ff_hot a leak event comes within a millisecond.
 
-**A threshold run spent most of its points between events.** At 100 ns throughout, a threshold run took 57,639 time points and 263 s of CPU alone (schematic, tt, kit binary), about 420 s beside other runs, over the 180 s planned. The benches on benches/fixture_pixel.sp (threshold, drift, latency, handshake, leak) now run their ramps at ramp_step (0.5 us) and carry a step governor: two 1 pF nodes driven with a sine and a cosine of period pace, 20 times event_step, whose amplitude is 1 V while a comparator output nears the level at which its gain stage switches (cmp_on above 0.4 vdd, cmp_off below 0.85 vdd), while ack moves, and in the 6 us before the arbiter drops ack, and zero elsewhere. The truncation control then holds the step near event_step or below in those windows. A sine alone let the step grow to 119 ns where its third derivative passes through zero, and a drift run stopped on the ack fall that followed; the cosine covers those phases. The governor's tails (1e-4 of its amplitude at rest) first held the steps between events near 300 ns, so it now starts above a 1% floor. With ramps at 1 us the handshake bench stopped at tt at 1.238 ms, in a 1 us step with both comparators at rest and nothing switching, so the ramps run at 0.5 us. With the governor a threshold run takes about 15,000 time points; the figures are under Simulation and in the README.
+**A threshold run spent most of its points between events.** At 100 ns throughout, a threshold run took 57,639 time points and 263 s of CPU alone (schematic, tt, kit binary), about 420 s beside other runs, over the 180 s planned. The benches on benches/fixture_pixel.sp (threshold, drift, latency, handshake, leak) now run their ramps at ramp_step (0.5 us) and carry a step governor: two 1 pF nodes driven with a sine and a cosine of period pace, 20 times event_step, whose amplitude is 1 V while a comparator output nears the level at which its gain stage switches (cmp_on above 0.4 vdd, cmp_off below 0.85 vdd), while ack moves, in the 6 us before the arbiter drops ack and as its delay line nears the level at which ack rises, and zero elsewhere. The truncation control then holds the step near event_step or below in those windows. A sine alone let the step grow to 119 ns where its third derivative passes through zero, and a drift run stopped on the ack fall that followed; the cosine covers those phases. The governor's tails (1e-4 of its amplitude at rest) first held the steps between events near 300 ns, so it now starts above a 1% floor. With ramps at 1 us the handshake bench stopped at tt at 1.238 ms, in a 1 us step with both comparators at rest and nothing switching, so the ramps run at 0.5 us. With the governor a threshold run takes 26,668 time points against 57,639, and 182 s alone; the figures are under Simulation and in the README.
 
 **The startup bench stopped in the supply ramp and at clock edges.** It stopped at 2.09 us, in the sequencer's flops at vdd of about 0.25 V. Writing the ramp in 0.1 us pieces fixed it. A deck of the sequencer alone then stopped at clock edges in 4 of 9 runs, and neither 2 ns nor 0.1 ns edges, a 0.2 us breakpoint grid nor 5 to 10 us steps helped, so each enable gets three clock cycles, enough for bias_en. The remaining stops sit at the pixel's cmp_off passing slowly through the gain stage after an enable. At 0.25 us and 0.3 us steps the bench finishes at every corner, at 0.2 us it stops at ss_cold and at 1 us at tt and ss_cold, so 0.25 us is the bench's limit and not a fix.
 
 **The XSPICE arbiter tightened the whole deck.** An XSPICE device makes ngspice cut trtol to 1 for the deck, which multiplied the time points. The arbiter stand-in is built from smooth behavioural sources.
 
-**The arbiter stand-in was a bistable element.** Its driver was a tanh of 2 mV width with positive feedback from ack, a hysteretic switch that the solver had to flip inside one time step, and stops sat at its edges. It is now a delay line (ack_delay/ln2 both ways), a stretcher that charges in about 5 ns once the delay line has crossed one half and falls with hold_time/ln2, and a driver that is a tanh of the stretcher's voltage, so that no source in it feeds back on itself; ack still rises about 100 ns after a request and holds for hold_time (50 us) after the request falls. A driver of 2 mV width gave a fall of 0.6 us, which moved Θ_ON from 0.2328 to 0.2361 through the charge that the reset switch injects as it opens, so the width is 20 uV, a fall of about 5 ns. The stops did not go: with the new stand-in the kit's binary still stops some runs at latch flips (below).
+**The arbiter stand-in was a bistable element.** Its driver was a tanh of 2 mV width with positive feedback from ack, a hysteretic switch that the solver had to flip inside one time step, and stops sat at its edges. A first rebuild kept a driver that switched inside one step (a tanh of 20 uV of a stretcher node), and runs still stopped within 20 ns of ack rising; a driver of 2 mV width on that stretcher gave a fall of 0.6 us, which moved Θ_ON from 0.2328 to 0.2361 through the charge that the reset switch injects as it opens. The stand-in is now a delay line (ack_delay/ln2 both ways), a hold timer that runs for hold_time once the delay line has fallen back, and a state node that is set and cleared with a 20 ns time constant, each a capacitor driven by smooth sources, and a driver that is a tanh of 50 mV width of the state node through 10 kOhm into 50 fF. No source in it feeds back on itself and none jumps, so each ack edge takes tens of nanoseconds and the truncation control follows it; ack still rises about 100 ns after a request and holds for hold_time (50 us) after the request falls. The stops did not all go: the kit's binary still stops some runs at latch flips and ack edges (attempt 8 above).
