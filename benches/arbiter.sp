@@ -1,12 +1,13 @@
 * arbiter stand-in
 * ack rises about ack_delay after either request and falls hold_time after
-* the request falls, the minimum acknowledge width of the datasheet, with
-* edges of about 30 ns through 10 kOhm into the 50 fF of the ack line.  It is
+* the request falls, the minimum acknowledge width of the datasheet, through
+* 10 kOhm into the 50 fF of the ack line, with a rise of about 5 ns and a fall
+* of about 23 ns (10% to 90%, threshold bench at tt).  It is
 * built from smooth behavioural sources rather than XSPICE gates, because an
 * XSPICE device makes ngspice cut trtol to 1 for the whole deck, which
 * multiplies the time points and ends runs with timestep too small.  No source
 * in it feeds back on itself and none jumps: each is a smooth function of a
-* capacitor's voltage, and each edge takes tens of nanoseconds, so that the
+* capacitor's voltage, and each edge takes several nanoseconds, so that the
 * truncation control follows it.  Drivers that switched inside one time step
 * (a hysteretic tanh of 2 mV, a tanh of 20 uV) stopped runs with the kit's PSP
 * build just before ack rose.

@@ -58,7 +58,7 @@ Xpwr vdd 0 vdd 0 0 0 vd cmp_on cmp_off power_clamps
 creq_on req_on 0 50f
 creq_off req_off 0 50f
 
-* arbiter stand-in, acknowledging for 20 us after each request
+* arbiter stand-in, holding ack for 20 us after each request falls
 Xarb req_on req_off ack vdd 0 arbiter hold_time=20u
 
 * step governor

@@ -130,7 +130,7 @@ The plan of the event channel was reviewed by hand calculation before any circui
    * - F7
      - The arbiter stand-in's ack driver is a tanh of 2 mV width with positive feedback, so its edges follow the step control.
      - bench only
-     - Rebuilt without feedback: a delay line, a hold timer and a state node, each a capacitor driven by smooth sources, and a driver of about 30 ns edges through 10 kOhm and 50 fF. The step governors hold short steps just before ack rises and falls.
+     - Rebuilt without feedback: a delay line, a hold timer and a state node, each a capacitor driven by smooth sources, and a driver through 10 kOhm and 50 fF whose ack rises in about 5 ns and falls in about 23 ns. The step governors hold short steps just before ack rises and falls.
      - benches/arbiter.sp, benches/fixture_pixel.sp, benches/request_logic.sp
      - rebuilt; stops at acknowledge edges remain with the kit's binary (F1)
    * - F8

@@ -127,7 +127,7 @@ With attempt 3 in place, `make step-limits BENCHES=threshold CORNERS=tt MODEL=ki
 | 5 | 20 fF of MIM on each latch node, so that over a short retried step its charge outweighs the latch's feedback | request logic bench at tt, capped | errors 17 to 13, dropped |
 | 6 | each latch cleared by the other (three-input NOR), so that no solution holds both requests | request logic bench at tt, capped | errors 17 to 7, double requests 4 to 0; the remaining 5 wrong-sign and 2 doubled requests are latches set with their set input at rest |
 | 7 | the request logic bench's step governor also active while the arbiter's delay line nears the level at which ack falls, with a 1 V sine of 5 us period | request logic bench at tt, kit | the first stop moved from 0.46 ms (a 3 us step that ended on the ack edge) to 12.8 ms |
-| 8 | the pixel benches' ramps at 0.5 us with a step governor (sine and cosine) in the event windows, and an arbiter stand-in with no feedback and edges of tens of nanoseconds, on top of the bottom plates on vr | `.ci/run` of commit 8881b62, and `make step-limits BENCHES=threshold STEPS="80n 125n"` | the threshold run at tt finishes at 80, 100 and 125 ns with 0, 1 and 1 protocol errors; 28 of 30 samples finish (25 before); the drift bench runs to its end at every corner and the channel bench at ff_hot, which stopped before; the channel and handshake benches at ss_cold, the leak bench at ff_hot and the request logic bench at tt and ss_cold stop. Trials on the way, each one run at tt: a sine governor alone let the step grow to 119 ns at an ack fall and the drift run stopped there; ramps at 1 us stopped the handshake bench in a quiet step; an arbiter driver of 20 uV width, or of 2 mV with feedback, stopped threshold runs within 20 ns of ack rising |
+| 8 | the pixel benches' ramps at 0.5 us with a step governor (sine and cosine) in the event windows, and an arbiter stand-in with no feedback and ack edges of 5 ns (rise) and 23 ns (fall), on top of the bottom plates on vr | `.ci/run` of commit 8881b62, and `make step-limits BENCHES=threshold STEPS="80n 125n"` | the threshold run at tt finishes at 80, 100 and 125 ns with 0, 1 and 1 protocol errors; 28 of 30 samples finish (25 before); the drift bench runs to its end at every corner and the channel bench at ff_hot, which stopped before; the channel and handshake benches at ss_cold, the leak bench at ff_hot and the request logic bench at tt and ss_cold stop. Trials on the way, each one run at tt: a sine governor alone let the step grow to 119 ns at an ack fall and the drift run stopped there; ramps at 1 us stopped the handshake bench in a quiet step; an arbiter driver of 20 uV width, or of 2 mV with feedback, stopped threshold runs within 20 ns of ack rising |
 
 The capped build (tools/psp103/gate_channel_cap.patch, x capped at 20) removes the stops. Before relying on it, runs that finish with both binaries were compared (`make capped-check MODEL=both` on the first cut's tree): the stability bench at every corner within 0.001%, the supply bench within 0.013%, and a three-event threshold deck within 0.54% on its event intervals. The uncapped compile of the same sources reproduces the kit's binary to every printed digit, so those differences come from the cap itself. The rows whose benches still stop with the kit's binary stand in signoff/pending with a reason that starts with 'tool:', and their figures from the capped build are given below.
 
@@ -169,4 +169,4 @@ The current reaches vd through C2 (about 6 fF), so −1.5 pA moves vd toward the
 
 **The XSPICE arbiter tightened the whole deck.** An XSPICE device makes ngspice cut trtol to 1 for the deck, which multiplied the time points. The arbiter stand-in is built from smooth behavioural sources.
 
-**The arbiter stand-in was a bistable element.** Its driver was a tanh of 2 mV width with positive feedback from ack, a hysteretic switch that the solver had to flip inside one time step, and stops sat at its edges. A first rebuild kept a driver that switched inside one step (a tanh of 20 uV of a stretcher node), and runs still stopped within 20 ns of ack rising; a driver of 2 mV width on that stretcher gave a fall of 0.6 us, which moved Θ_ON from 0.2328 to 0.2361 through the charge that the reset switch injects as it opens. The stand-in is now a delay line (ack_delay/ln2 both ways), a hold timer that runs for hold_time once the delay line has fallen back, and a state node that is set and cleared with a 20 ns time constant, each a capacitor driven by smooth sources, and a driver that is a tanh of 50 mV width of the state node through 10 kOhm into 50 fF. No source in it feeds back on itself and none jumps, so each ack edge takes tens of nanoseconds and the truncation control follows it; ack still rises about 100 ns after a request and holds for hold_time (50 us) after the request falls. The stops did not all go: the kit's binary still stops some runs at latch flips and ack edges (attempt 8 above).
+**The arbiter stand-in was a bistable element.** Its driver was a tanh of 2 mV width with positive feedback from ack, a hysteretic switch that the solver had to flip inside one time step, and stops sat at its edges. A first rebuild kept a driver that switched inside one step (a tanh of 20 uV of a stretcher node), and runs still stopped within 20 ns of ack rising; a driver of 2 mV width on that stretcher gave a fall of 0.6 us, which moved Θ_ON from 0.2328 to 0.2361 through the charge that the reset switch injects as it opens. The stand-in is now a delay line (ack_delay/ln2 both ways), a hold timer that runs for hold_time once the delay line has fallen back, and a state node that is set and cleared with a 20 ns time constant, each a capacitor driven by smooth sources, and a driver that is a tanh of 50 mV width of the state node through 10 kOhm into 50 fF. No source in it feeds back on itself and none jumps, so ack rises in about 5 ns and falls in about 23 ns (10% to 90%, threshold bench at tt) and the truncation control follows each edge; ack still rises about 100 ns after a request and holds for hold_time (50 us) after the request falls. The stops did not all go: the kit's binary still stops some runs at latch flips and ack edges (attempt 8 above).
