@@ -1,11 +1,11 @@
 * bias generator and pixel with the bench photodiode and arbiter
 * The sequencer's outputs come from bench sources at the times that the
 * synthesised sequencer gives for en rising at 12.5 us with the bench clock
-* (bias_en and boost at 30 us, boost low at 70 us, hold low at 160 us), so
+* (bias_en and boost at 30 us, boost low at 70 us, hold low at 180 us), so
 * these benches start where the wakeup bench shows the sequencer ends.
 .include $ROOT/benches/photodiode.sp
 .include $ROOT/benches/arbiter.sp
-.param t_bias=30u t_boost_end=70u t_armed=160u
+.param t_bias=30u t_boost_end=70u t_armed=180u
 
 xbias vdd 0 bias_en boost vb_pr vb_sf vb_d vb_on vb_off bias_gen
 xpix vdd 0 pd ack hold bias_en vb_pr vb_sf vb_d vb_on vb_off req_on req_off pixel_core

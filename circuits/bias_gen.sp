@@ -76,6 +76,14 @@ xtap boost_tap pr_gate vss vss bias_gen_nunit w=1u units=7 ; seven more units gi
 xtap_dump boost_tap boost vdd vdd sg13_lv_pmos w=0.15u l=2u ; long, because a short pmos leaks 0.5 na at ff and 70 c
 xtap_pr boost_tap boost_b vb_pr vdd sg13_lv_pmos w=0.15u l=2u ; long, because its leakage lands on vb_pr
 
+* amplifier sink boost
+* c1 swings by about 0.8 v from power-down and its charge leaves through the
+* amplifier sink alone, so two units from vdd are steered onto vb_d while
+* boost is high, about eight times i_d, and dumped to vss otherwise
+xdtap d_tap vgp vdd vdd sg13_lv_pmos w=2u l=2u m=2 ; two splitter units from vdd
+xdtap_d d_tap boost_b vb_d vdd sg13_lv_pmos w=0.15u l=2u ; long, because its leakage lands on vb_d
+xdtap_dump d_tap boost_b vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size, on while boost is low
+
 * references for the pixel
 xref_pr vb_pr vb_pr vdd vdd sg13_lv_pmos w=1u l=2u ; size of the pixel load
 xref_sf vb_sf vb_sf vss bias_gen_ref ; same stack as the pixel sink
@@ -110,5 +118,6 @@ cw_en en_b vss 5f
 cw_return clamp_return vss 2f
 cw_boost boost_b vss 3f
 cw_tap boost_tap vss 3f
+cw_dtap d_tap vss 3f
 
 .ends bias_gen

@@ -34,30 +34,19 @@ Cw_vsf vsf vss 1f ; wire estimate
 
 * coupling and feedback capacitors
 * The bottom plates sit on vr.  The kit's cap_cmim puts a 55 mOhm resistor in
-* series with its top plate; seventeen of them (18 S each) on the floating vr
-* made its charge carry the rounding of their currents, a drift of vd that
-* changed with the step limit (doc/design_notes.md).  The bottom-plate
-* parasitic on vr is divided by the amplifier's loop gain of about 730.
+* series with its top plate, and such resistors on the floating vr made its
+* charge carry the rounding of their currents, a drift of vd that changed with
+* the step limit (doc/design_notes.md).  C2 is three units.  The leakage floor
+* on vr (amplifier input gate and one reset switch terminal, 0.52 pa at ff and
+* 70 c) moves vd by about 6% of the on step over one event there; a larger c1
+* is still settling from the photoreceptor's wake-up when hold falls at ss_cold.
+* The units of each array share one mismatch draw through m; the ratio error
+* this adds is about 0.7%, small against the sinks' share of sigma.
 .subckt coupling_caps vss vsf vr vd
-XC1_1 vsf vr cap_cmim w=2u l=2u ; C1 unit 1 of 16, top plate (the kit's pin with 55 mOhm) on vsf, see above
-XC1_2 vsf vr cap_cmim w=2u l=2u ; C1 unit
-XC1_3 vsf vr cap_cmim w=2u l=2u ; C1 unit
-XC1_4 vsf vr cap_cmim w=2u l=2u ; C1 unit
-XC1_5 vsf vr cap_cmim w=2u l=2u ; C1 unit
-XC1_6 vsf vr cap_cmim w=2u l=2u ; C1 unit
-XC1_7 vsf vr cap_cmim w=2u l=2u ; C1 unit
-XC1_8 vsf vr cap_cmim w=2u l=2u ; C1 unit
-XC1_9 vsf vr cap_cmim w=2u l=2u ; C1 unit
-XC1_10 vsf vr cap_cmim w=2u l=2u ; C1 unit
-XC1_11 vsf vr cap_cmim w=2u l=2u ; C1 unit
-XC1_12 vsf vr cap_cmim w=2u l=2u ; C1 unit
-XC1_13 vsf vr cap_cmim w=2u l=2u ; C1 unit
-XC1_14 vsf vr cap_cmim w=2u l=2u ; C1 unit
-XC1_15 vsf vr cap_cmim w=2u l=2u ; C1 unit
-XC1_16 vsf vr cap_cmim w=2u l=2u ; C1 unit
-XC2 vd vr cap_cmim w=2u l=2u ; C2, one unit, top plate on vd
-Cw_c1 vr vss 1.6f ; wire estimate, C1 bottom plates
-Cw_c2 vr vss 0.1f ; wire estimate, C2 bottom plate
+XC1 vsf vr cap_cmim w=2u l=2u m=48 ; 48 units, c1/c2 = 16, top plates on vsf
+XC2 vd vr cap_cmim w=2u l=2u m=3 ; 3 units, top plates on vd
+Cw_c1 vr vss 4.8f ; wire estimate, c1 bottom plates
+Cw_c2 vr vss 0.3f ; wire estimate, c2 bottom plates
 Cw_vr vr vss 2f ; wire estimate
 Cw_vd vd vss 2f ; wire estimate
 .ends coupling_caps
@@ -70,13 +59,12 @@ Xsink x vb_d vss pixel_sink w=6u ; 3.1 um2 of gate, sets N_ON with the on sink a
 .ends diff_amp
 
 * reset switch
+* vr carries only the amplifier input and Xs2, both pmos with no inverted
+* channel at rest, so every leak into vr has one sign over the corners.  A
+* dummy with its gate at 0 v drew up to 2.5 pa out of vr at ff and 70 c.
 .subckt reset_switch vdd vss vr vd rst_n
 Xs1 vd rst_n s1 vdd sg13_lv_pmos w=0.15u l=0.13u ; minimum size, well on vdd so body effect cuts the off-state leakage
-Xs2 s1 rst_n vr vdd sg13_lv_pmos w=0.15u l=0.13u ; as Xs1
-Xdum vr rst vr vdd sg13_lv_pmos w=0.15u l=0.13u ; half the channel area of Xs1 and Xs2, cancels their injection on vr
-Xbal vdd vr vdd vdd sg13_lv_pmos w=0.15u l=7u ; its gate leakage into vr balances the dummy's at typical
-Xin rst rst_n vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size
-Xip rst rst_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum length, twice minimum width
+Xs2 s1 rst_n vr vdd sg13_lv_pmos w=0.15u l=0.13u ; as Xs1, the loop moves its release charge onto c2
 .ends reset_switch
 
 * on comparator

@@ -1,6 +1,6 @@
 module wake_sequencer #(
     parameter int BOOST_CYCLES = 4,
-    parameter int SETTLE_CYCLES = 9
+    parameter int SETTLE_CYCLES = 11
 ) (
     input  logic clk,
     input  logic en,

@@ -94,9 +94,12 @@ def ramps(rate, span, flat=100e-6):
     return light, 2 * (rise_end + flat)
 
 
-def threshold_file(tmp_path, theta_on, theta_off, name="threshold.txt", rate=1000.0, extra=None):
-    light, end = ramps(rate, 2.6)
-    write(tmp_path / name, Pixel(theta_on, theta_off).run(light, end), extra)
+NOMINAL = {"v(mismatch)": lambda row: 0.0}
+
+
+def threshold_file(tmp_path, theta_on, theta_off, name="threshold.txt", rate=1000.0, extra=NOMINAL, end=None):
+    light, ramp_end = ramps(rate, 2.6)
+    write(tmp_path / name, Pixel(theta_on, theta_off).run(light, end or ramp_end), extra)
 
 
 def figures(capsys):
@@ -115,6 +118,26 @@ def test_threshold_known_answer(tmp_path, capsys):
     assert result["theta_off_at_request"] == pytest.approx(-0.21, abs=2e-3)
     assert result["wrong_sign_requests"] == 0
     assert result["on_thresholds"] >= 5 and result["off_thresholds"] >= 5
+
+
+def test_mismatch_sample_reads_the_on_ramp_alone(tmp_path, capsys):
+    threshold_file(tmp_path, 0.25, -0.20, extra={"v(mismatch)": lambda row: 3e-3}, end=2.75e-3)
+    measure.run_threshold(str(tmp_path))
+    result = figures(capsys)
+    assert result["theta_on"] == pytest.approx(0.25 + 1000 * 20e-6 / 12, abs=2e-3)
+    assert "theta_off" not in result and result["on_thresholds"] == 5
+
+
+def test_nominal_run_ended_after_the_on_ramp_fails(tmp_path):
+    threshold_file(tmp_path, 0.25, -0.20, end=2.75e-3)
+    with pytest.raises(measure.MeasureError, match="OFF thresholds"):
+        measure.run_threshold(str(tmp_path))
+
+
+def test_threshold_without_mismatch_sense_fails(tmp_path):
+    threshold_file(tmp_path, 0.25, -0.20, extra=None)
+    with pytest.raises(measure.MeasureError, match="no column mismatch"):
+        measure.run_threshold(str(tmp_path))
 
 
 def test_threshold_scales_with_rate_and_sign(tmp_path, capsys):
@@ -581,11 +604,11 @@ def with_unprompted_off_request(rows):
 def test_unprompted_request_counted_and_left_out(tmp_path, capsys):
     light, end = ramps(1000.0, 2.6)
     rows = Pixel(0.2, -0.2).run(light, end)
-    write(tmp_path / "threshold.txt", rows)
+    write(tmp_path / "threshold.txt", rows, NOMINAL)
     measure.run_threshold(str(tmp_path))
     clean = figures(capsys)
     assert clean["unprompted_requests"] == 0 and clean["protocol_errors"] == 0
-    write(tmp_path / "threshold.txt", with_unprompted_off_request(rows))
+    write(tmp_path / "threshold.txt", with_unprompted_off_request(rows), NOMINAL)
     measure.run_threshold(str(tmp_path))
     result = figures(capsys)
     assert result["unprompted_requests"] == 1
@@ -600,7 +623,7 @@ def test_unprompted_request_on_the_on_side_counted(tmp_path, capsys):
     rows = Pixel(0.2, -0.2).run(light, end)
     swapped = [(row[0], -row[1], VDD - row[3], VDD - row[2], row[5], row[4], row[6], row[7])
                for row in with_unprompted_off_request(rows)]
-    write(tmp_path / "threshold.txt", swapped)
+    write(tmp_path / "threshold.txt", swapped, NOMINAL)
     measure.run_threshold(str(tmp_path))
     result = figures(capsys)
     assert result["unprompted_requests"] == 1

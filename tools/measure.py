@@ -16,6 +16,7 @@ MIN_RAMP = 10e-6           # shortest light ramp that the channel bench counts a
 LEAK_TRIP_ON = 0.3         # cmp_on level, in volts, at which the leak bench ends its drift run
 LEAK_TRIP_OFF = 0.75       # cmp_off level, in volts, likewise
 RAMP_SLOPE_TOLERANCE = 1e-3
+MISMATCH_SENSED_V = 1e-5   # offset of the threshold bench's sense pair that marks a mismatch sample
 
 
 class MeasureError(Exception):
@@ -367,20 +368,28 @@ def report(name, value):
     print(f"{name} = {value:.6g}")
 
 
+def mismatch_sample(waves):
+    """True for a mismatch sample, told by the offset of the bench's pair of identical
+    devices, which the nominal run holds at zero."""
+    return max(abs(value) for value in waves["mismatch"]) > MISMATCH_SENSED_V
+
+
 def run_threshold(folder):
     waves = Waveforms(os.path.join(folder, "threshold.txt"))
     results = {}
-    for sign, label in ((1, "on"), (-1, "off")):
+    # a mismatch sample ends after the on ramp, because only theta_on is read from it
+    signs = ((1, "on"),) if mismatch_sample(waves) else ((1, "on"), (-1, "off"))
+    for sign, label in signs:
         static, raw, headroom = thresholds(waves, sign)
         if len(static) < EVENTS_PER_RAMP:
             raise MeasureError(f"{waves.path}: {len(static)} {label.upper()} thresholds, at least {EVENTS_PER_RAMP} needed")
         results[label] = (mean(static), mean(raw), min(headroom), len(static))
-    report("theta_on", results["on"][0])
-    report("theta_off", results["off"][0])
-    report("theta_on_at_request", results["on"][1])
-    report("theta_off_at_request", results["off"][1])
-    report("on_thresholds", results["on"][3])
-    report("off_thresholds", results["off"][3])
+    for label in results:
+        report(f"theta_{label}", results[label][0])
+    for label in results:
+        report(f"theta_{label}_at_request", results[label][1])
+    for label in results:
+        report(f"{label}_thresholds", results[label][3])
     wrong, double, unprompted = wrong_sign_requests(waves), double_requests(waves), unprompted_requests(waves)
     report("protocol_errors", wrong + double + unprompted)
     report("wrong_sign_requests", wrong)
