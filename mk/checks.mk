@@ -8,8 +8,9 @@ MODEL ?= capped
 SAMPLES ?= 0
 STEPS ?= 80n 100n 125n
 JOBS ?= 2
+CROSSINGS ?=
 
-.PHONY: capped-model capped-check numerics step-limits
+.PHONY: capped-model capped-check numerics step-limits protocol-steps crossings
 
 # psp103 and psp103_nqs compiled from the kit's verilog-a with the gate-channel
 # factor capped, and a kit tree of links that carries them in place of the kit's
@@ -36,3 +37,20 @@ step-limits: sequencer capped-model
 # tighter and the deck's step defaults halved, compared in $(CHECK_DIR)/numerics.txt
 numerics: sequencer
 	$(PYTHON) tools/bench_checks.py --config $(CHECK_CONFIG) --build $(CHECK_DIR) --benches "$(BENCHES)" --jobs $(JOBS) numerics
+
+# request_logic, threshold and drift on the capped build at event steps of 100, 50
+# and 25 ns, their protocol error counts tabulated in $(CHECK_DIR)/protocol_steps.capped.txt
+protocol-steps: BENCHES = request_logic threshold drift
+protocol-steps: CORNERS = threshold=tt request_logic=tt,ss_cold,ff_hot drift=tt,ss_cold,ff_hot
+protocol-steps: STEPS = 100n 50n 25n
+protocol-steps: sequencer capped-model
+	$(PYTHON) tools/bench_checks.py --config $(CHECK_CONFIG) --build $(CHECK_DIR) --benches "$(BENCHES)" --jobs $(JOBS) \
+	  steps --model capped --capped $(CAPPED_DIR) --corners "$(CORNERS)" --values "$(STEPS)" --protocol
+
+# BENCHES at the crossings of process, supply, temperature and passives (all, or
+# those named in CROSSINGS), as corners of a variant configuration written under
+# $(CHECK_DIR)/crossings, with the kit's binary; the table goes to $(CHECK_DIR)/crossings.txt
+crossings: BENCHES = startup stability latency threshold wakeup
+crossings: sequencer
+	$(PYTHON) tools/bench_checks.py --config $(CHECK_CONFIG) --build $(CHECK_DIR) --benches "$(BENCHES)" --jobs $(JOBS) \
+	  crossings --crossings "$(CROSSINGS)"

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Bench runs outside sign-off: the capped PSP model against the kit's, and tighter numerics."""
+"""Bench runs outside sign-off: the capped PSP model against the kit's, tighter numerics, step limits
+and the corner crossings."""
 
 import argparse
 import json
@@ -19,13 +20,45 @@ SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1
 TOLERANCE_DEFAULTS = {"reltol": 1e-3, "abstol": 1e-12, "chgtol": 1e-14}
 PARALLEL_RUNS = 2
 
+# request_logic has no event_step: its governor's sine of period pace (5 us) holds
+# the step near 100 ns in the event windows, so pace is scaled with the step asked
+PACE_PER_STEP = {"request_logic": 50}
+
+# protocol error counts and their parts, as each bench prints them
+PROTOCOL_FIGURES = {
+    "request_logic": ("errors", ("missed", "doubled", "wrong_sign", "double_requests", "handshake")),
+    "threshold": ("protocol_errors", ("wrong_sign_requests", "double_requests", "unprompted_requests")),
+    "drift": ("protocol_errors", ()),
+}
+
+# name, process, vdd, temp and the corner of res, cap and hbt
+CROSSINGS = (
+    ("ss_low_hot", "ss", 1.08, 70, "wcs"),
+    ("ff_low_hot", "ff", 1.08, 70, "bcs"),
+    ("ff_high_cold", "ff", 1.32, 0, "bcs"),
+    ("ss_cold_bcs", "ss", 1.08, 0, "bcs"),
+    ("ff_hot_wcs", "ff", 1.32, 70, "wcs"),
+)
+
+CROSSING_FIGURES = {
+    "startup": ("settle_us",),
+    "stability": ("master_mv", "pr_phase_margin_deg", "diff_phase_margin_deg"),
+    "latency": ("latency_us", "protocol_errors"),
+    "threshold": ("theta_on", "theta_off"),
+    "wakeup": ("wake_us", "spurious_events"),
+}
+
+# figures shown without a verdict, and the bench's own floor where no row exists
+REFERENCE_ONLY = {"threshold.theta_on", "threshold.theta_off"}
+BENCH_FLOORS = {"stability.master_mv": "running (below 30 mV the deck prints failed)"}
+
 
 class Run:
-    def __init__(self, label, config, bench, corner, out, kit=None, samples=0):
+    def __init__(self, label, config, bench, corner, out, kit=None, samples=0, at=None):
         self.label, self.config, self.bench, self.corner = label, config, bench, corner
-        self.out, self.kit, self.samples = Path(out), kit, samples
+        self.out, self.kit, self.samples, self.at = Path(out), kit, samples, dict(at or {})
         self.figures, self.status, self.cpu, self.model = {}, "not run", 0.0, "?"
-        self.rows = []
+        self.rows, self.step = [], None
 
     def start(self):
         environment = dict(os.environ)
@@ -35,26 +68,29 @@ class Run:
         self.console = self.out.parent / f"{self.out.name}.signoff.log"
         command = ["signoff", "sim", str(self.config), self.bench, "--corner", self.corner,
                    "--samples", str(self.samples), "-j", "4" if self.samples else "1", "--out", str(self.out)]
+        command += [word for name, value in self.at.items() for word in ("--at", f"{name}={value}")]
         with open(self.console, "w") as log:
             self.process = subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT, env=environment)
 
     def finish(self, status, usage):
         self.process.returncode = os.waitstatus_to_exitcode(status)
         self.cpu = usage.ru_utime + usage.ru_stime
-        folder = self.out / "spec" / self.bench / self.corner
-        text = "".join(path.read_text(errors="replace") for path in (folder / "run.log", folder / "post.log") if path.exists())
+        text = "".join(path.read_text(errors="replace") for path in self.logs())
         for name, value in FIGURE.findall(text):
             name, count = name.lower(), 1
             while (name if count == 1 else f"{name}#{count}") in self.figures:
                 count += 1
             self.figures[name if count == 1 else f"{name}#{count}"] = float(value)
         self.model = loaded_psp103(self.out / "spice" / ".spiceinit")
-        heading = f"{self.bench} {self.corner}: "
+        heading = re.compile(rf"{re.escape(self.bench)} {re.escape(self.corner)}(?: \S+=\S+)*: (.*)")
         console = self.console.read_text().splitlines()
-        said = [line[len(heading):] for line in console if line.startswith(heading)]
+        said = [match[1] for match in map(heading.fullmatch, console) if match]
         self.rows = [line for line in console if line.startswith("row ")]
+        refusal = next((line for line in console if line.startswith("SIGNOFF ERROR")), None)
         stop = STOP.search(text)
-        if stop:
+        if refusal:
+            self.status = f"refused by signoff ({refusal[len('SIGNOFF ERROR: '):][:160]})"
+        elif stop:
             self.status = f"stopped at {stop[1]} s (timestep too small)"
         elif said and re.match(r"\w+=", said[0]):
             self.status = "finished"
@@ -62,6 +98,27 @@ class Run:
             self.status = f"failed ({said[0][:160] if said else 'see ' + str(self.console)})"
         (self.out.parent / f"{self.out.name}.txt").write_text(self.text() + "\n")
         return self
+
+    def logs(self):
+        """run.log and post.log of the run's folder, which signoff names after the corner and any --at values."""
+        top = self.out / "spec" / self.bench
+        names = [self.corner] + [f"{name}_{value}" for name, value in self.at.items()]
+        folder = top / "_".join(names)
+        if not folder.is_dir():
+            found = sorted(top.glob(f"{self.corner}_*")) if self.at else []
+            folder = found[0] if len(found) == 1 else folder
+        return [path for path in (folder / "run.log", folder / "post.log") if path.exists()]
+
+    def figure(self, name):
+        return self.figures.get(name) if self.status == "finished" else None
+
+    def verdict(self, row):
+        """signoff's word on ROW in this run (met, missed and so on), or None where it printed none."""
+        for line in self.rows:
+            match = re.match(rf"row {re.escape(row)}, (\w+)", line)
+            if match:
+                return match[1]
+        return None
 
     def text(self):
         lines = [f"{self.bench} {self.corner} {self.label}: {self.status}, {self.cpu:.1f} s CPU, psp103 from {self.model}"]
@@ -207,20 +264,172 @@ def numerics(arguments):
     return 0
 
 
+def bench_corners(words, benches):
+    """Corners for each bench from words such as "tt" (every bench) and "drift=tt,ff_hot" (one bench).
+    Words for a bench that is not run are left out, so that a default list serves any choice of benches."""
+    shared, own = [], {}
+    for word in words.split():
+        bench, _, corners = word.rpartition("=")
+        if not corners or "" in corners.split(","):
+            raise ValueError(f"no corner in {word!r}")
+        if bench:
+            own.setdefault(bench, []).extend(corners.split(","))
+        else:
+            shared.extend(corners.split(","))
+    missing = [bench for bench in benches if bench not in own and not shared]
+    if missing:
+        raise ValueError(f"no corner given for {' '.join(missing)}")
+    return {bench: own.get(bench, shared) for bench in benches}
+
+
+def protocol_cell(run):
+    """A run's protocol error count with its parts that are not zero, or why it gives none."""
+    if run.status.startswith("stopped at"):
+        return run.status.split(" (")[0]
+    total, parts = PROTOCOL_FIGURES[run.bench]
+    count = run.figure(total)
+    if count is None:
+        return "failed"
+    shown = [f"{part} {run.figure(part):g}" for part in parts if run.figure(part)]
+    return f"{count:g}" + (f" ({', '.join(shown)})" if shown else "")
+
+
+def step_table(runs, values, cell, heading):
+    """One row for each bench and corner, one column for each step."""
+    rows = {}
+    for run in runs:
+        rows.setdefault((run.bench, run.corner), {})[run.step] = cell(run)
+    lines = [f"| {heading} | " + " | ".join(values) + " |", "|---" * (len(values) + 1) + "|"]
+    for (bench, corner), cells in rows.items():
+        lines.append(f"| {bench} {corner} | " + " | ".join(cells.get(value, "not run") for value in values) + " |")
+    return "\n".join(lines)
+
+
 def step_limits(arguments):
     """BENCHES at CORNERS with each event step of the list, on the kit's or the capped binary."""
     kit = None if arguments.model == "kit" else Path(arguments.capped, "pdk").resolve()
     root = Path(arguments.build, "steps", arguments.model)
+    benches = arguments.benches.split()
+    corners = bench_corners(arguments.corners, benches)
+    values = arguments.values.split()
     runs = []
-    for bench in arguments.benches.split():
-        for value in arguments.values.split():
+    for bench in benches:
+        for value in values:
             config = root / f"{bench}.{value}.toml"
             variant_config(arguments.config, bench, config, steps={"event_step": value})
-            runs += [Run(f"{arguments.model} {value}", config, bench, corner, root / value / f"{bench}.{corner}", kit)
-                     for corner in arguments.corners.split()]
+            at = {"pace": f"{PACE_PER_STEP[bench] * spice_number(value):g}"} if bench in PACE_PER_STEP else {}
+            for corner in corners[bench]:
+                run = Run(f"{arguments.model} {value}", config, bench, corner, root / value / f"{bench}.{corner}", kit,
+                          at=at)
+                run.step = value
+                runs.append(run)
     run_all(runs, arguments.jobs)
-    write_results(Path(arguments.build, f"steps.{arguments.model}.txt"), [run.text() for run in runs])
+
+    blocks = [run.text() for run in runs]
+    if arguments.protocol:
+        unknown = [bench for bench in benches if bench not in PROTOCOL_FIGURES]
+        if unknown:
+            raise ValueError(f"no protocol figures known for {' '.join(unknown)}")
+        errors = step_table(runs, values, protocol_cell, f"protocol errors, {arguments.model} build")
+        cpu = step_table(runs, values, lambda run: f"{run.cpu:.0f} s", "CPU time")
+        print("\n" + errors + "\n\n" + cpu)
+        blocks += [errors, cpu]
+        write_results(Path(arguments.build, f"protocol_steps.{arguments.model}.txt"), blocks)
+        return 1 if any(protocol_cell(run) == "failed" for run in runs) else 0
+    write_results(Path(arguments.build, f"steps.{arguments.model}.txt"), blocks)
     return 0
+
+
+def crossing_config(config, path, crossings=CROSSINGS):
+    """The configuration with a corner for each crossing; the files it includes stay as they are."""
+    text = Path(config).read_text().rstrip("\n") + "\n"
+    for name, process, vdd, temp, passives in crossings:
+        text += (f'\n[[corner]]\nname = "{name}"\nprocess = "{process}"\nvdd = {vdd}\ntemp = {temp}\n'
+                 f'res = "{passives}"\ncap = "{passives}"\nhbt = "{passives}"\n')
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+def spec_rows(config):
+    """Spec rows of a configuration and the files it includes, by name."""
+    settings = tomllib.loads(Path(config).read_text())
+    rows = {}
+    for included in ([settings["include"]] if isinstance(settings.get("include"), str) else settings.get("include", [])):
+        rows.update(spec_rows(included))
+    rows.update({row["name"]: row for row in settings.get("spec", [])})
+    return rows
+
+
+def limit_text(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g}{unit}"
+    return f"at least {row['min']:g}{unit}" if "min" in row else f"at most {row['max']:g}{unit}"
+
+
+def crossing_cell(run, figure, row):
+    """A figure at one crossing with signoff's verdict on its row, or why there is none."""
+    if run.status != "finished":
+        return "refused" if run.status.startswith("refused") else run.status.split(" (")[0]
+    value = run.figure(figure)
+    if value is None:
+        return "failed"
+    if f"{run.bench}.{figure}" in REFERENCE_ONLY:
+        return f"{value:.4g}"
+    if row is None:
+        return f"{value:.4g} met"
+    return f"{value:.4g} {run.verdict(row['name']) or 'no verdict'}"
+
+
+def crossing_table(runs, rows, crossings=CROSSINGS):
+    """Rows are the figures with their limits, columns the crossings."""
+    names = [crossing[0] for crossing in crossings]
+    by_figure = {row["figure"]: row for row in rows.values() if not row.get("samples") and not row.get("stretch")}
+    lines = ["| figure | limit | " + " | ".join(names) + " |", "|---" * (len(names) + 2) + "|"]
+    benches = list(dict.fromkeys(run.bench for run in runs))
+    for bench in benches:
+        for figure in CROSSING_FIGURES[bench]:
+            key = f"{bench}.{figure}"
+            row = None if key in REFERENCE_ONLY else by_figure.get(key)
+            if key in REFERENCE_ONLY:
+                limit = "reference only"
+            elif row:
+                limit = limit_text(row)
+            elif key in BENCH_FLOORS:
+                limit = BENCH_FLOORS[key]
+            else:
+                raise ValueError(f"{key} has neither a row nor a floor of its bench")
+            cells = [next((crossing_cell(run, figure, row) for run in runs if run.bench == bench and run.corner == name),
+                          "not run") for name in names]
+            lines.append(f"| {key} | {limit} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+def crossings(arguments):
+    """BENCHES at each crossing of process, supply, temperature and passives, as corners of a variant configuration."""
+    benches = arguments.benches.split()
+    unknown = [bench for bench in benches if bench not in CROSSING_FIGURES]
+    if unknown:
+        raise ValueError(f"no crossing figures known for {' '.join(unknown)}")
+    chosen = [crossing for crossing in CROSSINGS if not arguments.crossings or crossing[0] in arguments.crossings.split()]
+    if arguments.crossings and len(chosen) != len(arguments.crossings.split()):
+        raise ValueError(f"unknown crossing among {arguments.crossings}")
+    root = Path(arguments.build, "crossings")
+    config = crossing_config(arguments.config, root / "event_channel.crossings.toml")
+    runs = [Run("crossing", config, bench, crossing[0], root / crossing[0] / bench) for bench in benches for crossing in chosen]
+    run_all(runs, arguments.jobs)
+
+    legend = ["| crossing | process | vdd | temp | res, cap, hbt |", "|---|---|---|---|---|"]
+    legend += [f"| {name} | {process} | {vdd:g} V | {temp:g} C | {passives} |" for name, process, vdd, temp, passives in chosen]
+    figures = crossing_table(runs, spec_rows(config), chosen)
+    cpu = ["| CPU time | " + " | ".join(crossing[0] for crossing in chosen) + " |", "|---" * (len(chosen) + 1) + "|"]
+    cpu += [f"| {bench} | " + " | ".join(f"{run.cpu:.0f} s" for run in runs if run.bench == bench) + " |" for bench in benches]
+    blocks = ["\n".join(legend), figures, "\n".join(cpu)]
+    print("\n" + "\n\n".join(blocks))
+    write_results(Path(arguments.build, "crossings.txt"), [run.text() for run in runs] + blocks)
+    missing = [run for run in runs if any(run.figure(figure) is None for figure in CROSSING_FIGURES[run.bench])]
+    return 1 if missing else 0
 
 
 def main(argv=None):
@@ -241,8 +450,12 @@ def main(argv=None):
     limits.add_argument("--capped", default="build/psp103_capped")
     limits.add_argument("--corners", default="tt")
     limits.add_argument("--values", default="80n 100n 125n")
+    limits.add_argument("--protocol", action="store_true", help="tabulate the protocol error counts")
+    crossing = commands.add_parser("crossings")
+    crossing.add_argument("--crossings", default="", help="names of the crossings to run, all if empty")
     arguments = parser.parse_args(argv)
-    return {"models": models, "numerics": numerics, "steps": step_limits}[arguments.command](arguments)
+    commands = {"models": models, "numerics": numerics, "steps": step_limits, "crossings": crossings}
+    return commands[arguments.command](arguments)
 
 
 if __name__ == "__main__":
