@@ -1,0 +1,177 @@
+import os
+import resource
+import sys
+import tomllib
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+import bench_checks  # noqa: E402
+
+USAGE = resource.getrusage(resource.RUSAGE_SELF)
+
+
+def finished_run(tmp_path, bench, corner, console, log="", at=None, folder=None):
+    """A run whose signoff console and ngspice log are written by hand, as signoff leaves them."""
+    run = bench_checks.Run("test", "config.toml", bench, corner, tmp_path / "out", at=at)
+    run.console = tmp_path / "out.signoff.log"
+    run.console.write_text(console)
+    run.process = SimpleNamespace(returncode=None)
+    if folder is not None:
+        path = run.out / "spec" / bench / folder
+        path.mkdir(parents=True)
+        (path / "run.log").write_text(log)
+    return run.finish(0, USAGE)
+
+
+def fake(bench, corner, status="finished", step=None, **figures):
+    run = bench_checks.Run("test", "config.toml", bench, corner, "out")
+    run.status, run.figures, run.step = status, figures, step
+    return run
+
+
+# corners for each bench
+
+def test_corners_shared_and_own():
+    corners = bench_checks.bench_corners("tt drift=ss_cold,ff_hot", ["threshold", "drift"])
+    assert corners == {"threshold": ["tt"], "drift": ["ss_cold", "ff_hot"]}
+
+
+def test_corners_of_benches_not_run_are_left_out():
+    corners = bench_checks.bench_corners("threshold=tt request_logic=tt,ff_hot", ["threshold"])
+    assert corners == {"threshold": ["tt"]}
+
+
+def test_bench_without_corner_fails():
+    with pytest.raises(ValueError, match="drift"):
+        bench_checks.bench_corners("threshold=tt", ["threshold", "drift"])
+
+
+@pytest.mark.parametrize("words", ["drift=", "drift=tt,", ""])
+def test_empty_corner_fails(words):
+    with pytest.raises(ValueError):
+        bench_checks.bench_corners(words, ["drift"])
+
+
+# reading a run
+
+def test_run_reads_figures_and_folder_named_after_at_values(tmp_path):
+    console = "request_logic tt pace=5u: errors=7, doubled=2\nrow request_logic, missed on the schematic: 7\n"
+    log = "errors = 7\ndoubled = 2\nwrong_sign = 0\n"
+    run = finished_run(tmp_path, "request_logic", "tt", console, log, at={"pace": "5u"}, folder="tt_pace_5u")
+    assert run.status == "finished"
+    assert run.figures == {"errors": 7, "doubled": 2, "wrong_sign": 0}
+    assert run.verdict("request_logic") == "missed"
+    assert run.verdict("threshold_protocol") is None
+
+
+def test_stop_is_not_a_finish(tmp_path):
+    log = "doAnalyses: TRAN:  Timestep too small; time = 0.00134137, timestep = 1.25e-20: trouble with node \"hold\"\n"
+    run = finished_run(tmp_path, "threshold", "tt", "threshold tt: failed\n", log, folder="tt")
+    assert run.status.startswith("stopped at 0.00134137 s")
+    assert bench_checks.protocol_cell(run) == "stopped at 0.00134137 s"
+
+
+def test_refused_corner_is_reported(tmp_path):
+    console = "SIGNOFF ERROR: there is no corner ss_hot; there are tt, ss_cold, ff_hot\n"
+    run = finished_run(tmp_path, "stability", "ss_hot", console)
+    assert run.status.startswith("refused by signoff (there is no corner ss_hot")
+    assert bench_checks.crossing_cell(run, "master_mv", None) == "refused"
+
+
+def test_run_without_heading_failed(tmp_path):
+    run = finished_run(tmp_path, "latency", "tt", "Traceback (most recent call last):\n", "latency_us = 21\n", folder="tt")
+    assert run.status.startswith("failed")
+    assert run.figure("latency_us") is None
+
+
+# protocol table
+
+def test_protocol_cell_lists_parts_that_are_not_zero():
+    run = fake("request_logic", "tt", errors=7, missed=0, doubled=2, wrong_sign=0, double_requests=0, handshake=5)
+    assert bench_checks.protocol_cell(run) == "7 (doubled 2, handshake 5)"
+    assert bench_checks.protocol_cell(fake("threshold", "tt", protocol_errors=0, wrong_sign_requests=0)) == "0"
+    assert bench_checks.protocol_cell(fake("drift", "ss_cold", protocol_errors=3)) == "3"
+
+
+def test_protocol_cell_without_figure_failed():
+    assert bench_checks.protocol_cell(fake("threshold", "tt", theta_on=0.23)) == "failed"
+    assert bench_checks.protocol_cell(fake("drift", "tt", status="failed (measure)", protocol_errors=0)) == "failed"
+
+
+def test_step_table_rows_and_columns():
+    runs = [fake("drift", "tt", step="100n", protocol_errors=1), fake("drift", "ff_hot", step="100n", protocol_errors=4),
+            fake("drift", "tt", step="25n", protocol_errors=0)]
+    lines = bench_checks.step_table(runs, ["100n", "50n", "25n"], bench_checks.protocol_cell, "errors").splitlines()
+    assert lines[0] == "| errors | 100n | 50n | 25n |"
+    assert lines[2] == "| drift tt | 1 | not run | 0 |"
+    assert lines[3] == "| drift ff_hot | 4 | not run | not run |"
+
+
+# crossings
+
+def test_crossing_config_adds_corners_and_keeps_the_include(tmp_path):
+    path = bench_checks.crossing_config(ROOT / "signoff" / "event_channel.toml", tmp_path / "crossings.toml")
+    text = path.read_text()
+    assert text.startswith((ROOT / "signoff" / "event_channel.toml").read_text().rstrip("\n"))
+    settings = tomllib.loads(text)
+    assert settings["include"] == "signoff/event_channel.limits.toml"
+    corners = {corner["name"]: corner for corner in settings["corner"]}
+    assert corners["ss_cold_bcs"] == {"name": "ss_cold_bcs", "process": "ss", "vdd": 1.08, "temp": 0,
+                                      "res": "bcs", "cap": "bcs", "hbt": "bcs"}
+    assert corners["ff_hot_wcs"]["res"] == "wcs" and corners["ff_hot_wcs"]["process"] == "ff"
+    assert corners["ff_low_hot"]["vdd"] == 1.08 and corners["ff_high_cold"]["temp"] == 0
+
+
+def test_crossing_names_are_new():
+    os.chdir(ROOT)
+    locked = tomllib.loads((ROOT / "signoff" / "event_channel.limits.toml").read_text())
+    assert not {corner["name"] for corner in locked["corner"]} & {crossing[0] for crossing in bench_checks.CROSSINGS}
+
+
+def test_rows_come_from_the_included_limits():
+    os.chdir(ROOT)
+    rows = bench_checks.spec_rows(ROOT / "signoff" / "event_channel.toml")
+    assert rows["latency"]["figure"] == "latency.latency_us"
+    assert bench_checks.limit_text(rows["latency"]) == "at most 1000 us"
+    assert bench_checks.limit_text(rows["photoreceptor_stability"]) == "at least 45 deg"
+    assert bench_checks.limit_text(rows["theta_off"]) == "-0.3 to -0.2"
+
+
+def test_crossing_table_takes_signoff_verdicts():
+    rows = {"latency": {"name": "latency", "figure": "latency.latency_us", "max": 1000, "unit": "us"},
+            "latency_protocol": {"name": "latency_protocol", "figure": "latency.protocol_errors", "max": 0}}
+    first = fake("latency", "ss_low_hot", latency_us=1250.0, protocol_errors=0)
+    first.rows = ["row latency, missed on the schematic: 1250 us (at most 1000) at ss_low_hot",
+                  "row latency_protocol, met on the schematic: 0 (at most 0) at ss_low_hot"]
+    second = fake("latency", "ff_low_hot", latency_us=21.0, protocol_errors=0)
+    second.rows = ["row latency, met on the schematic: 21 us (at most 1000) at ff_low_hot"]
+    crossings = bench_checks.CROSSINGS[:2]
+    lines = bench_checks.crossing_table([second, first], rows, crossings).splitlines()
+    assert lines[2] == "| latency.latency_us | at most 1000 us | 1250 missed | 21 met |"
+    assert lines[3] == "| latency.protocol_errors | at most 0 | 0 met | 0 no verdict |"
+
+
+def test_crossing_thresholds_are_reference_only():
+    run = fake("threshold", "ss_low_hot", theta_on=0.31, theta_off=-0.25)
+    rows = {"theta_on": {"name": "theta_on", "figure": "threshold.theta_on", "min": 0.2, "max": 0.3}}
+    lines = bench_checks.crossing_table([run], rows, bench_checks.CROSSINGS[:1]).splitlines()
+    assert lines[2] == "| threshold.theta_on | reference only | 0.31 |"
+    assert lines[3] == "| threshold.theta_off | reference only | -0.25 |"
+
+
+def test_crossing_without_figure_failed():
+    run = fake("stability", "ff_hot_wcs", master_mv=52.0, diff_phase_margin_deg=98.0)
+    assert bench_checks.crossing_cell(run, "pr_phase_margin_deg", {"name": "photoreceptor_stability"}) == "failed"
+    assert bench_checks.crossing_cell(run, "master_mv", None) == "52 met"
+    assert bench_checks.crossing_cell(fake("stability", "tt", master_mv=52.0, status="stopped at 1e-3 s"),
+                                      "master_mv", None) == "stopped at 1e-3 s"
+
+
+def test_crossing_figure_without_row_or_floor_fails():
+    run = fake("startup", "ss_low_hot", settle_us=30.0)
+    with pytest.raises(ValueError, match="startup.settle_us"):
+        bench_checks.crossing_table([run], {}, bench_checks.CROSSINGS[:1])
