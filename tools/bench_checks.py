@@ -20,9 +20,10 @@ SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1
 TOLERANCE_DEFAULTS = {"reltol": 1e-3, "abstol": 1e-12, "chgtol": 1e-14}
 PARALLEL_RUNS = 2
 
-# request_logic has no event_step: its governor's sine of period pace (5 us) holds
-# the step near 100 ns in the event windows, so pace is scaled with the step asked
-PACE_PER_STEP = {"request_logic": 50}
+# request_logic has no event_step, so its governor's period pace is set to 20 times
+# the step asked, as the pixel fixture sets it; its own 5 us let the steps in the
+# event windows grow to 0.5 us
+PACE_PER_STEP = {"request_logic": 20}
 
 # protocol error counts and their parts, as each bench prints them
 PROTOCOL_FIGURES = {
