@@ -56,13 +56,13 @@ xstart_ref start vss vss vss sg13_lv_nmos w=0.15u l=10u ; reference, 20 pa at tt
 xstart_clamp start en_b vss vss sg13_lv_nmos w=0.15u l=0.13u ; small, because its gate leaks in power-down
 
 * splitter
-* three units from vdd feed split_x, and 81 identical units share that current.
+* three units from vdd feed split_x, and 82 identical units share that current.
 * every output sees the same gate tunnelling and junction leakage per unit of
 * current, so the ratios hold at the fast and hot corners.
 xfeed split_x vgp vdd vdd sg13_lv_pmos w=2u l=2u m=3 ; three splitter units, the feed sets the current per unit
 xon vb_on vgp split_x vdd sg13_lv_pmos w=2u l=2u m=64 ; 64 units give i_on
 xd vb_d vgp split_x vdd sg13_lv_pmos w=2u l=2u m=8 ; 8 units give i_on / 8
-xoff vb_off vgp split_x vdd sg13_lv_pmos w=2u l=2u ; one unit gives i_on / 64, 4 um2 for matching
+xoff vb_off vgp split_x vdd sg13_lv_pmos w=2u l=2u m=2 ; two units give i_on / 32, so n_off is set with less input width
 xsf vb_sf vgp split_x vdd sg13_lv_pmos w=2u l=2u m=8 ; 8 units give i_on / 8
 
 * photoreceptor sink and boost tap

@@ -77,8 +77,8 @@ Cw_on cmp_on vss 1f ; wire estimate
 
 * off comparator
 .subckt comparator_off vdd vss vd cmp_off vb_off vb_on
-Xin1 cmp_off vd vdd vdd sg13_lv_pmos w=0.195u l=10u ; with Xin2 2.6 amplifier inputs, sets N_OFF
-Xin2 cmp_off vd vdd vdd sg13_lv_pmos w=0.195u l=10u ; as Xin1
+Xin1 cmp_off vd vdd vdd sg13_lv_pmos w=0.24u l=10u ; with Xin2 3.2 amplifier inputs, sets n_off
+Xin2 cmp_off vd vdd vdd sg13_lv_pmos w=0.24u l=10u ; as Xin1
 Xcas cmp_off vb_on x vss sg13_lv_nmos w=1u l=2u ; cascode on vb_on, sink drain at the same voltage as the amplifier sink
 Xsink x vb_off vss pixel_sink ; 1:1 copy of the bias_gen reference
 Cw_off cmp_off vss 1f ; wire estimate
