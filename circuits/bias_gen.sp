@@ -79,7 +79,7 @@ xtap_pr boost_tap boost_b vb_pr vdd sg13_lv_pmos w=0.15u l=2u ; long, because it
 * amplifier sink boost
 * c1 swings by about 0.8 v from power-down and its charge leaves through the
 * amplifier sink alone, so two units from vdd are steered onto vb_d while
-* boost is high, about eight times i_d, and dumped to vss otherwise
+* boost is high, about seven times i_d, and dumped to vss otherwise
 xdtap d_tap vgp vdd vdd sg13_lv_pmos w=2u l=2u m=2 ; two splitter units from vdd
 xdtap_d d_tap boost_b vb_d vdd sg13_lv_pmos w=0.15u l=2u ; long, because its leakage lands on vb_d
 xdtap_dump d_tap boost_b vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size, on while boost is low

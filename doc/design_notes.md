@@ -34,8 +34,6 @@ Each entry is a design failure met while building the channel, with its cause an
 
 **A stacked long amplifier input distorted both thresholds.** Its gate tunnelling put 1.2 pA into vr. A single 0.15u/10u input fixed it.
 
-**The reset dummy leaks out of vr.** With its gate at 0 V it leaks 0.3 pA at tt. A 0.15u/10u PMOS (Xbal) whose gate leakage feeds vr balances it at typical. The ff_hot leak remains and shows in the leak row.
-
 **Narrow comparator inputs did not scale with drawn width.** A 0.3u-wide OFF input made the effective size ratio about three times the drawn one. The inputs now have similar widths at one length, and N_OFF was set from simulation.
 
 **The photoreceptor lost regulation at ff_hot.** Long Mn and Mfb devices need about −0.04 V of V_GS at 1 nA there. Each is now two minimum devices in series.
@@ -49,6 +47,34 @@ Each entry is a design failure met while building the channel, with its cause an
 **The armed pixel has no reliable DC operating point.** Gmin and source stepping fail at some temperatures, the transient then starts from a wrong state and a false OFF request follows. Every transient bench starts from power-down, and the stability bench holds its whole-pixel instance in power-down.
 
 **Both request latches set at the same instant.** One event could raise req_on and req_off within the same time step, which the blocking set gates should never allow. A latch that regenerates on a slow comparator edge is decided inside one Newton solve, and a coarse step lets it land in either state. The first stage after each comparator is now an inverter whose pull-down is starved from vb_on (1.8 nA at tt), followed by plain inverters, so the set gates and latches see edges of tens of nanoseconds and a comparator output resting mid-rail draws no more than the tail current. The Schmitt triggers went. Double and wrong-sign requests were still seen at reset releases and at events, with the kit's binary and with the capped build. Each latch is now also cleared by the other, so no state of the circuit holds both requests; the wrong-sign requests that remain are latches set with their set input at rest, which the simulator causes (see Simulation).
+
+## Reset node
+
+**The reset dummy drew current out of vr at ff.** The first design cancelled the reset switch's release charge with a half-size PMOS dummy on vr driven in antiphase, and balanced the dummy's gate leakage with a 0.15u/10u PMOS (Xbal) whose gate leaked into vr. With its gate at 0 V the dummy sat over an inverted thin-oxide channel and drew 0.24 to 0.29 pA out of vr at tt and 1.6 to 2.5 pA at ff, six to nine times more, while Xbal, the amplifier input and the switch put 0.1 to 0.5 pA in (one operating point a device, tree of commit 8881b62). The sum changed sign over the corners, from +0.39 pA at tt and 70 C to −1.63 pA at ff and 70 C. At ff_hot vd crept toward the OFF trip at about 0.25 mV/us, the handshake bench's +0.4 ramp raised no ON request, the drift bench found only three ON events at 0 C, and the leak bench read about 1.3 kHz. The dummy and Xbal are gone. vr now carries the amplifier input's gate, one terminal of Xs2 and the bottom plates of C1 and C2, all PMOS or MIM, and no device on it sits over an inverted channel at rest, so every leak into vr has one sign at every corner and temperature.
+
+**The current of each device on vr.** The vr_leak bench biases bias_gen and the pixel in reset at 1 nA, copies the balance voltage onto a second amplifier and a second reset switch, and reads the current into vr at each one's vr terminal at 0, 27 and 70 C (`make bench BENCH=vr_leak CORNER=...` at tt, ss_cold and ff_hot, schematic, commit 4201823; the corners run at 1.2 V, 1.08 V and 1.32 V). Current into vr, in pA:
+
+| device | tt 0 C | tt 27 C | tt 70 C | ss 0 C | ss 27 C | ss 70 C | ff 0 C | ff 27 C | ff 70 C |
+|---|---|---|---|---|---|---|---|---|---|
+| Xin, amplifier input, 0.15u/10u, gate tunnelling | 0.112 | 0.132 | 0.169 | 0.072 | 0.077 | 0.087 | 0.155 | 0.201 | 0.308 |
+| Xs2, reset switch, 0.15u/0.13u off, junction and gate edge | 0.015 | 0.021 | 0.128 | 0.003 | 0.006 | 0.096 | 0.058 | 0.078 | 0.217 |
+| sum | 0.127 | 0.153 | 0.297 | 0.076 | 0.083 | 0.183 | 0.213 | 0.278 | 0.525 |
+| V_SG of the input at balance | 364 mV | 354 mV | 336 mV | 425 mV | 414 mV | 394 mV | 291 mV | 282 mV | 271 mV |
+
+Both currents flow into vr, so vd always creeps toward the ON trip. The floor at ff and 70 C is set by Xin, whose gate tunnelling grows with its area, and by the drain junction of Xs2, reverse biased by V_SG at balance with its well on vdd. Xin is the narrowest lv device at the length that V_SG at balance needs (a shorter input loses about nU_T ln 2 of headroom at the OFF trip for each halving and raises its share of σ(Θ_ON)), and Xs2 is the smallest lv switch, so no lv device takes the floor lower; only C2 scales its effect.
+
+**C2 was sized against the leak and the wake-up.** Over one event of the threshold bench (about 230 us at 1000/s) the leak moves vd by I t/C2. With one unit of C2 that was 13% of ΔV_ON at ff and 70 C. The attempts, each at ss_cold on the wakeup bench with the sequencer (schematic, kit binary):
+
+| attempt | C2, C1 | settle cycles | result |
+|---|---|---|---|
+| 1 | 6 and 96 units (38 and 607 fF), amplifier sink boosted with I_pr | 9 | an OFF request as hold fell at 170 us: vr 0.19 V above balance at 150 us. Θ_ON 0.2545 and Θ_OFF −0.2780 at tt, the amplifier's lag grown with its load |
+| 2 | 4 and 64 units | 9 | vr 34 mV above balance at 150 us, a false ON request at 193 us |
+| 3 | 3 and 48 units | 9 | vr 4 mV above balance as hold fell, a false ON request at 288 us |
+| 4 | 3 and 48 units (19 and 303 fF) | 11 | armed after 167.5 us, no spurious event, vp moves 0.19 mV in 5 ms after armed |
+
+The slow part is the photoreceptor, not C1's own swing. When the I_pr boost ends, pd must fall by nU_T ln 8 on the photocurrent alone, Mn pulls vp about 0.2 V below its final level meanwhile, and vp then climbs back on I_pr, so vp and vsf settle only about 150 us after en at ss_cold. While vsf moves, C1 pushes vr off balance by C1 dvsf/dt over the unboosted amplifier's transconductance, and any error left on vr when hold falls returns onto vd multiplied by (C1 + C2)/C2 = 17. With six units of C2 the amplifier slewed and armed would have had to wait until about 225 us. Three units of C2 with two more settle cycles arm within the specification's 200 us. The leak term at ff and 70 C is then about 6% of ΔV_ON rather than the 3% aimed for; at tt and 27 C it is about 2%. C1 and C2 take 51 units of 2 um × 2 um MIM against 17 before, about 350 um² of MIM over the pixel's devices.
+
+**The amplifier sink is boosted during wake-up.** From power-down C1 swings by about 0.8 V and its charge leaves through the amplifier sink alone, about 180 us at ss_cold with 303 fF. Two splitter units from vdd (xdtap) are steered onto vb_d while boost is high and dumped to vss otherwise, as the I_pr tap is steered, so that the amplifier sink carries 7.3 times I_d during the boost at tt and 7.6 times at ss_cold (14.6 nA and 11.1 nA, one operating point each). The boost ends 100 us before hold falls, twelve reset time constants at ss_cold (about 8 us with C1 of 303 fF).
 
 ## Matching
 
@@ -146,20 +172,6 @@ With the bottom plates on vr, the step governor and the arbiter stand-in describ
 | protocol errors | 1 (one wrong-sign request) | 0 | |
 
 `make step-limits BENCHES=threshold STEPS="80n 125n"` on the same commit gives Θ_ON 0.234589 and 0.234579 and Θ_OFF −0.242453 and −0.242463 at event steps of 80 and 125 ns, with 0 and 1 protocol errors. Θ now agrees within 0.1% across the step limits and the tolerances, against up to 3% before. The protocol errors and the stops that remain are latches set with their set input at rest and gate-current blow-ups at latch flips and acknowledge edges (see the entries above and below), which no step limit removes.
-
-**The reset dummy sets the leak of vr, and it changes sign across the corners.** Each device on vr was biased alone at its operating point (vr and vd 0.846 V at tt with vdd 1.2 V, 1.05 V at ff with vdd 1.32 V, rst at 0 V, rst_n at vdd; operating points of the kit's models, one deck per device), with the current into vr:
-
-| device | tt 0 C | tt 27 C | tt 70 C | ff 0 C | ff 27 C | ff 70 C |
-|---|---|---|---|---|---|---|
-| Xdum, reset dummy, gate at 0 V over an inverted channel | −0.24 pA | −0.29 pA | −0.26 pA | −1.61 pA | −1.98 pA | −2.54 pA |
-| Xbal, balance device | +0.13 pA | +0.20 pA | +0.33 pA | +0.18 pA | +0.27 pA | +0.48 pA |
-| Xin, amplifier input | +0.09 pA | +0.13 pA | +0.23 pA | +0.11 pA | +0.17 pA | +0.31 pA |
-| Xs2, reset switch | +0.01 pA | +0.01 pA | +0.09 pA | +0.03 pA | +0.04 pA | +0.12 pA |
-| sum | −0.01 pA | +0.06 pA | +0.39 pA | −1.29 pA | −1.50 pA | −1.63 pA |
-
-The current reaches vd through C2 (about 6 fF), so −1.5 pA moves vd toward the OFF trip at about 0.25 mV/us at ff, which is what the handshake bench shows at ff_hot (vd 10 mV above its reset level 40 us after armed, and no ON request on a ramp of +0.4), and at tt 70 C +0.39 pA moves it toward the ON trip, which is the sign of the drift bench's move of Θ at 70 C. The dummy's gate tunnelling is 6 to 9 times larger at ff than at tt and follows no other device, so Xbal cannot balance it over the corners. It is left for the corner work, where the dummy's charge must be matched by a device that does not sit over an inverted thin-oxide channel at rest.
-
-**The leak at ff_hot is about 1.3 pA out of vr.** At ff and 70 C vd drifts toward the OFF trip at about 0.2 mV/us after a release, a leak event within 0.75 ms (1326 Hz against the 10 Hz stretch goal, capped build, tree of commit a82b53a). The reset dummy sits with its gate at 0 V and vr near 1 V, and its gate tunnelling draws current out of vr, which Xbal balances only at typical. The same leak moves Θ at 70 C, and the amplifier's V_SG at balance leaves about 0.21 V at the OFF trip at 70 C even at tt (7 U_T there), so both are left for the corner work.
 
 **Steps of about 100 ns are needed wherever events happen.** With the capped build, 1 us and 2 us steps gave wrong-sign and double requests, and kit runs at 118 to 150 ns raised double requests. Every event transient takes its step from the deck variable event_step (100 ns) and every quiet one from quiet_step (10 us), so a run can set both from its .spiceinit. The wake-up main run, the supply bench and the leak bench's drift run use the quiet limit, and the leak drift run ends when a comparator leaves its rest level, because at ff_hot a leak event comes within a millisecond.
 
