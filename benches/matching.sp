@@ -1,0 +1,246 @@
+matching: share of each mismatch draw in sigma(ln N_ON), bias_gen and the pixel at balance
+.include $ROOT/benches/photodiode.sp
+.param theta_on=0.225
+
+* kit pelgrom figures, V um
+.param pelgrom_n=3.9m pelgrom_p=2.2m
+
+vdd vdd 0 {vdd}
+vtheta theta 0 {theta_on}
+vpelgrom_n pelgrom_n 0 {pelgrom_n}
+vpelgrom_p pelgrom_p 0 {pelgrom_p}
+
+* bias generator, enabled
+vbias_en bias_en 0 {vdd}
+vboost boost 0 0
+xbias vdd 0 bias_en boost vb_pr vb_sf vb_d vb_on vb_off bias_gen
+
+* pixel in reset at 1 nA, which sets the balance
+vlight lnip 0 0
+xpd pd 0 lnip photodiode
+xpix vdd 0 pd 0 vdd vdd vb_pr vb_sf vb_d vb_on vb_off req_on req_off pixel_core
+
+* vd forced through 1 ohm for the trip sweep, open at balance
+vforce force 0 0
+rforce force xpix.vd 1e15
+
+.control
+set wr_singlescale
+
+* balance
+op
+let vdd_v = v(vdd)
+let theta = v(theta)
+let pelgrom_n = v(pelgrom_n)
+let pelgrom_p = v(pelgrom_p)
+let v_bal = v(xpix.vr)
+let vsg_bal = vdd_v - v_bal
+
+* gm/I and sigma(V_T) of each draw
+* a stack of four is four draws of one device each, a device with m is one
+* draw over its whole area, and a stack's current moves by the mean of its
+* offsets
+foreach out xd xon xoff xsf xfeed xp_diode xp_k
+  set name = "@n.xbias.{$out}.nsg13_lv_pmos"
+  let area_$out = 1e12 * {$name}[w] * {$name}[l] * {$name}[mult]
+  let sigma_$out = pelgrom_p / sqrt(area_$out)
+  let gm_i_$out = abs({$name}[gm] / {$name}[ids])
+  let ids_$out = abs({$name}[ids])
+end
+set labels = ( amp_input on_input )
+set paths = ( xpix.xamp.xin xpix.xcon.xin )
+let k = 1
+while k le 2
+  set label = $labels[$&k]
+  set name = "@n.{$paths[$&k]}.nsg13_lv_pmos"
+  let area_$label = 1e12 * {$name}[w] * {$name}[l] * {$name}[mult]
+  let sigma_$label = pelgrom_p / sqrt(area_$label)
+  let gm_i_$label = abs({$name}[gm] / {$name}[ids])
+  let k = k + 1
+end
+set labels = ( ref_d amp_sink ref_on on_sink n_diode n_copy )
+set paths = ( xbias.xref_d xpix.xamp.xsink xbias.xref_on xpix.xcon.xsink xbias.xn_diode xbias.xn_copy )
+set counts = ( 4 4 4 4 8 8 )
+let k = 1
+while k le 6
+  set label = $labels[$&k]
+  set path = $paths[$&k]
+  set count = $counts[$&k]
+  let g2 = 0
+  let area = 0
+  let index = 1
+  while index le $count
+    set name = "@n.{$path}.xn{$&index}.nsg13_lv_nmos"
+    let g2 = g2 + ({$name}[gm] / {$name}[ids])^2
+    let area = area + 1e12 * {$name}[w] * {$name}[l] * {$name}[mult]
+    let index = index + 1
+  end
+  let gm_i_$label = sqrt(g2 / $count)
+  let sigma_$label = pelgrom_n / sqrt(area)
+  let area_$label = area
+  let k = k + 1
+end
+let gm_i_amp = gm_i_amp_input
+let i_d = abs(@n.xpix.xamp.xin.nsg13_lv_pmos[ids])
+let i_feed = ids_xfeed
+let v_master = v(xbias.rm_top) - v(xbias.rm_bot)
+let c_ratio = @c.xpix.xcap.xc2.c1[capacitance] / @c.xpix.xcap.xc1.c1[capacitance]
+set bal_plot = $curplot
+
+* front-end gain
+* ln intensity steps of 0.1 either side of 1 nA, with the pixel still in reset
+dc vlight -0.1 0.1 0.1
+set light_plot = $curplot
+setplot $bal_plot
+let front_end_mv = 1000 * ({$light_plot}.v(xpix.vsf)[2] - {$light_plot}.v(xpix.vsf)[0]) / 0.2
+
+* on trip
+* vd is forced from the balance downward, so each point starts from the last
+alter rforce resistance = 1
+let sweep_stop = v_bal - 0.15
+set sweep_start = "$&v_bal"
+set sweep_stop = "$&sweep_stop"
+save force xpix.cmp_on @n.xpix.xcon.xin.nsg13_lv_pmos[gm] @n.xpix.xcon.xin.nsg13_lv_pmos[ids] @n.xpix.xcon.xsink.xn1.nsg13_lv_nmos[gm] @n.xpix.xcon.xsink.xn1.nsg13_lv_nmos[ids]
+dc vforce $sweep_start $sweep_stop -0.5m
+set dc_plot = $curplot
+let half = {$bal_plot}.vdd_v / 2
+let con = v(xpix.cmp_on)
+let force = v(force)
+let gm_in = abs(@n.xpix.xcon.xin.nsg13_lv_pmos[gm] / @n.xpix.xcon.xin.nsg13_lv_pmos[ids])
+let gm_sink = abs(@n.xpix.xcon.xsink.xn1.nsg13_lv_nmos[gm] / @n.xpix.xcon.xsink.xn1.nsg13_lv_nmos[ids])
+let i_in = abs(@n.xpix.xcon.xin.nsg13_lv_pmos[ids])
+meas dc v_trip find force when con=half cross=1
+meas dc gm_i_trip find gm_in when con=half cross=1
+meas dc gm_i_on_sink find gm_sink when con=half cross=1
+meas dc i_on find i_in when con=half cross=1
+setplot $bal_plot
+let v_trip = {$dc_plot}.v_trip
+let gm_i_trip = {$dc_plot}.gm_i_trip
+let gm_i_on_sink = {$dc_plot}.gm_i_on_sink
+let i_on = {$dc_plot}.i_on
+
+* referral to ln N_ON at the amplifier input
+* a current error of the i_d path moves the balance by its own amount in these
+* units, one of the i_on path moves the trip, where the input sits in moderate
+* inversion, by gm_i_amp / gm_i_trip times as much
+let dv_on = v_trip - v_bal
+let dv_on = abs(dv_on)
+let ln_n = gm_i_amp * dv_on
+let r_on = gm_i_amp / gm_i_trip
+
+* splitter outputs
+* the feed holds split_x's current, so a draw of one output moves the others
+* the opposite way by its share of the 82 units, and the ratio of i_on to i_d
+* moves by the draw alone
+let units = 0
+foreach out xd xon xoff xsf
+  let units = units + @n.xbias.{$out}.nsg13_lv_pmos[mult]
+end
+let f_d = @n.xbias.xd.nsg13_lv_pmos[mult] / units
+let f_on = @n.xbias.xon.nsg13_lv_pmos[mult] / units
+let f_off = @n.xbias.xoff.nsg13_lv_pmos[mult] / units
+let f_sf = @n.xbias.xsf.nsg13_lv_pmos[mult] / units
+
+* shares of sigma(ln N_ON)
+let share_xref_d = gm_i_ref_d * sigma_ref_d
+let share_amp_sink = gm_i_amp_sink * sigma_amp_sink
+let share_xref_on = r_on * gm_i_ref_on * sigma_ref_on
+let share_on_sink = r_on * gm_i_on_sink * sigma_on_sink
+let share_amp_input = gm_i_amp * sigma_amp_input
+let share_on_input = gm_i_amp * sigma_on_input
+let share_xd = gm_i_xd * sigma_xd * (1 - f_d + f_d * r_on)
+let share_xon = gm_i_xon * sigma_xon * (f_on + (1 - f_on) * r_on)
+let share_xoff = gm_i_xoff * sigma_xoff * f_off * (r_on - 1)
+let share_xsf = gm_i_xsf * sigma_xsf * f_sf * (r_on - 1)
+
+* master and feed
+* they scale i_d and i_on together, which cancels in their ratio but not in
+* dv_on, because the balance and the trip sit at different gm/i
+let g_p = gm_i_xp_diode
+let pair = sqrt(sigma_xp_diode^2 + sigma_xp_k^2)
+let mirror = gm_i_n_diode * sqrt(sigma_n_diode^2 + sigma_n_copy^2)
+let master = sqrt(pair^2 + (mirror / g_p)^2) / v_master
+let feed = gm_i_xfeed * sqrt(sigma_xfeed^2 + sigma_xp_diode^2)
+let common = sqrt(master^2 + feed^2)
+let share_master_feed = common * abs(r_on - 1)
+
+* width, length and mobility draws
+* the kit also draws w by 4 nm and l by 2 nm for each device, whatever its
+* size, and the mobility by 0.5 and 0.33 %um; the current is taken as w/l
+* times the mobility, which leaves out narrow and short channel effects
+let sigma_w = 4n
+let sigma_l = 2n
+let mu_n = 0.005
+let mu_p = 0.0033
+set name = "@n.xpix.xamp.xin.nsg13_lv_pmos"
+let geom_amp_input = sqrt((sigma_w / {$name}[w])^2 + (sigma_l / {$name}[l])^2 + (mu_p / sqrt(area_amp_input))^2)
+set name = "@n.xpix.xcon.xin.nsg13_lv_pmos"
+let geom_on_input = r_on * sqrt((sigma_w / {$name}[w])^2 + (sigma_l / {$name}[l])^2 + (mu_p / sqrt(area_on_input))^2)
+let geom_stacks = 0
+set labels = ( ref_d amp_sink ref_on on_sink )
+set paths = ( xbias.xref_d xpix.xamp.xsink xbias.xref_on xpix.xcon.xsink )
+let referral = vector(4)
+let referral[0] = 1
+let referral[1] = 1
+let referral[2] = r_on
+let referral[3] = r_on
+let k = 1
+while k le 4
+  set label = $labels[$&k]
+  set name = "@n.{$paths[$&k]}.xn1.nsg13_lv_nmos"
+  let one = sqrt((sigma_w / {$name}[w])^2 + (sigma_l / {$name}[l])^2 + (mu_n / sqrt(area_$label / 4))^2) / 2
+  let geom_$label = one
+  let geom_stacks = geom_stacks + (one * referral[k - 1])^2
+  let k = k + 1
+end
+let geom_stacks = sqrt(geom_stacks)
+let share_geometry = sqrt(geom_amp_input^2 + geom_on_input^2 + geom_stacks^2)
+
+* capacitor ratio
+* each cap_cmim instance draws its area once, 1 % over one unit's um2, whatever m
+let cap_unit = 1e12 * 2u * 2u
+let share_caps = ln_n * sqrt(2) * 0.01 / sqrt(cap_unit)
+
+let sigma_vt = sqrt(share_xref_d^2 + share_amp_sink^2 + share_xref_on^2 + share_on_sink^2 + share_amp_input^2 + share_on_input^2 + share_xd^2 + share_xon^2 + share_xoff^2 + share_xsf^2 + share_master_feed^2)
+let sigma_ln_n = sqrt(sigma_vt^2 + share_geometry^2)
+let sigma_theta_vt = theta * sigma_vt / ln_n
+let sigma_theta = theta * sqrt(sigma_ln_n^2 + share_caps^2) / ln_n
+
+* figures for a mismatch run
+* each group's spread checks its rows: the i_d mirror, the splitter ratio, the
+* amplifier input's offset at balance and the comparator input's at its trip
+set name = "@n.xpix.xamp.xsink.xn1.nsg13_lv_nmos"
+let ln_mirror_d = ln(abs({$name}[ids]) / ids_xd)
+let ln_split = ln(ids_xon / ids_xd / 8)
+let ln_mirror_on = ln(i_on / ids_xon)
+let ln_feed = ln(i_feed / 1n)
+let amp_offset_mv = 1000 * (vsg_bal - ln(i_d / 1n) / gm_i_amp)
+let on_offset_mv = 1000 * (vdd_v - v_trip - ln(i_on / 1n) / gm_i_trip)
+let draw_xd_mv = 1000 * @n.xbias.xd.nsg13_lv_pmos[delvto]
+let draw_xon_mv = 1000 * @n.xbias.xon.nsg13_lv_pmos[delvto]
+let dv_on_mv = 1000 * dv_on
+let vsg_bal_mv = 1000 * vsg_bal
+
+* expected spread of each mismatch figure
+let expect_ln_split = sqrt((gm_i_xd * sigma_xd)^2 + (gm_i_xon * sigma_xon)^2)
+let expect_ln_mirror_d = sqrt(share_xref_d^2 + share_amp_sink^2 + geom_ref_d^2 + geom_amp_sink^2)
+let expect_ln_mirror_on = sqrt((share_xref_on^2 + share_on_sink^2) / r_on^2 + geom_ref_on^2 + geom_on_sink^2)
+let expect_ln_feed = common
+let expect_amp_offset_mv = 1000 * sqrt(sigma_amp_input^2 + (geom_amp_input / gm_i_amp)^2)
+let expect_on_offset_mv = 1000 * sqrt(sigma_on_input^2 + (geom_on_input / r_on / gm_i_trip)^2)
+let expect_dv_on_mv = 1000 * sigma_ln_n / gm_i_amp
+let ln_caps = ln(c_ratio * 16)
+let expect_ln_caps = sqrt(2) * 0.01 / sqrt(cap_unit)
+
+* report
+print share_xref_d share_amp_sink share_xref_on share_on_sink share_amp_input share_on_input share_xd share_xon share_xoff share_xsf share_master_feed share_geometry share_caps
+print sigma_vt sigma_ln_n ln_n sigma_theta_vt sigma_theta
+print r_on gm_i_amp gm_i_trip gm_i_on_sink dv_on_mv vsg_bal_mv front_end_mv
+print ln_mirror_d ln_split ln_mirror_on ln_feed amp_offset_mv on_offset_mv ln_caps draw_xd_mv draw_xon_mv
+print expect_ln_mirror_d expect_ln_split expect_ln_mirror_on expect_ln_feed expect_amp_offset_mv expect_on_offset_mv expect_ln_caps expect_dv_on_mv
+print geom_amp_input geom_on_input geom_stacks geom_ref_d geom_amp_sink geom_ref_on geom_on_sink common
+print area_ref_d area_amp_sink area_ref_on area_on_sink area_amp_input area_on_input area_xd area_xon area_xfeed
+print sigma_ref_d sigma_amp_sink sigma_ref_on sigma_on_sink sigma_amp_input sigma_on_input sigma_xd sigma_xon sigma_xfeed
+print gm_i_ref_d gm_i_amp_sink gm_i_ref_on gm_i_on_sink gm_i_amp_input gm_i_on_input gm_i_xd gm_i_xon gm_i_xfeed
+.endc
+.end
