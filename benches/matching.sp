@@ -104,6 +104,7 @@ save force xpix.cmp_on @n.xpix.xcon.xin.nsg13_lv_pmos[gm] @n.xpix.xcon.xin.nsg13
 dc vforce $sweep_start $sweep_stop -0.5m
 set dc_plot = $curplot
 let half = {$bal_plot}.vdd_v / 2
+set half = "$&half"
 let con = v(xpix.cmp_on)
 let force = v(force)
 let gm_in = abs(@n.xpix.xcon.xin.nsg13_lv_pmos[gm] / @n.xpix.xcon.xin.nsg13_lv_pmos[ids])
@@ -118,6 +119,133 @@ let v_trip = {$dc_plot}.v_trip
 let gm_i_trip = {$dc_plot}.gm_i_trip
 let gm_i_on_sink = {$dc_plot}.gm_i_on_sink
 let i_on = {$dc_plot}.i_on
+
+* response to single draws
+* each draw is moved by one sigma at balance and restored, because the short
+* stacks and narrow inputs also follow the kit's length and width draws, which
+* move their threshold through short and narrow channel effects
+alter rforce resistance = 1e15
+save all
+let vb_d0 = v(vb_d)
+set vb_d0 = "$&vb_d0"
+let vb_on0 = v(vb_on)
+set vb_on0 = "$&vb_on0"
+set vsg0 = "$&vsg_bal"
+set feed0 = "$&i_feed"
+set labels = ( ref_d ref_on )
+set paths = ( xbias.xref_d xbias.xref_on )
+set lines = ( vb_d vb_on )
+set bases = ( $vb_d0 $vb_on0 )
+let k = 1
+while k le 2
+  set label = $labels[$&k]
+  set path = $paths[$&k]
+  set line = $lines[$&k]
+  set base = $bases[$&k]
+  let vt_sum = 0
+  let l_sum = 0
+  let index = 1
+  while index le 4
+    set name = "@n.{$path}.xn{$&index}.nsg13_lv_nmos"
+    let vt0 = {$name}[delvto]
+    let l0 = {$name}[l]
+    let moved = vt0 + 2 * sigma_{$label}
+    alter {$name}[delvto] = $&moved
+    op
+    let shift = v({$line}) - $base
+    set shift = "$&shift"
+    setplot $bal_plot
+    let vt_sum = vt_sum + ($shift)^2
+    alter {$name}[delvto] = $&vt0
+    let moved = l0 + 2n
+    alter {$name}[l] = $&moved
+    op
+    let shift = v({$line}) - $base
+    set shift = "$&shift"
+    setplot $bal_plot
+    let l_sum = l_sum + ($shift)^2
+    alter {$name}[l] = $&l0
+    let index = index + 1
+  end
+  let vt_{$label} = sqrt(vt_sum)
+  let l_{$label} = sqrt(l_sum)
+  let k = k + 1
+end
+
+* master and feed, through the feed current
+let common_sum = 0
+foreach out xp_diode xp_k xfeed
+  set name = "@n.xbias.{$out}.nsg13_lv_pmos"
+  let vt0 = {$name}[delvto]
+  let moved = vt0 + sigma_{$out}
+  alter {$name}[delvto] = $&moved
+  op
+  let shift = ln(abs(@n.xbias.xfeed.nsg13_lv_pmos[ids]) / $feed0)
+  set shift = "$&shift"
+  setplot $bal_plot
+  let common_sum = common_sum + ($shift)^2
+  alter {$name}[delvto] = $&vt0
+end
+
+* the eight devices of a master stack move together here, and the square is
+* scaled back to eight separate draws
+set labels = ( n_diode n_diode n_copy n_copy )
+set parameters = ( delvto l delvto l )
+let k = 1
+while k le 4
+  set label = $labels[$&k]
+  set parameter = $parameters[$&k]
+  let delta = 2n
+  if k = 1 or k = 3
+    let delta = sigma_{$label} * sqrt(8)
+  end
+  let index = 1
+  while index le 8
+    set name = "@n.xbias.x{$label}.xn{$&index}.nsg13_lv_nmos"
+    let moved = {$name}[{$parameter}] + delta
+    alter {$name}[{$parameter}] = $&moved
+    let index = index + 1
+  end
+  op
+  let shift = ln(abs(@n.xbias.xfeed.nsg13_lv_pmos[ids]) / $feed0)
+  set shift = "$&shift"
+  setplot $bal_plot
+  let common_sum = common_sum + ($shift)^2 / 8
+  let index = 1
+  while index le 8
+    set name = "@n.xbias.x{$label}.xn{$&index}.nsg13_lv_nmos"
+    let moved = {$name}[{$parameter}] - delta
+    alter {$name}[{$parameter}] = $&moved
+    let index = index + 1
+  end
+  let k = k + 1
+end
+
+* amplifier input width
+set name = "@n.xpix.xamp.xin.nsg13_lv_pmos"
+let w0 = {$name}[w]
+let moved = w0 + 4n
+alter {$name}[w] = $&moved
+op
+let shift = v(vdd) - v(xpix.vr) - $vsg0
+set shift = "$&shift"
+setplot $bal_plot
+let w_amp_input = abs($shift)
+alter {$name}[w] = $&w0
+
+* on comparator input width, at its trip
+set name = "@n.xpix.xcon.xin.nsg13_lv_pmos"
+let w0 = {$name}[w]
+let moved = w0 + 4n
+alter {$name}[w] = $&moved
+alter rforce resistance = 1
+save force xpix.cmp_on
+dc vforce $sweep_start $sweep_stop -0.5m
+meas dc v_trip_w find v(force) when v(xpix.cmp_on)=$half cross=1
+set shift = "$&v_trip_w"
+setplot $bal_plot
+let w_on_input = abs($shift - v_trip)
+alter {$name}[w] = $&w0
 
 * referral to ln N_ON at the amplifier input
 * a current error of the i_d path moves the balance by its own amount in these
@@ -156,91 +284,74 @@ let share_xsf = gm_i_xsf * sigma_xsf * f_sf * (r_on - 1)
 * master and feed
 * they scale i_d and i_on together, which cancels in their ratio but not in
 * dv_on, because the balance and the trip sit at different gm/i
-let g_p = gm_i_xp_diode
-let pair = sqrt(sigma_xp_diode^2 + sigma_xp_k^2)
-let mirror = gm_i_n_diode * sqrt(sigma_n_diode^2 + sigma_n_copy^2)
-let master = sqrt(pair^2 + (mirror / g_p)^2) / v_master
-let feed = gm_i_xfeed * sqrt(sigma_xfeed^2 + sigma_xp_diode^2)
-let common = sqrt(master^2 + feed^2)
+let common = sqrt(common_sum)
 let share_master_feed = common * abs(r_on - 1)
 
-* width, length and mobility draws
-* the kit also draws w by 4 nm and l by 2 nm for each device, whatever its
-* size, and the mobility by 0.5 and 0.33 %um; the current is taken as w/l
-* times the mobility, which leaves out narrow and short channel effects
-let sigma_w = 4n
-let sigma_l = 2n
+* length, width and mobility draws
+* the kit draws l by 2 nm and w by 4 nm for each device whatever its size, and
+* the mobility by 0.5 %um for nmos and 0.33 %um for pmos
+let share_length_d = sqrt(2) * gm_i_ref_d * l_ref_d
+let share_length_on = sqrt(2) * r_on * gm_i_ref_on * l_ref_on
+let share_width_amp_input = gm_i_amp * w_amp_input
+let share_width_on_input = gm_i_amp * w_on_input
 let mu_n = 0.005
 let mu_p = 0.0033
-set name = "@n.xpix.xamp.xin.nsg13_lv_pmos"
-let geom_amp_input = sqrt((sigma_w / {$name}[w])^2 + (sigma_l / {$name}[l])^2 + (mu_p / sqrt(area_amp_input))^2)
-set name = "@n.xpix.xcon.xin.nsg13_lv_pmos"
-let geom_on_input = r_on * sqrt((sigma_w / {$name}[w])^2 + (sigma_l / {$name}[l])^2 + (mu_p / sqrt(area_on_input))^2)
-let geom_stacks = 0
-set labels = ( ref_d amp_sink ref_on on_sink )
-set paths = ( xbias.xref_d xpix.xamp.xsink xbias.xref_on xpix.xcon.xsink )
-let referral = vector(4)
-let referral[0] = 1
-let referral[1] = 1
-let referral[2] = r_on
-let referral[3] = r_on
-let k = 1
-while k le 4
-  set label = $labels[$&k]
-  set name = "@n.{$paths[$&k]}.xn1.nsg13_lv_nmos"
-  let one = sqrt((sigma_w / {$name}[w])^2 + (sigma_l / {$name}[l])^2 + (mu_n / sqrt(area_$label / 4))^2) / 2
-  let geom_$label = one
-  let geom_stacks = geom_stacks + (one * referral[k - 1])^2
-  let k = k + 1
-end
-let geom_stacks = sqrt(geom_stacks)
-let share_geometry = sqrt(geom_amp_input^2 + geom_on_input^2 + geom_stacks^2)
+let share_mobility = sqrt((mu_p^2 / area_amp_input) + (r_on * mu_p)^2 / area_on_input + mu_n^2 * (1 / area_ref_d + 1 / area_amp_sink) + (r_on * mu_n)^2 * (1 / area_ref_on + 1 / area_on_sink))
 
 * capacitor ratio
 * each cap_cmim instance draws its area once, 1 % over one unit's um2, whatever m
 let cap_unit = 1e12 * 2u * 2u
 let share_caps = ln_n * sqrt(2) * 0.01 / sqrt(cap_unit)
 
+* totals
 let sigma_vt = sqrt(share_xref_d^2 + share_amp_sink^2 + share_xref_on^2 + share_on_sink^2 + share_amp_input^2 + share_on_input^2 + share_xd^2 + share_xon^2 + share_xoff^2 + share_xsf^2 + share_master_feed^2)
-let sigma_ln_n = sqrt(sigma_vt^2 + share_geometry^2)
+let sigma_other = sqrt(share_length_d^2 + share_length_on^2 + share_width_amp_input^2 + share_width_on_input^2 + share_mobility^2)
+let sigma_ln_n = sqrt(sigma_vt^2 + sigma_other^2)
 let sigma_theta_vt = theta * sigma_vt / ln_n
 let sigma_theta = theta * sqrt(sigma_ln_n^2 + share_caps^2) / ln_n
 
+* stack weights
+* one sigma of each device's own threshold moves a stack's gate by the
+* stack's sigma when its four devices weigh equally
+let weight_ref_d = vt_ref_d / sigma_ref_d
+let weight_ref_on = vt_ref_on / sigma_ref_on
+
 * figures for a mismatch run
-* each group's spread checks its rows: the i_d mirror, the splitter ratio, the
-* amplifier input's offset at balance and the comparator input's at its trip
+* each group's spread checks its rows. the offsets take the current's log
+* about a round value near its own, so that the spread of gm/i stays out
 set name = "@n.xpix.xamp.xsink.xn1.nsg13_lv_nmos"
 let ln_mirror_d = ln(abs({$name}[ids]) / ids_xd)
 let ln_split = ln(ids_xon / ids_xd / 8)
 let ln_mirror_on = ln(i_on / ids_xon)
 let ln_feed = ln(i_feed / 1n)
-let amp_offset_mv = 1000 * (vsg_bal - ln(i_d / 1n) / gm_i_amp)
-let on_offset_mv = 1000 * (vdd_v - v_trip - ln(i_on / 1n) / gm_i_trip)
+let amp_offset_mv = 1000 * (vsg_bal - ln(i_d / 2n) / gm_i_amp)
+let on_offset_mv = 1000 * (vdd_v - v_trip - ln(i_on / 15n) / gm_i_trip)
 let draw_xd_mv = 1000 * @n.xbias.xd.nsg13_lv_pmos[delvto]
 let draw_xon_mv = 1000 * @n.xbias.xon.nsg13_lv_pmos[delvto]
 let dv_on_mv = 1000 * dv_on
 let vsg_bal_mv = 1000 * vsg_bal
+let ln_caps = ln(c_ratio * 16)
 
 * expected spread of each mismatch figure
 let expect_ln_split = sqrt((gm_i_xd * sigma_xd)^2 + (gm_i_xon * sigma_xon)^2)
-let expect_ln_mirror_d = sqrt(share_xref_d^2 + share_amp_sink^2 + geom_ref_d^2 + geom_amp_sink^2)
-let expect_ln_mirror_on = sqrt((share_xref_on^2 + share_on_sink^2) / r_on^2 + geom_ref_on^2 + geom_on_sink^2)
+let expect_ln_mirror_d = sqrt(share_xref_d^2 + share_amp_sink^2 + share_length_d^2)
+let expect_ln_mirror_on = sqrt(share_xref_on^2 + share_on_sink^2 + share_length_on^2) / r_on
 let expect_ln_feed = common
-let expect_amp_offset_mv = 1000 * sqrt(sigma_amp_input^2 + (geom_amp_input / gm_i_amp)^2)
-let expect_on_offset_mv = 1000 * sqrt(sigma_on_input^2 + (geom_on_input / r_on / gm_i_trip)^2)
+let expect_amp_offset_mv = 1000 * sqrt(sigma_amp_input^2 + w_amp_input^2)
+let expect_on_offset_mv = 1000 * sqrt(sigma_on_input^2 + w_on_input^2)
 let expect_dv_on_mv = 1000 * sigma_ln_n / gm_i_amp
-let ln_caps = ln(c_ratio * 16)
 let expect_ln_caps = sqrt(2) * 0.01 / sqrt(cap_unit)
 
 * report
-print share_xref_d share_amp_sink share_xref_on share_on_sink share_amp_input share_on_input share_xd share_xon share_xoff share_xsf share_master_feed share_geometry share_caps
-print sigma_vt sigma_ln_n ln_n sigma_theta_vt sigma_theta
-print r_on gm_i_amp gm_i_trip gm_i_on_sink dv_on_mv vsg_bal_mv front_end_mv
+print share_xref_d share_amp_sink share_xref_on share_on_sink share_amp_input share_on_input share_xd share_xon share_xoff share_xsf share_master_feed
+print share_length_d share_length_on share_width_amp_input share_width_on_input share_mobility share_caps
+print sigma_vt sigma_other sigma_ln_n ln_n sigma_theta_vt sigma_theta
+print r_on gm_i_amp gm_i_trip gm_i_on_sink dv_on_mv vsg_bal_mv front_end_mv weight_ref_d weight_ref_on
 print ln_mirror_d ln_split ln_mirror_on ln_feed amp_offset_mv on_offset_mv ln_caps draw_xd_mv draw_xon_mv
 print expect_ln_mirror_d expect_ln_split expect_ln_mirror_on expect_ln_feed expect_amp_offset_mv expect_on_offset_mv expect_ln_caps expect_dv_on_mv
-print geom_amp_input geom_on_input geom_stacks geom_ref_d geom_amp_sink geom_ref_on geom_on_sink common
 print area_ref_d area_amp_sink area_ref_on area_on_sink area_amp_input area_on_input area_xd area_xon area_xfeed
 print sigma_ref_d sigma_amp_sink sigma_ref_on sigma_on_sink sigma_amp_input sigma_on_input sigma_xd sigma_xon sigma_xfeed
 print gm_i_ref_d gm_i_amp_sink gm_i_ref_on gm_i_on_sink gm_i_amp_input gm_i_on_input gm_i_xd gm_i_xon gm_i_xfeed
+print l_ref_d l_ref_on w_amp_input w_on_input
 .endc
 .end
