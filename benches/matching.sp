@@ -6,6 +6,8 @@ matching: share of each mismatch draw in sigma(ln N_ON), bias_gen and the pixel 
 .param pelgrom_n=3.9m pelgrom_p=2.2m
 
 vdd vdd 0 {vdd}
+
+* parameters for the control block
 vtheta theta 0 {theta_on}
 vpelgrom_n pelgrom_n 0 {pelgrom_n}
 vpelgrom_p pelgrom_p 0 {pelgrom_p}
@@ -83,7 +85,6 @@ end
 let gm_i_amp = gm_i_amp_input
 let i_d = abs(@n.xpix.xamp.xin.nsg13_lv_pmos[ids])
 let i_feed = ids_xfeed
-let v_master = v(xbias.rm_top) - v(xbias.rm_bot)
 let c_ratio = @c.xpix.xcap.xc2.c1[capacitance] / @c.xpix.xcap.xc1.c1[capacitance]
 set bal_plot = $curplot
 
@@ -121,9 +122,9 @@ let gm_i_on_sink = {$dc_plot}.gm_i_on_sink
 let i_on = {$dc_plot}.i_on
 
 * response to single draws
-* each draw is moved by one sigma at balance and restored, because the short
-* stacks and narrow inputs also follow the kit's length and width draws, which
-* move their threshold through short and narrow channel effects
+* each draw is moved by one sigma from balance and restored. the kit also
+* draws l and w of every device, which move the short stacks and the narrow
+* inputs through short and narrow channel effects that no w/l formula gives
 alter rforce resistance = 1e15
 save all
 let vb_d0 = v(vb_d)
