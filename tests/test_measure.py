@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 
@@ -8,32 +9,60 @@ import measure  # noqa: E402
 
 VDD = 1.2
 STEP = 0.25e-6
+BALANCE = 0.8
+GAIN = 16.0
+FOLLOWER_REST = 0.4
+FOLLOWER_SLOPE = 0.03      # follower volts per unit of ln intensity
+CMP_CURRENT = 1e-9
+CMP_SLOPE = 0.04
+ANALOG_COLUMNS = ["vsf", "on_input_ids", "on_input_gm", "on_sink_ids", "off_input_ids", "off_input_gm", "off_sink_ids"]
 
 
 class Pixel:
-    """Ideal event pixel: fires after a change of ln intensity theta since its last reset release."""
+    """Ideal event pixel: vd follows the follower's move since the last reset release through
+    a gain and a first-order lag, and a comparator fires where vd crosses its trip level,
+    which lies one threshold of ln intensity from balance."""
 
-    def __init__(self, theta_on, theta_off, cmp_rise=20e-6, cmp_to_request=10e-6, ack_width=50e-6):
+    def __init__(self, theta_on, theta_off, cmp_rise=20e-6, cmp_to_request=10e-6, ack_width=50e-6,
+                 lag=0.0, kicks=(0.0,)):
         self.theta_on = theta_on
         self.theta_off = theta_off
         self.cmp_rise = cmp_rise
         self.cmp_to_request = cmp_to_request
         self.ack_width = ack_width
+        self.lag = lag
+        self.kicks = kicks
 
     def run(self, light, end, armed=20e-6):
         rows = []
-        reference = None
+        trip_on = BALANCE - GAIN * FOLLOWER_SLOPE * self.theta_on
+        trip_off = BALANCE - GAIN * FOLLOWER_SLOPE * self.theta_off
+        start = None
         trip = None
+        releases = 0
+        moved = response = previous = 0.0
+        kick = 0.0
         time = 0.0
         while time <= end:
             level = light(time)
+            vsf = FOLLOWER_REST + FOLLOWER_SLOPE * level
             cmp_on = cmp_off = req_on = req_off = ack = 0.0
-            if reference is None and time >= armed:
-                reference = level
-            if trip is None and reference is not None:
-                if level - reference >= self.theta_on:
+            if start is None and time >= armed:
+                start, previous = vsf, 0.0
+            if start is not None:
+                moved = vsf - start
+                if self.lag > 0:
+                    rate = (moved - previous) / STEP
+                    decay = math.exp(-STEP / self.lag)
+                    response = moved - rate * self.lag + (response - previous + rate * self.lag) * decay
+                else:
+                    response = moved
+                previous = moved
+            vd = BALANCE + kick - GAIN * response
+            if trip is None and start is not None:
+                if vd <= trip_on:
                     trip = (time, 1)
-                elif level - reference <= self.theta_off:
+                elif vd >= trip_off:
                     trip = (time, -1)
             if trip is not None:
                 since = time - trip[0]
@@ -44,30 +73,46 @@ class Pixel:
                 if request >= 0.5e-6:
                     ack = VDD
                     swing = 0.0
+                    vd = BALANCE
                 if request >= 0.5e-6 + self.ack_width:
                     ack = 0.0
                     trip = None
-                    reference = level
+                    start, moved, response, previous = vsf, 0.0, 0.0, 0.0
+                    kick = self.kicks[releases % len(self.kicks)]
+                    releases += 1
+                    vd = BALANCE + kick
                 if trip is not None and trip[1] > 0:
                     cmp_on = swing
                 elif trip is not None:
                     cmp_off = swing
             armed_level = VDD if time >= armed else 0.0
-            rows.append((time, level, cmp_on, VDD - cmp_off, req_on, req_off, ack, armed_level))
+            on_input = -CMP_CURRENT * math.exp((trip_on - vd) / CMP_SLOPE)
+            off_input = -CMP_CURRENT * math.exp((trip_off - vd) / CMP_SLOPE)
+            rows.append((time, level, cmp_on, VDD - cmp_off, req_on, req_off, ack, armed_level,
+                         vd, vsf, on_input, abs(on_input) / CMP_SLOPE, CMP_CURRENT,
+                         off_input, abs(off_input) / CMP_SLOPE, CMP_CURRENT))
             time += STEP
         return rows
 
 
-def write(path, rows, extra=None):
-    """extra maps more column names to functions of a row."""
+def write(path, rows, extra=None, leave_out=()):
+    """extra maps more column names to functions of a row, and replaces a column of that name;
+    a row of Pixel carries vd and the analog columns after the first eight values."""
     extra = extra or {}
-    names = ["time", "v(lnip)", "v(cmp_on)", "v(cmp_off)", "v(req_on)", "v(req_off)", "v(ack)", "v(armed)"]
+    names = ["time", "v(lnip)", "v(cmp_on)", "v(cmp_off)", "v(req_on)", "v(req_off)", "v(ack)", "v(armed)",
+             "v(vdd)", "v(vd)", "v(en)", "v(vp)"]
+    analog = ANALOG_COLUMNS if len(rows[0]) > 8 else []
+    names += [name for name in analog if name not in extra] + list(extra)
+    kept = [index for index, name in enumerate(names) if name not in leave_out]
     with open(path, "w") as handle:
-        handle.write(" ".join(names + ["v(vdd)", "v(vd)", "v(en)", "v(vp)"] + list(extra)) + "\n")
+        handle.write(" ".join(names[index] for index in kept) + "\n")
         for row in rows:
             enable = VDD if row[0] >= 5e-6 else 0.0
-            values = list(row) + [VDD, 0.8, enable, 0.7] + [column(row) for column in extra.values()]
-            handle.write(" ".join(f"{value:.10e}" for value in values) + "\n")
+            vd = row[8] if len(row) > 8 else BALANCE
+            values = list(row[:8]) + [VDD, vd, enable, 0.7]
+            values += [row[9 + ANALOG_COLUMNS.index(name)] for name in analog if name not in extra]
+            values += [column(row) for column in extra.values()]
+            handle.write(" ".join(f"{values[index]:.10e}" for index in kept) + "\n")
 
 
 # amplifier input at 0.35 V of source-gate voltage, and the ON input at gm/I of half its
@@ -562,18 +607,20 @@ def test_handshake_request_falling_on_the_ack_edge_passes(tmp_path):
     assert measure.handshake_errors(waves, VDD) == 0
 
 
-def with_unprompted_off_request(rows):
-    """rows with a 1 us OFF request 20 us after the second reset release of the OFF ramp,
-    while cmp_off rests at vdd, as a latch that sets with its input at rest would give."""
+def with_unprompted_request(rows, sign=-1):
+    """rows with a 1 us request of one sign 20 us after the second reset release of the ramp of
+    that sign, while its comparator rests, as a latch that sets with its input at rest would give."""
     releases = [index for index in range(1, len(rows))
-                if rows[index - 1][6] > 0 and rows[index][6] == 0 and rows[index][1] < 1.0
-                and rows[index][1] < rows[index - 1][1] + 1e-9 and rows[index][0] > 2e-3]
+                if rows[index - 1][6] > 0 and rows[index][6] == 0
+                and sign * (rows[index][1] - rows[index - 1][1]) > -1e-9 and abs(rows[index][1]) < 1.0
+                and (rows[index][0] > 2e-3) == (sign < 0)]
     start = releases[1] + int(20e-6 / STEP)
-    assert rows[start][3] == VDD and rows[start][5] == 0.0
+    comparator, request = (2, 4) if sign > 0 else (3, 5)
+    assert rows[start][comparator] == (0.0 if sign > 0 else VDD) and rows[start][request] == 0.0
     changed = list(rows)
     for index in range(start, start + 4):
         row = list(changed[index])
-        row[5] = VDD
+        row[request] = VDD
         changed[index] = tuple(row)
     return changed
 
@@ -585,7 +632,7 @@ def test_unprompted_request_counted_and_left_out(tmp_path, capsys):
     measure.run_threshold(str(tmp_path))
     clean = figures(capsys)
     assert clean["unprompted_requests"] == 0 and clean["protocol_errors"] == 0
-    write(tmp_path / "threshold.txt", with_unprompted_off_request(rows))
+    write(tmp_path / "threshold.txt", with_unprompted_request(rows))
     measure.run_threshold(str(tmp_path))
     result = figures(capsys)
     assert result["unprompted_requests"] == 1
@@ -598,9 +645,7 @@ def test_unprompted_request_counted_and_left_out(tmp_path, capsys):
 def test_unprompted_request_on_the_on_side_counted(tmp_path, capsys):
     light, end = ramps(1000.0, 2.6)
     rows = Pixel(0.2, -0.2).run(light, end)
-    swapped = [(row[0], -row[1], VDD - row[3], VDD - row[2], row[5], row[4], row[6], row[7])
-               for row in with_unprompted_off_request(rows)]
-    write(tmp_path / "threshold.txt", swapped)
+    write(tmp_path / "threshold.txt", with_unprompted_request(rows, 1))
     measure.run_threshold(str(tmp_path))
     result = figures(capsys)
     assert result["unprompted_requests"] == 1
@@ -612,6 +657,115 @@ def test_leak_trip_steps_fail_on_an_unprompted_request(tmp_path):
     rows = Pixel(0.2, -0.2).run(light, end)
     write(tmp_path / "leak_trip.txt", rows)
     assert measure.trip_steps(measure.Waveforms(str(tmp_path / "leak_trip.txt")), -1)
-    write(tmp_path / "leak_trip.txt", with_unprompted_off_request(rows))
+    write(tmp_path / "leak_trip.txt", with_unprompted_request(rows))
     with pytest.raises(measure.MeasureError):
         measure.trip_steps(measure.Waveforms(str(tmp_path / "leak_trip.txt")), -1)
+
+
+def lag_file(tmp_path, lag, cmp_rise, leave_out=(), kicks=(0.0,)):
+    light, end = ramps(1000.0, 2.6)
+    write(tmp_path / "threshold.txt", Pixel(0.25, -0.25, cmp_rise=cmp_rise, lag=lag, kicks=kicks).run(light, end),
+          leave_out=leave_out)
+
+
+def test_lags_known_answer(tmp_path, capsys):
+    # the comparator's 0.1 V mark comes 60 us * 0.1 / 1.2 = 5 us after vd crosses its trip
+    lag_file(tmp_path, 15e-6, 60e-6, kicks=(0.005,))
+    measure.run_threshold(str(tmp_path))
+    result = figures(capsys)
+    assert result["amplifier_lag_us"] == pytest.approx(15.0, abs=0.5)
+    assert result["vd_release_kick_mv"] == pytest.approx(5.0, abs=0.2)
+    for label in ("on", "off"):
+        assert result[f"comparator_lag_{label}_us"] == pytest.approx(5.0, abs=0.3)
+        assert result[f"lag_{label}_us"] == pytest.approx(20.0, abs=0.6)
+    slope = GAIN * FOLLOWER_SLOPE * 1000 * 1e-3
+    assert result["vd_slope_on_mv_per_us"] == pytest.approx(-slope, rel=0.01)
+    assert result["vd_slope_off_mv_per_us"] == pytest.approx(slope, rel=0.01)
+    assert result["release_step_on_mv"] == pytest.approx(5.0 + 15 * slope, abs=0.2)
+    assert result["release_step_off_mv"] == pytest.approx(5.0 - 15 * slope, abs=0.2)
+    assert result["amplifier_gain"] == pytest.approx(-GAIN, rel=0.01)
+    assert result["vd_static_trip_on"] == pytest.approx(BALANCE - GAIN * FOLLOWER_SLOPE * 0.25, abs=2e-4)
+    assert result["vd_static_trip_off"] == pytest.approx(BALANCE + GAIN * FOLLOWER_SLOPE * 0.25, abs=2e-4)
+    # a kick toward the OFF trip lengthens ON events and shortens OFF events
+    assert result["theta_on"] == pytest.approx(0.25 + 0.005 / (GAIN * FOLLOWER_SLOPE) + 1000 * 20e-6, abs=1e-3)
+    assert result["theta_off"] == pytest.approx(-0.25 + 0.005 / (GAIN * FOLLOWER_SLOPE) - 1000 * 20e-6, abs=1e-3)
+
+
+def test_lags_without_lag(tmp_path, capsys):
+    lag_file(tmp_path, 0.0, 20e-6)
+    measure.run_threshold(str(tmp_path))
+    result = figures(capsys)
+    assert result["amplifier_lag_us"] == pytest.approx(0.0, abs=0.3)
+    assert result["vd_release_kick_mv"] == pytest.approx(0.0, abs=0.2)
+    for label in ("on", "off"):
+        assert result[f"comparator_lag_{label}_us"] == pytest.approx(20 / 12, abs=0.3)
+
+
+def test_kick_and_lag_from_both_signs():
+    # steps of kick - slope * lag, kick 3 mV, lag 10 us, slopes of 0.4 and 0.5 mV/us
+    on = [(-400.0, 0.003 + 400.0 * 10e-6)] * 2
+    off = [(500.0, 0.003 - 500.0 * 10e-6)] * 2
+    kick, lag = measure.kick_and_lag(on, off)
+    assert kick == pytest.approx(0.003)
+    assert lag == pytest.approx(10e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.kick_and_lag(off, on)
+
+
+def test_worst_keeps_sign_in_both_orders():
+    assert measure.worst([0.004, -0.007]) == -0.007
+    assert measure.worst([-0.007, 0.004]) == -0.007
+    assert measure.worst([0.007, -0.004]) == 0.007
+    with pytest.raises(measure.MeasureError):
+        measure.worst([])
+
+
+@pytest.mark.parametrize("column", ["vsf", "on_sink_ids", "off_input_ids", "on_input_gm"])
+def test_lags_need_their_columns(tmp_path, column):
+    lag_file(tmp_path, 15e-6, 60e-6, leave_out=(column,))
+    with pytest.raises(measure.MeasureError):
+        measure.run_threshold(str(tmp_path))
+
+
+def test_lags_fail_on_a_garbled_follower(tmp_path):
+    lag_file(tmp_path, 15e-6, 60e-6)
+    lines = (tmp_path / "threshold.txt").read_text().splitlines()
+    column = lines[0].split().index("vsf")
+    fields = lines[500].split()
+    fields[column] = "1.2.3"
+    lines[500] = " ".join(fields)
+    (tmp_path / "threshold.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError):
+        measure.run_threshold(str(tmp_path))
+
+
+def test_comparator_lag_fails_where_its_input_never_passes_the_sink(tmp_path):
+    light, end = ramps(1000.0, 2.6)
+    rows = [row[:10] + (-0.5 * CMP_CURRENT, 0.5 * CMP_CURRENT / CMP_SLOPE) + row[12:]
+            for row in Pixel(0.25, -0.25).run(light, end)]
+    write(tmp_path / "threshold.txt", rows)
+    with pytest.raises(measure.MeasureError):
+        measure.run_threshold(str(tmp_path))
+
+
+def test_release_kick_in_percent_of_the_on_trip_move(tmp_path, capsys):
+    lag_file(tmp_path, 0.0, 20e-6, kicks=(-0.007,))
+    measure.run_threshold(str(tmp_path))
+    result = figures(capsys)
+    assert result["vd_release_kick_mv"] == pytest.approx(-7.0, abs=0.1)
+    # the ON trip lies 0.12 V below balance, and the mark 20/12 us later at 0.48 mV/us
+    move = GAIN * FOLLOWER_SLOPE * 0.25 + GAIN * FOLLOWER_SLOPE * 1000 * 20e-6 / 12
+    assert result["release_kick_pct"] == pytest.approx(100 * 0.007 / move, rel=0.02)
+    # the present figure keeps the ramp's own move
+    assert result["vd_release_peak_mv"] < -7.0 - 10.0
+
+
+def test_release_kick_needs_vd_to_move(tmp_path):
+    light, end = ramps(1000.0, 2.6)
+    rows = [row[:8] + (BALANCE,) + row[9:] for row in Pixel(0.25, -0.25).run(light, end)]
+    write(tmp_path / "threshold.txt", rows)
+    waves = measure.Waveforms(str(tmp_path / "threshold.txt"))
+    with pytest.raises(measure.MeasureError):
+        measure.on_trip_move(waves)
+    with pytest.raises(measure.MeasureError):
+        measure.release_kick(waves)

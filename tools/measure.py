@@ -16,6 +16,8 @@ MIN_RAMP = 10e-6           # shortest light ramp that the channel bench counts a
 LEAK_TRIP_ON = 0.3         # cmp_on level, in volts, at which the leak bench ends its drift run
 LEAK_TRIP_OFF = 0.75       # cmp_off level, in volts, likewise
 RAMP_SLOPE_TOLERANCE = 1e-3
+LINE_START = 60e-6         # vd follows its ramp line this long after a reset release
+BEFORE_RELEASE = 0.2e-6    # vd is read this long before ack falls
 
 
 class MeasureError(Exception):
@@ -255,6 +257,122 @@ def release_peak(waves, window=RELEASE_WINDOW):
     return peak
 
 
+def line_fit(time, values, start, end):
+    """Least-squares line through values over [start, end], as (slope, value at start)."""
+    points = [(when, value) for when, value in zip(time, values) if start <= when <= end]
+    if len(points) < 3:
+        raise MeasureError(f"fewer than three samples between {start:.6g} s and {end:.6g} s")
+    mean_time = sum(when for when, _ in points) / len(points)
+    mean_value = sum(value for _, value in points) / len(points)
+    spread = sum((when - mean_time) ** 2 for when, _ in points)
+    rate = sum((when - mean_time) * (value - mean_value) for when, value in points) / spread
+    return rate, mean_value + rate * (start - mean_time)
+
+
+def worst(values):
+    """The value of largest magnitude, signed."""
+    if not values:
+        raise MeasureError("no values to pick the worst from")
+    return max(values, key=abs)
+
+
+def release_line(waves, release, mark, start=LINE_START):
+    """vd's ramp line from start after a reset release up to the mark, as (slope, step), where
+    step is the line at the release against vd just before it."""
+    if mark - release < 2 * start:
+        raise MeasureError(f"{waves.path}: the event at {release:.6g} s is shorter than {2e6 * start:.0f} us")
+    rate, value = line_fit(waves.time, waves["vd"], release + start, mark)
+    return rate, value - rate * start - waves.value_at("vd", release - BEFORE_RELEASE)
+
+
+def release_lines(waves, sign, count=EVENTS_PER_RAMP):
+    """(slope, step) of the first events of each ramp of one sign."""
+    lines = [release_line(waves, release, departure)
+             for release, _, _, departure, _ in first_events(ramp_events(waves, sign), count)]
+    if len(lines) < count:
+        raise MeasureError(f"{waves.path}: {len(lines)} {'ON' if sign > 0 else 'OFF'} events, {count} needed")
+    return lines
+
+
+def kick_and_lag(on_lines, off_lines):
+    """Kick and amplifier lag common to both signs from the steps of the ramp lines.
+
+    A line's step is the kick less its slope times the lag.  The slope changes sign with the
+    ramp while the kick does not, so the mean line of each sign gives both."""
+    on_slope, on_step = mean([line[0] for line in on_lines]), mean([line[1] for line in on_lines])
+    off_slope, off_step = mean([line[0] for line in off_lines]), mean([line[1] for line in off_lines])
+    if on_slope >= 0 or off_slope <= 0:
+        raise MeasureError("vd must fall on ON events and rise on OFF events")
+    lag = (on_step - off_step) / (off_slope - on_slope)
+    return on_step + on_slope * lag, lag
+
+
+def release_kick(waves):
+    """Worst kick of the first events of each sign, each step with its slope times the common lag
+    added back, and the mean move of vd from release to the ON trip."""
+    lines = {sign: release_lines(waves, sign) for sign in (1, -1)}
+    _, lag = kick_and_lag(lines[1], lines[-1])
+    kick = worst([step + rate * lag for sign in lines for rate, step in lines[sign]])
+    return kick, on_trip_move(waves)
+
+
+def on_trip_move(waves, count=EVENTS_PER_RAMP):
+    """Mean move of vd from just before a reset release to the ON comparator's static trip."""
+    events = first_events(ramp_events(waves, 1), count)
+    if len(events) < count:
+        raise MeasureError(f"{waves.path}: {len(events)} ON events, {count} needed for the trip move")
+    move = mean([abs(waves.value_at("vd", departure) - waves.value_at("vd", release - BEFORE_RELEASE))
+                 for release, _, _, departure, _ in events])
+    if move == 0:
+        raise MeasureError(f"{waves.path}: vd does not move from release to the ON trip")
+    return move
+
+
+def comparator_lag(waves, sign, release, mark):
+    """Time from a comparator's static trip to its mark, and vd at that trip.
+
+    At the mark the sink carries what it carries there in a slow sweep, and the output's
+    charging current is the input's current less the sink's.  The input passes that excess
+    over ln(input / sink) times its I/gm, exactly so in weak inversion, beyond the static trip.
+    """
+    label = "on" if sign > 0 else "off"
+    current = abs(waves.value_at(f"{label}_input_ids", mark))
+    sink = abs(waves.value_at(f"{label}_sink_ids", mark))
+    transconductance = abs(waves.value_at(f"{label}_input_gm", mark))
+    if current <= 0 or sink <= 0 or transconductance <= 0:
+        raise MeasureError(f"{waves.path}: no {label.upper()} comparator current at {mark:.6g} s")
+    level = waves.value_at("vd", mark) + current / transconductance * math.log(current / sink)
+    found = [when for when in crossings(waves.time, waves["vd"], level, rising=sign < 0) if release < when <= mark]
+    if not found:
+        raise MeasureError(f"{waves.path}: vd never crossed the {label.upper()} static trip "
+                           f"between {release:.6g} s and {mark:.6g} s")
+    return mark - found[-1], level
+
+
+def amplifier_gain(waves, release, mark, start=LINE_START):
+    """Slope of vd over the slope of the follower on the ramp line of one event."""
+    follower = line_fit(waves.time, waves["vsf"], release + start, mark)[0]
+    if follower == 0:
+        raise MeasureError(f"{waves.path}: the follower does not move over the event at {release:.6g} s")
+    return line_fit(waves.time, waves["vd"], release + start, mark)[0] / follower
+
+
+def event_lags(waves):
+    """Per sign, the lag of each of the first events of each ramp, as (amplifier lag, comparator lag,
+    amplifier gain, static trip level of vd); the kick common to both signs sets each event's
+    amplifier lag from its own ramp line."""
+    lines = {sign: release_lines(waves, sign) for sign in (1, -1)}
+    kick, _ = kick_and_lag(lines[1], lines[-1])
+    lags = {}
+    for sign in (1, -1):
+        lags[sign] = []
+        events = first_events(ramp_events(waves, sign))
+        for (release, _, _, departure, _), (rate, step) in zip(events, lines[sign]):
+            comparator, level = comparator_lag(waves, sign, release, departure)
+            lags[sign].append(((kick - step) / rate, comparator, amplifier_gain(waves, release, departure), level))
+    return lags
+
+
 def balance_vsg(waves):
     """Source-gate voltage of the amplifier input at balance, taken in reset just before each release."""
     releases = logic_edges(waves, "ack", supply_level(waves), rising=False)
@@ -387,10 +505,23 @@ def run_threshold(folder):
     report("double_requests", double)
     report("unprompted_requests", unprompted)
     report("vd_release_peak_mv", 1000 * release_peak(waves))
+    kick, move = release_kick(waves)
+    report("vd_release_kick_mv", 1000 * kick)
+    report("release_kick_pct", 100 * abs(kick) / move)
+    lines = {sign: release_lines(waves, sign) for sign in (1, -1)}
+    report("amplifier_lag_us", 1e6 * kick_and_lag(lines[1], lines[-1])[1])
+    lags = event_lags(waves)
+    for sign, label in ((1, "on"), (-1, "off")):
+        report(f"lag_{label}_us", 1e6 * mean([amplifier + comparator for amplifier, comparator, _, _ in lags[sign]]))
+        report(f"comparator_lag_{label}_us", 1e6 * mean([lag[1] for lag in lags[sign]]))
+        report(f"vd_static_trip_{label}", mean([lag[3] for lag in lags[sign]]))
+        report(f"release_step_{label}_mv", 1000 * mean([step for _, step in lines[sign]]))
+        report(f"vd_slope_{label}_mv_per_us", 1e-3 * mean([rate for rate, _ in lines[sign]]))
+    report("amplifier_gain", mean([lag[2] for sign in lags for lag in lags[sign]]))
 
 
 def run_drift(folder):
-    figures = {}
+    figures, kicks = {}, {}
     protocol = 0
     for temperature in (0, 27, 70):
         waves = Waveforms(os.path.join(folder, f"drift_{temperature}.txt"))
@@ -400,6 +531,7 @@ def run_drift(folder):
             raise MeasureError(f"{waves.path}: {len(on)} ON and {len(off)} OFF thresholds, "
                                f"at least {EVENTS_PER_RAMP} each needed")
         figures[temperature] = (mean(on), mean(off), min(headroom), balance_vsg(waves), on_trip_inversion(waves))
+        kicks[temperature] = release_kick(waves)
         protocol += wrong_sign_requests(waves) + double_requests(waves) + unprompted_requests(waves)
     report("theta_on_drift_pct", worst_drift_pct(figures[27][0], [figures[0][0], figures[70][0]]))
     report("theta_off_drift_pct", worst_drift_pct(figures[27][1], [figures[0][1], figures[70][1]]))
@@ -410,6 +542,9 @@ def run_drift(folder):
         report(f"vsg_balance_{temperature}c_mv", 1000 * vsg)
         report(f"vsd_off_trip_{temperature}c_mv", 1000 * headroom)
         report(f"on_trip_ic_{temperature}c", inversion)
+    for temperature, (kick, move) in kicks.items():
+        report(f"vd_release_kick_{temperature}c_mv", 1000 * kick)
+        report(f"release_kick_{temperature}c_pct", 100 * abs(kick) / move)
 
 
 def run_latency(folder):
@@ -498,13 +633,7 @@ def settle_time(time, values, start, end, tolerance=0.01):
 
 def slope(time, values, start, end):
     """Least-squares slope of values over [start, end]."""
-    points = [(when, value) for when, value in zip(time, values) if start <= when <= end]
-    if len(points) < 3:
-        raise MeasureError(f"fewer than three samples between {start:.6g} s and {end:.6g} s")
-    mean_time = sum(when for when, _ in points) / len(points)
-    mean_value = sum(value for _, value in points) / len(points)
-    spread = sum((when - mean_time) ** 2 for when, _ in points)
-    return sum((when - mean_time) * (value - mean_value) for when, value in points) / spread
+    return line_fit(time, values, start, end)[0]
 
 
 def trip_steps(waves, sign):
@@ -534,6 +663,7 @@ def run_leak(folder, guard=1e-3):
     if trip is not None:
         report("leak_rate_hz", 1.0 / (trip - armed))
         report("leak_trip_ms", 1e3 * (trip - armed))
+        report("vd_drift_mv_per_s", 1000 * slope(drift_waves.time, drift_waves["vd"], armed + guard, trip))
         return
     trip_waves = Waveforms(os.path.join(folder, "leak_trip.txt"))
     start, end = armed + guard, drift_waves.time[-1]
