@@ -8,8 +8,9 @@ MODEL ?= capped
 SAMPLES ?= 0
 STEPS ?= 80n 100n 125n
 JOBS ?= 2
+RATES ?= 1000 300 100
 
-.PHONY: capped-model capped-check numerics step-limits
+.PHONY: capped-model capped-check numerics step-limits rates
 
 # psp103 and psp103_nqs compiled from the kit's verilog-a with the gate-channel
 # factor capped, and a kit tree of links that carries them in place of the kit's
@@ -36,3 +37,10 @@ step-limits: sequencer capped-model
 # tighter and the deck's step defaults halved, compared in $(CHECK_DIR)/numerics.txt
 numerics: sequencer
 	$(PYTHON) tools/bench_checks.py --config $(CHECK_CONFIG) --build $(CHECK_DIR) --benches "$(BENCHES)" --jobs $(JOBS) numerics
+
+# the threshold bench at tt with ramps of each of RATES per second, its ramp step scaled
+# with the rate, and the leak bench at tt; Θ of each rate split into its static part,
+# the leak and the lag in $(CHECK_DIR)/rates.txt
+rates: sequencer
+	$(PYTHON) tools/bench_checks.py --config $(CHECK_CONFIG) --build $(CHECK_DIR) --benches "threshold leak" --jobs $(JOBS) \
+	  rates --values "$(RATES)"

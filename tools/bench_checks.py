@@ -10,6 +10,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from rates import SeparationError, table as rates_table
+
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})(?![\w.])", re.M)
 STOP = re.compile(r"timestep too small.*?time\s*=\s*(\S+?),?\s", re.I)
@@ -18,6 +20,7 @@ STEP_GIVEN = re.compile(r"set\s+(\w+_step)\s*=\s*(\S+)")
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 TOLERANCE_DEFAULTS = {"reltol": 1e-3, "abstol": 1e-12, "chgtol": 1e-14}
 PARALLEL_RUNS = 2
+RATE_DEFAULT = 1000.0      # the threshold deck's ramp rate, per second, at which ramp_step is set
 
 
 class Run:
@@ -158,9 +161,10 @@ def tightened(options):
     return " ".join(name if value is None else f"{name}={value}" for name, value in words.items())
 
 
-def variant_config(config, bench, path, tighten=False, step_scale=1.0, steps=None):
-    """The configuration with tolerances ten times tighter if asked, and the bench's step
-    variables scaled from the deck's defaults or set to the values given."""
+def variant_config(config, bench, path, tighten=False, step_scale=1.0, steps=None, scales=None, variables=None):
+    """The configuration with tolerances ten times tighter if asked, the bench's step
+    variables scaled from the deck's defaults or set to the values given, and more deck
+    variables set."""
     text = Path(config).read_text()
     settings = tomllib.loads(text)
     spice = dict(settings.get("spice", {}))
@@ -175,10 +179,15 @@ def variant_config(config, bench, path, tighten=False, step_scale=1.0, steps=Non
             init.append(line)
     values = {name: spice_number(value) * step_scale for name, value in defaults.items()}
     values.update({name: spice_number(value) for name, value in (steps or {}).items() if name in defaults})
+    for name, factor in (scales or {}).items():
+        if name not in values:
+            raise ValueError(f"{deck} sets no default for {name}")
+        values[name] *= factor
 
     if tighten:
         spice["options"] = tightened(spice.get("options", ""))
     spice["init"] = init + [f"set {name} = {value:g}" for name, value in values.items()]
+    spice["init"] += [f"set {name} = {value:g}" for name, value in (variables or {}).items()]
     section = "[spice]\n" + "".join(f"{key} = {json.dumps(value)}\n" for key, value in spice.items()) + "\n"
     if re.search(r"(?m)^\[spice\]", text):
         text = re.sub(r"(?ms)^\[spice\]\n.*?(?=^\[|\Z)", lambda _: section, text, count=1)
@@ -223,6 +232,44 @@ def step_limits(arguments):
     return 0
 
 
+def rate_runs(arguments):
+    """The threshold bench at tt with each ramp rate, its ramp step scaled with the rate, and
+    the leak bench at tt, with Θ separated into its static part, the leak and the lag."""
+    if set(arguments.benches.split()) != {"threshold", "leak"}:
+        print("error: the rate runs take the benches threshold and leak", file=sys.stderr)
+        return 1
+    root = Path(arguments.build, "rates")
+    rates = [float(value) for value in arguments.values.split()]
+    runs = []
+    for rate in rates:
+        config = root / f"threshold.{rate:g}.toml"
+        variant_config(arguments.config, "threshold", config, scales={"ramp_step": RATE_DEFAULT / rate},
+                       variables={"ramp_rate": rate})
+        runs.append(Run(f"{rate:g}/s", config, "threshold", "tt", root / f"threshold.{rate:g}"))
+    runs.append(Run("constant light", arguments.config, "leak", "tt", root / "leak"))
+    run_all(runs, arguments.jobs)
+
+    blocks = [run.text() for run in runs]
+    failed = [run for run in runs if run.status != "finished"]
+    if failed:
+        blocks.append("no separation: " + ", ".join(f"{run.bench} {run.label} {run.status}" for run in failed))
+        write_results(Path(arguments.build, "rates.txt"), blocks)
+        return 1
+    try:
+        leak = runs[-1].figures
+        separated = rates_table([(rate, run.figures["theta_on"], run.figures["theta_off"],
+                                  1e-6 * run.figures["lag_on_us"], 1e-6 * run.figures["lag_off_us"])
+                                 for rate, run in zip(rates, runs)],
+                                leak["leak_rate_hz"], 1e-3 * leak["vd_drift_mv_per_s"])
+    except (KeyError, SeparationError) as error:
+        blocks.append(f"no separation: {error}")
+        write_results(Path(arguments.build, "rates.txt"), blocks)
+        return 1
+    print("\n" + "\n".join(separated))
+    write_results(Path(arguments.build, "rates.txt"), blocks + ["\n".join(separated)])
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--config", default="signoff/event_channel.toml")
@@ -241,8 +288,11 @@ def main(argv=None):
     limits.add_argument("--capped", default="build/psp103_capped")
     limits.add_argument("--corners", default="tt")
     limits.add_argument("--values", default="80n 100n 125n")
+    rated = commands.add_parser("rates")
+    rated.add_argument("--values", default="1000 300 100", help="ramp rates in ln units per second")
     arguments = parser.parse_args(argv)
-    return {"models": models, "numerics": numerics, "steps": step_limits}[arguments.command](arguments)
+    commands = {"models": models, "numerics": numerics, "steps": step_limits, "rates": rate_runs}
+    return commands[arguments.command](arguments)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,60 @@
+"""Static thresholds from threshold runs at several ramp rates and a leak run."""
+
+
+class SeparationError(Exception):
+    pass
+
+
+def leak_direction(drift):
+    """+1 where the leak carries vd toward the ON trip (vd falls on ON events), -1 toward OFF."""
+    if drift == 0:
+        raise SeparationError("the leak bench shows no drift of vd")
+    return 1 if drift < 0 else -1
+
+
+def static_thresholds(theta_on, theta_off, rate, lag_on, lag_off, leak_hz, direction):
+    """Θ_s of both signs from one ramp rate, and R_leak in ln units per second.
+
+    A constant leak moves vd at R_leak ln units per second toward one trip, so an event of the
+    sign it approaches needs Θ_s / (1 + R_leak / r) of input and one of the other sign
+    Θ_s / (1 - R_leak / r); the comparator's mark adds r τ.  The leak bench gives the leak as
+    f_leak = R_leak / Θ_s of the sign it approaches, so that sign is solved first.
+    """
+    if rate <= 0 or leak_hz < 0 or direction not in (1, -1):
+        raise SeparationError(f"rate {rate}, leak {leak_hz} Hz or direction {direction} is out of range")
+    if theta_on <= 0 or theta_off >= 0:
+        raise SeparationError(f"thresholds {theta_on} and {theta_off} have the wrong signs")
+    inputs = {1: theta_on - rate * lag_on, -1: -theta_off - rate * lag_off}
+    if min(inputs.values()) <= 0:
+        raise SeparationError(f"the lag takes up the whole threshold at {rate:g}/s")
+
+    approached = inputs[direction]
+    if leak_hz * approached >= rate:
+        raise SeparationError(f"the leak alone reaches the trip before the ramp at {rate:g}/s")
+    static = {direction: approached / (1 - leak_hz * approached / rate)}
+    leak_rate = leak_hz * static[direction]
+    if leak_rate >= rate:
+        raise SeparationError(f"the leak outruns the ramp at {rate:g}/s")
+    static[-direction] = inputs[-direction] * (1 - leak_rate / rate)
+    return static[1], -static[-1], leak_rate
+
+
+def table(runs, leak_hz, drift):
+    """Lines of the separation for runs of (rate, theta_on, theta_off, lag_on, lag_off)."""
+    direction = leak_direction(drift)
+    lines = [f"leak: {leak_hz:.4g} Hz, vd drift {1000 * drift:.4g} mV/s, toward the {'ON' if direction > 0 else 'OFF'} trip",
+             "| rate (1/s) | Θ_ON | τ_ON (us) | Θ_s,ON | Θ_OFF | τ_OFF (us) | Θ_s,OFF | R_leak (1/s) |",
+             "|---|---|---|---|---|---|---|---|"]
+    statics = []
+    for rate, theta_on, theta_off, lag_on, lag_off in sorted(runs, reverse=True):
+        static_on, static_off, leak_rate = static_thresholds(theta_on, theta_off, rate, lag_on, lag_off,
+                                                             leak_hz, direction)
+        statics.append((static_on, static_off))
+        lines.append(f"| {rate:g} | {theta_on:.4f} | {1e6 * lag_on:.2f} | {static_on:.4f} | {theta_off:.4f} | "
+                     f"{1e6 * lag_off:.2f} | {static_off:.4f} | {leak_rate:.3g} |")
+    for index, label in ((0, "ON"), (1, "OFF")):
+        values = [pair[index] for pair in statics]
+        middle = sum(values) / len(values)
+        lines.append(f"Θ_s,{label} spread over the rates: {100 * (max(values) - min(values)) / abs(middle):.2f}% "
+                     f"of its mean {middle:.4f}")
+    return lines
