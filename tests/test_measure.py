@@ -204,6 +204,22 @@ def test_drift_known_answer(tmp_path, capsys):
     assert result["protocol_errors"] == 0
     assert result["vsg_balance_27c_mv"] == pytest.approx(350.0, abs=0.5)
     assert result["on_trip_ic_70c"] == pytest.approx(2.0, abs=0.05)
+    for temperature in (0, 27, 70):
+        assert result[f"vd_release_kick_{temperature}c_mv"] == pytest.approx(0.0, abs=0.2)
+        assert result[f"release_kick_{temperature}c_pct"] == pytest.approx(0.0, abs=0.2)
+
+
+def test_drift_release_kick_per_temperature(tmp_path, capsys):
+    light, end = ramps(1000.0, 2.6)
+    for temperature, kick in ((0, 0.002), (27, 0.005), (70, -0.008)):
+        write(tmp_path / f"drift_{temperature}.txt", Pixel(0.25, -0.25, lag=10e-6, kicks=(kick,)).run(light, end),
+              DRIFT_COLUMNS)
+    measure.run_drift(str(tmp_path))
+    result = figures(capsys)
+    assert result["vd_release_kick_0c_mv"] == pytest.approx(2.0, abs=0.2)
+    assert result["vd_release_kick_27c_mv"] == pytest.approx(5.0, abs=0.2)
+    assert result["vd_release_kick_70c_mv"] == pytest.approx(-8.0, abs=0.2)
+    assert result["release_kick_70c_pct"] > result["release_kick_27c_pct"] > result["release_kick_0c_pct"] > 1.0
 
 
 def test_drift_without_amplifier_input_fails(tmp_path):
@@ -585,6 +601,7 @@ def test_leak_rate_from_an_early_trip(tmp_path, capsys):
     result = figures(capsys)
     assert result["leak_rate_hz"] == pytest.approx(200.0, rel=0.01)
     assert result["leak_trip_ms"] == pytest.approx(5.0, rel=0.01)
+    assert result["vd_drift_mv_per_s"] == pytest.approx(-10.0, rel=0.01)
 
 
 def test_leak_without_trip_needs_the_trip_run(tmp_path):
