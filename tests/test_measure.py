@@ -785,4 +785,4 @@ def test_release_kick_needs_vd_to_move(tmp_path):
     with pytest.raises(measure.MeasureError):
         measure.on_trip_move(waves)
     with pytest.raises(measure.MeasureError):
-        measure.release_kick(waves)
+        measure.release_kick(waves, measure.both_lines(waves))

@@ -307,10 +307,13 @@ def kick_and_lag(on_lines, off_lines):
     return on_step + on_slope * lag, lag
 
 
-def release_kick(waves):
+def both_lines(waves):
+    return {sign: release_lines(waves, sign) for sign in (1, -1)}
+
+
+def release_kick(waves, lines):
     """Worst kick of the first events of each sign, each step with its slope times the common lag
     added back, and the mean move of vd from release to the ON trip."""
-    lines = {sign: release_lines(waves, sign) for sign in (1, -1)}
     _, lag = kick_and_lag(lines[1], lines[-1])
     kick = worst([step + rate * lag for sign in lines for rate, step in lines[sign]])
     return kick, on_trip_move(waves)
@@ -357,11 +360,10 @@ def amplifier_gain(waves, release, mark, start=LINE_START):
     return line_fit(waves.time, waves["vd"], release + start, mark)[0] / follower
 
 
-def event_lags(waves):
+def event_lags(waves, lines):
     """Per sign, the lag of each of the first events of each ramp, as (amplifier lag, comparator lag,
     amplifier gain, static trip level of vd); the kick common to both signs sets each event's
     amplifier lag from its own ramp line."""
-    lines = {sign: release_lines(waves, sign) for sign in (1, -1)}
     kick, _ = kick_and_lag(lines[1], lines[-1])
     lags = {}
     for sign in (1, -1):
@@ -505,12 +507,12 @@ def run_threshold(folder):
     report("double_requests", double)
     report("unprompted_requests", unprompted)
     report("vd_release_peak_mv", 1000 * release_peak(waves))
-    kick, move = release_kick(waves)
+    lines = both_lines(waves)
+    kick, move = release_kick(waves, lines)
     report("vd_release_kick_mv", 1000 * kick)
     report("release_kick_pct", 100 * abs(kick) / move)
-    lines = {sign: release_lines(waves, sign) for sign in (1, -1)}
     report("amplifier_lag_us", 1e6 * kick_and_lag(lines[1], lines[-1])[1])
-    lags = event_lags(waves)
+    lags = event_lags(waves, lines)
     for sign, label in ((1, "on"), (-1, "off")):
         report(f"lag_{label}_us", 1e6 * mean([amplifier + comparator for amplifier, comparator, _, _ in lags[sign]]))
         report(f"comparator_lag_{label}_us", 1e6 * mean([lag[1] for lag in lags[sign]]))
@@ -531,7 +533,7 @@ def run_drift(folder):
             raise MeasureError(f"{waves.path}: {len(on)} ON and {len(off)} OFF thresholds, "
                                f"at least {EVENTS_PER_RAMP} each needed")
         figures[temperature] = (mean(on), mean(off), min(headroom), balance_vsg(waves), on_trip_inversion(waves))
-        kicks[temperature] = release_kick(waves)
+        kicks[temperature] = release_kick(waves, both_lines(waves))
         protocol += wrong_sign_requests(waves) + double_requests(waves) + unprompted_requests(waves)
     report("theta_on_drift_pct", worst_drift_pct(figures[27][0], [figures[0][0], figures[70][0]]))
     report("theta_off_drift_pct", worst_drift_pct(figures[27][1], [figures[0][1], figures[70][1]]))
