@@ -72,6 +72,21 @@ def test_table_shows_agreement():
     assert lines[-1].startswith("Θ_s,OFF spread over the rates: 0.00%")
 
 
+def test_kick_and_lag_from_the_rates():
+    # steps of 3 mV less slope times 12 us for ON, 20 us for OFF
+    on = [(slope, 3e-3 - slope * 12e-6) for slope in (-456.0, -137.0, -46.0)]
+    off = [(slope, 3e-3 - slope * 20e-6) for slope in (46.0, 463.0, 139.0)]
+    assert rates.kick_and_lag(on) == pytest.approx((3e-3, 12e-6))
+    assert rates.kick_and_lag(off) == pytest.approx((3e-3, 20e-6))
+    lines = rates.table([(1000.0, 0.22, -0.24, 15e-6, 20e-6)], 0.0, -1e-3, {"ON": on, "OFF": off})
+    assert lines[-2] == "ON ramp lines over the rates: kick 3 mV, amplifier lag 12 us"
+    assert lines[-1] == "OFF ramp lines over the rates: kick 3 mV, amplifier lag 20 us"
+    with pytest.raises(rates.SeparationError):
+        rates.kick_and_lag(on[:1])
+    with pytest.raises(rates.SeparationError):
+        rates.kick_and_lag([(100.0, 1e-3), (100.0, 2e-3)])
+
+
 def deck_and_config(tmp_path):
     deck = tmp_path / "threshold.sp"
     deck.write_text("threshold\n.control\nif $?event_step = 0\n  set event_step = 100n\nend\n"

@@ -260,7 +260,10 @@ def rate_runs(arguments):
         separated = rates_table([(rate, run.figures["theta_on"], run.figures["theta_off"],
                                   1e-6 * run.figures["lag_on_us"], 1e-6 * run.figures["lag_off_us"])
                                  for rate, run in zip(rates, runs)],
-                                leak["leak_rate_hz"], 1e-3 * leak["vd_drift_mv_per_s"])
+                                leak["leak_rate_hz"], 1e-3 * leak["vd_drift_mv_per_s"],
+                                {label: [(1e3 * run.figures[f"vd_slope_{label.lower()}_mv_per_us"],
+                                          1e-3 * run.figures[f"release_step_{label.lower()}_mv"]) for run in runs[:-1]]
+                                 for label in ("ON", "OFF")})
     except (KeyError, SeparationError) as error:
         blocks.append(f"no separation: {error}")
         write_results(Path(arguments.build, "rates.txt"), blocks)

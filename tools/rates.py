@@ -39,8 +39,25 @@ def static_thresholds(theta_on, theta_off, rate, lag_on, lag_off, leak_hz, direc
     return static[1], -static[-1], leak_rate
 
 
-def table(runs, leak_hz, drift):
-    """Lines of the separation for runs of (rate, theta_on, theta_off, lag_on, lag_off)."""
+def kick_and_lag(lines):
+    """Kick and amplifier lag of one sign from its ramp lines at several rates, as (kick, lag).
+
+    Each line is (slope of vd, step at the release), and the step is the kick less the slope
+    times the lag, so a straight line through the steps against the slopes gives both."""
+    if len(lines) < 2:
+        raise SeparationError("the lag of one sign needs ramp lines at two rates or more")
+    slopes, steps = [line[0] for line in lines], [line[1] for line in lines]
+    mean_slope, mean_step = sum(slopes) / len(slopes), sum(steps) / len(steps)
+    spread = sum((slope - mean_slope) ** 2 for slope in slopes)
+    if spread == 0:
+        raise SeparationError("the ramp lines of one sign all have the same slope")
+    lag = -sum((slope - mean_slope) * (step - mean_step) for slope, step in zip(slopes, steps)) / spread
+    return mean_step + mean_slope * lag, lag
+
+
+def table(runs, leak_hz, drift, ramp_lines=None):
+    """Lines of the separation for runs of (rate, theta_on, theta_off, lag_on, lag_off), and the
+    kick and lag of each sign from ramp_lines, which maps ON and OFF to (slope, step) at each rate."""
     direction = leak_direction(drift)
     lines = [f"leak: {leak_hz:.4g} Hz, vd drift {1000 * drift:.4g} mV/s, toward the {'ON' if direction > 0 else 'OFF'} trip",
              "| rate (1/s) | Θ_ON | τ_ON (us) | Θ_s,ON | Θ_OFF | τ_OFF (us) | Θ_s,OFF | R_leak (1/s) |",
@@ -57,4 +74,7 @@ def table(runs, leak_hz, drift):
         middle = sum(values) / len(values)
         lines.append(f"Θ_s,{label} spread over the rates: {100 * (max(values) - min(values)) / abs(middle):.2f}% "
                      f"of its mean {middle:.4f}")
+    for label, sign_lines in (ramp_lines or {}).items():
+        kick, lag = kick_and_lag(sign_lines)
+        lines.append(f"{label} ramp lines over the rates: kick {1000 * kick:.3g} mV, amplifier lag {1e6 * lag:.3g} us")
     return lines
