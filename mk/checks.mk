@@ -39,8 +39,8 @@ numerics: sequencer
 	$(PYTHON) tools/bench_checks.py --config $(CHECK_CONFIG) --build $(CHECK_DIR) --benches "$(BENCHES)" --jobs $(JOBS) numerics
 
 # the threshold bench at tt with ramps of each of RATES per second, its ramp step scaled
-# with the rate, and the leak bench at tt; Θ of each rate split into its static part,
-# the leak and the lag in $(CHECK_DIR)/rates.txt
-rates: sequencer
+# with the rate, and the leak bench at tt, on MODEL = capped or kit; Θ of each rate split
+# into its static part, the leak and the lag in $(CHECK_DIR)/rates.$(MODEL).txt
+rates: sequencer capped-model
 	$(PYTHON) tools/bench_checks.py --config $(CHECK_CONFIG) --build $(CHECK_DIR) --benches "threshold leak" --jobs $(JOBS) \
-	  rates --values "$(RATES)"
+	  rates --model $(MODEL) --capped $(CAPPED_DIR) --values "$(RATES)"

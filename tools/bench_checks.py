@@ -238,22 +238,25 @@ def rate_runs(arguments):
     if set(arguments.benches.split()) != {"threshold", "leak"}:
         print("error: the rate runs take the benches threshold and leak", file=sys.stderr)
         return 1
-    root = Path(arguments.build, "rates")
+    kit = None if arguments.model == "kit" else Path(arguments.capped, "pdk").resolve()
+    root = Path(arguments.build, "rates", arguments.model)
     rates = [float(value) for value in arguments.values.split()]
     runs = []
     for rate in rates:
         config = root / f"threshold.{rate:g}.toml"
         variant_config(arguments.config, "threshold", config, scales={"ramp_step": RATE_DEFAULT / rate},
                        variables={"ramp_rate": rate})
-        runs.append(Run(f"{rate:g}/s", config, "threshold", "tt", root / f"threshold.{rate:g}"))
-    runs.append(Run("constant light", arguments.config, "leak", "tt", root / "leak"))
+        runs.append(Run(f"{rate:g}/s", config, "threshold", "tt", root / f"threshold.{rate:g}", kit))
+    runs.append(Run("constant light", arguments.config, "leak", "tt", root / "leak", kit))
     run_all(runs, arguments.jobs)
 
     blocks = [run.text() for run in runs]
-    failed = [run for run in runs if run.status != "finished"]
+    capped = str(Path(arguments.capped, "psp103.osdi").resolve())
+    failed = [run for run in runs if run.status != "finished" or (kit and run.model != capped)]
     if failed:
-        blocks.append("no separation: " + ", ".join(f"{run.bench} {run.label} {run.status}" for run in failed))
-        write_results(Path(arguments.build, "rates.txt"), blocks)
+        blocks.append("no separation: " + ", ".join(f"{run.bench} {run.label} {run.status}, psp103 from {run.model}"
+                                                    for run in failed))
+        write_results(Path(arguments.build, f"rates.{arguments.model}.txt"), blocks)
         return 1
     try:
         leak = runs[-1].figures
@@ -266,10 +269,10 @@ def rate_runs(arguments):
                                  for label in ("ON", "OFF")})
     except (KeyError, SeparationError) as error:
         blocks.append(f"no separation: {error}")
-        write_results(Path(arguments.build, "rates.txt"), blocks)
+        write_results(Path(arguments.build, f"rates.{arguments.model}.txt"), blocks)
         return 1
     print("\n" + "\n".join(separated))
-    write_results(Path(arguments.build, "rates.txt"), blocks + ["\n".join(separated)])
+    write_results(Path(arguments.build, f"rates.{arguments.model}.txt"), blocks + ["\n".join(separated)])
     return 0
 
 
@@ -293,6 +296,8 @@ def main(argv=None):
     limits.add_argument("--values", default="80n 100n 125n")
     rated = commands.add_parser("rates")
     rated.add_argument("--values", default="1000 300 100", help="ramp rates in ln units per second")
+    rated.add_argument("--model", choices=["capped", "kit"], default="capped")
+    rated.add_argument("--capped", default="build/psp103_capped")
     arguments = parser.parse_args(argv)
     commands = {"models": models, "numerics": numerics, "steps": step_limits, "rates": rate_runs}
     return commands[arguments.command](arguments)
