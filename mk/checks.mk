@@ -38,9 +38,9 @@ step-limits: sequencer capped-model
 numerics: sequencer
 	$(PYTHON) tools/bench_checks.py --config $(CHECK_CONFIG) --build $(CHECK_DIR) --benches "$(BENCHES)" --jobs $(JOBS) numerics
 
-# the threshold bench at tt with ramps of each of RATES per second, its ramp step scaled
-# with the rate, and the leak bench at tt, on MODEL = capped or kit; Θ of each rate split
-# into its static part, the leak and the lag in $(CHECK_DIR)/rates.$(MODEL).txt
+# the threshold bench at tt with ramps of each of RATES per second and the leak bench at
+# tt, on MODEL = capped or kit; Θ of each rate split into its static part, the leak and
+# the lag in $(CHECK_DIR)/rates.$(MODEL).txt
 rates: sequencer capped-model
 	$(PYTHON) tools/bench_checks.py --config $(CHECK_CONFIG) --build $(CHECK_DIR) --benches "threshold leak" --jobs $(JOBS) \
 	  rates --model $(MODEL) --capped $(CAPPED_DIR) --values "$(RATES)"

@@ -96,14 +96,12 @@ def deck_and_config(tmp_path):
     return config
 
 
-def test_variant_config_scales_the_ramp_step_and_sets_the_rate(tmp_path):
+def test_variant_config_sets_the_rate_beside_the_deck_steps(tmp_path):
     config = deck_and_config(tmp_path)
     path = tmp_path / "variant.toml"
-    bench_checks.variant_config(config, "threshold", path, scales={"ramp_step": 10.0}, variables={"ramp_rate": 100.0})
+    bench_checks.variant_config(config, "threshold", path, variables={"ramp_rate": 100.0})
     text = path.read_text()
-    assert "set ramp_step = 5e-06" in text and "set event_step = 1e-07" in text and "set ramp_rate = 100" in text
-    with pytest.raises(ValueError):
-        bench_checks.variant_config(config, "threshold", path, scales={"quiet_step": 2.0})
+    assert "set ramp_step = 5e-07" in text and "set event_step = 1e-07" in text and "set ramp_rate = 100" in text
 
 
 def test_rate_runs_refuse_other_benches(tmp_path):

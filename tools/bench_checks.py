@@ -20,7 +20,6 @@ STEP_GIVEN = re.compile(r"set\s+(\w+_step)\s*=\s*(\S+)")
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 TOLERANCE_DEFAULTS = {"reltol": 1e-3, "abstol": 1e-12, "chgtol": 1e-14}
 PARALLEL_RUNS = 2
-RATE_DEFAULT = 1000.0      # the threshold deck's ramp rate, per second, at which ramp_step is set
 
 
 class Run:
@@ -161,7 +160,7 @@ def tightened(options):
     return " ".join(name if value is None else f"{name}={value}" for name, value in words.items())
 
 
-def variant_config(config, bench, path, tighten=False, step_scale=1.0, steps=None, scales=None, variables=None):
+def variant_config(config, bench, path, tighten=False, step_scale=1.0, steps=None, variables=None):
     """The configuration with tolerances ten times tighter if asked, the bench's step
     variables scaled from the deck's defaults or set to the values given, and more deck
     variables set."""
@@ -179,10 +178,6 @@ def variant_config(config, bench, path, tighten=False, step_scale=1.0, steps=Non
             init.append(line)
     values = {name: spice_number(value) * step_scale for name, value in defaults.items()}
     values.update({name: spice_number(value) for name, value in (steps or {}).items() if name in defaults})
-    for name, factor in (scales or {}).items():
-        if name not in values:
-            raise ValueError(f"{deck} sets no default for {name}")
-        values[name] *= factor
 
     if tighten:
         spice["options"] = tightened(spice.get("options", ""))
@@ -233,8 +228,9 @@ def step_limits(arguments):
 
 
 def rate_runs(arguments):
-    """The threshold bench at tt with each ramp rate, its ramp step scaled with the rate, and
-    the leak bench at tt, with Θ separated into its static part, the leak and the lag."""
+    """The threshold bench at tt with each ramp rate and the leak bench at tt, with Θ separated
+    into its static part, the leak and the lag.  The ramp step stays at the deck's default at
+    every rate: the 100/s ramp with ten times the step stopped with timestep too small."""
     if set(arguments.benches.split()) != {"threshold", "leak"}:
         print("error: the rate runs take the benches threshold and leak", file=sys.stderr)
         return 1
@@ -244,8 +240,7 @@ def rate_runs(arguments):
     runs = []
     for rate in rates:
         config = root / f"threshold.{rate:g}.toml"
-        variant_config(arguments.config, "threshold", config, scales={"ramp_step": RATE_DEFAULT / rate},
-                       variables={"ramp_rate": rate})
+        variant_config(arguments.config, "threshold", config, variables={"ramp_rate": rate})
         runs.append(Run(f"{rate:g}/s", config, "threshold", "tt", root / f"threshold.{rate:g}", kit))
     runs.append(Run("constant light", arguments.config, "leak", "tt", root / "leak", kit))
     run_all(runs, arguments.jobs)
