@@ -708,6 +708,20 @@ def test_lags_known_answer(tmp_path, capsys):
     assert result["theta_off"] == pytest.approx(-0.25 + 0.005 / (GAIN * FOLLOWER_SLOPE) - 1000 * 20e-6, abs=1e-3)
 
 
+def test_long_lag_moves_the_ramp_line_later(tmp_path, capsys):
+    lag_file(tmp_path, 30e-6, 20e-6, kicks=(0.005,))
+    measure.run_threshold(str(tmp_path))
+    result = figures(capsys)
+    assert result["amplifier_lag_us"] == pytest.approx(30.0, abs=0.5)
+    assert result["vd_release_kick_mv"] == pytest.approx(5.0, abs=0.2)
+
+
+def test_lag_longer_than_the_events_fails(tmp_path):
+    lag_file(tmp_path, 80e-6, 20e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.run_threshold(str(tmp_path))
+
+
 def test_lags_without_lag(tmp_path, capsys):
     lag_file(tmp_path, 0.0, 20e-6)
     measure.run_threshold(str(tmp_path))

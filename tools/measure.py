@@ -16,7 +16,8 @@ MIN_RAMP = 10e-6           # shortest light ramp that the channel bench counts a
 LEAK_TRIP_ON = 0.3         # cmp_on level, in volts, at which the leak bench ends its drift run
 LEAK_TRIP_OFF = 0.75       # cmp_off level, in volts, likewise
 RAMP_SLOPE_TOLERANCE = 1e-3
-LINE_START = 60e-6         # vd follows its ramp line this long after a reset release
+LINE_START = 60e-6         # vd's ramp line starts this long after a reset release at the earliest
+LINE_LAGS = 4              # and four amplifier lags after it
 BEFORE_RELEASE = 0.2e-6    # vd is read this long before ack falls
 
 
@@ -285,9 +286,9 @@ def release_line(waves, release, mark, start=LINE_START):
     return rate, value - rate * start - waves.value_at("vd", release - BEFORE_RELEASE)
 
 
-def release_lines(waves, sign, count=EVENTS_PER_RAMP):
+def release_lines(waves, sign, count=EVENTS_PER_RAMP, start=LINE_START):
     """(slope, step) of the first events of each ramp of one sign."""
-    lines = [release_line(waves, release, departure)
+    lines = [release_line(waves, release, departure, start)
              for release, _, _, departure, _ in first_events(ramp_events(waves, sign), count)]
     if len(lines) < count:
         raise MeasureError(f"{waves.path}: {len(lines)} {'ON' if sign > 0 else 'OFF'} events, {count} needed")
@@ -308,7 +309,13 @@ def kick_and_lag(on_lines, off_lines):
 
 
 def both_lines(waves):
-    return {sign: release_lines(waves, sign) for sign in (1, -1)}
+    """Ramp lines of both signs, refitted from LINE_LAGS amplifier lags after each release where
+    that is later than LINE_START, so that a slower amplifier's approach stays out of the line."""
+    lines = {sign: release_lines(waves, sign) for sign in (1, -1)}
+    start = LINE_LAGS * kick_and_lag(lines[1], lines[-1])[1]
+    if start > LINE_START:
+        lines = {sign: release_lines(waves, sign, start=start) for sign in (1, -1)}
+    return lines
 
 
 def release_kick(waves, lines):
