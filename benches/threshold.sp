@@ -20,9 +20,10 @@ alterparam pace = $&pace_value
 alterparam ramp_rate = $ramp_rate
 reset
 
-* the comparators' device currents give their static trip
 let stop_time = 200u + 5 / $ramp_rate
 save lnip vdd hold req_on req_off ack xpix.vsf xpix.vd xpix.cmp_on xpix.cmp_off
+
+* the comparators' device currents give their static trip
 save @n.xpix.xcon.xin.nsg13_lv_pmos[ids] @n.xpix.xcon.xin.nsg13_lv_pmos[gm] @n.xpix.xcon.xcas.nsg13_lv_nmos[ids]
 save @n.xpix.xcoff.xin1.nsg13_lv_pmos[ids] @n.xpix.xcoff.xin2.nsg13_lv_pmos[ids] @n.xpix.xcoff.xcas.nsg13_lv_nmos[ids]
 save @n.xpix.xcoff.xin1.nsg13_lv_pmos[gm] @n.xpix.xcoff.xin2.nsg13_lv_pmos[gm]
