@@ -9,8 +9,9 @@ SAMPLES ?= 0
 STEPS ?= 80n 100n 125n
 JOBS ?= 2
 CROSSINGS ?=
+RATES ?= 1000 300 100
 
-.PHONY: capped-model capped-check numerics step-limits protocol-steps crossings
+.PHONY: capped-model capped-check numerics step-limits protocol-steps crossings rates
 
 # psp103 and psp103_nqs compiled from the kit's verilog-a with the gate-channel
 # factor capped, and a kit tree of links that carries them in place of the kit's
@@ -54,3 +55,10 @@ crossings: BENCHES = startup stability latency threshold wakeup
 crossings: sequencer
 	$(PYTHON) tools/bench_checks.py --config $(CHECK_CONFIG) --build $(CHECK_DIR) --benches "$(BENCHES)" --jobs $(JOBS) \
 	  crossings --crossings "$(CROSSINGS)"
+
+# the threshold bench at tt with ramps of each of RATES per second and the leak bench at
+# tt, on MODEL = capped or kit; Θ of each rate split into its static part, the leak and
+# the lag in $(CHECK_DIR)/rates.$(MODEL).txt
+rates: sequencer capped-model
+	$(PYTHON) tools/bench_checks.py --config $(CHECK_CONFIG) --build $(CHECK_DIR) --benches "threshold leak" --jobs $(JOBS) \
+	  rates --model $(MODEL) --capped $(CAPPED_DIR) --values "$(RATES)"

@@ -11,6 +11,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from rates import SeparationError, table as rates_table
+
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})(?![\w.])", re.M)
 STOP = re.compile(r"timestep too small.*?time\s*=\s*(\S+?),?\s", re.I)
@@ -216,9 +218,10 @@ def tightened(options):
     return " ".join(name if value is None else f"{name}={value}" for name, value in words.items())
 
 
-def variant_config(config, bench, path, tighten=False, step_scale=1.0, steps=None):
-    """The configuration with tolerances ten times tighter if asked, and the bench's step
-    variables scaled from the deck's defaults or set to the values given."""
+def variant_config(config, bench, path, tighten=False, step_scale=1.0, steps=None, variables=None):
+    """The configuration with tolerances ten times tighter if asked, the bench's step
+    variables scaled from the deck's defaults or set to the values given, and more deck
+    variables set."""
     text = Path(config).read_text()
     settings = tomllib.loads(text)
     spice = dict(settings.get("spice", {}))
@@ -237,6 +240,7 @@ def variant_config(config, bench, path, tighten=False, step_scale=1.0, steps=Non
     if tighten:
         spice["options"] = tightened(spice.get("options", ""))
     spice["init"] = init + [f"set {name} = {value:g}" for name, value in values.items()]
+    spice["init"] += [f"set {name} = {value:g}" for name, value in (variables or {}).items()]
     section = "[spice]\n" + "".join(f"{key} = {json.dumps(value)}\n" for key, value in spice.items()) + "\n"
     if re.search(r"(?m)^\[spice\]", text):
         text = re.sub(r"(?ms)^\[spice\]\n.*?(?=^\[|\Z)", lambda _: section, text, count=1)
@@ -433,6 +437,50 @@ def crossings(arguments):
     return 1 if missing else 0
 
 
+def rate_runs(arguments):
+    """The threshold bench at tt with each ramp rate and the leak bench at tt, with Θ separated
+    into its static part, the leak and the lag.  The ramp step stays at the deck's default at
+    every rate: the 100/s ramp with ten times the step stopped with timestep too small."""
+    if set(arguments.benches.split()) != {"threshold", "leak"}:
+        print("error: the rate runs take the benches threshold and leak", file=sys.stderr)
+        return 1
+    kit = None if arguments.model == "kit" else Path(arguments.capped, "pdk").resolve()
+    root = Path(arguments.build, "rates", arguments.model)
+    rates = [float(value) for value in arguments.values.split()]
+    runs = []
+    for rate in rates:
+        config = root / f"threshold.{rate:g}.toml"
+        variant_config(arguments.config, "threshold", config, variables={"ramp_rate": rate})
+        runs.append(Run(f"{rate:g}/s", config, "threshold", "tt", root / f"threshold.{rate:g}", kit))
+    runs.append(Run("constant light", arguments.config, "leak", "tt", root / "leak", kit))
+    run_all(runs, arguments.jobs)
+
+    blocks = [run.text() for run in runs]
+    capped = str(Path(arguments.capped, "psp103.osdi").resolve())
+    failed = [run for run in runs if run.status != "finished" or (kit and run.model != capped)]
+    if failed:
+        blocks.append("no separation: " + ", ".join(f"{run.bench} {run.label} {run.status}, psp103 from {run.model}"
+                                                    for run in failed))
+        write_results(Path(arguments.build, f"rates.{arguments.model}.txt"), blocks)
+        return 1
+    try:
+        leak = runs[-1].figures
+        separated = rates_table([(rate, run.figures["theta_on"], run.figures["theta_off"],
+                                  1e-6 * run.figures["lag_on_us"], 1e-6 * run.figures["lag_off_us"])
+                                 for rate, run in zip(rates, runs)],
+                                leak["leak_rate_hz"], 1e-3 * leak["vd_drift_mv_per_s"],
+                                {label: [(1e3 * run.figures[f"vd_slope_{label.lower()}_mv_per_us"],
+                                          1e-3 * run.figures[f"release_step_{label.lower()}_mv"]) for run in runs[:-1]]
+                                 for label in ("ON", "OFF")})
+    except (KeyError, SeparationError) as error:
+        blocks.append(f"no separation: {error}")
+        write_results(Path(arguments.build, f"rates.{arguments.model}.txt"), blocks)
+        return 1
+    print("\n" + "\n".join(separated))
+    write_results(Path(arguments.build, f"rates.{arguments.model}.txt"), blocks + ["\n".join(separated)])
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--config", default="signoff/event_channel.toml")
@@ -454,8 +502,13 @@ def main(argv=None):
     limits.add_argument("--protocol", action="store_true", help="tabulate the protocol error counts")
     crossing = commands.add_parser("crossings")
     crossing.add_argument("--crossings", default="", help="names of the crossings to run, all if empty")
+    rated = commands.add_parser("rates")
+    rated.add_argument("--values", default="1000 300 100", help="ramp rates in ln units per second")
+    rated.add_argument("--model", choices=["capped", "kit"], default="capped")
+    rated.add_argument("--capped", default="build/psp103_capped")
     arguments = parser.parse_args(argv)
-    commands = {"models": models, "numerics": numerics, "steps": step_limits, "crossings": crossings}
+    commands = {"models": models, "numerics": numerics, "steps": step_limits, "crossings": crossings,
+                "rates": rate_runs}
     return commands[arguments.command](arguments)
 
 
