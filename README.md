@@ -109,7 +109,10 @@ These make targets run benches through `signoff sim` and print their figures. Th
 |---|---|
 | `make capped-check BENCHES="threshold" CORNERS="tt" SAMPLES=30` | the benches with the kit's PSP Verilog-A compiled with x capped at 20 in its gate-channel current (a linked copy of the kit under build/psp103_capped carries it), MODEL=kit or both for comparison |
 | `make numerics BENCHES="threshold latency"` | each bench at tt with the CI settings and with reltol, abstol and chgtol ten times tighter and the deck's step limits halved, side by side |
-| `make step-limits BENCHES="threshold" STEPS="80n 100n 125n"` | each bench with event_step set to each value |
+| `make step-limits BENCHES="threshold" STEPS="80n 100n 125n"` | each bench with event_step set to each value (the request_logic bench takes its step through its governor's period, 20 times the step) |
+| `make protocol-steps` | the request_logic, threshold and drift benches on the capped build at event steps of 100, 50 and 25 ns, with one table of their protocol error counts |
+| `make crossings` | the startup, stability, latency, threshold and wakeup benches at the crossings of the specification's ranges (ss at 1.08 V and 70 C, ff at 1.08 V and 70 C, ff at 1.32 V and 0 C, ss with fast passives, ff with slow passives), as extra corners of a configuration written under build/checks/crossings |
+| `make rates` | the threshold bench at tt with ramps of 1000, 300 and 100 per second and the leak bench at tt (capped build by default), and the static thresholds separated from the leak and the lag (tools/rates.py) |
 
 ## Run time
 
