@@ -737,6 +737,15 @@ def test_long_lag_moves_the_ramp_line_later(tmp_path, capsys):
     assert result["vd_release_kick_mv"] == pytest.approx(5.0, abs=0.2)
 
 
+def test_lag_near_a_quarter_of_the_event_keeps_the_second_half(tmp_path, capsys):
+    # 4 lags are 140 us, more than half the shortest event of about 250 us
+    lag_file(tmp_path, 35e-6, 20e-6, kicks=(0.005,))
+    measure.run_threshold(str(tmp_path))
+    result = figures(capsys)
+    assert result["amplifier_lag_us"] == pytest.approx(35.0, abs=1.5)
+    assert result["vd_release_kick_mv"] == pytest.approx(5.0, abs=0.3)
+
+
 def test_lag_longer_than_the_events_fails(tmp_path):
     lag_file(tmp_path, 80e-6, 20e-6)
     with pytest.raises(measure.MeasureError):

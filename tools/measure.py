@@ -19,6 +19,7 @@ RAMP_SLOPE_TOLERANCE = 1e-3
 MISMATCH_SENSED_V = 1e-5   # offset of the threshold bench's sense pair that marks a mismatch sample
 LINE_START = 60e-6         # vd's ramp line starts this long after a reset release at the earliest
 LINE_LAGS = 4              # and four amplifier lags after it
+LINE_LAGS_LEAST = 3        # or three where the shortest event is under eight lags
 BEFORE_RELEASE = 0.2e-6    # vd is read this long before ack falls
 
 
@@ -313,9 +314,16 @@ def both_lines(waves):
     """Ramp lines of both signs, refitted from LINE_LAGS amplifier lags after each release where
     that is later than LINE_START, so that a slower amplifier's approach stays out of the line."""
     lines = {sign: release_lines(waves, sign) for sign in (1, -1)}
-    start = LINE_LAGS * kick_and_lag(lines[1], lines[-1])[1]
+    shortest = min(departure - release for sign in (1, -1)
+                   for release, _, _, departure, _ in first_events(ramp_events(waves, sign)))
+    # the line keeps at least the second half of the shortest event, and starts no
+    # earlier than LINE_LAGS_LEAST lags after the release
+    start = min(LINE_LAGS * kick_and_lag(lines[1], lines[-1])[1], shortest / 2)
     if start > LINE_START:
         lines = {sign: release_lines(waves, sign, start=start) for sign in (1, -1)}
+    lag = kick_and_lag(lines[1], lines[-1])[1]
+    if max(start, LINE_START) < LINE_LAGS_LEAST * lag:
+        raise MeasureError(f"{waves.path}: an amplifier lag of {1e6 * lag:.3g} us is too long for events of {1e6 * shortest:.3g} us")
     return lines
 
 
