@@ -25,6 +25,7 @@ class Run:
         self.label, self.config, self.bench, self.corner = label, config, bench, corner
         self.out, self.kit, self.samples = Path(out), kit, samples
         self.figures, self.status, self.cpu, self.model = {}, "not run", 0.0, "?"
+        self.points = None
         self.rows = []
 
     def start(self):
@@ -49,6 +50,10 @@ class Run:
                 count += 1
             self.figures[name if count == 1 else f"{name}#{count}"] = float(value)
         self.model = loaded_psp103(self.out / "spice" / ".spiceinit")
+        try:
+            self.points = written_points(folder)
+        except ValueError as error:
+            self.points = f"unreadable waveform ({error})"
         heading = f"{self.bench} {self.corner}: "
         console = self.console.read_text().splitlines()
         said = [line[len(heading):] for line in console if line.startswith(heading)]
@@ -64,11 +69,30 @@ class Run:
         return self
 
     def text(self):
-        lines = [f"{self.bench} {self.corner} {self.label}: {self.status}, {self.cpu:.1f} s CPU, psp103 from {self.model}"]
+        points = self.points if isinstance(self.points, str) else \
+            "no waveforms written" if self.points is None else f"{self.points} time points written"
+        lines = [f"{self.bench} {self.corner} {self.label}: {self.status}, {self.cpu:.1f} s CPU, {points}, psp103 from {self.model}"]
         lines += [f"    {name} = {value:.6g}" for name, value in self.figures.items()]
         if self.samples:
             lines += [f"    {row}" for row in self.rows]
         return "\n".join(lines)
+
+
+def written_points(folder):
+    """Time points in the waveform files (wrdata with a time column) that a run wrote, or None
+    without any. Transients that write no waveform are not counted."""
+    total, found = 0, False
+    for path in sorted(Path(folder).glob("*.txt")) if Path(folder).is_dir() else []:
+        with open(path, errors="replace") as handle:
+            header = handle.readline().split()
+            if not header or header[0] != "time":
+                continue
+            found = True
+            for number, line in enumerate(handle, start=2):
+                if line.strip() and len(line.split()) != len(header):
+                    raise ValueError(f"{path}:{number}: {len(line.split())} fields for {len(header)} columns")
+                total += bool(line.strip())
+    return total if found else None
 
 
 def loaded_psp103(spiceinit):
