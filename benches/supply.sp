@@ -3,7 +3,8 @@ supply: armed at 1 nA, then power-down with the clock running
 .param arbiter_delay=100n
 
 vsupply vdd 0 {vdd}
-vclk_wake clk_source clk_idle pulse(0 {vdd} 5u 0.5n 0.5n 5u 10u 24)
+* the wake-up clock stops one cycle after armed, since every edge costs about 200 time points
+vclk_wake clk_source clk_idle pulse(0 {vdd} 5u 0.5n 0.5n 5u 10u 17)
 vclk_down clk_idle 0 pulse(0 {vdd} 1.3m 0.5n 0.5n 5u 10u 20)
 ven en_source 0 pwl(0 0 12.5u 0 12.51u {vdd} 1m {vdd} 1.00001m 0)
 vlight lnip 0 dc 0

@@ -3,7 +3,8 @@ wakeup: power-down to armed at 100 pA, then constant light
 .param arbiter_delay=100n
 
 vsupply vdd 0 {vdd}
-vclk clk_source 0 pulse(0 {vdd} 5u 0.5n 0.5n 5u 10u 24)
+* the clock stops one cycle after armed, since every edge costs about 200 time points
+vclk clk_source 0 pulse(0 {vdd} 5u 0.5n 0.5n 5u 10u 18)
 ven en_source 0 pwl(0 0 22.5u 0 22.51u {vdd})
 vlight lnip 0 dc -2.302585
 
