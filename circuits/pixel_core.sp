@@ -69,7 +69,7 @@ Xs2 s1 rst_n vr vdd sg13_lv_pmos w=0.15u l=0.13u ; as Xs1, the loop moves its re
 
 * on comparator
 .subckt comparator_on vdd vss vd cmp_on vb_on
-Xin cmp_on vd vdd vdd sg13_lv_pmos w=0.185u l=10u ; amplifier input length, sets N_ON, trips in moderate inversion
+Xin cmp_on vd vdd vdd sg13_lv_pmos w=0.15u l=10u ; amplifier input size, sets n_on, trips in moderate inversion
 Xcas cmp_on vb_on x vss sg13_lv_nmos w=10u l=1u ; self-cascode, about 3 UT on the sink drain sharpens the trip
 Xsink x vb_on vss pixel_sink w=12u ; 6.2 um2 of gate, its error counts about twice as much as the amplifier sink's, because the input trips in moderate inversion
 Cw_on cmp_on vss 1f ; wire estimate

@@ -746,9 +746,19 @@ def test_lag_near_a_quarter_of_the_event_keeps_the_second_half(tmp_path, capsys)
     assert result["vd_release_kick_mv"] == pytest.approx(5.0, abs=0.3)
 
 
-def test_lag_longer_than_the_events_fails(tmp_path):
-    lag_file(tmp_path, 80e-6, 20e-6)
-    with pytest.raises(measure.MeasureError):
+def test_lag_of_a_third_of_the_event_is_fitted_with_its_approach(tmp_path, capsys):
+    lag_file(tmp_path, 80e-6, 20e-6, kicks=(0.005,))
+    measure.run_threshold(str(tmp_path))
+    result = figures(capsys)
+    assert result["amplifier_lag_us"] == pytest.approx(80.0, rel=0.03)
+    assert result["vd_release_kick_mv"] == pytest.approx(5.0, abs=0.3)
+
+
+def test_lag_over_half_the_event_fails(tmp_path):
+    # events of about 100 us of ramp plus the lag, shorter than two lags
+    light, end = ramps(1000.0, 2.6)
+    write(tmp_path / "threshold.txt", Pixel(0.1, -0.1, cmp_rise=20e-6, lag=150e-6).run(light, end))
+    with pytest.raises(measure.MeasureError, match="too long for events"):
         measure.run_threshold(str(tmp_path))
 
 
@@ -830,3 +840,29 @@ def test_release_kick_needs_vd_to_move(tmp_path):
         measure.on_trip_move(waves)
     with pytest.raises(measure.MeasureError):
         measure.release_kick(waves, measure.both_lines(waves))
+
+
+def apex_request_file(path, departure):
+    """An ON ramp that turns at 1 ms, with cmp_on leaving rest at the given time and req_on
+    rising 6 us after the turn, then an ack of 60 us."""
+    rows = []
+    for step in range(0, 1401):
+        time = step * 1e-6
+        light = -0.5 + 1000 * time if time < 1e-3 else 0.5 - 1000 * (time - 1e-3)
+        cmp_on = min(VDD, max(0.0, (time - departure) * 0.05e6)) if time >= departure else 0.0
+        request = VDD if 1.006e-3 <= time < 1.0061e-3 else 0.0
+        ack = VDD if 1.0061e-3 <= time < 1.0661e-3 else 0.0
+        if time >= 1.0061e-3:
+            cmp_on = 0.0
+        rows.append((time, light, cmp_on, VDD, request, 0.0, ack, VDD))
+    write(path, rows)
+
+
+def test_request_just_after_the_turn_is_the_ramp_before(tmp_path):
+    apex_request_file(tmp_path / "threshold.txt", departure=0.996e-3)
+    assert measure.wrong_sign_requests(measure.Waveforms(str(tmp_path / "threshold.txt"))) == 0
+
+
+def test_request_tripped_after_the_turn_is_wrong_sign(tmp_path):
+    apex_request_file(tmp_path / "threshold.txt", departure=1.003e-3)
+    assert measure.wrong_sign_requests(measure.Waveforms(str(tmp_path / "threshold.txt"))) == 1

@@ -19,7 +19,7 @@ RAMP_SLOPE_TOLERANCE = 1e-3
 MISMATCH_SENSED_V = 1e-5   # offset of the threshold bench's sense pair that marks a mismatch sample
 LINE_START = 60e-6         # vd's ramp line starts this long after a reset release at the earliest
 LINE_LAGS = 4              # and four amplifier lags after it
-LINE_LAGS_LEAST = 3        # or three where the shortest event is under eight lags
+LAG_ITERATIONS = 30        # fits of the ramp lines with the approach of the lag
 BEFORE_RELEASE = 0.2e-6    # vd is read this long before ack falls
 
 
@@ -224,14 +224,21 @@ def thresholds(waves, sign, count=EVENTS_PER_RAMP):
 
 
 def wrong_sign_requests(waves):
-    """Requests raised on a ramp of the other sign."""
+    """Requests raised on a ramp of the other sign.  A request whose comparator had already left
+    its rest level before the ramp turned is the last event of the ramp before, late by the lag
+    of the amplifier and the comparator, and is not counted."""
     vdd = supply_level(waves)
     segments = ramp_segments(waves.time, waves["lnip"])
+    releases = logic_edges(waves, "ack", vdd, rising=False)
     wrong = 0
-    for name, sign in (("req_on", 1), ("req_off", -1)):
+    for name, comparator, sign in (("req_on", "cmp_on", 1), ("req_off", "cmp_off", -1)):
         for request in logic_edges(waves, name, vdd, rising=True):
             segment = segment_at(segments, request)
-            if segment is not None and segment[2] * sign < 0:
+            if segment is None or segment[2] * sign >= 0:
+                continue
+            release = last_before(releases, request)
+            departure = comparator_departure(waves, comparator, release if release is not None else waves.time[0], request)
+            if departure is None or departure > segment[0]:
                 wrong += 1
     return wrong
 
@@ -279,18 +286,48 @@ def worst(values):
     return max(values, key=abs)
 
 
-def release_line(waves, release, mark, start=LINE_START):
+def approach_fit(time, values, start, end, lag):
+    """Least-squares fit of a + b u + c exp(-u/lag) with u = time - start over [start, end],
+    as (b, a): the ramp line under the decaying approach of a first-order lag."""
+    points = [(when - start, value) for when, value in zip(time, values) if start <= when <= end]
+    if len(points) < 4:
+        raise MeasureError(f"fewer than four samples between {start:.6g} s and {end:.6g} s")
+    scale = points[-1][0] or 1.0
+    rows = [(1.0, u / scale, math.exp(-u / lag), value) for u, value in points]
+    normal = [[sum(row[i] * row[j] for row in rows) for j in range(3)] for i in range(3)]
+    right = [sum(row[i] * row[3] for row in rows) for i in range(3)]
+    for column in range(3):
+        pivot = max(range(column, 3), key=lambda index: abs(normal[index][column]))
+        if abs(normal[pivot][column]) < 1e-12 * abs(normal[0][0]):
+            raise MeasureError(f"the approach of a {1e6 * lag:.3g} us lag cannot be told from the line")
+        normal[column], normal[pivot] = normal[pivot], normal[column]
+        right[column], right[pivot] = right[pivot], right[column]
+        for index in range(column + 1, 3):
+            factor = normal[index][column] / normal[column][column]
+            normal[index] = [a - factor * b for a, b in zip(normal[index], normal[column])]
+            right[index] -= factor * right[column]
+    solution = [0.0, 0.0, 0.0]
+    for index in (2, 1, 0):
+        solution[index] = (right[index] - sum(normal[index][j] * solution[j] for j in range(index + 1, 3))) / normal[index][index]
+    return solution[1] / scale, solution[0]
+
+
+def release_line(waves, release, mark, start=LINE_START, lag=0.0):
     """vd's ramp line from start after a reset release up to the mark, as (slope, step), where
-    step is the line at the release against vd just before it."""
+    step is the line at the release against vd just before it.  With a lag, the line is fitted
+    together with the exponential approach of that lag, so it may start before the approach ends."""
     if mark - release < 2 * start:
         raise MeasureError(f"{waves.path}: the event at {release:.6g} s is shorter than {2e6 * start:.0f} us")
-    rate, value = line_fit(waves.time, waves["vd"], release + start, mark)
+    if lag > start / LINE_LAGS:
+        rate, value = approach_fit(waves.time, waves["vd"], release + start, mark, lag)
+    else:
+        rate, value = line_fit(waves.time, waves["vd"], release + start, mark)
     return rate, value - rate * start - waves.value_at("vd", release - BEFORE_RELEASE)
 
 
-def release_lines(waves, sign, count=EVENTS_PER_RAMP, start=LINE_START):
+def release_lines(waves, sign, count=EVENTS_PER_RAMP, start=LINE_START, lag=0.0):
     """(slope, step) of the first events of each ramp of one sign."""
-    lines = [release_line(waves, release, departure, start)
+    lines = [release_line(waves, release, departure, start, lag)
              for release, _, _, departure, _ in first_events(ramp_events(waves, sign), count)]
     if len(lines) < count:
         raise MeasureError(f"{waves.path}: {len(lines)} {'ON' if sign > 0 else 'OFF'} events, {count} needed")
@@ -311,20 +348,22 @@ def kick_and_lag(on_lines, off_lines):
 
 
 def both_lines(waves):
-    """Ramp lines of both signs, refitted from LINE_LAGS amplifier lags after each release where
-    that is later than LINE_START, so that a slower amplifier's approach stays out of the line."""
+    """Ramp lines of both signs, each fitted with the approach of the amplifier lag that the
+    lines of both signs give, repeated until that lag settles."""
     lines = {sign: release_lines(waves, sign) for sign in (1, -1)}
     shortest = min(departure - release for sign in (1, -1)
                    for release, _, _, departure, _ in first_events(ramp_events(waves, sign)))
-    # the line keeps at least the second half of the shortest event, and starts no
-    # earlier than LINE_LAGS_LEAST lags after the release
-    start = min(LINE_LAGS * kick_and_lag(lines[1], lines[-1])[1], shortest / 2)
-    if start > LINE_START:
-        lines = {sign: release_lines(waves, sign, start=start) for sign in (1, -1)}
     lag = kick_and_lag(lines[1], lines[-1])[1]
-    if max(start, LINE_START) < LINE_LAGS_LEAST * lag:
-        raise MeasureError(f"{waves.path}: an amplifier lag of {1e6 * lag:.3g} us is too long for events of {1e6 * shortest:.3g} us")
-    return lines
+    for _ in range(LAG_ITERATIONS):
+        if lag * LINE_LAGS <= LINE_START:
+            return lines
+        if 2 * lag > shortest:
+            raise MeasureError(f"{waves.path}: an amplifier lag of {1e6 * lag:.3g} us is too long for events of {1e6 * shortest:.3g} us")
+        lines = {sign: release_lines(waves, sign, lag=lag) for sign in (1, -1)}
+        settled, lag = lag, kick_and_lag(lines[1], lines[-1])[1]
+        if abs(lag - settled) <= 1e-3 * settled:
+            return lines
+    raise MeasureError(f"{waves.path}: the amplifier lag did not settle in {LAG_ITERATIONS} fits")
 
 
 def release_kick(waves, lines):
@@ -614,7 +653,7 @@ def run_wakeup_step(folder, latency_limit=300e-6):
         report(f"step_{label}_latency_us", 1e6 * (wanted[0] - step) if wanted else -1)
 
 
-def run_channel(folder, theta_min=0.20, theta_max=0.30, ack_width=50e-6):
+def run_channel(folder, theta_min=0.20, theta_max=0.30, ack_width=60e-6):
     waves = Waveforms(os.path.join(folder, "channel.txt"))
     vdd = supply_level(waves)
     enable = enable_time(waves, vdd)

@@ -181,4 +181,6 @@ With the bottom plates on vr, the step governor and the arbiter stand-in describ
 
 **The XSPICE arbiter tightened the whole deck.** An XSPICE device makes ngspice cut trtol to 1 for the deck, which multiplied the time points. The arbiter stand-in is built from smooth behavioural sources.
 
-**The arbiter stand-in was a bistable element.** Its driver was a tanh of 2 mV width with positive feedback from ack, a hysteretic switch that the solver had to flip inside one time step, and stops sat at its edges. A first rebuild kept a driver that switched inside one step (a tanh of 20 uV of a stretcher node), and runs still stopped within 20 ns of ack rising; a driver of 2 mV width on that stretcher gave a fall of 0.6 us, which moved Θ_ON from 0.2328 to 0.2361 through the charge that the reset switch injects as it opens. The stand-in is now a delay line (ack_delay/ln2 both ways), a hold timer that runs for hold_time once the delay line has fallen back, and a state node that is set and cleared with a 20 ns time constant, each a capacitor driven by smooth sources, and a driver that is a tanh of 50 mV width of the state node through 10 kOhm into 50 fF. No source in it feeds back on itself and none jumps, so ack rises in about 5 ns and falls in about 23 ns (10% to 90%, threshold bench at tt) and the truncation control follows each edge; ack still rises about 100 ns after a request and holds for hold_time (50 us) after the request falls. The stops did not all go: the kit's binary still stops some runs at latch flips and ack edges (attempt 8 above).
+**The arbiter stand-in was a bistable element.** Its driver was a tanh of 2 mV width with positive feedback from ack, a hysteretic switch that the solver had to flip inside one time step, and stops sat at its edges. A first rebuild kept a driver that switched inside one step (a tanh of 20 uV of a stretcher node), and runs still stopped within 20 ns of ack rising; a driver of 2 mV width on that stretcher gave a fall of 0.6 us, which moved Θ_ON from 0.2328 to 0.2361 through the charge that the reset switch injects as it opens. The stand-in is now a delay line (ack_delay/ln2 both ways), a hold timer that runs for hold_time once the delay line has fallen back, and a state node that is set and cleared with a 20 ns time constant, each a capacitor driven by smooth sources, and a driver that is a tanh of 50 mV width of the state node through 10 kOhm into 50 fF. No source in it feeds back on itself and none jumps, so ack rises in about 5 ns and falls in about 23 ns (10% to 90%, threshold bench at tt) and the truncation control follows each edge; ack still rises about 100 ns after a request. The stops did not all go: the kit's binary still stops some runs at latch flips and ack edges (attempt 8 above).
+
+**The arbiter stand-in held ack for 30 us, not 50 us.** Its hold timer was reset only while the delay line was high, through a 20 ns time constant. Because ack clears the request about 100 ns after it rises, the delay line stays high only a few tens of nanoseconds, the timer kept about 0.4 of its charge, and every acknowledge in the sign-off run of the tree before (threshold, drift, every corner) lasted 29.1 to 31.6 us. At ss_cold 0 C that is 2.6 reset time constants, and an event following a short acknowledge started from an unsettled vd. The timer is now reset through 1 ns, and hold_time is 60 us, five reset time constants at ss_cold (11.8 us, fitted to vd in reset in the drift waveforms at ss_cold, 0 C); every acknowledge of a threshold run at tt then lasts 60.0 us (`make bench BENCH=threshold`). The longer reset moved Θ_ON at tt from 0.2324 to 0.2065 and Θ_OFF from −0.2542 to −0.2415, both toward the ON side by the release kick, which a settled reset no longer partly hides.
