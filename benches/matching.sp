@@ -1,6 +1,6 @@
 matching: share of each mismatch draw in sigma(ln N_ON), bias_gen and the pixel at balance
 .include $ROOT/benches/photodiode.sp
-.param theta_on=0.225
+.param theta_on=0.245
 
 * kit pelgrom figures, V um
 .param pelgrom_n=3.9m pelgrom_p=2.2m

@@ -30,7 +30,7 @@ alterparam ramp_rate = $ramp_rate
 reset
 
 let stop_time = 200u + 5 / $ramp_rate
-let sample_stop = 200u + 2.2 / $ramp_rate
+let sample_stop = 200u + 2.5 / $ramp_rate
 save lnip vdd hold req_on req_off ack xpix.vsf xpix.vd xpix.cmp_on xpix.cmp_off mismatch
 
 * the comparators' device currents give their static trip

@@ -72,9 +72,30 @@ Both currents flow into vr, so vd always creeps toward the ON trip. The floor at
 | 3 | 3 and 48 units | 9 | vr 4 mV above balance as hold fell, a false ON request at 288 us |
 | 4 | 3 and 48 units (19 and 303 fF) | 11 | armed after 167.5 us, no spurious event, vp moves 0.19 mV in 5 ms after armed |
 
-The slow part is the photoreceptor, not C1's own swing. When the I_pr boost ends, pd must fall by nU_T ln 8 on the photocurrent alone, Mn pulls vp about 0.2 V below its final level meanwhile, and vp then climbs back on I_pr, so vp and vsf settle only about 150 us after en at ss_cold. While vsf moves, C1 pushes vr off balance by C1 dvsf/dt over the unboosted amplifier's transconductance, and any error left on vr when hold falls returns onto vd multiplied by (C1 + C2)/C2 = 17. With six units of C2 the amplifier slewed and armed would have had to wait until about 225 us. Three units of C2 with two more settle cycles arm within the specification's 200 us. The leak term at ff and 70 C is then about 6% of ΔV_ON rather than the 3% aimed for; at tt and 27 C it is about 2%. C1 and C2 take 51 units of 2 um × 2 um MIM against 17 before, about 350 um² of MIM over the pixel's devices.
+The slow part is the photoreceptor, not C1's own swing. When the I_pr boost ends, pd must fall by nU_T ln 8 on the photocurrent alone, Mn pulls vp about 0.2 V below its final level meanwhile, and vp then climbs back on I_pr, so vp and vsf settle only about 150 us after en at ss_cold. While vsf moves, C1 pushes vr off balance by C1 dvsf/dt over the unboosted amplifier's transconductance, and any error left on vr when hold falls returns onto vd multiplied by (C1 + C2)/C2 = 17. With six units of C2 the amplifier slewed and armed would have had to wait until about 225 us. Three units of C2 with two more settle cycles arm within the specification's 200 us. C1 and C2 take 51 units of 2 um × 2 um MIM against 17 before, about 350 um² of MIM over the pixel's devices. The leak term, the vr current of the table above times the mean time from release to the ON trip over C2, against the mean move of vd from release to that trip (drift waveforms of the sign-off run of the tree before the arbiter's hold was mended, whose circuits differ only in the ON input's width):
 
-**The amplifier sink is boosted during wake-up.** From power-down C1 swings by about 0.8 V and its charge leaves through the amplifier sink alone, about 180 us at ss_cold with 303 fF. Two splitter units from vdd (xdtap) are steered onto vb_d while boost is high and dumped to vss otherwise, as the I_pr tap is steered, so that the amplifier sink carries 7.3 times I_d during the boost at tt and 7.6 times at ss_cold (14.6 nA and 11.1 nA, one operating point each). The boost ends 100 us before hold falls, twelve reset time constants at ss_cold (about 8 us with C1 of 303 fF).
+| corner | 0 C | 27 C | 70 C |
+|---|---|---|---|
+| tt | 1.8% | 2.0% | 3.4% |
+| ss_cold | 1.3% | 1.3% | 2.5% |
+| ff_hot | 2.6% | 3.2% | 5.3% |
+
+The 3% aimed for holds except at tt and 70 C and at ff from 27 C up; six units of C2 would have met it everywhere but could not arm in time.
+
+**The amplifier sink is boosted during wake-up.** From power-down C1 swings by about 0.8 V and its charge leaves through the amplifier sink alone, about 180 us at ss_cold with 303 fF. Two splitter units from vdd (xdtap) are steered onto vb_d while boost is high and dumped to vss otherwise, as the I_pr tap is steered, so that the amplifier sink carries 7.3 times I_d during the boost at tt and 7.6 times at ss_cold (14.6 nA and 11.1 nA, one operating point each). The boost ends 110 us before hold falls in the wake-up with the sequencer, more than nine reset time constants at ss_cold (11.8 us with C1 of 303 fF and the comparator inputs on vd).
+
+**The release kick is the switch's own charge.** With the dummy gone, Xs2 puts its channel charge and the overlap charge of rst_n rising onto vr at every release, and the loop moves it onto C2, so vd steps toward the ON trip. The threshold bench reads the kick as the step of vd at release with the ramp's own slope and the amplifier's lag removed (a line with the approach of the lag fitted to each event from 60 us after the release to the comparator's mark, and the lag and kick taken from the ON and OFF events together): −7.2 mV at tt, 6.4% of ΔV_ON (`make bench BENCH=threshold`, commit 1d1e8cf). The drift bench prints it at each temperature at every corner, below 10% of ΔV_ON (figures in the README). The kick is almost the same at every temperature, so it moves Θ_ON down and |Θ_OFF| up by about the same share at 0, 27 and 70 C and adds little to the drift. A MIM compensation capacitor driven in antiphase would need about 0.1 fF, far below the smallest cap_cmim.
+
+**The amplifier input is short of 7 U_T at the OFF trip at ff and 70 C.** The OFF trip leaves the amplifier input V_SG at balance less ΔV_OFF of source-drain voltage. At ff and 70 C V_SG at balance is 271 mV, and 7 U_T is 207 mV, so ΔV_OFF may be at most 64 mV there, against the 110 to 125 mV that Θ_OFF near −0.25 needs with C1/C2 = 16. The attempts (drift bench at ff_hot, schematic):
+
+| attempt | change | V_SD at the OFF trip, 0, 27 and 70 C | Θ_OFF drift | other effect |
+|---|---|---|---|---|
+| before | OFF comparator on one splitter unit, inputs 2 × 0.195u/10u | 198, 177, 146 mV | 13.2% | Θ_OFF −0.280 at tt |
+| 1 | two splitter units for I_OFF, inputs 2 × 0.24u/10u (N_OFF 0.6 times) | 215, 195, 163 mV | 12.1% | Θ_OFF −0.254 at tt; kept |
+| 2 | 1 with inputs 2 × 0.18u/10u (N_OFF 0.75 times more) | 218, 200, 170 mV | 12.2% (capped build) | Θ_OFF −0.221 at tt, 0.2% short of its window at ff and 0 C, one wrong-sign request at tt |
+| 3 | every input at 20 um length (V_SG at balance about 26 mV higher) | not measured | not measured | Θ_ON 0.368 at tt, out of its window, the ON input deep in moderate inversion; its gate leakage into vr doubles |
+
+V_SD at the OFF trip holds 7 U_T at every temperature at tt and ss_cold, and at ff up to 27 C (7.6 U_T). At ff and 70 C it is 5.5 U_T. A longer amplifier input raises V_SG at balance by nU_T ln 2 per doubling, but doubles its gate tunnelling into vr, the larger part of the leak floor, and lowering N_OFF further pushes Θ_OFF out of its window at ff and 0 C. A lower C1/C2 shrinks ΔV_OFF at the cost of σ(Θ_ON), which rises as C1/C2 falls and has no room for it. The gain that is lost at the OFF trip at ff and 70 C shows as part of the 12% of Θ_OFF drift there, within the specification's 15%.
 
 ## Matching
 
@@ -82,19 +103,34 @@ The slow part is the photoreceptor, not C1's own swing. When the I_pr boost ends
 
 Setting I_ON with eight amplifier sink units on vb_d, which halves the variance of the ratio, was tried first and dropped. The 33 um of ON-sink gate on vb_d coupled the comparator's approach to its trip back into I_d, which raised the slope of vd on ON ramps by 10% and pulled Θ_ON from 0.227 to 0.200 at tt.
 
-The budget below takes σ(V_T) from the kit's Pelgrom figures (3.9 mV·um for sg13_lv_nmos, 2.2 mV·um for sg13_lv_pmos) over each stack's total gate area, and gm/I from an operating point at tt in reset. Each share is referred to the amplifier input at balance (gm/I = 23.9 /V), so that shares add in squares into σ(ln N_ON). ΔV_ON from balance to the static ON trip is about 90 mV, which is ln N = 2.15 in the same units, and Θ_ON = 0.234.
+**The mismatch budget read about 15% low.** The first budget counted only the threshold draws of six devices (predicting 0.016 against about 0.022 from 30 samples). The kit also draws each MOS device's width by 4 nm, its length by 2 nm and its mobility, and each cap_cmim instance's area by 1% over one unit's √area whatever its m. The 0.13 um stacks and the 0.15 um wide inputs follow the length and width draws through short and narrow channel effects: 2 nm more length on one device of the I_d reference moves vb_d by about 0.43 mV, and 4 nm more width moves the amplifier input's balance by 1.67 mV against the 1.1 mV that W/L alone gives. The master and the feed scale I_d and I_ON together, which cancels in their ratio but not in ΔV_ON, because the ON input trips at a lower gm/I than the amplifier input has at balance. The splitter outputs vary far less than a single unit, because the kit divides σ(V_T) by √(m W L): xd (m = 8) varies like one 32 um² device and xon (m = 64) like one 256 um² device.
 
-| device | gate area | σ(V_T) | gm/I at its point | inversion | share of σ(ln N_ON) |
+benches/matching.sp prints every row below. It takes gm/I from the operating point at balance, with the pixel in reset at 1 nA, and the ON comparator input at its static trip, found by sweeping a forced vd. The rows that Pelgrom and gm/I cannot give come from the simulator's response to a one-sigma move of each draw. Each share is referred to the amplifier input at balance (gm/I = 24.1 /V), so the shares add in squares into σ(ln N_ON); a current error on the I_ON side counts 1.88 times, the ratio of that gm/I to the ON input's 12.8 /V at its trip. The static ΔV_ON is 114.8 mV, ln N_ON = 2.77 in these units (`make bench BENCH=matching`, schematic, tt, commit 1d1e8cf with Θ_ON set to 0.245).
+
+| device | draws | gate area of a draw | σ(V_T) | gm/I | share of σ(ln N_ON) |
 |---|---|---|---|---|---|
-| xref_d (bias_gen) | 3.1 um² | 2.21 mV | 27.5 /V | weak | 0.061 |
-| amplifier sink | 3.1 um² | 2.21 mV | 27.5 /V | weak | 0.061 |
-| xref_on (bias_gen) | 6.2 um² | 1.56 mV | 27.7 /V | weak | 0.073 |
-| ON comparator sink | 6.2 um² | 1.56 mV | 27.7 /V | weak | 0.073 |
-| amplifier input | 1.5 um² | 1.80 mV | 23.9 /V | IC about 0.01 | 0.043 |
-| ON comparator input | 1.85 um² | 1.62 mV | 14.1 /V at the trip | IC about 1.1 | 0.039 |
-| total | | | | | 0.146 |
+| xref_d (bias_gen) | 4 | 0.78 um² | 2.21 mV for the stack | 27.4 /V | 0.060 |
+| amplifier sink | 4 | 0.78 um² | 2.21 mV for the stack | 27.4 /V | 0.060 |
+| xref_on (bias_gen) | 4 | 1.56 um² | 1.56 mV for the stack | 27.7 /V | 0.081 |
+| ON comparator sink | 4 | 1.56 um² | 1.56 mV for the stack | 27.7 /V at the trip | 0.081 |
+| amplifier input | 1 | 1.5 um² | 1.80 mV | 24.1 /V | 0.043 |
+| ON comparator input | 1 | 1.5 um² | 1.80 mV | 12.8 /V at the trip | 0.043 |
+| xd, m = 8 | 1 | 32 um² | 0.39 mV | 32.1 /V | 0.014 |
+| xon, m = 64 | 1 | 256 um² | 0.14 mV | 32.1 /V | 0.005 |
+| xoff and xsf | 2 | 8 and 32 um² | | 32 /V | 0.001 |
+| master and feed, all draws | 19 | | | | 0.066 |
+| length draws, I_d stacks | 8 | | | | 0.033 |
+| length draws, I_ON stacks | 8 | | | | 0.072 |
+| width draw, amplifier input | 1 | | | | 0.040 |
+| width draw, ON input | 1 | | | | 0.061 |
+| mobility draws | | | | | 0.009 |
+| C2/C1, one draw each array | 2 | | | | 0.020 |
+| threshold draws | | | | | 0.170 |
+| all draws | | | | | 0.201 |
 
-The total predicts σ(Θ_ON) = 0.234 × 0.146 / 2.15 = 0.016. The same calculation for the 6u ON stacks predicts 0.019 against the 0.023 that the 30 samples gave, so the budget reads about 15% low. In the sign-off run of commit 8881b62 (schematic, tt, kit binary) 28 of the 30 samples finish, with σ(Θ_ON) = 0.0215 and a mean of 0.2242; with the capped build's figures for the two that stop (samples 6 and 8), the 30 give 0.0219, within the 0.03 limit and over the 0.02 target, and above the 0.016 that the budget predicts.
+The budget predicts σ(Θ_ON) = 0.245 × 0.201 / 2.77 = 0.0178, of which the threshold draws alone give 0.0150. A 30-sample run of the same bench checked the budget against the kit's mismatch model (`signoff sim signoff/event_channel.toml matching --corner tt --samples 30`, commit e831091, whose ON input was 0.185 um wide): σ(ΔV_ON) 7.60 mV measured against 7.61 mV predicted, the I_d mirror 0.107 against 0.092 in ln units, the I_ON mirror 0.069 against 0.072, the xon to xd ratio 0.0128 against 0.0133, the feed 0.063 against 0.075, the amplifier input offset 2.11 mV against 2.45 mV, the ON input offset at its trip 2.21 mV against 2.36 mV, ln(C2/C1) 0.0066 against 0.0071, and the draws of xd and xon 0.348 mV and 0.138 mV against 0.389 mV and 0.1375 mV. The photoreceptor and follower gain varies by 0.74% and the budget leaves it out.
+
+The threshold bench draws the same mismatch as the matching bench for the same seed, because bias_gen and pixel_core come first in both decks. On eight samples of a sign-off threshold run of that tree, Θ_ON followed the matching bench's ΔV_ON with a correlation of 0.97 and a slope 6% steeper than proportional, with 2.5% of scatter in Θ/ΔV_ON. What remains of the gap between the budget and the 30-sample threshold run comes from the transient, which the static budget does not hold: the lag at 1000/s, the release kick and the leak over an event each scale with ΔV_ON or add their own spread, and a 30-sample σ carries about 13% of statistical error of its own.
 
 ## Clamps
 
@@ -178,6 +214,16 @@ With the bottom plates on vr, the step governor and the arbiter stand-in describ
 **A threshold run spent most of its points between events.** At 100 ns throughout, a threshold run took 57,639 time points and 263 s of CPU alone (schematic, tt, kit binary), about 420 s beside other runs, over the 180 s planned. The benches on benches/fixture_pixel.sp (threshold, drift, latency, handshake, leak) now run their ramps at ramp_step (0.5 us) and carry a step governor: two 1 pF nodes driven with a sine and a cosine of period pace, 20 times event_step, whose amplitude is 1 V while a comparator output nears the level at which its gain stage switches (cmp_on above 0.4 vdd, cmp_off below 0.85 vdd), while ack moves, in the 6 us before the arbiter drops ack and as its delay line nears the level at which ack rises, and zero elsewhere. The truncation control then holds the step near event_step or below in those windows. A sine alone let the step grow to 119 ns where its third derivative passes through zero, and a drift run stopped on the ack fall that followed; the cosine covers those phases. The governor's tails (1e-4 of its amplitude at rest) first held the steps between events near 300 ns, so it now starts above a 1% floor. With ramps at 1 us the handshake bench stopped at tt at 1.238 ms, in a 1 us step with both comparators at rest and nothing switching, so the ramps run at 0.5 us. With the governor a threshold run takes 26,668 time points against 57,639, and 182 s alone; the figures are under Simulation and in the README.
 
 **The startup bench stopped in the supply ramp and at clock edges.** It stopped at 2.09 us, in the sequencer's flops at vdd of about 0.25 V. Writing the ramp in 0.1 us pieces fixed it. A deck of the sequencer alone then stopped at clock edges in 4 of 9 runs, and neither 2 ns nor 0.1 ns edges, a 0.2 us breakpoint grid nor 5 to 10 us steps helped, so each enable gets three clock cycles, enough for bias_en. The remaining stops sit at the pixel's cmp_off passing slowly through the gain stage after an enable. At 0.25 us and 0.3 us steps the bench finishes at every corner, at 0.2 us it stops at ss_cold and at 1 us at tt and ss_cold, so 0.25 us is the bench's limit and not a fix.
+
+**The channel bench needs steps held through the wake-up.** The channel and wakeup_step benches ran at event_step throughout, and each clock edge costs 110 to 250 time points, most within 10 ns of the edge at chgtol 1e-16, so the wake-up took about 8,700 of wakeup_step's 10,300 points a run. They now run at ramp_step with a step governor (benches/step_governor.sp) like the pixel fixture's, and every bench clock stops one cycle after armed. A governor that let the steps grow to 0.5 us between clock edges in the wake-up stopped the channel at tt at 135 us, at a rising clock edge, so the governor also holds the steps near event_step from en rising to armed. On the tree before the later arming (kit binary, CPU time through wait4 with other runs on the machine): channel at tt 33,209 points and 320 s before, 20,550 points and 214 s after, with the same 0 errors and 4 ON and 4 OFF events; wakeup_step at ss_cold 31,071 points and 380 s before, 20,646 and 250 s after, latencies within 0.02%; supply and wakeup 8,787 and 7,582 points before, 8,112 and 7,050 after, with the same figures. The channel's stop at ss_cold on xdut.hold sits at 135 us, a rising clock edge, at every step limit tried (80 and 100 ns, before and after the governor). The request logic bench was left as it was: of its 92,710 points at ff_hot, 47,000 are steps under 20 ns at switching edges and 30,000 lie in the governor's windows, so any cut changes the steps at its events.
+
+**The ramp-rate runs need the capped build and 0.5 us ramp steps.** The threshold bench at 100/s stopped with "timestep too small" on xbias.en_b at 8.14 ms with the kit's binary and at 20.02 ms with the capped build, both with ramp_step scaled to 5 us. With the capped build and ramp_step kept at 0.5 us at every rate all three rates finish (`make rates`).
+
+**A line fitted 10 to 40 us after a release does not give the kick.** vd reaches its ramp slope only several amplifier lags after a release, and every step extrapolated from a line carries vd's slope times the lag, so such a line gave +7.7 mV on ON events and +2.8 mV on OFF events on the same tree. The kick is now taken from lines fitted with the exponential approach of the lag from 60 us after the release to the mark, and the kick and the lag together from the ON and OFF events, whose slopes have opposite signs while the kick does not. The first fit started the line four lags after the release, which left less than half of an event at ss_cold 0 C (lag 51 us) and failed the drift bench there.
+
+**The OFF comparator's lag needs its excess current.** Read as the time since the OFF input's current equalled the sink's, the OFF comparator's lag came out at 69 us, because the OFF input pair runs close to triode while cmp_off sits near vdd, so its current follows cmp_off as well as vd. The static trip is taken from the input's excess current at the mark over its gm, which gives 3.9 us for OFF and 0.6 us for ON at tt.
+
+**A late ON request counted as a wrong-sign request.** At ss_cold 27 C an ON comparator tripped 2 us before the light ramp turned, and its request followed 3 us after the turn, within the lag of the amplifier and the comparator, so the drift bench counted a wrong-sign request although the comparator had tripped on the ON ramp. A request on a ramp of the other sign now counts only where its comparator left rest after the ramp turned.
 
 **The XSPICE arbiter tightened the whole deck.** An XSPICE device makes ngspice cut trtol to 1 for the deck, which multiplied the time points. The arbiter stand-in is built from smooth behavioural sources.
 
