@@ -260,9 +260,15 @@ def test_inversion_coefficient_known_answers():
 
 
 def test_first_events_per_ramp():
-    events = [(0, 0, 1.0, 0, start) for start in (1, 1, 1, 2, 2, 2, 2)]
+    events = [(start + 1e-3, 0, 1.0, 0, start) for start in (1, 1, 1, 2, 2, 2, 2)]
     chosen = measure.first_events(events, 2)
     assert [event[4] for event in chosen] == [1, 1, 2, 2]
+
+
+def test_first_events_leave_out_a_release_at_the_turn():
+    events = [(1.0 + 10e-6, 0, 1.0, 0, 1.0), (1.0 + 300e-6, 0, 1.0, 0, 1.0), (1.0 + 600e-6, 0, 1.0, 0, 1.0)]
+    chosen = measure.first_events(events, 2)
+    assert [event[0] for event in chosen] == [1.0 + 300e-6, 1.0 + 600e-6]
 
 
 def test_threshold_takes_a_fixed_set_of_events(tmp_path, capsys):

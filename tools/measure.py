@@ -11,6 +11,7 @@ CMP_DEPARTURE_V = 0.1      # comparator output swing that marks its static trip
 ACK_SEEN = 0.1             # share of vdd at which an acknowledge counts as given
 DIP_LEVEL = 0.9            # share of vdd below which the supply counts as dipped
 EVENTS_PER_RAMP = 5        # thresholds come from the first events of each ramp
+RAMP_GUARD = 50e-6         # and from none released this soon after the ramp began
 RELEASE_WINDOW = 30e-6     # time after a reset release searched for the largest vd excursion
 MIN_RAMP = 10e-6           # shortest light ramp that the channel bench counts as one
 LEAK_TRIP_ON = 0.3         # cmp_on level, in volts, at which the leak bench ends its drift run
@@ -199,10 +200,14 @@ def unprompted_requests(waves):
 
 
 def first_events(events, count=EVENTS_PER_RAMP):
-    """The first count events of every ramp, so that each run averages the same set."""
+    """The first count events of every ramp, so that each run averages the same set.  An event
+    released within RAMP_GUARD of the ramp's start is left out, because the photoreceptor is
+    still turning from the ramp before and the event runs long."""
     chosen, taken = [], {}
     for event in events:
         ramp_start = event[4]
+        if event[0] < ramp_start + RAMP_GUARD:
+            continue
         if taken.get(ramp_start, 0) < count:
             taken[ramp_start] = taken.get(ramp_start, 0) + 1
             chosen.append(event)

@@ -21,42 +21,40 @@ where N combines a current ratio with a device-size ratio (Temperature and Paras
 
 ## Results
 
-Every figure below comes from the schematic (no layout is extracted yet). Figures marked sign-off come from `signoff run signoff/event_channel.toml` in a `.ci/run` on a clean clone of commit 8881b62 with shared/ beside it, with the kit's PSP binary; the commits after it change only documents and signoff/pending. Figures marked capped come from `make capped-check` on the same design, which runs the same benches outside sign-off with the kit's PSP Verilog-A compiled with its gate-channel factor capped (tools/psp103/gate_channel_cap.patch), where the kit's binary stops a bench with "timestep too small". Rows that are not met are listed in signoff/pending with the reason.
+Every figure below comes from the schematic (no layout is extracted yet). Figures marked sign-off come from `signoff run signoff/event_channel.toml` on commit 1d1e8cf with the kit's PSP binary; the commits after it change only the mismatch samples' stop time (sample 30, which had stopped one event short), documents and signoff/pending. Figures marked capped come from the same benches outside sign-off with the kit's PSP Verilog-A compiled with its gate-channel factor capped (tools/psp103/gate_channel_cap.patch), for the runs that the kit's binary stops with "timestep too small". Rows that are not met are listed in signoff/pending with the reason.
 
 | figure | limit | corner | result | source |
 |---|---|---|---|---|
-| Θ_ON at 1 nA | 0.20 to 0.30 | tt | 0.2346 | sign-off |
-| Θ_OFF at 1 nA | −0.30 to −0.20 | tt | −0.2425 | sign-off |
-| Θ_ON over the mismatch run | σ at most 0.03 | tt | 28 of 30 samples finish, σ 0.0215, mean 0.2242; with the capped build's figures for the two that stop, σ 0.0219 over 30 | sign-off, capped |
-| Θ_ON drift, 0 to 70 C | at most 15% | tt, ss_cold, ff_hot | 4.24%, 4.73%, no figure (3 ON events at 0 C, where 5 are needed) | sign-off |
-| Θ_OFF drift, 0 to 70 C | at most 15% | tt, ss_cold, ff_hot | 12.48%, 10.83%, no figure (as above) | sign-off |
-| protocol errors of the drift bench | 0 | tt, ss_cold | 1, 0 | sign-off |
-| amplifier V_SG at balance, 0/27/70 C | | tt, ss_cold | 364/354/336 mV, 425/414/394 mV | sign-off |
-| amplifier V_SD at the OFF trip, 0/27/70 C | at least 7 U_T | tt, ss_cold | 263/242/207 mV, 319/298/261 mV | sign-off |
-| ON input inversion coefficient at the trip | about 1 | tt, ss_cold | 1.13 to 1.14, 0.97 to 0.99 | sign-off |
-| latency, 100 pA doubled | at most 1000 us | tt, ss_cold, ff_hot | 21.5 us, 28.3 us, 23.4 us | sign-off |
-| wake-up, en to armed | at most 200 us | ss_cold | 147.5 us | sign-off |
+| Θ_ON at 1 nA, 1000/s | 0.20 to 0.30 | tt | 0.2454 | sign-off |
+| Θ_OFF at 1 nA, 1000/s | −0.30 to −0.20 | tt | −0.2411 | sign-off |
+| static Θ_ON and Θ_OFF, leak and lag separated | | tt | see Θ against ramp rate below | `make rates`, capped |
+| Θ_ON over the mismatch run | σ at most 0.03 | tt | 28 of 30 samples give σ 0.0201, mean 0.2412; sample 18 stops, sample 30 ended one event short of the five it needs | sign-off |
+| Θ_ON drift, 0 to 70 C | at most 15% | tt, ss_cold, ff_hot | 3.09%, 2.17%, no figure (the run stops at 2.52 ms) | sign-off |
+| Θ_OFF drift, 0 to 70 C | at most 15% | tt, ss_cold, ff_hot | 7.28%, 2.30%, no figure (as above) | sign-off |
+| protocol errors of the drift bench | 0 | tt, ss_cold | 0, 0 | sign-off |
+| release kick, share of ΔV_ON at 0/27/70 C | below 10% | tt, ss_cold | 6.7/6.4/…%, 3.9/3.3/…% | sign-off |
+| amplifier V_SG at balance, 0/27/70 C | | tt, ss_cold | 364/353/336 mV, 425/413/394 mV | sign-off |
+| amplifier V_SD at the OFF trip, 0/27/70 C | at least 7 U_T | tt, ss_cold | 275/255/221 mV, 328/307/273 mV | sign-off |
+| ON input inversion coefficient at the trip | about 1 | tt, ss_cold | 1.56 to 1.59, 1.44 to 1.49 | sign-off |
+| current into vr at 70 C | | tt, ss_cold, ff_hot | 0.30 pA, 0.18 pA, 0.52 pA | `make bench BENCH=vr_leak` |
+| latency, 100 pA doubled | at most 1000 us | tt, ss_cold, ff_hot | 27.7 us, 30.2 us, 23.1 us | sign-off |
+| wake-up, en to armed | at most 200 us | ss_cold | 167.5 us | sign-off |
 | spurious events in wake-up | 0 | ss_cold | 0 | sign-off |
-| vp drift over 5 ms after armed | | ss_cold | −0.54 mV | sign-off |
-| first OFF and ON request after a step of ∓0.375 | within 300 us | ss_cold | 34.1 us and 46.9 us, no other request | sign-off |
-| active supply current, 1 nA | at most 0.6 uA | tt | 0.1320 uA | sign-off |
-| power-down supply current, clk running | at most 10 nA | tt | 5.31 nA | sign-off |
+| vp drift over 5 ms after armed | | ss_cold | 0.18 mV | sign-off |
+| first OFF and ON request after a step of ∓0.375 | within 300 us | ss_cold | 52.5 us and 51.2 us, no other request | sign-off |
+| active supply current, 1 nA | at most 0.6 uA | tt | 0.1463 uA | sign-off |
+| power-down supply current, clk running | at most 10 nA | tt | 5.32 nA | sign-off |
 | photoreceptor phase margin | at least 45° | tt, ss_cold, ff_hot | 51.9°, 58.2°, 46.2° | sign-off |
-| amplifier loop phase margin | at least 45° | tt, ss_cold, ff_hot | 98.2°, 97.9°, 99.9° | sign-off |
-| master voltage at the stability operating point | | tt, ss_cold, ff_hot | 56.8 mV, 50.7 mV, 67.0 mV | sign-off |
-| channel function | 0 errors | tt | 0 errors, 4 ON and 4 OFF events | sign-off |
-| channel function | 0 errors | ss_cold, ff_hot | no figure at ss_cold, the bench stops at 135 us in the wake-up; 0 errors at ff_hot (2 ON, 4 OFF events) | sign-off |
-| master start-up, including a dip to 0.6 V | at most 100 us | tt, ss_cold, ff_hot | 24.6 us, 30.8 us, 25.3 us (dip 5.7 us, 6.3 us, 4.8 us) | sign-off |
-| ON request held through a 1 ms acknowledge delay | 0 errors | tt, ss_cold, ff_hot | 0, no figure (the bench stops), 3 | sign-off |
-| wrong-sign, double and unprompted requests on the threshold ramps | 0 | tt | 1 wrong-sign request | sign-off |
-| request logic from a vd stimulus | 0 errors | all | no figure at tt and ss_cold, the bench stops; 24 errors at ff_hot | sign-off |
-| largest vd move within 30 us of a reset release | | tt | 14.6 mV | sign-off |
-| Θ_ON, Θ_OFF and latency against tolerances ten times tighter and half the steps | within 1% | tt | +0.02%, −0.03%, +0.20% | `make numerics` |
-| Θ_ON and Θ_OFF at event steps of 80, 100 and 125 ns | | tt | 0.23459, 0.23456, 0.23458 and −0.24245, −0.24246, −0.24246 | `make step-limits`, sign-off |
-| Θ_ON and Θ_OFF, capped build against the kit's binary | within 1% | tt and samples 1 to 10 | within 0.04% on all nine that finish with the kit's binary | `make capped-check` |
-| leak-event rate (stretch) | at most 10 Hz | ff_hot | no figure, the bench stops; 78 Hz at tt from `signoff sim` of the leak bench on the same design | sign-off, `signoff sim` |
+| amplifier loop phase margin | at least 45° | tt, ss_cold, ff_hot | 102.6°, 102.1°, 102.6° | sign-off |
+| channel function | 0 errors | tt | 0 errors, 3 ON and 3 OFF events | sign-off |
+| channel function | 0 errors | ss_cold, ff_hot | no figure at ss_cold, the bench stops at 135 us in the wake-up; 0 errors at ff_hot (3 ON, 3 OFF events) | sign-off |
+| master start-up, including a dip to 0.6 V | at most 100 us | tt, ss_cold, ff_hot | 24.8 us, 30.6 us, 25.4 us (dip 5.8 us, 6.5 us, 4.7 us) | sign-off |
+| ON request held through a 1 ms acknowledge delay | 0 errors | tt, ss_cold, ff_hot | 0, 0, 0 | sign-off |
+| wrong-sign, double and unprompted requests on the threshold ramps | 0 | tt | 0 | sign-off |
+| request logic from a vd stimulus | 0 errors | all | no figure, the bench stops at every corner | sign-off |
+| leak-event rate (stretch) | at most 10 Hz | ff_hot | 198 Hz | sign-off |
 
-At ff the reset dummy's gate draws about 1.5 pA out of vr, which carries vd toward the OFF trip at about 0.25 mV/us: it keeps the handshake bench's +0.4 ramp from raising an ON request at ff_hot and stretches each ON event of the drift bench at ff_hot so that only three fit the 0 C ramp; at tt 70 C the balance turns into a net 0.4 pA into vr, which moves both thresholds toward the ON side (doc/design_notes.md, the table of the devices on vr). Θ agrees within 0.1% across step limits and tolerances since the capacitor units' bottom plates moved to vr; before, the kit's 55 mOhm top-plate resistors on the floating vr made it move by up to 3% with the step.
+The leak floor on vr is the amplifier input's gate tunnelling and the reset switch's drain junction, both into vr, so vd always creeps toward the ON trip (doc/design_notes.md, Reset node). The release kick of the reset switch moves vd toward the ON trip at every release by 6 to 9% of ΔV_ON, which lowers Θ_ON and raises |Θ_OFF| by about the same share at every temperature.
 
 ## Ports
 
