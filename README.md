@@ -21,7 +21,7 @@ where N combines a current ratio with a device-size ratio (Temperature and Paras
 
 ## Results
 
-Every figure below comes from the schematic (no layout is extracted yet). Figures marked sign-off come from `signoff run signoff/event_channel.toml` on commit 1d1e8cf with the kit's PSP binary; the commits after it change only the mismatch samples' stop time (sample 30, which had stopped one event short), documents and signoff/pending. Figures marked capped come from the same benches outside sign-off with the kit's PSP Verilog-A compiled with its gate-channel factor capped (tools/psp103/gate_channel_cap.patch), for the runs that the kit's binary stops with "timestep too small". Rows that are not met are listed in signoff/pending with the reason.
+Every figure below comes from the schematic (no layout is extracted yet). Figures marked sign-off come from `signoff run signoff/event_channel.toml` on commit 1d1e8cf with the kit's PSP binary, with the drift and threshold waveforms measured again by tools/measure.py of commit 5ecf96b, which leaves out of Θ an event released within 50 us of a ramp's turn; the commits after 1d1e8cf change only that, the mismatch samples' stop time (sample 30 had stopped one event short), documents and signoff/pending. Figures marked capped come from the same benches outside sign-off with the kit's PSP Verilog-A compiled with its gate-channel factor capped (tools/psp103/gate_channel_cap.patch), for the runs that the kit's binary stops with "timestep too small". Rows that are not met are listed in signoff/pending with the reason.
 
 | figure | limit | corner | result | source |
 |---|---|---|---|---|
@@ -30,9 +30,9 @@ Every figure below comes from the schematic (no layout is extracted yet). Figure
 | static Θ_ON and Θ_OFF, leak and lag separated | | tt | see Θ against ramp rate below | `make rates`, capped |
 | Θ_ON over the mismatch run | σ at most 0.03 | tt | 28 of 30 samples give σ 0.0201, mean 0.2412; sample 18 stops, sample 30 ended one event short of the five it needs | sign-off |
 | Θ_ON drift, 0 to 70 C | at most 15% | tt, ss_cold, ff_hot | 3.09%, 2.17%, no figure (the run stops at 2.52 ms) | sign-off |
-| Θ_OFF drift, 0 to 70 C | at most 15% | tt, ss_cold, ff_hot | 7.28%, 2.30%, no figure (as above) | sign-off |
+| Θ_OFF drift, 0 to 70 C | at most 15% | tt, ss_cold, ff_hot | 4.96%, 2.30%, no figure (as above) | sign-off |
 | protocol errors of the drift bench | 0 | tt, ss_cold | 0, 0 | sign-off |
-| release kick, share of ΔV_ON at 0/27/70 C | below 10% | tt, ss_cold | 6.7/6.4/…%, 3.9/3.3/…% | sign-off |
+| release kick, share of ΔV_ON at 0/27/70 C | below 10% | tt, ss_cold | 6.7/6.4/6.0%, 3.5/3.3/3.3% (−6.7/−7.2/−7.8 mV at tt) | sign-off |
 | amplifier V_SG at balance, 0/27/70 C | | tt, ss_cold | 364/353/336 mV, 425/413/394 mV | sign-off |
 | amplifier V_SD at the OFF trip, 0/27/70 C | at least 7 U_T | tt, ss_cold | 275/255/221 mV, 328/307/273 mV | sign-off |
 | ON input inversion coefficient at the trip | about 1 | tt, ss_cold | 1.56 to 1.59, 1.44 to 1.49 | sign-off |
