@@ -27,7 +27,7 @@ Every figure below comes from the schematic (no layout is extracted yet). Figure
 |---|---|---|---|---|
 | Θ_ON at 1 nA, 1000/s | 0.20 to 0.30 | tt | 0.2454 | sign-off |
 | Θ_OFF at 1 nA, 1000/s | −0.30 to −0.20 | tt | −0.2411 | sign-off |
-| static Θ_ON and Θ_OFF, leak and lag separated | | tt | see Θ against ramp rate below | `make rates`, capped |
+| static Θ_ON and Θ_OFF, leak and lag separated | | tt | 0.2278 and −0.2187 (means over 1000, 300 and 100/s, spread 2.1% and 2.5%); the 1000/s figures hold a lag of about 19 us and 22 us and a leak of 18/s toward the ON trip | `make rates`, capped |
 | Θ_ON over the mismatch run | σ at most 0.03 | tt | 28 of 30 samples give σ 0.0201, mean 0.2412; sample 18 stops, sample 30 ended one event short of the five it needs | sign-off |
 | Θ_ON drift, 0 to 70 C | at most 15% | tt, ss_cold, ff_hot | 3.09%, 2.17%, no figure (the run stops at 2.52 ms) | sign-off |
 | Θ_OFF drift, 0 to 70 C | at most 15% | tt, ss_cold, ff_hot | 4.96%, 2.30%, no figure (as above) | sign-off |

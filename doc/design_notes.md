@@ -97,6 +97,18 @@ The 3% aimed for holds except at tt and 70 C and at ff from 27 C up; six units o
 
 V_SD at the OFF trip holds 7 U_T at every temperature at tt and ss_cold, and at ff up to 27 C (7.6 U_T). At ff and 70 C it is 5.5 U_T. A longer amplifier input raises V_SG at balance by nU_T ln 2 per doubling, but doubles its gate tunnelling into vr, the larger part of the leak floor, and lowering N_OFF further pushes Θ_OFF out of its window at ff and 0 C. A lower C1/C2 shrinks ΔV_OFF at the cost of σ(Θ_ON), which rises as C1/C2 falls and has no room for it. The gain that is lost at the OFF trip at ff and 70 C shows as part of the 12% of Θ_OFF drift there, within the specification's 15%.
 
+## Threshold against ramp rate
+
+The threshold bench's ramp of 1000/s reads Θ as the rate times the time from a release to the comparator's mark. That figure holds three terms: the static threshold Θ_s, the leak, which carries vd toward the ON trip at R_leak ln units per second and so shortens ON events and lengthens OFF events, and the lag τ of the amplifier and the comparator, which adds rτ. For a constant leak, Θ_ON = Θ_s,ON/(1 + R_leak/r) + rτ_ON and |Θ_OFF| = Θ_s,OFF/(1 − R_leak/r) + rτ_OFF, whose first-order form is Θ_s(1 ∓ R_leak/r) + rτ. `make rates` runs the threshold bench at tt at 1000, 300 and 100 per second and the leak bench at tt, all with the capped build, because the kit's binary stops the 100/s run (commit c3b16e8, schematic; the waveforms measured again with tools/measure.py of commit 5ecf96b give the same figures). The leak bench gives f_leak = 79.1 Hz and a drift of vd of −7.5 mV/ms, toward the ON trip, and R_leak = f_leak Θ_s,ON. τ is read from each event's waveforms: the amplifier's lag from the ramp lines of both signs and the comparator's from its input's excess current at the mark (tools/measure.py).
+
+| rate | Θ_ON | τ_ON | Θ_s,ON | Θ_OFF | τ_OFF | Θ_s,OFF | R_leak |
+|---|---|---|---|---|---|---|---|
+| 1000/s | 0.2454 | 18.6 us | 0.2309 | −0.2411 | 21.9 us | −0.2152 | 18.3/s |
+| 300/s | 0.2202 | 22.3 us | 0.2262 | −0.2424 | 26.8 us | −0.2204 | 17.9/s |
+| 100/s | 0.1952 | 31.4 us | 0.2264 | −0.2723 | 36.7 us | −0.2205 | 17.9/s |
+
+The static thresholds agree within 2.1% (ON, mean 0.2278) and 2.5% (OFF, mean −0.2187) over a tenfold range of rate, while the bench's figures move by 20% (ON) and 13% (OFF), so the three terms account for the rate dependence. At 1000/s the lag adds about 0.019 (ON) and 0.022 (OFF) and the leak takes about 0.004 from each, so the bench's 1000/s figures lie 6% (ON) and 12% (OFF) above the static thresholds. The lag read at 100/s is the least certain, because there rτ is about 0.003 and the kick and the lag are separated from small slopes. Fitted over the three rates together, the ramp lines give a kick of −6.8 mV and a lag of 17.4 us for ON events and −8.2 mV and 15.8 us for OFF events.
+
 ## Matching
 
 **σ(Θ_ON) had 7% margin on 0.52 um² sinks.** N_ON is set by the I_d and I_ON references in bias_gen, the two sinks in the pixel, and the amplifier and ON comparator inputs. With four 1u/0.13u devices in each stack the first cut read σ(Θ_ON) = 0.028 over the 12 samples that finished. The I_d stacks became four 6u/0.13u devices (3.1 um²). With the I_ON stacks at 6u as well, 30 samples with the capped PSP build gave σ(Θ_ON) = 0.023 (schematic, tt, commit 33a5d66's parent), above the 0.02 target. The ON input trips at an inversion coefficient of about 1.1, where its gm/I is 0.6 of its weak-inversion value, so a current error of the ON pair moves the trip by 1.7 times the voltage that the same error of the I_d pair moves the balance. The I_ON stacks are now 12u wide (6.2 um²).
