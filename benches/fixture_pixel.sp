@@ -38,7 +38,7 @@ rhold hold_source hold 1k
 bslow 0 ack_slow i=1p/0.3u*(v(ack) - v(ack_slow))
 cslow ack_slow 0 1p
 bnear near 0 v=max(0, min(1, 0.5*(1 + tanh((v(xpix.cmp_on)/v(vdd) - 0.4)/0.02))
-+ + 0.5*(1 + tanh((0.85 - v(xpix.cmp_off)/v(vdd))/0.01))
++ + 0.5*(1 + tanh((0.92 - v(xpix.cmp_off)/v(vdd))/0.01))
 + + 10*abs(v(ack) - v(ack_slow))/v(vdd)
 + + v(ack)/v(vdd)*0.5*(1 + tanh((v(xarb.timer) - 0.95)/0.01))
 + + (1 - v(ack)/v(vdd))*0.5*(1 + tanh((v(xarb.delayed) - 0.47)/0.005))) - 0.01)
