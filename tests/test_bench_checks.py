@@ -208,3 +208,37 @@ def test_written_points_rejects_a_short_row(tmp_path):
         handle.write("5e-06\n")
     with pytest.raises(ValueError):
         bench_checks.written_points(tmp_path)
+
+
+# runs at once
+
+def planned_runs(monkeypatch, tmp_path, samples, jobs):
+    planned = {}
+
+    def record(runs, jobs):
+        planned.update(runs=runs, jobs=jobs)
+        return runs
+
+    monkeypatch.setattr(bench_checks, "run_all", record)
+    arguments = SimpleNamespace(config="config.toml", build=str(tmp_path), benches="threshold drift", jobs=jobs,
+                                model="both", capped=str(tmp_path / "capped"), corners="tt", samples=samples)
+    bench_checks.models(arguments)
+    return planned["runs"], planned["jobs"]
+
+
+def cores_asked(run):
+    command = run.command()
+    return int(command[command.index("-j") + 1])
+
+
+def test_sample_runs_share_the_jobs_and_run_one_at_a_time(monkeypatch, tmp_path):
+    runs, jobs = planned_runs(monkeypatch, tmp_path, samples=30, jobs=3)
+    assert jobs == 1
+    assert [cores_asked(run) for run in runs] == [3, 3, 3, 3]
+    assert all(run.command()[run.command().index("--samples") + 1] == "30" for run in runs)
+
+
+def test_runs_without_samples_take_one_core_each(monkeypatch, tmp_path):
+    runs, jobs = planned_runs(monkeypatch, tmp_path, samples=0, jobs=3)
+    assert jobs == 3
+    assert [cores_asked(run) for run in runs] == [1, 1, 1, 1]

@@ -57,11 +57,17 @@ BENCH_FLOORS = {"stability.master_mv": "running (below 30 mV the deck prints fai
 
 
 class Run:
-    def __init__(self, label, config, bench, corner, out, kit=None, samples=0, at=None):
+    def __init__(self, label, config, bench, corner, out, kit=None, samples=0, at=None, cores=1):
         self.label, self.config, self.bench, self.corner = label, config, bench, corner
         self.out, self.kit, self.samples, self.at = Path(out), kit, samples, dict(at or {})
+        self.cores = cores
         self.figures, self.status, self.cpu, self.model = {}, "not run", 0.0, "?"
         self.rows, self.step, self.points = [], None, None
+
+    def command(self):
+        command = ["signoff", "sim", str(self.config), self.bench, "--corner", self.corner,
+                   "--samples", str(self.samples), "-j", str(self.cores), "--out", str(self.out)]
+        return command + [word for name, value in self.at.items() for word in ("--at", f"{name}={value}")]
 
     def start(self):
         environment = dict(os.environ)
@@ -69,11 +75,8 @@ class Run:
             environment["PDK_ROOT"] = str(self.kit)
         self.out.parent.mkdir(parents=True, exist_ok=True)
         self.console = self.out.parent / f"{self.out.name}.signoff.log"
-        command = ["signoff", "sim", str(self.config), self.bench, "--corner", self.corner,
-                   "--samples", str(self.samples), "-j", "4" if self.samples else "1", "--out", str(self.out)]
-        command += [word for name, value in self.at.items() for word in ("--at", f"{name}={value}")]
         with open(self.console, "w") as log:
-            self.process = subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT, env=environment)
+            self.process = subprocess.Popen(self.command(), stdout=log, stderr=subprocess.STDOUT, env=environment)
 
     def finish(self, status, usage):
         self.process.returncode = os.waitstatus_to_exitcode(status)
@@ -216,10 +219,14 @@ def write_results(path, blocks):
 def models(arguments):
     kits = {"kit": None, "capped": Path(arguments.capped, "pdk").resolve()}
     labels = ["kit", "capped"] if arguments.model == "both" else [arguments.model]
+
+    # a run with samples takes all the jobs for its samples and runs alone, so that
+    # no more than that many ngspice runs are ever going
+    cores = arguments.jobs if arguments.samples else 1
     runs = [Run(label, arguments.config, bench, corner, Path(arguments.build, label, f"{bench}.{corner}"), kits[label],
-                arguments.samples)
+                arguments.samples, cores=cores)
             for bench in arguments.benches.split() for corner in arguments.corners.split() for label in labels]
-    run_all(runs, arguments.jobs)
+    run_all(runs, 1 if arguments.samples else arguments.jobs)
 
     blocks = [run.text() for run in runs]
     if arguments.model == "both":
