@@ -223,7 +223,20 @@ With the bottom plates on vr, the step governor and the arbiter stand-in describ
 
 **Steps of about 100 ns are needed wherever events happen.** With the capped build, 1 us and 2 us steps gave wrong-sign and double requests, and kit runs at 118 to 150 ns raised double requests. Every event transient takes its step from the deck variable event_step (100 ns) and every quiet one from quiet_step (10 us), so a run can set both from its .spiceinit. The wake-up main run, the supply bench and the leak bench's drift run use the quiet limit, and the leak drift run ends when a comparator leaves its rest level, because at ff_hot a leak event comes within a millisecond.
 
-**A threshold run spent most of its points between events.** At 100 ns throughout, a threshold run took 57,639 time points and 263 s of CPU alone (schematic, tt, kit binary), about 420 s beside other runs, over the 180 s planned. The benches on benches/fixture_pixel.sp (threshold, drift, latency, handshake, leak) now run their ramps at ramp_step (0.5 us) and carry a step governor: two 1 pF nodes driven with a sine and a cosine of period pace, 20 times event_step, whose amplitude is 1 V while a comparator output nears the level at which its gain stage switches (cmp_on above 0.4 vdd, cmp_off below 0.85 vdd), while ack moves, in the 6 us before the arbiter drops ack and as its delay line nears the level at which ack rises, and zero elsewhere. The truncation control then holds the step near event_step or below in those windows. A sine alone let the step grow to 119 ns where its third derivative passes through zero, and a drift run stopped on the ack fall that followed; the cosine covers those phases. The governor's tails (1e-4 of its amplitude at rest) first held the steps between events near 300 ns, so it now starts above a 1% floor. With ramps at 1 us the handshake bench stopped at tt at 1.238 ms, in a 1 us step with both comparators at rest and nothing switching, so the ramps run at 0.5 us. With the governor a threshold run takes 26,668 time points against 57,639, and 182 s alone; the figures are under Simulation and in the README.
+**A threshold run spent most of its points between events.** At 100 ns throughout, a threshold run took 57,639 time points and 263 s of CPU alone (schematic, tt, kit binary), about 420 s beside other runs, over the 180 s planned. The benches on benches/fixture_pixel.sp (threshold, drift, latency, handshake, leak) now run their ramps at ramp_step (0.5 us) and carry a step governor: two 1 pF nodes driven with a sine and a cosine of period pace, 20 times event_step, whose amplitude is 1 V while a comparator output nears the level at which its gain stage switches (cmp_on above 0.4 vdd, cmp_off below 0.92 vdd), while ack moves, in the 6 us before the arbiter drops ack and as its delay line nears the level at which ack rises, and zero elsewhere. The truncation control then holds the step near event_step or below in those windows. A sine alone let the step grow to 119 ns where its third derivative passes through zero, and a drift run stopped on the ack fall that followed; the cosine covers those phases. The governor's tails (1e-4 of its amplitude at rest) first held the steps between events near 300 ns, so it now starts above a 1% floor. With ramps at 1 us the handshake bench stopped at tt at 1.238 ms, in a 1 us step with both comparators at rest and nothing switching, so the ramps run at 0.5 us. With the governor a threshold run takes 26,668 time points against 57,639, and 182 s alone; the figures are under Simulation and in the README.
+
+**The OFF trips at ff and 70 C fell outside the step governor's window.** The governor held the steps short while cmp_off was below 0.85 vdd, but the OFF gain stage switches at 0.851 vdd at ff, 1.08 V, 70 C and at 0.880 vdd at ff, 1.32 V, 70 C (against 0.61 to 0.82 vdd at the other corners and crossings), so those OFF trips ran at the 0.5 us ramp step. The kit's binary stopped the drift bench at ff_hot at 2.52 ms and the threshold bench at ff, 1.32 V, 70 C with slow passives on an OFF trip, and the capped build set the ON latch at an OFF trip with cmp_on at rest: drift at ff_hot on the capped build counted 1, 2 and 0 protocol errors at event steps of 100, 50 and 25 ns, each out of a 0.5 us step, and at 25 ns one OFF request that fell without an acknowledge and rose again. With ramp_step at 100 ns the threshold bench at that crossing finished on both builds with no error and the same Θ to 0.001%. The window now opens at 0.92 vdd; the drift bench at ff_hot then runs to its end with the kit's binary with no protocol error, and the capped build gives the same drift figures (`make bench BENCH=drift CORNER=ff_hot` and `make capped-check BENCHES=drift CORNERS=ff_hot`, commit e60bf52).
+
+**The request logic at shrinking event steps.** `make protocol-steps CORNERS="threshold=tt request_logic=tt,ss_cold,ff_hot" BENCHES="request_logic threshold" JOBS=3` runs the request logic and threshold benches on the capped build at event steps of 100, 50 and 25 ns (schematic, commit 1d1e8cf, whose request logic and request logic bench are those of the present tree). No run stopped.
+
+| protocol errors, capped build | 100 ns | 50 ns | 25 ns |
+|---|---|---|---|
+| request_logic tt | 4 (4 wrong-sign) | 4 (4 wrong-sign) | 3 (3 wrong-sign) |
+| request_logic ss_cold | 2 (1 doubled, 1 handshake) | 14 (5 doubled, 2 wrong-sign, 7 handshake) | 2 (1 doubled, 1 handshake) |
+| request_logic ff_hot | 0 | 0 | 0 |
+| threshold tt | 0 | 0 | 0 |
+
+A request logic run took 487 to 1699 s of CPU and a threshold run 58 to 90 s. The threshold bench's Θ_ON (0.24538) and Θ_OFF (−0.24109) agree within 0.005% across the steps. At tt three wrong-sign counts appear at every step, and they are correct requests: the bench's event index node gains about 0.001 at each acknowledge and loses about 1/s of its value between events, so by the sixtieth event it sits 0.4 off a whole number and the wanted sign is misread (+0.34, +0.47 and −0.45 where the comparators rightly raised ON, ON and OFF); the source of that loss was not found, and the bench's index is unchanged. The other tt errors, one at 100 ns and one at 50 ns and none at 25 ns, are latches set with their set input at rest: at 50 ns q_off went from reset to set in one 2.6 ns step after a 26 ns step, with set_off at 0 V and cmp_off at rest, while the ON path was switching. These reach zero as the step shrinks and are the simulator's. At ss_cold the count goes 2, 14 and 2 and does not reach zero, so these errors are the design's. Each is a runt during a real event: a request crosses half the supply and falls back within 0.3 to 99 ns, and the right request follows 37 to 160 ns later. With the latch nodes saved (a copy of the deck, not committed), the first shows q_off rising to 0.58 V in one 3.8 ns step after a 40 ns step with set_off at 0 V, while the slow set path at ss_cold (b_off takes about 200 ns through mid-rail) had not yet switched; the latch falls back within 1 ns and is set properly 37 ns later. No fix is in the design yet; a latch that holds against such a partial move, or a request output that ignores it, is the open item.
 
 **The startup bench stopped in the supply ramp and at clock edges.** It stopped at 2.09 us, in the sequencer's flops at vdd of about 0.25 V. Writing the ramp in 0.1 us pieces fixed it. A deck of the sequencer alone then stopped at clock edges in 4 of 9 runs, and neither 2 ns nor 0.1 ns edges, a 0.2 us breakpoint grid nor 5 to 10 us steps helped, so each enable gets three clock cycles, enough for bias_en. The remaining stops sit at the pixel's cmp_off passing slowly through the gain stage after an enable. At 0.25 us and 0.3 us steps the bench finishes at every corner, at 0.2 us it stops at ss_cold and at 1 us at tt and ss_cold, so 0.25 us is the bench's limit and not a fix.
 
