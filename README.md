@@ -75,14 +75,14 @@ The macro has no power-on reset, so en must be low while vdd ramps. The first re
 
 | block | source | contents |
 |---|---|---|
-| bias_gen | circuits/bias_gen.sp | PTAT master with start-up, splitter, one reference for each pixel bias, boost tap for I_pr, power-down clamps |
-| pixel_core | circuits/pixel_core.sp | photoreceptor, NMOS follower, C1/C2 array with reset switch and dummy, differencing amplifier, ON and OFF comparators, reset gate and request latches |
+| bias_gen | circuits/bias_gen.sp | PTAT master with start-up, splitter, one reference for each pixel bias, boost taps for I_pr and the amplifier sink, power-down clamps |
+| pixel_core | circuits/pixel_core.sp | photoreceptor, NMOS follower, C1/C2 array (48 and 3 units of 2 um × 2 um cap_cmim) with a stacked PMOS reset switch, differencing amplifier, ON and OFF comparators, reset gate and request latches |
 | wake_sequencer | rtl/wake_sequencer.sv | clock gate, enable synchroniser, boost and settle counts, hold and armed |
 | event_channel | circuits/event_channel.sp | top level, with the sequencer synthesised to sg13g2 cells |
 
-The sequencer is synthesised by Yosys (scripts/synth_sequencer.tcl) and turned into a SPICE subcircuit of kit cells by tools/netlist_to_spice.py. The wakeup, wakeup_step, supply, startup and channel benches simulate it with the kit's cell SPICE on the channel's vdd (benches/fixture.sp). The benches whose rows start after armed (threshold, drift, latency, leak, handshake, clamps) run bias_gen and pixel_core alone with the top level's wire loads, and drive bias_en, boost and hold from sources through 1 kΩ with 1 ns edges at 30 us, 70 us and 180 us, the times the sequencer gives for en rising at 12.5 us with the bench clock (benches/fixture_pixel.sp). Benches are plain ngspice decks in benches/. The benches on benches/fixture_pixel.sp run their ramps at steps of up to ramp_step (0.5 us), and a step governor in that fixture holds the steps near event_step (100 ns) or below in the windows where events happen: while a comparator output nears the level at which its gain stage switches, while ack moves and just before the arbiter raises or drops it. The channel and wakeup_step benches, which carry the sequencer, run at ramp_step with a step governor of their own (benches/step_governor.sp) that also holds the steps near event_step from en rising to armed, the startup bench takes 0.25 us throughout, and quiet runs take quiet_step (10 us). Every bench clock stops one cycle after armed. The photodiode is a bench model (benches/photodiode.sp) with 20 fF of junction capacitance and a dark current of 10 fA at 27 C with an activation energy of 0.60 eV. The arbiter stand-in (benches/arbiter.sp) answers about 100 ns after a request through 10 kΩ and 50 fF, and holds ack for 60 us after the request falls. It is built from smooth behavioural sources, because an XSPICE gate makes ngspice tighten its truncation tolerance for the whole deck: a delay line, a hold timer, a state node and a driver, none of which feeds back on itself or jumps, so that ack rises in about 5 ns and falls in about 23 ns (10% to 90%). The stability bench biases its loops from bias_gen itself and prints the master's voltage at its operating point (master_mv). The request_logic bench drives the comparators, the request logic and the reset switch from a vd stimulus through a high source impedance, on bias lines of its own, with the arbiter stand-in. Event times, thresholds, latency and counts come from tools/measure.py, which every event bench runs on the waveforms it writes.
+The sequencer is synthesised by Yosys (scripts/synth_sequencer.tcl) and turned into a SPICE subcircuit of kit cells by tools/netlist_to_spice.py. The wakeup, wakeup_step, supply, startup and channel benches simulate it with the kit's cell SPICE on the channel's vdd (benches/fixture.sp). The benches whose rows start after armed (threshold, drift, latency, leak, handshake, clamps) run bias_gen and pixel_core alone with the top level's wire loads, and drive bias_en, boost and hold from sources through 1 kΩ with 1 ns edges at 30 us, 70 us and 180 us, the times the sequencer gives with the bench clock (benches/fixture_pixel.sp). Benches are plain ngspice decks in benches/. The benches on benches/fixture_pixel.sp run their ramps at steps of up to ramp_step (0.5 us), and a step governor in that fixture holds the steps near event_step (100 ns) or below in the windows where events happen: while a comparator output nears the level at which its gain stage switches, while ack moves and just before the arbiter raises or drops it. The channel and wakeup_step benches, which carry the sequencer, run at ramp_step with a step governor of their own (benches/step_governor.sp) that also holds the steps near event_step from en rising to armed, the startup bench takes 0.25 us throughout, and quiet runs take quiet_step (10 us). Every bench clock stops one cycle after armed. The photodiode is a bench model (benches/photodiode.sp) with 20 fF of junction capacitance and a dark current of 10 fA at 27 C with an activation energy of 0.60 eV. The arbiter stand-in (benches/arbiter.sp) answers about 100 ns after a request through 10 kΩ and 50 fF, and holds ack for 60 us after the request falls. It is built from smooth behavioural sources, because an XSPICE gate makes ngspice tighten its truncation tolerance for the whole deck: a delay line, a hold timer, a state node and a driver, none of which feeds back on itself or jumps, so that ack rises in about 5 ns and falls in about 23 ns (10% to 90%). The stability bench biases its loops from bias_gen itself and prints the master's voltage at its operating point (master_mv). The request_logic bench drives the comparators, the request logic and the reset switch from a vd stimulus through a high source impedance, on bias lines of its own, with the arbiter stand-in. Event times, thresholds, latency and counts come from tools/measure.py, which every event bench runs on the waveforms it writes.
 
-Θ is taken as the ramp rate times the time from a reset release to the comparator's static trip, marked where the comparator output has left its rest level by 0.1 V, over the first five events of each ramp whose release lies on that ramp. The figure at the request, which adds the comparator's own delay, is printed beside it (theta_on_at_request, theta_off_at_request).
+Θ is taken as the ramp rate times the time from a reset release to the comparator's static trip, marked where the comparator output has left its rest level by 0.1 V, over the first five events of each ramp whose release lies on that ramp at least 50 us after it began. The figure at the request, which adds the comparator's own delay, is printed beside it (theta_on_at_request, theta_off_at_request).
 
 ## Sign-off
 

@@ -227,6 +227,8 @@ With the bottom plates on vr, the step governor and the arbiter stand-in describ
 
 **The OFF trips at ff and 70 C fell outside the step governor's window.** The governor held the steps short while cmp_off was below 0.85 vdd, but the OFF gain stage switches at 0.851 vdd at ff, 1.08 V, 70 C and at 0.880 vdd at ff, 1.32 V, 70 C (against 0.61 to 0.82 vdd at the other corners and crossings), so those OFF trips ran at the 0.5 us ramp step. The kit's binary stopped the drift bench at ff_hot at 2.52 ms and the threshold bench at ff, 1.32 V, 70 C with slow passives on an OFF trip, and the capped build set the ON latch at an OFF trip with cmp_on at rest: drift at ff_hot on the capped build counted 1, 2 and 0 protocol errors at event steps of 100, 50 and 25 ns, each out of a 0.5 us step, and at 25 ns one OFF request that fell without an acknowledge and rose again. With ramp_step at 100 ns the threshold bench at that crossing finished on both builds with no error and the same Θ to 0.001%. The window now opens at 0.92 vdd; the drift bench at ff_hot then runs to its end with the kit's binary with no protocol error, and the capped build gives the same drift figures (`make bench BENCH=drift CORNER=ff_hot` and `make capped-check BENCHES=drift CORNERS=ff_hot`, commit e60bf52).
 
+**The mismatch samples ran both ramps for a row that reads only Θ_ON.** Each of the 30 samples took about 220 s of a threshold run's 5.2 ms. The threshold deck now carries a pair of identical minimum NMOS at one bias, whose voltages differ only in a mismatch sample, and a sample ends shortly after the ON ramp; tools/measure.py then reports the ON figures alone and fails a nominal run that lacks its OFF events. The first stop, 0.2 ms before the end of the ON ramp, cut sample 30 of the sign-off run of commit 1d1e8cf one event short of the five that Θ_ON needs, so a sample now ends 0.1 ms after the ON ramp. A sample takes about 30 s in the sign-off run of commit e60bf52, and the 30 give σ(Θ_ON) 0.0195; the capped build gives 0.0195 too, and agrees with the kit's binary within 0.045% on every sample that both finish.
+
 **The request logic at shrinking event steps.** `make protocol-steps CORNERS="threshold=tt request_logic=tt,ss_cold,ff_hot" BENCHES="request_logic threshold" JOBS=3` runs the request logic and threshold benches on the capped build at event steps of 100, 50 and 25 ns (schematic, commit 1d1e8cf, whose request logic and request logic bench are those of the present tree). No run stopped.
 
 | protocol errors, capped build | 100 ns | 50 ns | 25 ns |
