@@ -735,29 +735,18 @@ def test_lags_known_answer(tmp_path, capsys):
     assert result["theta_off"] == pytest.approx(-0.25 + 0.005 / (GAIN * FOLLOWER_SLOPE) - 1000 * 20e-6, abs=1e-3)
 
 
-def test_long_lag_moves_the_ramp_line_later(tmp_path, capsys):
-    lag_file(tmp_path, 30e-6, 20e-6, kicks=(0.005,))
+# lags from a tenth to a third of an event, fitted with their exponential approach
+@pytest.mark.parametrize("lag, lag_tolerance, kick_tolerance", [
+    (30e-6, 0.5e-6, 0.2e-3),
+    (35e-6, 1.5e-6, 0.3e-3),
+    (80e-6, 2.4e-6, 0.3e-3),
+])
+def test_long_lag_and_kick(tmp_path, capsys, lag, lag_tolerance, kick_tolerance):
+    lag_file(tmp_path, lag, 20e-6, kicks=(0.005,))
     measure.run_threshold(str(tmp_path))
     result = figures(capsys)
-    assert result["amplifier_lag_us"] == pytest.approx(30.0, abs=0.5)
-    assert result["vd_release_kick_mv"] == pytest.approx(5.0, abs=0.2)
-
-
-def test_lag_near_a_quarter_of_the_event_keeps_the_second_half(tmp_path, capsys):
-    # 4 lags are 140 us, more than half the shortest event of about 250 us
-    lag_file(tmp_path, 35e-6, 20e-6, kicks=(0.005,))
-    measure.run_threshold(str(tmp_path))
-    result = figures(capsys)
-    assert result["amplifier_lag_us"] == pytest.approx(35.0, abs=1.5)
-    assert result["vd_release_kick_mv"] == pytest.approx(5.0, abs=0.3)
-
-
-def test_lag_of_a_third_of_the_event_is_fitted_with_its_approach(tmp_path, capsys):
-    lag_file(tmp_path, 80e-6, 20e-6, kicks=(0.005,))
-    measure.run_threshold(str(tmp_path))
-    result = figures(capsys)
-    assert result["amplifier_lag_us"] == pytest.approx(80.0, rel=0.03)
-    assert result["vd_release_kick_mv"] == pytest.approx(5.0, abs=0.3)
+    assert result["amplifier_lag_us"] == pytest.approx(1e6 * lag, abs=1e6 * lag_tolerance)
+    assert result["vd_release_kick_mv"] == pytest.approx(5.0, abs=1e3 * kick_tolerance)
 
 
 def test_lag_over_half_the_event_fails(tmp_path):
