@@ -38,7 +38,7 @@ Cw_vsf vsf vss 1f ; wire estimate
 * charge carry the rounding of their currents, a drift of vd that changed with
 * the step limit (doc/design_notes.md).  C2 is three units.  The leakage floor
 * on vr (amplifier input gate and one reset switch terminal, 0.52 pa at ff and
-* 70 c) moves vd by about 6% of the on step over one event there; a larger c1
+* 70 c) moves vd by about 5% of the on step over one event there; a larger c1
 * is still settling from the photoreceptor's wake-up when hold falls at ss_cold.
 * The units of each array share one mismatch draw through m; the ratio error
 * this adds is about 0.7%, small against the sinks' share of sigma.
