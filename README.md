@@ -131,4 +131,4 @@ Time of each run of the `signoff run` of commit e60bf52, six runs at a time on e
 | stability | 3 s | 4 s | 3 s |
 | request_logic | 16 s (stopped) | 118 s (stopped) | 201 s (stopped) |
 
-The whole sign-off run thus takes about 0.8 CPU-hours, against 3.5 planned, and about 10 minutes of wall time on eight cores, which leaves room for the extracted core on a machine of two cores. Every bench is within its plan of 180 s, and 600 s for drift and channel.
+The whole sign-off run thus takes about 0.8 CPU-hours, against 3.5 planned. The `.ci/run` on a clean clone of commit ae903df (whose circuits, benches and measurement are those of e60bf52) took 658 s on eight cores with the machine to itself, its spec check 628 s, which leaves room for the extracted core on a machine of two cores. Every bench is within its plan of 180 s, and 600 s for drift and channel.
