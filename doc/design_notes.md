@@ -225,7 +225,7 @@ With the bottom plates on vr, the step governor and the arbiter stand-in describ
 
 **A threshold run spent most of its points between events.** At 100 ns throughout, a threshold run took 57,639 time points and 263 s of CPU alone (schematic, tt, kit binary), about 420 s beside other runs, over the 180 s planned. The benches on benches/fixture_pixel.sp (threshold, drift, latency, handshake, leak) now run their ramps at ramp_step (0.5 us) and carry a step governor: two 1 pF nodes driven with a sine and a cosine of period pace, 20 times event_step, whose amplitude is 1 V while a comparator output nears the level at which its gain stage switches (cmp_on above 0.4 vdd, cmp_off below 0.92 vdd), while ack moves, in the 6 us before the arbiter drops ack and as its delay line nears the level at which ack rises, and zero elsewhere. The truncation control then holds the step near event_step or below in those windows. A sine alone let the step grow to 119 ns where its third derivative passes through zero, and a drift run stopped on the ack fall that followed; the cosine covers those phases. The governor's tails (1e-4 of its amplitude at rest) first held the steps between events near 300 ns, so it now starts above a 1% floor. With ramps at 1 us the handshake bench stopped at tt at 1.238 ms, in a 1 us step with both comparators at rest and nothing switching, so the ramps run at 0.5 us. With the governor a threshold run takes 26,668 time points against 57,639, and 182 s alone; the figures are under Simulation and in the README.
 
-**The OFF trips at ff and 70 C fell outside the step governor's window.** The governor held the steps short while cmp_off was below 0.85 vdd, but the OFF gain stage switches at 0.851 vdd at ff, 1.08 V, 70 C and at 0.880 vdd at ff, 1.32 V, 70 C (against 0.61 to 0.82 vdd at the other corners and crossings), so those OFF trips ran at the 0.5 us ramp step. The kit's binary stopped the drift bench at ff_hot at 2.52 ms and the threshold bench at ff, 1.32 V, 70 C with slow passives on an OFF trip, and the capped build set the ON latch at an OFF trip with cmp_on at rest: drift at ff_hot on the capped build counted 1, 2 and 0 protocol errors at event steps of 100, 50 and 25 ns, each out of a 0.5 us step, and at 25 ns one OFF request that fell without an acknowledge and rose again. With ramp_step at 100 ns the threshold bench at that crossing finished on both builds with no error and the same Θ to 0.001%. The window now opens at 0.92 vdd; the drift bench at ff_hot then runs to its end with the kit's binary with no protocol error, and the capped build gives the same drift figures (`make bench BENCH=drift CORNER=ff_hot` and `make capped-check BENCHES=drift CORNERS=ff_hot`, commit e60bf52).
+**The OFF trips at ff and 70 C fell outside the step governor's window.** The governor held the steps short while cmp_off was below 0.85 vdd, but the OFF gain stage switches at 0.851 vdd at ff, 1.08 V, 70 C and at 0.880 vdd at ff, 1.32 V, 70 C (against 0.61 to 0.82 vdd at the other corners and crossings), so those OFF trips ran at the 0.5 us ramp step. The kit's binary stopped the drift bench at ff_hot at 2.52 ms and the threshold bench at ff, 1.32 V, 70 C with slow passives on an OFF trip, and the capped build set the ON latch at an OFF trip with cmp_on at rest: drift at ff_hot on the capped build counted 1, 2 and 0 protocol errors at event steps of 100, 50 and 25 ns, each out of a 0.5 us step, and at 25 ns one OFF request that fell without an acknowledge and rose again. With ramp_step at 100 ns the threshold bench at that crossing finished on both builds with no error and the same Θ to 0.001%. The window now opens at 0.92 vdd; the drift bench at ff_hot then runs to its end with the kit's binary with no protocol error, and the capped build gives the same drift figures (`make bench BENCH=drift CORNER=ff_hot` and `make capped-check BENCHES=drift CORNERS=ff_hot`, commit e60bf52). The governor of the channel and wakeup_step benches (benches/step_governor.sp) still opens at 0.85 vdd: moved to 0.92 vdd it left the channel's figures unchanged at tt and ff_hot (0 errors, 3 ON and 3 OFF events) but the kit's binary then stopped wakeup_step at ss_cold at 247.6 us on xdut.hold, where the sign-off run finishes it, so it was left as it is (`make bench BENCH=wakeup_step CORNER=ss_cold` on commit 3fb91e3 with that one change).
 
 **The mismatch samples ran both ramps for a row that reads only Θ_ON.** Each of the 30 samples took about 220 s of a threshold run's 5.2 ms. The threshold deck now carries a pair of identical minimum NMOS at one bias, whose voltages differ only in a mismatch sample, and a sample ends shortly after the ON ramp; tools/measure.py then reports the ON figures alone and fails a nominal run that lacks its OFF events. The first stop, 0.2 ms before the end of the ON ramp, cut sample 30 of the sign-off run of commit 1d1e8cf one event short of the five that Θ_ON needs, so a sample now ends 0.1 ms after the ON ramp. A sample takes about 30 s in the sign-off run of commit e60bf52, and the 30 give σ(Θ_ON) 0.0195; the capped build gives 0.0195 too, and agrees with the kit's binary within 0.045% on every sample that both finish.
 
