@@ -3,19 +3,30 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all sequencer unit signoff test channel bench lock clean
+.PHONY: all sequencer layout unit signoff test channel bench lock clean
 
-all: sequencer
+all: sequencer layout
 
 include mk/sequencer.mk
 include mk/checks.mk
 
 sequencer: build/rtl/wake_sequencer.sp
 
+KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+layout: build/layout/pixel_core.gds
+
+build/layout/pixel_core.gds: layout/pixel_core.py
+	mkdir -p build/layout
+	GDS=$@ $(KLAYOUT) -r layout/pixel_core.py
+
+doc/pixel_core_layout.png: build/layout/pixel_core.gds tools/layout_png.py
+	LAYOUT_GDS=$< LAYOUT_PNG=$@ $(KLAYOUT) -r tools/layout_png.py
+
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: sequencer
+signoff: sequencer layout
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \

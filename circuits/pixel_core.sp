@@ -15,8 +15,6 @@ Xn1 vp pd n1 vss sg13_lv_nmos w=0.15u l=0.13u ; two short devices in series keep
 Xn2 n1 pd vss vss sg13_lv_nmos w=0.15u l=0.13u ; as Xn1
 Xload vp vb_pr vdd vdd sg13_lv_pmos w=1u l=2u ; 1:1 copy of the bias_gen reference
 Xcvp vp vss cap_cmim w=10u l=10u ; 152 fF keeps the vp pole dominant, 45 deg at 100 pA and ff_hot
-Cw_pd pd vss 1f ; wire estimate
-Cw_vp vp vss 1f ; wire estimate
 .ends photoreceptor_amp
 
 * photoreceptor feedback
@@ -29,7 +27,6 @@ Xfb2 f1 vp pd vss sg13_lv_nmos w=0.15u l=0.13u ; as Xfb1
 .subckt follower vdd vss vp vsf vb_sf
 Xsf vdd vp vsf vss sg13_lv_nmos w=1u l=2u ; long device, lowest threshold, most headroom for the sink
 Xsink vsf vb_sf vss pixel_sink ; 1:1 copy of the bias_gen reference
-Cw_vsf vsf vss 1f ; wire estimate
 .ends follower
 
 * coupling and feedback capacitors
@@ -45,10 +42,6 @@ Cw_vsf vsf vss 1f ; wire estimate
 .subckt coupling_caps vss vsf vr vd
 XC1 vsf vr cap_cmim w=2u l=2u m=48 ; 48 units, c1/c2 = 16, top plates on vsf
 XC2 vd vr cap_cmim w=2u l=2u m=3 ; 3 units, top plates on vd
-Cw_c1 vr vss 4.8f ; wire estimate, c1 bottom plates
-Cw_c2 vr vss 0.3f ; wire estimate, c2 bottom plates
-Cw_vr vr vss 2f ; wire estimate
-Cw_vd vd vss 2f ; wire estimate
 .ends coupling_caps
 
 * differencing amplifier
@@ -72,7 +65,6 @@ Xs2 s1 rst_n vr vdd sg13_lv_pmos w=0.15u l=0.13u ; as Xs1, the loop moves its re
 Xin cmp_on vd vdd vdd sg13_lv_pmos w=0.15u l=10u ; amplifier input size, sets n_on, trips in moderate inversion
 Xcas cmp_on vb_on x vss sg13_lv_nmos w=10u l=1u ; self-cascode, about 3 UT on the sink drain sharpens the trip
 Xsink x vb_on vss pixel_sink w=12u ; 6.2 um2 of gate, its error counts about twice as much as the amplifier sink's, because the input trips in moderate inversion
-Cw_on cmp_on vss 1f ; wire estimate
 .ends comparator_on
 
 * off comparator
@@ -81,7 +73,6 @@ Xin1 cmp_off vd vdd vdd sg13_lv_pmos w=0.24u l=10u ; with Xin2 3.2 amplifier inp
 Xin2 cmp_off vd vdd vdd sg13_lv_pmos w=0.24u l=10u ; as Xin1
 Xcas cmp_off vb_on x vss sg13_lv_nmos w=1u l=2u ; cascode on vb_on, sink drain at the same voltage as the amplifier sink
 Xsink x vb_off vss pixel_sink ; 1:1 copy of the bias_gen reference
-Cw_off cmp_off vss 1f ; wire estimate
 .ends comparator_off
 
 * reset gate and request latches
@@ -118,7 +109,7 @@ Xgof_p1 gof cmp_off vdd vdd sg13_lv_pmos w=0.15u l=0.13u ; two in series leak 11
 Xgof_p2 a_off cmp_off gof vdd sg13_lv_pmos w=0.15u l=0.13u ; as Xgof_p1
 Xgof_n a_off cmp_off t_off vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size
 Xgof_t t_off vb_on vss vss sg13_lv_nmos w=0.5u l=0.13u ; tail, as Xgon_t
-Xgof_c a_off en_n gof_c clamp_stack ; with the tail off in power-down a_off would float
+Xgof_c a_off en_n gof_c vss clamp_stack ; with the tail off in power-down a_off would float
 Xgof_c7 gof_c en_n vss vss sg13_lv_nmos w=0.15u l=0.13u ; seventh in series, 22 pA at ff and 70 c where six leak 25 pA
 Xof1n b_off a_off vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size
 Xof1p b_off a_off vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum length, twice minimum width
@@ -172,32 +163,18 @@ Xbuf2p roff_n q_off vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum length, twice 
 Xout2n req_off roff_n vss vss sg13_lv_nmos w=0.5u l=0.13u ; drives 50 fF in about 1 ns
 Xout2p req_off roff_n vdd vdd sg13_lv_pmos w=1u l=0.13u ; drives 50 fF in about 1 ns
 
-Cw_rst rst_n vss 1f ; wire estimate
-Cw_aon a_on vss 0.5f ; wire estimate
-Cw_bon b_on vss 0.5f ; wire estimate
-Cw_onn on_n vss 0.5f ; wire estimate
-Cw_aoff a_off vss 0.5f ; wire estimate
-Cw_boff b_off vss 0.5f ; wire estimate
-Cw_coff c_off vss 0.5f ; wire estimate
-Cw_offd off_d vss 0.5f ; wire estimate
-Cw_son set_on vss 0.5f ; wire estimate
-Cw_soff set_off vss 0.5f ; wire estimate
-Cw_qon q_on vss 2f ; wire estimate, and holds the latch through a step that spans the other latch flipping
-Cw_qbon qb_on vss 2f ; wire estimate
-Cw_qoff q_off vss 2f ; wire estimate
-Cw_qboff qb_off vss 2f ; wire estimate
 .ends request_logic
 
 * clamp stack
 * six minimum devices in series leak about 23 pA at ff and 70 c with the gate
 * at the source, where one leaks about 200 pA and a long one several nanoamps
-.subckt clamp_stack d g s
-Xn1 d g n1 s sg13_lv_nmos w=0.15u l=0.13u
-Xn2 n1 g n2 s sg13_lv_nmos w=0.15u l=0.13u
-Xn3 n2 g n3 s sg13_lv_nmos w=0.15u l=0.13u
-Xn4 n3 g n4 s sg13_lv_nmos w=0.15u l=0.13u
-Xn5 n4 g n5 s sg13_lv_nmos w=0.15u l=0.13u
-Xn6 n5 g s s sg13_lv_nmos w=0.15u l=0.13u
+.subckt clamp_stack d g s b
+Xn1 d g n1 b sg13_lv_nmos w=0.15u l=0.13u
+Xn2 n1 g n2 b sg13_lv_nmos w=0.15u l=0.13u
+Xn3 n2 g n3 b sg13_lv_nmos w=0.15u l=0.13u
+Xn4 n3 g n4 b sg13_lv_nmos w=0.15u l=0.13u
+Xn5 n4 g n5 b sg13_lv_nmos w=0.15u l=0.13u
+Xn6 n5 g s b sg13_lv_nmos w=0.15u l=0.13u
 .ends clamp_stack
 
 * power-down clamps
@@ -205,8 +182,8 @@ Xn6 n5 g s s sg13_lv_nmos w=0.15u l=0.13u
 Xen_n en_n bias_en vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size
 Xen_p en_n bias_en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum length, twice minimum width
 Xpd pd en_n vp vss sg13_lv_nmos w=0.15u l=0.13u ; returns to vp, so its gate sits below its source and it leaks little into pd
-Xvp vp en_n vss clamp_stack ; vp carries only i_pr
-Xvsf vsf en_n vss clamp_stack ; vsf carries only i_sf
+Xvp vp en_n vss vss clamp_stack ; vp carries only i_pr
+Xvsf vsf en_n vss vss clamp_stack ; vsf carries only i_sf
 Xvd vd bias_en vdd vdd sg13_lv_pmos w=0.15u l=2u ; long, 15 pA at ff and 70 c against i_d of 2.5 nA
 Xcon1 cmp_on en_n con vss sg13_lv_nmos w=0.15u l=0.13u ; two in series, cmp_on rests at vss and trips at i_on
 Xcon2 con en_n vss vss sg13_lv_nmos w=0.15u l=0.13u ; as Xcon1
