@@ -1,18 +1,5 @@
 threshold: exponential light ramps of +-1000/s through 1 nA
-.include $ROOT/benches/fixture_pixel.sp
-.param arbiter_delay=100n ramp_rate=1000
-
-vsupply vdd 0 {vdd}
-vlight lnip 0 pwl(0 -1.2 200u -1.2 {200u + 2.4/ramp_rate} 1.2 {200u + 5/ramp_rate} -1.4)
-
-* mismatch sense
-* two identical devices at one bias differ only in a mismatch sample, which
-* then ends after the on ramp, because the sigma row reads theta_on alone
-isense_a vdd sense_a 10n
-isense_b vdd sense_b 10n
-xsense_a sense_a sense_a 0 0 sg13_lv_nmos w=0.15u l=0.13u
-xsense_b sense_b sense_b 0 0 sg13_lv_nmos w=0.15u l=0.13u
-bsense mismatch 0 v=abs(v(sense_a) - v(sense_b))
+.include $ROOT/benches/threshold_ramps.sp
 
 .control
 if $?event_step = 0
@@ -32,11 +19,6 @@ reset
 let stop_time = 200u + 5 / $ramp_rate
 let sample_stop = 200u + 2.5 / $ramp_rate
 save lnip vdd hold req_on req_off ack xpix.vsf xpix.vd xpix.cmp_on xpix.cmp_off mismatch
-
-* the comparators' device currents give their static trip
-save @n.xpix.xcon.xin.nsg13_lv_pmos[ids] @n.xpix.xcon.xin.nsg13_lv_pmos[gm] @n.xpix.xcon.xcas.nsg13_lv_nmos[ids]
-save @n.xpix.xcoff.xin1.nsg13_lv_pmos[ids] @n.xpix.xcoff.xin2.nsg13_lv_pmos[ids] @n.xpix.xcoff.xcas.nsg13_lv_nmos[ids]
-save @n.xpix.xcoff.xin1.nsg13_lv_pmos[gm] @n.xpix.xcoff.xin2.nsg13_lv_pmos[gm]
 stop when time > $&sample_stop when v(mismatch) > 1e-5
 tran 0.1u $&stop_time 0 $ramp_step
 let armed = v(vdd) - v(hold)
@@ -44,15 +26,9 @@ let vd = v(xpix.vd)
 let cmp_on = v(xpix.cmp_on)
 let cmp_off = v(xpix.cmp_off)
 let vsf = v(xpix.vsf)
-let on_input_ids = @n.xpix.xcon.xin.nsg13_lv_pmos[ids]
-let on_input_gm = @n.xpix.xcon.xin.nsg13_lv_pmos[gm]
-let on_sink_ids = @n.xpix.xcon.xcas.nsg13_lv_nmos[ids]
-let off_input_ids = @n.xpix.xcoff.xin1.nsg13_lv_pmos[ids] + @n.xpix.xcoff.xin2.nsg13_lv_pmos[ids]
-let off_input_gm = @n.xpix.xcoff.xin1.nsg13_lv_pmos[gm] + @n.xpix.xcoff.xin2.nsg13_lv_pmos[gm]
-let off_sink_ids = @n.xpix.xcoff.xcas.nsg13_lv_nmos[ids]
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-wrdata threshold.txt v(lnip) v(vdd) armed v(req_on) v(req_off) v(ack) vd cmp_on cmp_off vsf on_input_ids on_input_gm on_sink_ids off_input_ids off_input_gm off_sink_ids v(mismatch)
+wrdata threshold.txt v(lnip) v(vdd) armed v(req_on) v(req_off) v(ack) vd cmp_on cmp_off vsf v(mismatch)
 .endc
 .end

@@ -218,7 +218,7 @@ def test_drift_known_answer(tmp_path, capsys):
     threshold_file(tmp_path, 0.25, -0.25, name="drift_27.txt", extra=DRIFT_COLUMNS)
     threshold_file(tmp_path, 0.275, -0.24, name="drift_0.txt", extra=DRIFT_COLUMNS)
     threshold_file(tmp_path, 0.24, -0.20, name="drift_70.txt", extra=DRIFT_COLUMNS)
-    measure.run_drift(str(tmp_path))
+    measure.run_drift_currents(str(tmp_path))
     result = figures(capsys)
     assert result["theta_on_drift_pct"] == pytest.approx(10.0, abs=1.0)
     assert result["theta_off_drift_pct"] == pytest.approx(20.0, abs=1.0)
@@ -228,6 +228,19 @@ def test_drift_known_answer(tmp_path, capsys):
     for temperature in (0, 27, 70):
         assert result[f"vd_release_kick_{temperature}c_mv"] == pytest.approx(0.0, abs=0.2)
         assert result[f"release_kick_{temperature}c_pct"] == pytest.approx(0.0, abs=0.2)
+
+
+def test_drift_from_nets_alone(tmp_path, capsys):
+    nets = {name: column for name, column in DRIFT_COLUMNS.items() if name == "vr"}
+    for temperature, theta_on in ((0, 0.275), (27, 0.25), (70, 0.24)):
+        threshold_file(tmp_path, theta_on, -0.25, name=f"drift_{temperature}.txt", extra=nets,
+                       leave_out=ANALOG_COLUMNS)
+    measure.run_drift(str(tmp_path))
+    result = figures(capsys)
+    assert result["theta_on_drift_pct"] == pytest.approx(10.0, abs=1.0)
+    assert not any(name.startswith("on_trip_ic") for name in result)
+    with pytest.raises(measure.MeasureError):
+        measure.run_drift_currents(str(tmp_path))
 
 
 def test_drift_release_kick_per_temperature(tmp_path, capsys):
@@ -715,7 +728,7 @@ def lag_file(tmp_path, lag, cmp_rise, leave_out=(), kicks=(0.0,)):
 def test_lags_known_answer(tmp_path, capsys):
     # the comparator's 0.1 V mark comes 60 us * 0.1 / 1.2 = 5 us after vd crosses its trip
     lag_file(tmp_path, 15e-6, 60e-6, kicks=(0.005,))
-    measure.run_threshold(str(tmp_path))
+    measure.run_threshold_currents(str(tmp_path))
     result = figures(capsys)
     assert result["amplifier_lag_us"] == pytest.approx(15.0, abs=0.5)
     assert result["vd_release_kick_mv"] == pytest.approx(5.0, abs=0.2)
@@ -759,7 +772,7 @@ def test_lag_over_half_the_event_fails(tmp_path):
 
 def test_lags_without_lag(tmp_path, capsys):
     lag_file(tmp_path, 0.0, 20e-6)
-    measure.run_threshold(str(tmp_path))
+    measure.run_threshold_currents(str(tmp_path))
     result = figures(capsys)
     assert result["amplifier_lag_us"] == pytest.approx(0.0, abs=0.3)
     assert result["vd_release_kick_mv"] == pytest.approx(0.0, abs=0.2)
@@ -790,7 +803,31 @@ def test_worst_keeps_sign_in_both_orders():
 def test_lags_need_their_columns(tmp_path, column):
     lag_file(tmp_path, 15e-6, 60e-6, leave_out=(column,))
     with pytest.raises(measure.MeasureError):
+        measure.run_threshold_currents(str(tmp_path))
+
+
+def test_net_figures_need_the_follower(tmp_path):
+    lag_file(tmp_path, 15e-6, 60e-6, leave_out=("vsf",))
+    with pytest.raises(measure.MeasureError):
         measure.run_threshold(str(tmp_path))
+
+
+def test_threshold_from_nets_alone(tmp_path, capsys):
+    lag_file(tmp_path, 15e-6, 60e-6, kicks=(0.005,), leave_out=ANALOG_COLUMNS[1:])
+    measure.run_threshold(str(tmp_path))
+    nets = figures(capsys)
+    assert not any(name.startswith(("lag_", "comparator_lag_", "vd_static_trip_")) for name in nets)
+    assert nets["amplifier_gain"] == pytest.approx(-GAIN, rel=0.01)
+    assert nets["amplifier_lag_us"] == pytest.approx(15.0, abs=0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.run_threshold_currents(str(tmp_path))
+
+    # the currents add their figures and leave the others as they are
+    lag_file(tmp_path, 15e-6, 60e-6, kicks=(0.005,))
+    measure.run_threshold_currents(str(tmp_path))
+    both = figures(capsys)
+    assert {name: both[name] for name in nets} == nets
+    assert both["comparator_lag_on_us"] == pytest.approx(5.0, abs=0.3)
 
 
 def test_lags_fail_on_a_garbled_follower(tmp_path):
@@ -811,7 +848,7 @@ def test_comparator_lag_fails_where_its_input_never_passes_the_sink(tmp_path):
             for row in Pixel(0.25, -0.25).run(light, end)]
     write(tmp_path / "threshold.txt", rows)
     with pytest.raises(measure.MeasureError):
-        measure.run_threshold(str(tmp_path))
+        measure.run_threshold_currents(str(tmp_path))
 
 
 def test_release_kick_in_percent_of_the_on_trip_move(tmp_path, capsys):

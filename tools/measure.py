@@ -420,6 +420,12 @@ def amplifier_gain(waves, release, mark, start=LINE_START):
     return line_fit(waves.time, waves["vd"], release + start, mark)[0] / follower
 
 
+def event_gains(waves):
+    """Amplifier gain of each of the first events of each ramp, both signs."""
+    return [amplifier_gain(waves, release, departure) for sign in (1, -1)
+            for release, _, _, departure, _ in first_events(ramp_events(waves, sign))]
+
+
 def event_lags(waves, lines):
     """Per sign, the lag of each of the first events of each ramp, as (amplifier lag, comparator lag,
     amplifier gain, static trip level of vd); the kick common to both signs sets each event's
@@ -553,7 +559,9 @@ def mismatch_sample(waves):
     return max(abs(value) for value in waves["mismatch"]) > MISMATCH_SENSED_V
 
 
-def run_threshold(folder):
+def run_threshold(folder, currents=False):
+    """Figures of the threshold ramps from nets, and with currents those that need the
+    comparators' device currents, which only the schematic carries."""
     waves = Waveforms(os.path.join(folder, "threshold.txt"))
     results = {}
     # a mismatch sample ends after the on ramp, because only theta_on is read from it
@@ -582,17 +590,26 @@ def run_threshold(folder):
     report("vd_release_kick_mv", 1000 * kick)
     report("release_kick_pct", 100 * abs(kick) / move)
     report("amplifier_lag_us", 1e6 * kick_and_lag(lines[1], lines[-1])[1])
+    for sign, label in ((1, "on"), (-1, "off")):
+        report(f"release_step_{label}_mv", 1000 * mean([step for _, step in lines[sign]]))
+        report(f"vd_slope_{label}_mv_per_us", 1e-3 * mean([rate for rate, _ in lines[sign]]))
+    report("amplifier_gain", mean(event_gains(waves)))
+    if not currents:
+        return
     lags = event_lags(waves, lines)
     for sign, label in ((1, "on"), (-1, "off")):
         report(f"lag_{label}_us", 1e6 * mean([amplifier + comparator for amplifier, comparator, _, _ in lags[sign]]))
         report(f"comparator_lag_{label}_us", 1e6 * mean([lag[1] for lag in lags[sign]]))
         report(f"vd_static_trip_{label}", mean([lag[3] for lag in lags[sign]]))
-        report(f"release_step_{label}_mv", 1000 * mean([step for _, step in lines[sign]]))
-        report(f"vd_slope_{label}_mv_per_us", 1e-3 * mean([rate for rate, _ in lines[sign]]))
-    report("amplifier_gain", mean([lag[2] for sign in lags for lag in lags[sign]]))
 
 
-def run_drift(folder):
+def run_threshold_currents(folder):
+    run_threshold(folder, currents=True)
+
+
+def run_drift(folder, currents=False):
+    """Drift figures from nets, and with currents the ON input's inversion at its trip,
+    which needs its device current and gm."""
     figures, kicks = {}, {}
     protocol = 0
     for temperature in (0, 27, 70):
@@ -602,7 +619,8 @@ def run_drift(folder):
         if len(on) < EVENTS_PER_RAMP or len(off) < EVENTS_PER_RAMP:
             raise MeasureError(f"{waves.path}: {len(on)} ON and {len(off)} OFF thresholds, "
                                f"at least {EVENTS_PER_RAMP} each needed")
-        figures[temperature] = (mean(on), mean(off), min(headroom), balance_vsg(waves), on_trip_inversion(waves))
+        inversion = on_trip_inversion(waves) if currents else None
+        figures[temperature] = (mean(on), mean(off), min(headroom), balance_vsg(waves), inversion)
         kicks[temperature] = release_kick(waves, both_lines(waves))
         protocol += wrong_sign_requests(waves) + double_requests(waves) + unprompted_requests(waves)
     report("theta_on_drift_pct", worst_drift_pct(figures[27][0], [figures[0][0], figures[70][0]]))
@@ -613,10 +631,15 @@ def run_drift(folder):
         report(f"theta_off_{temperature}c", off)
         report(f"vsg_balance_{temperature}c_mv", 1000 * vsg)
         report(f"vsd_off_trip_{temperature}c_mv", 1000 * headroom)
-        report(f"on_trip_ic_{temperature}c", inversion)
+        if currents:
+            report(f"on_trip_ic_{temperature}c", inversion)
     for temperature, (kick, move) in kicks.items():
         report(f"vd_release_kick_{temperature}c_mv", 1000 * kick)
         report(f"release_kick_{temperature}c_pct", 100 * abs(kick) / move)
+
+
+def run_drift_currents(folder):
+    run_drift(folder, currents=True)
 
 
 def run_latency(folder):
@@ -898,7 +921,9 @@ def run_request_logic(folder):
 
 BENCHES = {
     "threshold": run_threshold,
+    "threshold_currents": run_threshold_currents,
     "drift": run_drift,
+    "drift_currents": run_drift_currents,
     "latency": run_latency,
     "wakeup": run_wakeup,
     "wakeup_step": run_wakeup_step,
