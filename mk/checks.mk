@@ -10,8 +10,11 @@ STEPS ?= 80n 100n 125n
 JOBS ?= 2
 CROSSINGS ?=
 RATES ?= 1000 300 100
+SCHEMATIC_CONFIG ?= build/schematic/event_channel.schematic.toml
+ROW_BENCHES ?= drift threshold latency leak
+ROW_CORNERS ?=
 
-.PHONY: capped-model capped-check numerics step-limits protocol-steps crossings rates
+.PHONY: capped-model capped-check numerics step-limits protocol-steps crossings rates schematic-bench schematic-rows
 
 # psp103 and psp103_nqs compiled from the kit's verilog-a with the gate-channel
 # factor capped, and a kit tree of links that carries them in place of the kit's
@@ -56,9 +59,30 @@ crossings: sequencer
 	$(PYTHON) tools/bench_checks.py --config $(CHECK_CONFIG) --build $(CHECK_DIR) --benches "$(BENCHES)" --jobs $(JOBS) \
 	  crossings --crossings "$(CROSSINGS)"
 
-# the threshold bench at tt with ramps of each of RATES per second and the leak bench at
-# tt, on MODEL = capped or kit; Θ of each rate split into its static part, the leak and
-# the lag in $(CHECK_DIR)/rates.$(MODEL).txt
-rates: sequencer capped-model
-	$(PYTHON) tools/bench_checks.py --config $(CHECK_CONFIG) --build $(CHECK_DIR) --benches "threshold leak" --jobs $(JOBS) \
+# the sign-off configuration with the benches that probe devices, which run on the schematic alone
+$(SCHEMATIC_CONFIG): signoff/event_channel.toml benches/schematic.toml
+	@mkdir -p $(@D)
+	cat $^ > $@
+
+# the threshold_currents bench at tt with ramps of each of RATES per second and the leak
+# bench at tt, on the schematic and MODEL = capped or kit; Θ of each rate split into its
+# static part, the leak and the lag in $(CHECK_DIR)/rates.$(MODEL).txt
+rates: sequencer capped-model $(SCHEMATIC_CONFIG)
+	$(PYTHON) tools/bench_checks.py --config $(SCHEMATIC_CONFIG) --build $(CHECK_DIR) --benches "threshold_currents leak" --jobs $(JOBS) \
 	  rates --model $(MODEL) --capped $(CAPPED_DIR) --values "$(RATES)"
+
+# one schematic-only bench of benches/schematic.toml (threshold_currents, drift_currents,
+# clamps, matching) at CORNER with SAMPLES, on the schematic, into build/schematic/BENCH.CORNER
+schematic-bench: sequencer $(SCHEMATIC_CONFIG)
+	signoff sim $(SCHEMATIC_CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES) --schematic \
+	  --out build/schematic/$(BENCH).$(CORNER)
+
+# the rows bound to the extracted core run on the schematic: drift at tt, ss_cold and ff_hot,
+# threshold at tt with its 30 samples, latency at the three corners and leak at ff_hot, or
+# those of ROW_BENCHES at ROW_CORNERS; each run in build/schematic-rows/BENCH.CORNER and
+# the rows in one table in build/schematic-rows/rows.txt. The whole target takes over an
+# hour of CPU.
+schematic-rows: sequencer
+	$(if $(filter-out 1 2,$(JOBS)),$(error JOBS is at most 2 for schematic-rows))
+	$(PYTHON) tools/bench_checks.py --config $(CHECK_CONFIG) --build build/schematic-rows --benches "$(ROW_BENCHES)" \
+	  --jobs $(JOBS) schematic-rows --corners "$(ROW_CORNERS)"

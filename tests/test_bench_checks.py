@@ -242,3 +242,79 @@ def test_runs_without_samples_take_one_core_each(monkeypatch, tmp_path):
     runs, jobs = planned_runs(monkeypatch, tmp_path, samples=0, jobs=3)
     assert jobs == 3
     assert [cores_asked(run) for run in runs] == [1, 1, 1, 1]
+
+
+# rows of the extracted core on the schematic
+
+ROWS = {
+    "theta_on": {"name": "theta_on", "figure": "threshold.theta_on", "min": 0.2, "max": 0.3, "corners": ["tt"]},
+    "theta_on_sigma": {"name": "theta_on_sigma", "figure": "threshold.theta_on", "samples": 30,
+                       "statistic": "sigma", "max": 0.03, "corners": ["tt"]},
+    "latency": {"name": "latency", "figure": "latency.latency_us", "max": 1000, "unit": "us"},
+    "leak_rate": {"name": "leak_rate", "figure": "leak.leak_rate_hz", "max": 10, "unit": "Hz", "corners": ["ff_hot"]},
+}
+
+
+def test_expected_rows_follow_corner_and_samples():
+    names = lambda *key: [row["name"] for row in bench_checks.expected_rows(ROWS, *key)]
+    assert names("threshold", "tt", 30) == ["theta_on", "theta_on_sigma"]
+    assert names("threshold", "tt", 0) == ["theta_on"]
+    assert names("threshold", "ff_hot", 30) == []
+    assert names("latency", "ss_cold", 0) == ["latency"]
+    assert names("leak", "tt", 0) == []
+    assert names("leak", "ff_hot", 0) == ["leak_rate"]
+
+
+def test_schematic_row_table_takes_signoff_verdicts():
+    slow = fake("latency", "ss_cold")
+    slow.rows = ["row latency, missed on the schematic: 1250 us (at most 1000) at ss_cold"]
+    fast = fake("latency", "ff_hot")
+    fast.rows = ["row latency, met on the schematic: 21 us (at most 1000) at ff_hot"]
+    table, missing = bench_checks.schematic_row_table([fast, slow], ROWS)
+    lines = table.splitlines()
+    assert missing == 0
+    assert lines[2] == "| latency | latency.latency_us | ff_hot | at most 1000 us | 21 us | met on the schematic |"
+    assert lines[3] == "| latency | latency.latency_us | ss_cold | at most 1000 us | 1250 us | missed on the schematic |"
+
+
+def test_schematic_row_without_verdict_is_missing():
+    run = fake("threshold", "tt", status="stopped at 0.0012 s (timestep too small)")
+    run.samples = 30
+    run.rows = ["row theta_on, met on the schematic: 0.245 (at least 0.2, at most 0.3) at tt"]
+    table, missing = bench_checks.schematic_row_table([run], ROWS)
+    assert missing == 1
+    assert table.splitlines()[3] == "| theta_on_sigma | threshold.theta_on, sigma of 30 | tt | at most 0.03 | none | stopped at 0.0012 s |"
+
+
+def test_garbled_row_line_fails():
+    run = fake("latency", "tt")
+    run.rows = ["row latency met 21"]
+    with pytest.raises(ValueError):
+        bench_checks.schematic_row_table([run], ROWS)
+
+
+def test_schematic_runs_ask_for_the_schematic():
+    run = bench_checks.Run("test", "config.toml", "leak", "ff_hot", "out", schematic=True)
+    assert "--schematic" in run.command()
+    assert "--schematic" not in bench_checks.Run("test", "config.toml", "leak", "ff_hot", "out").command()
+
+
+def test_schematic_rows_run_samples_alone(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(bench_checks, "run_all", lambda runs, jobs: calls.append((runs, jobs)) or runs)
+    monkeypatch.setattr(bench_checks, "schematic_row_table", lambda runs, rows: ("table", 0))
+    arguments = SimpleNamespace(config=ROOT / "signoff" / "event_channel.toml", build=str(tmp_path),
+                                benches="threshold latency", corners="tt", jobs=2)
+    os.chdir(ROOT)
+    bench_checks.schematic_rows(arguments)
+    (plain, plain_jobs), (sampled, sampled_jobs) = calls
+    assert [(run.bench, run.corner, run.samples) for run in plain] == [("latency", "tt", 0)]
+    assert [(run.bench, run.corner, run.samples, run.cores) for run in sampled] == [("threshold", "tt", 30, 2)]
+    assert (plain_jobs, sampled_jobs) == (2, 1)
+    assert all(run.schematic for run in plain + sampled)
+
+
+def test_schematic_rows_without_a_run_fails(tmp_path):
+    arguments = SimpleNamespace(config="config.toml", build=str(tmp_path), benches="stability", corners="", jobs=2)
+    with pytest.raises(ValueError):
+        bench_checks.schematic_rows(arguments)

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Bench runs outside sign-off: the capped PSP model against the kit's, tighter numerics, step limits
-and the corner crossings."""
+"""Bench runs outside sign-off: the capped PSP model against the kit's, tighter numerics, step limits,
+the corner crossings and the extracted core's rows on the schematic."""
 
 import argparse
 import json
@@ -57,16 +57,17 @@ BENCH_FLOORS = {"stability.master_mv": "running (below 30 mV the deck prints fai
 
 
 class Run:
-    def __init__(self, label, config, bench, corner, out, kit=None, samples=0, at=None, cores=1):
+    def __init__(self, label, config, bench, corner, out, kit=None, samples=0, at=None, cores=1, schematic=False):
         self.label, self.config, self.bench, self.corner = label, config, bench, corner
         self.out, self.kit, self.samples, self.at = Path(out), kit, samples, dict(at or {})
-        self.cores = cores
+        self.cores, self.schematic = cores, schematic
         self.figures, self.status, self.cpu, self.model = {}, "not run", 0.0, "?"
         self.rows, self.step, self.points = [], None, None
 
     def command(self):
         command = ["signoff", "sim", str(self.config), self.bench, "--corner", self.corner,
                    "--samples", str(self.samples), "-j", str(self.cores), "--out", str(self.out)]
+        command += ["--schematic"] if self.schematic else []
         return command + [word for name, value in self.at.items() for word in ("--at", f"{name}={value}")]
 
     def start(self):
@@ -469,11 +470,12 @@ def crossings(arguments):
 
 
 def rate_runs(arguments):
-    """The threshold bench at tt with each ramp rate and the leak bench at tt, with Θ separated
-    into its static part, the leak and the lag.  The ramp step stays at the deck's default at
-    every rate: the 100/s ramp with ten times the step stopped with timestep too small."""
-    if set(arguments.benches.split()) != {"threshold", "leak"}:
-        print("error: the rate runs take the benches threshold and leak", file=sys.stderr)
+    """The threshold_currents bench at tt with each ramp rate and the leak bench at tt, on the
+    schematic, with Θ separated into its static part, the leak and the lag.  The ramp step stays
+    at the deck's default at every rate: the 100/s ramp with ten times the step stopped with
+    timestep too small."""
+    if set(arguments.benches.split()) != {"threshold_currents", "leak"}:
+        print("error: the rate runs take the benches threshold_currents and leak", file=sys.stderr)
         return 1
     kit = None if arguments.model == "kit" else Path(arguments.capped, "pdk").resolve()
     root = Path(arguments.build, "rates", arguments.model)
@@ -481,9 +483,10 @@ def rate_runs(arguments):
     runs = []
     for rate in rates:
         config = root / f"threshold.{rate:g}.toml"
-        variant_config(arguments.config, "threshold", config, variables={"ramp_rate": rate})
-        runs.append(Run(f"{rate:g}/s", config, "threshold", "tt", root / f"threshold.{rate:g}", kit))
-    runs.append(Run("constant light", arguments.config, "leak", "tt", root / "leak", kit))
+        variant_config(arguments.config, "threshold_currents", config, variables={"ramp_rate": rate})
+        runs.append(Run(f"{rate:g}/s", config, "threshold_currents", "tt", root / f"threshold.{rate:g}", kit,
+                        schematic=True))
+    runs.append(Run("constant light", arguments.config, "leak", "tt", root / "leak", kit, schematic=True))
     run_all(runs, arguments.jobs)
 
     blocks = [run.text() for run in runs]
@@ -512,6 +515,79 @@ def rate_runs(arguments):
     return 0
 
 
+# benches whose rows bind the extracted core, with their corners and mismatch samples
+SCHEMATIC_ROWS = (
+    ("drift", "tt", 0), ("drift", "ss_cold", 0), ("drift", "ff_hot", 0),
+    ("threshold", "tt", 30),
+    ("latency", "tt", 0), ("latency", "ss_cold", 0), ("latency", "ff_hot", 0),
+    ("leak", "ff_hot", 0),
+)
+ROW_LINE = re.compile(r"row (\w+), ([^:]+): (.+?) \((.*)\)(?: at (\S+))?")
+
+
+def expected_rows(rows, bench, corner, samples):
+    """Rows that a run of bench at corner judges: those of its figures that hold there, and the
+    mismatch rows only where the run has samples."""
+    return [row for row in rows.values()
+            if row["figure"].split(".")[0] == bench and corner in row.get("corners", [corner])
+            and (samples > 0 or not row.get("samples"))]
+
+
+def row_verdicts(run):
+    """signoff's row lines of a run, as {row: (verdict, value)}; a row line that does not parse fails."""
+    verdicts = {}
+    for line in run.rows:
+        match = ROW_LINE.fullmatch(line.strip())
+        if not match:
+            raise ValueError(f"{run.bench} {run.corner}: unparsed row line {line!r}")
+        verdicts[match[1]] = (match[2], match[3])
+    return verdicts
+
+
+def schematic_row_table(runs, rows):
+    """One line for each row of each run, with its limit and signoff's value and verdict."""
+    lines = ["| row | figure | corner | limit | value | verdict |", "|---|---|---|---|---|---|"]
+    missing = 0
+    for run in runs:
+        verdicts = row_verdicts(run)
+        for row in expected_rows(rows, run.bench, run.corner, run.samples):
+            verdict, value = verdicts.get(row["name"], (run.status.split(" (")[0], "none"))
+            missing += row["name"] not in verdicts
+            statistic = f", {row['statistic']} of {run.samples}" if row.get("samples") else ""
+            lines.append(f"| {row['name']} | {row['figure']}{statistic} | {run.corner} | {limit_text(row)} | "
+                         f"{value} | {verdict} |")
+    return "\n".join(lines), missing
+
+
+def schematic_rows(arguments):
+    """The rows bound to the extracted core, run on the schematic, each bench and corner in its own folder."""
+    chosen = [entry for entry in SCHEMATIC_ROWS if entry[0] in arguments.benches.split()]
+    if arguments.corners:
+        chosen = [entry for entry in chosen if entry[1] in arguments.corners.split()]
+    if not chosen:
+        raise ValueError(f"no schematic row run among {arguments.benches} at {arguments.corners or 'any corner'}")
+    root = Path(arguments.build)
+    rows = spec_rows(arguments.config)
+    plain = [Run("schematic", arguments.config, bench, corner, root / f"{bench}.{corner}", schematic=True)
+             for bench, corner, samples in chosen if not samples]
+    sampled = [Run("schematic", arguments.config, bench, corner, root / f"{bench}.{corner}", samples=samples,
+                   cores=arguments.jobs, schematic=True)
+               for bench, corner, samples in chosen if samples]
+
+    # a run with samples takes all the jobs and runs alone
+    run_all(plain, arguments.jobs)
+    run_all(sampled, 1)
+
+    runs = plain + sampled
+    figures, missing = schematic_row_table(runs, rows)
+    cpu = ["| run | status | CPU time |", "|---|---|---|"]
+    cpu += [f"| {run.bench} {run.corner} | {run.status} | {run.cpu:.0f} s |" for run in runs]
+    blocks = [figures, "\n".join(cpu)]
+    print("\n" + "\n\n".join(blocks))
+    write_results(root / "rows.txt", [run.text() for run in runs] + blocks)
+    return 1 if missing or any(run.status != "finished" for run in runs) else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--config", default="signoff/event_channel.toml")
@@ -537,9 +613,11 @@ def main(argv=None):
     rated.add_argument("--values", default="1000 300 100", help="ramp rates in ln units per second")
     rated.add_argument("--model", choices=["capped", "kit"], default="capped")
     rated.add_argument("--capped", default="build/psp103_capped")
+    bound = commands.add_parser("schematic-rows")
+    bound.add_argument("--corners", default="", help="corners to run, all of each bench's if empty")
     arguments = parser.parse_args(argv)
     commands = {"models": models, "numerics": numerics, "steps": step_limits, "crossings": crossings,
-                "rates": rate_runs}
+                "rates": rate_runs, "schematic-rows": schematic_rows}
     return commands[arguments.command](arguments)
 
 
