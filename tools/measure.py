@@ -896,6 +896,40 @@ def run_request_logic(folder):
         report("cmp_off_fall_mv_per_us", 1e-3 * fall)
 
 
+def reset_releases(waves, vdd):
+    """Times at which the reset gate lets go, where the higher of hold and ack falls through
+    mid-supply."""
+    held = [max(hold, ack) for hold, ack in zip(waves["hold"], waves["ack"])]
+    return crossings(waves.time, held, LOGIC_LEVEL * vdd, rising=False)
+
+
+def first_trip(waves, name, releases, vdd):
+    """Change of ln intensity from the last reset release before the first request on name
+    to that request."""
+    requests = [edge for edge in logic_edges(waves, name, vdd, rising=True) if edge > releases[0]]
+    if not requests:
+        raise MeasureError(f"{waves.path}: no {name} request after the reset release")
+    request = requests[0]
+    release = last_before(releases, request)
+    return waves.value_at("lnip", request) - waves.value_at("lnip", release)
+
+
+def run_trip(folder):
+    waves = Waveforms(os.path.join(folder, "trip.txt"))
+    vdd = supply_level(waves)
+    releases = reset_releases(waves, vdd)
+    if not releases:
+        raise MeasureError(f"{waves.path}: the reset is never released")
+    requests = {name: logic_edges(waves, name, vdd, rising=True) for name in ("req_on", "req_off")}
+    early = [edge for edges in requests.values() for edge in edges if edge <= releases[0]]
+    if early:
+        raise MeasureError(f"{waves.path}: a request at {early[0]:.6g} s while the pixel is held in reset")
+    report("on_step", first_trip(waves, "req_on", releases, vdd))
+    report("off_step", first_trip(waves, "req_off", releases, vdd))
+    report("on_events", len(requests["req_on"]))
+    report("off_events", len(requests["req_off"]))
+
+
 BENCHES = {
     "threshold": run_threshold,
     "drift": run_drift,
@@ -907,6 +941,7 @@ BENCHES = {
     "startup": run_startup,
     "handshake": run_handshake,
     "request_logic": run_request_logic,
+    "trip": run_trip,
 }
 
 
