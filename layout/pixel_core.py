@@ -399,17 +399,19 @@ front_n = [
 ]
 
 # amplifier and comparator sinks, interdigitated, with their cascodes
+# each is one finger as wide as its bias reference, because the kit's model
+# gives four 3 um fingers of a 0.13 um stack half the current of one 12 um device
 
-amp_sink = stack("n", 6.0, "amp_x", "vb_d", "vss", 4, "amp_s", ng=2)
-on_sink = stack("n", 12.0, "on_x", "vb_on", "vss", 4, "on_s", ng=4)
+amp_sink = stack("n", 6.0, "amp_x", "vb_d", "vss", 4, "amp_s")
+on_sink = stack("n", 12.0, "on_x", "vb_on", "vss", 4, "on_s")
 off_sink = stack("n", 1.0, "off_x", "vb_off", "vss", 4, "off_s")
 sinks = [nmos(1.0, 0.13, "vss", "vss", "vss")]
 for number in range(4):
     sinks += [amp_sink[number], on_sink[number], off_sink[number]]
 sinks += [nmos(1.0, 0.13, "vss", "vss", "vss")]
 sinks += [
-    nmos(4.0, 2.0, "vd", "vb_on", "amp_x", ng=2),
-    nmos(10.0, 1.0, "cmp_on", "vb_on", "on_x", ng=4),
+    nmos(4.0, 2.0, "vd", "vb_on", "amp_x"),
+    nmos(10.0, 1.0, "cmp_on", "vb_on", "on_x"),
     nmos(1.0, 2.0, "cmp_off", "vb_on", "off_x"),
 ]
 
