@@ -175,96 +175,162 @@ def gate_contact(x, row_y, finger, height, up, net):
     return row_y - 0.38
 
 
-class Floorplan:
-    def __init__(self):
-        self.channels = []
+class Row:
+    def __init__(self, kind, x0, items):
+        self.kind, self.x0, self.items = kind, x0, items
+        self.height = max(item.height for item in items if not isinstance(item, (int, float)))
+        self.gates = Channel("gate")
+        self.drains = Channel("drain")
         self.risers = []
-        self.rows = []
+        x = x0
+        for item in items:
+            if isinstance(item, (int, float)):
+                x += item
+                continue
+            item.x = x
+            if isinstance(item, Tap):
+                metal = shapes_of(item.cell, "Metal1")[0]
+                self.drains.add(item.net, x + (metal.left + metal.right) / 2, metal.top)
+                x += item.width + 0.6
+                continue
+            for term in item.terminals():
+                if term[0] == "sd":
+                    self.terminal(term[1], x + term[2], term[3])
+                elif item.gate_up:
+                    self.terminal(term[1], x + term[2], item.height + 0.38)
+                else:
+                    self.gates.add(term[1], x + term[2], -0.38)
+            x += item.width + (0.8 if item.kind == "p" else 0.6)
+        self.x1 = x
 
-    def place_rows(self, rows, y0):
-        y = y0
-        for kind, x0, items in rows:
-            gates = Channel("gate")
-            drains = Channel("drain")
-            gate_nets = {item.g for item in items if isinstance(item, Device) and not item.gate_up}
-            row_y = y + len(gate_nets) * TRACK + 0.9
-            height = max(item.height for item in items if not isinstance(item, (int, float)))
-            x = x0
-            for item in items:
-                if isinstance(item, (int, float)):
-                    x += item
-                    continue
-                place(item.cell, x, row_y)
-                item.x = x
-                if isinstance(item, Tap):
-                    metal = shapes_of(item.cell, "Metal1")[0]
-                    drains.add(item.net, x + (metal.left + metal.right) / 2, row_y + metal.top)
-                    x += item.width + 0.6
-                    continue
-                for term in item.terminals():
-                    if term[0] == "sd":
-                        self.terminal(drains, term[1], x + term[2], row_y + term[3], row_y + height)
-                    else:
-                        gy = gate_contact(x + term[2], row_y, term[3], item.height, item.gate_up, term[1])
-                        if item.gate_up:
-                            self.terminal(drains, term[1], x + term[2], gy, row_y + height)
-                        else:
-                            gates.add(term[1], x + term[2], gy)
-                x += item.width + (0.8 if item.kind == "p" else 0.6)
-            if kind == "p":
-                box("NWell", x0 - 0.6, row_y - 0.45, x + 0.1, row_y + height + 0.45)
-            self.rows.append((kind, x0, x, row_y, height))
-            gates.bottom = y + 0.45
-            drains.bottom = row_y + height + 1.3
-            self.channels += [gates, drains]
-            y = drains.bottom + len(drains.order) * TRACK + 0.6
-        return y
-
-    def terminal(self, channel, net, x, y, row_top):
+    def terminal(self, net, x, y):
         if net == "vr":
-            riser = row_top + 0.75
-            box("Metal1", x - STUB / 2, y, x + STUB / 2, riser, net)
-            via12(x, riser, net)
-            via23(x, riser, net)
-            square("Metal2", x, riser, 0.4, net)
-            square("Metal3", x, riser, 0.4, net)
-            via34(x, riser, net)
-            self.risers.append((x, riser))
-            return
-        channel.add(net, x, y)
+            self.risers.append((x, y))
+        else:
+            self.drains.add(net, x, y)
+
+    def draw(self, row_y):
+        for item in self.items:
+            if isinstance(item, (int, float)):
+                continue
+            place(item.cell, item.x, row_y)
+            if isinstance(item, Tap):
+                continue
+            for term in item.terminals():
+                if term[0] == "gate":
+                    gate_contact(item.x + term[2], row_y, term[3], item.height, item.gate_up, term[1])
+        if self.kind == "p":
+            box("NWell", self.x0 - 0.6, row_y - 0.45, self.x1 + 0.1, row_y + self.height + 0.45)
+
+
+def assign_tracks(channel, spines):
+    """left-edge packing of the nets' spans, the sensitive nets first on the track nearest the row"""
+    spans = {}
+    for net, x, _ in channel.stubs:
+        low, high = spans.get(net, (x, x))
+        spans[net] = (min(low, x), max(high, x))
+    for net in spans:
+        if net in spines:
+            low, high = spans[net]
+            spans[net] = (min(low, spines[net]["x"]), max(high, spines[net]["x"]))
+    order = sorted(spans, key=lambda net: (net not in SENSITIVE, spans[net][0]))
+    used = []
+    quiet = []
+    tracks = {}
+
+    def clear(taken, low, high):
+        return all(low > right + 0.9 or high < left - 0.9 for left, right in taken)
+
+    for net in order:
+        low, high = spans[net]
+        number = 0
+        while True:
+            while len(used) <= number + 1:
+                used.append([])
+                quiet.append([])
+            beside = quiet[number - 1] + quiet[number + 1] if number else quiet[1]
+            if clear(used[number], low, high) and (net not in SENSITIVE or clear(beside, low, high)):
+                break
+            number += 1
+        used[number].append((low, high))
+        if net in SENSITIVE:
+            quiet[number].append((low, high))
+        tracks[net] = number
+    while used and not used[-1]:
+        used.pop()
+    return tracks, len(used)
+
+
+def draw_channel(channel, tracks, spines):
+    for net in tracks:
+        track = tracks[net]
+        xs = [x for other, x, _ in channel.stubs if other == net]
+        if net in spines:
+            xs.append(spines[net]["x"])
+            spines[net]["ys"].append(track)
+            via23(spines[net]["x"], track, net)
+        if len(xs) < 2:
+            fail(f"net {net} has one terminal in a {channel.name} channel")
+        right = max(max(xs) + LAND / 2, min(xs) + 0.36)
+        box("Metal2", min(xs) - LAND / 2, track - LAND / 2, right, track + LAND / 2, net)
+    for net, x, y in channel.stubs:
+        box("Metal1", x - STUB / 2, min(y, tracks[net]), x + STUB / 2, max(y, tracks[net]), net)
+        via12(x, tracks[net], net)
+
+
+class Floorplan:
+    def __init__(self, rows):
+        self.rows = [Row(kind, x0, items) for kind, x0, items in rows]
+        self.risers = []
 
     def nets_to_spine(self, ports):
         seen = {}
-        for channel in self.channels:
-            for net in channel.order:
-                seen.setdefault(net, set()).add(id(channel))
+        for number, row in enumerate(self.rows):
+            for side, channel in (("g", row.gates), ("d", row.drains)):
+                for net, _, _ in channel.stubs:
+                    seen.setdefault(net, set()).add((number, side))
         return [net for net in seen if len(seen[net]) > 1 or net in ports]
 
-    def draw_channels(self, spines):
-        for channel in self.channels:
-            tracks = {net: channel.bottom + number * TRACK for number, net in enumerate(channel.order)}
-            for net, track in tracks.items():
-                xs = [x for other, x, _ in channel.stubs if other == net]
-                if net in spines:
-                    xs.append(spines[net]["x"])
-                    spines[net]["ys"].append(track)
-                    via23(spines[net]["x"], track, net)
-                if len(xs) < 2:
-                    fail(f"net {net} has one terminal in channel {channel.name}")
-                right = max(max(xs) + LAND / 2, min(xs) + 0.36)
-                box("Metal2", min(xs) - LAND / 2, track - LAND / 2, right, track + LAND / 2, net)
-            for net, x, y in channel.stubs:
-                box("Metal1", x - STUB / 2, min(y, tracks[net]), x + STUB / 2, max(y, tracks[net]), net)
-                via12(x, tracks[net], net)
+    def stub_positions(self):
+        where = {}
+        for row in self.rows:
+            for channel in (row.gates, row.drains):
+                for net, x, _ in channel.stubs:
+                    where.setdefault(net, []).append(x)
+        return where
+
+    def draw(self, spines, y0):
+        y = y0
+        for row in self.rows:
+            gate_tracks, count = assign_tracks(row.gates, spines)
+            row_y = y + 0.45 + max(count - 1, 0) * TRACK + 1.05
+            row.draw(row_y)
+            row.gates.stubs = [(net, x, row_y + dy) for net, x, dy in row.gates.stubs]
+            draw_channel(row.gates, {net: row_y - 1.05 - k * TRACK for net, k in gate_tracks.items()}, spines)
+            drain_tracks, count = assign_tracks(row.drains, spines)
+            bottom = row_y + row.height + 1.4
+            row.drains.stubs = [(net, x, row_y + dy) for net, x, dy in row.drains.stubs]
+            draw_channel(row.drains, {net: bottom + k * TRACK for net, k in drain_tracks.items()}, spines)
+            for x, dy in row.risers:
+                self.riser(x, row_y + dy, row_y + row.height)
+            y = bottom + count * TRACK + 0.6
+        return y
+
+    def riser(self, x, y, row_top):
+        riser = row_top + 0.75
+        box("Metal1", x - STUB / 2, y, x + STUB / 2, riser, "vr")
+        via12(x, riser, "vr")
+        via23(x, riser, "vr")
+        square("Metal2", x, riser, 0.4, "vr")
+        square("Metal3", x, riser, 0.4, "vr")
+        via34(x, riser, "vr")
+        self.risers.append((x, riser))
 
 
 def assign_spines(plan, nets):
     """one metal 3 spine a net, at the free slot nearest the middle of its terminals"""
-    where = {}
-    for channel in plan.channels:
-        for net, x, _ in channel.stubs:
-            where.setdefault(net, []).append(x)
-    blocked = [x for x, _ in plan.risers]
+    where = plan.stub_positions()
+    blocked = [x for row in plan.rows for x, _ in row.risers]
     taken = set()
     spines = {}
     for net in sorted(nets, key=lambda name: -len(where.get(name, []))):
@@ -458,6 +524,7 @@ inputs_p = [
 PORTS = ["vdd", "vss", "pd", "ack", "hold", "bias_en", "vb_pr", "vb_sf", "vb_d", "vb_on", "vb_off",
          "req_on", "req_off"]
 RIGHT = ["vd", "vsf", "vp"]
+SENSITIVE = ["vd", "cmp_on", "cmp_off", "vp", "vsf", "pd", "a_on", "a_off"]
 ROW_X = [0.0, 0.0, 58.0, 12.0, 0.0]
 
 
@@ -514,28 +581,20 @@ def connect_down(net, x_from, y_from, x_to, y_to):
 
 
 def build(path):
-    plan = Floorplan()
     top_row = [
         inputs_p[0], inputs_p[1], inputs_p[2], 2.0, Tap("p", "vdd"),
         inputs_p[3], inputs_p[4], inputs_p[5], Tap("p", "vdd"), inputs_p[6], inputs_p[7], inputs_p[8],
         Tap("p", "vdd"), 2.0, *gain_p, Tap("p", "vdd"), *inputs_p[9:], Tap("p", "vdd"),
     ]
-    rows = [
+    plan = Floorplan([
         ("n", ROW_X[0], with_taps("n", logic_n, 10)),
         ("p", ROW_X[1], with_taps("p", logic_p, 10)),
         ("n", ROW_X[2], with_taps("n", front_n, 10)),
         ("n", ROW_X[3], with_taps("n", sinks, 5)[:-1] + with_taps("n", gain_n, 10)),
         ("p", ROW_X[4], top_row),
-    ]
-    y_top = plan.place_rows(rows, 0.0)
-    if os.environ.get("PLACES"):
-        for kind, x0, x1, row_y, height in plan.rows:
-            print(f"row {kind} {x0:.1f}..{x1:.1f} at {row_y:.1f}")
-        for name, item in [("amp", inputs_p[4]), ("off1", inputs_p[5]), ("on", inputs_p[7]), ("load", inputs_p[-1]), ("gain_p", gain_p[0]), ("cas", sinks[-3]), ("gain_n", gain_n[0])]:
-            print(name, round(item.x, 1))
-
+    ])
     spines = assign_spines(plan, list(dict.fromkeys(plan.nets_to_spine(PORTS) + RIGHT)))
-    plan.draw_channels(spines)
+    y_top = plan.draw(spines, 0.0)
 
     # capacitor array over the rows' top, with the reset switch's riser under its first core column
     ax = plan.risers[0][0] - PITCH
