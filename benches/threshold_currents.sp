@@ -16,8 +16,8 @@ alterparam pace = $&pace_value
 alterparam ramp_rate = $ramp_rate
 reset
 
-let stop_time = 200u + 5 / $ramp_rate
-let sample_stop = 200u + 2.5 / $ramp_rate
+let stop_time = 200u + 5.4 / $ramp_rate
+let sample_stop = 200u + 2.7 / $ramp_rate
 save lnip vdd hold req_on req_off ack xpix.vsf xpix.vd xpix.cmp_on xpix.cmp_off mismatch
 
 * the comparators' device currents give their static trip

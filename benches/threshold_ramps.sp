@@ -3,7 +3,10 @@
 .param arbiter_delay=100n ramp_rate=1000
 
 vsupply vdd 0 {vdd}
-vlight lnip 0 pwl(0 -1.2 200u -1.2 {200u + 2.4/ramp_rate} 1.2 {200u + 5/ramp_rate} -1.4)
+
+* the up ramp runs to 1.4, so that a sample at the top of the window, with its
+* lag and its reset, still gives the five ON events that the mean takes
+vlight lnip 0 pwl(0 -1.2 200u -1.2 {200u + 2.6/ramp_rate} 1.4 {200u + 5.4/ramp_rate} -1.4)
 
 * mismatch sense
 * two identical devices at one bias differ only in a mismatch sample, which

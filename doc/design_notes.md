@@ -61,6 +61,16 @@ Each entry is a design failure met while building the channel, with its cause an
 | sum | 0.127 | 0.153 | 0.297 | 0.076 | 0.083 | 0.183 | 0.213 | 0.278 | 0.525 |
 | V_SG of the input at balance | 364 mV | 354 mV | 336 mV | 425 mV | 414 mV | 394 mV | 291 mV | 282 mV | 271 mV |
 
+On the extracted core the bench finds the devices on vr in the netlist it simulates, Xin and Xs2 still the only ones (`signoff sim signoff/event_channel.toml vr_leak --corner C`, commit e2fd5c1, extracted). Current into vr, in pA:
+
+| device | tt 0 C | tt 27 C | tt 70 C | ss 0 C | ss 27 C | ss 70 C | ff 0 C | ff 27 C | ff 70 C |
+|---|---|---|---|---|---|---|---|---|---|
+| Xin, amplifier input | 0.105 | 0.124 | 0.159 | 0.070 | 0.075 | 0.084 | 0.136 | 0.179 | 0.279 |
+| Xs2, reset switch | 0.010 | 0.015 | 0.119 | 0.003 | 0.005 | 0.094 | 0.039 | 0.052 | 0.180 |
+| sum | 0.116 | 0.139 | 0.278 | 0.073 | 0.079 | 0.178 | 0.175 | 0.231 | 0.460 |
+
+The drawn switch has a smaller drain junction than the schematic's default, and the bench now subtracts the 0.84 fA that rshunt puts on each probe.
+
 Both currents flow into vr, so vd always creeps toward the ON trip. The floor at ff and 70 C is set by Xin, whose gate tunnelling grows with its area, and by the drain junction of Xs2, reverse biased by V_SG at balance with its well on vdd. Xin is the narrowest lv device at the length that V_SG at balance needs (a shorter input loses about nU_T ln 2 of headroom at the OFF trip for each halving and raises its share of σ(Θ_ON)), and Xs2 is the smallest lv switch, so no lv device takes the floor lower; only C2 scales its effect.
 
 **C2 was sized against the leak and the wake-up.** Over one event of the threshold bench (about 230 us at 1000/s) the leak moves vd by I t/C2. With one unit of C2 that was 13% of ΔV_ON at ff and 70 C. The attempts, each at ss_cold on the wakeup bench with the sequencer (schematic, kit binary):
@@ -164,6 +174,36 @@ Every power-down clamp on a node that carries less than about 2 nA is long or st
 | xclamp_on | vb_on | 0.15u/0.13u NMOS returned to vdd | 4.9 pA |
 
 A single minimum device leaks about 200 pA (NMOS) and 400 pA (PMOS) there, and a long NMOS several nanoamps, because the long sg13_lv NMOS has no halo threshold. xtap_pr and xclamp_pr together put 29 pA on vb_pr at ff_hot, 1.9% of I_pr.
+
+## Layout
+
+layout/pixel_core.py draws pixel_core from the kit's PCells (nmos, pmos, cmim, ptap1, ntap1) in five device rows under the capacitor array, from the bottom the request logic's NMOS and PMOS, the photoreceptor, follower and power-down clamps, the three sinks with their cascodes and the comparator gain stages, and the reset switch with the amplifier and comparator inputs. Gates are contacted below their row (the amplifier input above it) and sources and drains above. Each channel beside a row gives every net a metal 2 track, packed by the nets' spans, with vd, cmp_on, cmp_off, vp, vsf, pd, a_on and a_off nearest the row and never beside one another; a metal 3 spine joins the tracks of a net that spans several channels, at the middle of its terminals.
+
+The array holds 19 × 5 units of 2 um × 2 um cap_cmim at 3.8 um. The inner 17 × 3 hold C1 (48 units) and C2 (3 units at the centre of the middle row), and the ring of 44 dummies has both plates on vss. The core's bottom plates are one metal 5 plate, vr, which reaches the amplifier input and the reset switch through two metal 4 risers straight down, so no metal 2 or 3 of vr runs beside a switching net. The top plates are strapped on TopMetal1 row by row, and C2's strap and the vsf straps leave the array on TopMetal2. The inputs run dummy, amplifier, OFF, tap, OFF, ON, dummy, so that all three share one centroid, and the sinks run dummy, then amplifier, ON and OFF stages in turn, then dummy.
+
+Extracted capacitance (`signoff run signoff/pixel_core.toml`, commit e2fd5c1, Magic, capacitance only), with each coupling capacitor counted once on each of its nets:
+
+| net | total | to vss | largest other |
+|---|---|---|---|
+| vr | 44.9 fF | 23.6 fF | vsf 18.4 fF (in parallel with C1), vd 1.5 fF (with C2) |
+| vd | 23.1 fF | 7.8 fF | |
+| vsf | 42.4 fF | 16.4 fF | vr 18.4 fF |
+| vp | 20.3 fF | 11.9 fF | |
+| cmp_on | 18.2 fF | 5.1 fF | |
+| cmp_off | 18.9 fF | 5.8 fF | |
+| pd | 3.0 fF | 1.2 fF | |
+
+Switching nets couple to vr by less than 0.05 fF each (rst_n 0.005 fF, bias_en 0.045 fF).
+
+**The clamp stack's bodies sat on its source.** The schematic's clamp_stack tied the bodies of its six devices to its s terminal, which is gof_c for the a_off clamp, and LVS found six NMOS bodies on vss in the layout. The substrate is vss, so the stack got a body port tied to vss.
+
+**Four 3 um fingers carry half the current of one 12 um device.** The first drawing folded the ON sink (12 um), the amplifier sink (6 um) and their cascodes into 3 um fingers. In the kit's model a stack of four 0.13 um devices made of four 3 um fingers each carries 1.30 nA where the 12 um stack of the bias reference carries 2.71 nA at the same gate voltage (tt, one operating point). The ON comparator tripped 45 mV early and Θ_ON fell to 0.191 on the extracted core. Each sink and cascode is now one finger as wide as its reference, as in the schematic.
+
+**The first floorplan loaded the high-impedance nets with 60 to 80 fF.** One metal 3 spine a net at the left edge and one track a net in each channel gave cmp_on 75 fF, cmp_off 79 fF and vd 62 fF, and the latency at tt rose from 27 us to 65 us. The spines moved to the middle of their terminals, the comparator gain stages moved beside the cascodes, the amplifier's clamp beside the reset switch, and the tracks were packed by span (18 to 23 fF). The comparator delay grows with the square root of that capacitance and still adds about 0.02 to each threshold against the schematic.
+
+**A top via on a lone metal 5 piece left the dummy ring's top plates floating.** LVS found an extra capacitor whose top plate met no net. The metal 5 tab under the ring's top via now joins the ring's bottom plates.
+
+**klayout returns 0 when a script raises SystemExit with a message.** The script's own failures call sys.exit(1).
 
 ## Simulation
 
