@@ -1,4 +1,6 @@
 Pixel loop stability
+* tools/stability.py runs this deck with the pixel's netlist and the schematic's sub-blocks included,
+* and puts the netlist's capacitance of each loop net on the copies before .control
 .include $ROOT/benches/photodiode.sp
 
 vdd vdd 0 {vdd}
