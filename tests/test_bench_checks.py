@@ -68,6 +68,30 @@ def test_run_reads_figures_and_folder_named_after_at_values(tmp_path):
     assert run.verdict("threshold_protocol") is None
 
 
+def test_command_bench_figures_come_from_its_command_log(tmp_path):
+    console = "stability tt: master_mv=56.8, pr_phase_margin_deg=53.6\n"
+    run = bench_checks.Run("test", "config.toml", "stability", "tt", tmp_path / "out")
+    run.console = tmp_path / "out.signoff.log"
+    run.console.write_text(console)
+    run.process = SimpleNamespace(returncode=None)
+    folder = run.out / "spec" / "stability" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("loop net vd: 23.057 fF\nmaster_mv = 56.8\npr_phase_margin_deg = 53.6\n")
+    run.finish(0, USAGE)
+    assert run.status == "finished"
+    assert run.figures == {"master_mv": 56.8, "pr_phase_margin_deg": 53.6}
+
+
+def test_variant_of_a_command_bench_tightens_without_step_variables(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text('[spice]\noptions = "reltol=1e-4"\n\n[[bench]]\nname = "stability"\n'
+                      'command = "python3 tools/stability.py"\ncell = ["bias_gen", "pixel_core"]\n')
+    options, steps = bench_checks.variant_config(config, "stability", tmp_path / "tight.toml", tighten=True, step_scale=0.5)
+    assert options == "reltol=1e-05 abstol=1e-13 chgtol=1e-15"
+    assert steps == {}
+    assert tomllib.loads((tmp_path / "tight.toml").read_text())["bench"][0]["command"] == "python3 tools/stability.py"
+
+
 def test_stop_is_not_a_finish(tmp_path):
     log = "doAnalyses: TRAN:  Timestep too small; time = 0.00134137, timestep = 1.25e-20: trouble with node \"hold\"\n"
     run = finished_run(tmp_path, "threshold", "tt", "threshold tt: failed\n", log, folder="tt")

@@ -112,14 +112,15 @@ class Run:
         return self
 
     def logs(self):
-        """run.log and post.log of the run's folder, which signoff names after the corner and any --at values."""
+        """run.log and post.log of a deck's run, or command.log of a command's, in the run's folder, which
+        signoff names after the corner and any --at values."""
         top = self.out / "spec" / self.bench
         names = [self.corner] + [f"{name}_{value}" for name, value in self.at.items()]
         folder = top / "_".join(names)
         if not folder.is_dir():
             found = sorted(top.glob(f"{self.corner}_*")) if self.at else []
             folder = found[0] if len(found) == 1 else folder
-        return [path for path in (folder / "run.log", folder / "post.log") if path.exists()]
+        return [path for path in (folder / "run.log", folder / "post.log", folder / "command.log") if path.exists()]
 
     def figure(self, name):
         return self.figures.get(name) if self.status == "finished" else None
@@ -257,8 +258,8 @@ def variant_config(config, bench, path, tighten=False, step_scale=1.0, steps=Non
     text = Path(config).read_text()
     settings = tomllib.loads(text)
     spice = dict(settings.get("spice", {}))
-    deck = next(entry["deck"] for entry in settings.get("bench", []) if entry["name"] == bench)
-    defaults = dict(STEP_DEFAULT.findall(Path(deck).read_text()))
+    deck = next(entry.get("deck") for entry in settings.get("bench", []) if entry["name"] == bench)
+    defaults = dict(STEP_DEFAULT.findall(Path(deck).read_text())) if deck else {}
     init = []
     for line in map(str, spice.get("init", [])):
         given = STEP_GIVEN.fullmatch(line.strip())
