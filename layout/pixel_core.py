@@ -1,3 +1,4 @@
+import itertools
 import os
 import sys
 
@@ -249,7 +250,8 @@ def assign_tracks(channel, spines):
                 used.append([])
                 quiet.append([])
             beside = quiet[number - 1] + quiet[number + 1] if number else quiet[1]
-            if clear(used[number], low, high) and (net not in SENSITIVE or clear(beside, low, high)):
+            apart = net not in SENSITIVE and net not in SWITCHING
+            if clear(used[number], low, high) and (apart or clear(beside, low, high)):
                 break
             number += 1
         used[number].append((low, high))
@@ -333,15 +335,18 @@ def assign_spines(plan, nets):
     blocked = [x for row in plan.rows for x, _ in row.risers]
     taken = set()
     spines = {}
-    for net in sorted(nets, key=lambda name: -len(where.get(name, []))):
+    for net in sorted(nets, key=lambda name: (name not in SENSITIVE, -len(where.get(name, [])))):
         xs = sorted(where[net])
         wanted = round(xs[len(xs) // 2] / SPINE)
         for step in range(400):
             slot = wanted + (step + 1) // 2 * (1 if step % 2 else -1)
-            if slot in taken or any(abs(slot * SPINE - x) < 0.8 for x in blocked):
+            beside = {slot - 1, slot + 1} & taken if net in SENSITIVE else set()
+            if slot in taken or beside or any(abs(slot * SPINE - x) < 0.8 for x in blocked):
                 continue
             break
         taken.add(slot)
+        if net in SENSITIVE:
+            taken |= {slot - 1, slot + 1}
         spines[net] = {"x": slot * SPINE + 0.3, "ys": []}
     return spines
 
@@ -525,6 +530,9 @@ PORTS = ["vdd", "vss", "pd", "ack", "hold", "bias_en", "vb_pr", "vb_sf", "vb_d",
          "req_on", "req_off"]
 RIGHT = ["vd", "vsf", "vp"]
 SENSITIVE = ["vd", "cmp_on", "cmp_off", "vp", "vsf", "pd", "a_on", "a_off"]
+SWITCHING = ["ack", "hold", "rst_n", "rst", "r1", "b_on", "on_n", "b_off", "c_off", "off_d", "set_on", "set_off",
+             "so1", "sf1", "q_on", "qb_on", "qo1", "qo2", "bo1", "q_off", "qb_off", "qf1", "qf2", "bf1",
+             "ron_n", "roff_n", "req_on", "req_off"]
 ROW_X = [0.0, 0.0, 58.0, 12.0, 0.0]
 
 
@@ -580,6 +588,21 @@ def connect_down(net, x_from, y_from, x_to, y_to):
     stack_top_to_m3(x_to, y_to, net)
 
 
+def path_levels(plates, spines, lowest):
+    """heights of the top metal 2 runs, each above every run whose span its descent crosses"""
+    for order in itertools.permutations(plates):
+        rank = {net: number for number, net in enumerate(order)}
+        crossed = False
+        for net in plates:
+            low, high = sorted((plates[net][0], spines[net]["x"]))
+            for other in plates:
+                if other != net and low - 2.5 < plates[other][0] < high + 2.5 and rank[other] < rank[net]:
+                    crossed = True
+        if not crossed:
+            return {net: lowest + 4.5 * rank[net] for net in plates}
+    fail("the top plates' runs cross whatever their order")
+
+
 def build(path):
     top_row = [
         inputs_p[0], inputs_p[1], inputs_p[2], 2.0, Tap("p", "vdd"),
@@ -623,12 +646,10 @@ def build(path):
     box("Metal5", ax + 18 * PITCH + 2.6, ay - 0.6, cx - 0.6, ay + 2.6, "vss")
 
     # top plates down to their spines
-    levels = {"vp": y_top + 1.5, "vsf": y_top + 5.5, "vd": y_top + 9.5}
-    x_vd, y_vd = centre(2, 9)
-    x_vsf, y_vsf = centre(1, 17)
-    connect_down("vd", x_vd, y_vd, spines["vd"]["x"], levels["vd"])
-    connect_down("vsf", x_vsf, y_vsf, spines["vsf"]["x"], levels["vsf"])
-    connect_down("vp", cx + 5.0, ay + 5.0, spines["vp"]["x"], levels["vp"])
+    plates = {"vd": centre(2, 9), "vsf": centre(1, 17), "vp": (cx + 5.0, ay + 5.0)}
+    levels = path_levels(plates, spines, y_top + 1.5)
+    for net, (x, y) in plates.items():
+        connect_down(net, x, y, spines[net]["x"], levels[net])
     for net in RIGHT:
         spines[net]["ys"].append(levels[net])
 
