@@ -1,7 +1,7 @@
 Design review of the event channel
 ===================================
 
-The plan of the event channel was reviewed by hand calculation before any circuit was drawn, and a second reading of the plan and the specification followed. The first cut was then reviewed from its netlists, waveforms and small decks cut from it. Each fault below was shown with a concrete failing case. The table gives the case, its severity, the fix or the reason for none, the run that covers it and its status in the current design. R1 to R9 come from the first reading of the plan, C1 to C4 from the second, F1 to F11 from the review of the first cut, and G1 to G10 from the review of the running channel and a second reading of its revised plan. Figures quoted as status come from the schematic benches named in the README.
+The plan of the event channel was reviewed by hand calculation before any circuit was drawn, and a second reading of the plan and the specification followed. The first cut was then reviewed from its netlists, waveforms and small decks cut from it. Each fault below was shown with a concrete failing case. The table gives the case, its severity, the fix or the reason for none, the run that covers it and its status in the current design. R1 to R9 come from the first reading of the plan, C1 to C4 from the second, F1 to F11 from the review of the first cut, G1 to G10 from the review of the running channel and a second reading of its revised plan, and L1 to L5 from the review of the drawn pixel core. Figures quoted as status come from the benches named in the README, on the extracted core where the README says so.
 
 .. list-table::
    :header-rows: 1
@@ -204,7 +204,7 @@ The plan of the event channel was reviewed by hand calculation before any circui
      - CI past 120 minutes on 2 cores
      - As G4; the rows bound to the extracted core are to run once, in event_channel.toml.
      - README run-time table
-     - 0.77 CPU-hours for the schematic run; the extracted core comes with the drawn core
+     - 0.77 CPU-hours for the schematic run; 4,317 s of runs on the extracted core (commit 1e281a5), about 1.2 CPU-hours with pixel_core.toml
    * - G9
      - Slower ramps measure the leak as well as the lag, so a lag fitted from the rates alone comes out far too long.
      - model_agreement and the datasheet's static threshold
@@ -217,3 +217,33 @@ The plan of the event channel was reviewed by hand calculation before any circui
      - The kick read as the step of vd at release with the ramp's slope and the amplifier's lag removed, printed by the threshold and drift benches.
      - threshold and drift benches
      - 6.4% of ΔV_ON at tt; over 0, 27 and 70 C 6.7, 6.4 and 6.0% at tt, 3.5, 3.3 and 3.3% at ss_cold, 9.5, 8.7 and 7.2% at ff_hot
+   * - L1
+     - The first drawing folded the ON sink, the amplifier sink and their cascodes into 3 um fingers. In the kit's model a stack of four 0.13 um devices in 3 um fingers carries 1.30 nA where the 12 um stack of its bias reference carries 2.71 nA at the same gate voltage, so the ON comparator tripped 45 mV early.
+     - theta_on at tt: 0.191 on the extracted core
+     - Every sink and cascode one finger as wide as its reference, as in the schematic. The extraction keeps the core's single devices, so no fingers are merged.
+     - threshold and trip benches on the extracted core
+     - fixed
+   * - L2
+     - One spine a net at the left edge and one track a net in every channel put 75 fF on cmp_on, 79 fF on cmp_off and 62 fF on vd.
+     - latency at tt 65 us against 27 us; every threshold raised by the comparators' delay
+     - Spines at the middle of their terminals, the gain stages beside the cascodes, tracks packed by span with the high-impedance nets nearest the rows and apart from each other and from the switching nets.
+     - extracted capacitance table in the design notes, every bench on the extracted core
+     - 17 to 23 fF; see the README for the thresholds and latency on the extracted core
+   * - L3
+     - The stability bench opened the loops by instancing pixel_core's sub-blocks, which the flat extracted netlist lacks.
+     - photoreceptor_stability and diffamp_stability give no value
+     - A command bench opens the loops in copies of the schematic's sub-blocks and loads each loop net with the extracted capacitance.
+     - stability bench at every corner
+     - see the README
+   * - L4
+     - On the extracted core one mismatch sample near the top of the threshold window gave only four ON events on the bench's up ramp of 2.4, and the sigma row had no value.
+     - theta_on_sigma
+     - The up ramp runs to 1.4, 2.6 in all, so that a sample at the window's top with its lag and reset still gives five events.
+     - threshold bench, 30 samples
+     - see the README
+   * - L5
+     - The request_logic bench instances the schematic's comparators and latches, so it sees none of the extracted wiring, and the schematic lost its wire-load estimates when the core was drawn.
+     - request_logic judged without the drawn core's capacitance
+     - Not fixed; the row is pending for the kit's stops and the runts at ss_cold already.
+     - request_logic bench
+     - open

@@ -205,6 +205,12 @@ Switching nets couple to vr by less than 0.05 fF each (rst_n 0.005 fF, bias_en 0
 
 **klayout returns 0 when a script raises SystemExit with a message.** The script's own failures call sys.exit(1).
 
+**The stability bench could not run on the extracted core.** It opened the loops by instancing pixel_core's sub-blocks, which the flat extracted netlist lacks, so every corner stopped with "unknown subckt: photoreceptor_amp". tools/stability.py now writes the same deck with the schematic's sub-blocks and loads each loop net with the extracted capacitance to vss and to other nets; a coupling capacitor stays between two nodes where both nets are in the same loop copy and goes to ground otherwise. On the extracted wiring the photoreceptor margin rises at ff_hot (48.4 against 46.9 degrees on the schematic without wire loads) with 20 fF on vp, and the amplifier loop loses about 2.5 degrees to vr's 25 fF to ground.
+
+**A mismatch sample at the top of the window gave four ON events.** On the extracted core sample 29 of the threshold run found only four ON events on the up ramp of 2.4 (full run of commit 7c22c95), because its threshold, lag and reset left no room for a fifth, and the sigma row had no value. The up ramp now runs to 1.4, which leaves the first five events of every run where they were.
+
+**The channel's kit stops moved with the layout.** On the first extracted core the channel bench ran through at ff_hot and stopped at ss_cold at 135 us; after the tracks were repacked it also stops at ff_hot at 70 us, on the same wake-up edges (kit's binary, commit 1e281a5). With the capped build ff_hot counts 0 errors, and ss_cold one req_on runt of a single time point 96 ns before the real request at the 100 ns event step, gone at 50 and 25 ns, so a cut step of the latch and not the design.
+
 ## Simulation
 
 **The sequencer dominates the CPU time.** Its eight kit flops hold about 370 of the channel's 530 transistors, and each clock edge costs ngspice about 50 time points. The bias generator's parallel units were merged into single devices with m, which takes it from 258 to 86 transistors, and every bench stops its clock after 24 cycles. The benches whose rows start after armed (threshold, drift, latency, leak, handshake) now run bias_gen and the pixel alone, with bias_en, boost and hold driven from sources through 1 kOhm at 30 us, 70 us and 160 us, the times the sequencer gives for en at 12.5 us. Even so each time point costs about 5 ms of CPU (2.2 Newton iterations over about 200 PSP devices, 10 us each), so a 5.2 ms threshold run at 100 ns steps took about 300 s, over the 180 s planned; the step governor below brought it to 26,668 points. Eight-device stacks in bias_gen could not go to four without moving the master by 4.5% and I_pr by 6% to 20%.
