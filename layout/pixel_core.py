@@ -104,10 +104,10 @@ def stack_top_to_m3(x, y, net):
 # devices
 
 class Device:
-    def __init__(self, kind, w, l, d, g, s, ng=1, gate_up=False):
+    def __init__(self, kind, w, l, d, g, s, gate_up=False):
         self.kind, self.g, self.gate_up = kind, g, gate_up
         self.s, self.d = s, d
-        self.cell = pcell("nmos" if kind == "n" else "pmos", w=f"{w}u", l=f"{l}u", ng=ng)
+        self.cell = pcell("nmos" if kind == "n" else "pmos", w=f"{w}u", l=f"{l}u", ng=1)
         active = shapes_of(self.cell, "Activ")
         self.width = max(item.right for item in active)
         self.height = max(item.top for item in active)
@@ -144,9 +144,9 @@ def pmos(w, l, d, g, s, **options):
     return Device("p", w, l, d, g, s, **options)
 
 
-def stack(kind, w, d, g, s, count, prefix, ng=1):
+def stack(kind, w, d, g, s, count, prefix):
     nodes = [d] + [f"{prefix}{number}" for number in range(1, count)] + [s]
-    return [Device(kind, w, 0.13, nodes[number], g, nodes[number + 1], ng=ng) for number in range(count)]
+    return [Device(kind, w, 0.13, nodes[number], g, nodes[number + 1]) for number in range(count)]
 
 
 # rows and channels
@@ -154,12 +154,9 @@ def stack(kind, w, d, g, s, count, prefix, ng=1):
 class Channel:
     def __init__(self, name):
         self.name = name
-        self.order = []
         self.stubs = []
 
     def add(self, net, x, y):
-        if net not in self.order:
-            self.order.append(net)
         self.stubs.append((net, x, y))
 
 
