@@ -179,7 +179,7 @@ A single minimum device leaks about 200 pA (NMOS) and 400 pA (PMOS) there, and a
 
 layout/pixel_core.py draws pixel_core from the kit's PCells (nmos, pmos, cmim, ptap1, ntap1) in five device rows under the capacitor array, from the bottom the request logic's NMOS and PMOS, the photoreceptor, follower and power-down clamps, the three sinks with their cascodes and the comparator gain stages, and the reset switch with the amplifier and comparator inputs. Gates are contacted below their row (the amplifier input above it) and sources and drains above. Each channel beside a row gives every net a metal 2 track, packed by the nets' spans, with vd, cmp_on, cmp_off, vp, vsf, pd, a_on and a_off nearest the row and never beside one another; a metal 3 spine joins the tracks of a net that spans several channels, at the middle of its terminals.
 
-The array holds 19 × 5 units of 2 um × 2 um cap_cmim at 3.8 um. The inner 17 × 3 hold C1 (48 units) and C2 (3 units at the centre of the middle row), and the ring of 44 dummies has both plates on vss. The core's bottom plates are one metal 5 plate, vr, which reaches the amplifier input and the reset switch through two metal 4 risers straight down, so no metal 2 or 3 of vr runs beside a switching net. The top plates are strapped on TopMetal1 row by row, and C2's strap and the vsf straps leave the array on TopMetal2. The only junction on a high-impedance node is the reset switch's drain on vr, a P+ diffusion inside the top row's NWell, which is tied to vdd 2 um beside the switch and along the row, so the well is its guard ring against carriers in the substrate; the nearest NMOS diffusion is a row away. The inputs run dummy, amplifier, OFF, tap, OFF, ON, dummy, so that all three share one centroid, and the sinks run dummy, then amplifier, ON and OFF stages in turn, then dummy.
+The array holds 19 × 5 units of 2 um × 2 um cap_cmim at 3.8 um. The inner 17 × 3 hold C1 (48 units) and C2 (3 units at the centre of the middle row), and the ring of 44 dummies has both plates on vss. The core's bottom plates are one metal 5 plate, vr, which reaches the amplifier input and the reset switch through two metal 4 risers straight down, so no metal 2 or 3 of vr runs beside a switching net. The top plates are strapped on TopMetal1 row by row, and C2's strap and the vsf straps leave the array on TopMetal2. The only junction on a high-impedance node is the reset switch's drain on vr, a P+ diffusion inside the top row's NWell, which the row's ties hold at vdd (the first about 9 um from the switch), so the well is its guard ring against carriers in the substrate; the nearest NMOS diffusion is a row away. The inputs run dummy, amplifier, OFF, tap, OFF, ON, dummy, so that all three share one centroid, and the sinks run dummy, then amplifier, ON and OFF stages in turn, then dummy.
 
 Extracted capacitance (`signoff run signoff/pixel_core.toml`, commit e2fd5c1, Magic, capacitance only), with each coupling capacitor counted once on each of its nets:
 
