@@ -9,6 +9,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from netlist import NetlistError, logical_lines, printed_figures
+
 PIXEL = "pixel_core"
 DECK = "benches/stability.sp"
 SCHEMATIC = "circuits/pixel_core.sp"
@@ -32,26 +34,6 @@ LOOPS = {
                  "cmp_on": "d_con", "cmp_off": "d_coff"},
     },
 }
-
-
-class NetlistError(Exception):
-    pass
-
-
-def logical_lines(text):
-    """Lines with comments dropped and continuations joined, in lower case."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split(";", 1)[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+"):
-            if not lines:
-                raise NetlistError("a continuation line opens the netlist")
-            lines[-1] += " " + line.lstrip()[1:]
-        else:
-            lines.append(line.strip())
-    return [line.lower() for line in lines]
 
 
 def subcircuits(path):
@@ -231,22 +213,7 @@ def missing_blocks(schematic, netlist_subckts):
 
 def figures(output):
     """The bench's figures, each printed once and a finite number."""
-    found = {}
-    for name, value in FIGURE.findall(output):
-        if name not in FIGURES:
-            continue
-        if name in found:
-            raise NetlistError(f"{name} printed twice")
-        try:
-            found[name] = float(value)
-        except ValueError:
-            raise NetlistError(f"{name} = {value}") from None
-        if not math.isfinite(found[name]):
-            raise NetlistError(f"{name} = {value} is not finite")
-    missing = [name for name in FIGURES if name not in found]
-    if missing:
-        raise NetlistError(f"not printed: {' '.join(missing)}")
-    return found
+    return printed_figures(output, FIGURE, FIGURES)
 
 
 def main():

@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
 """Current of each device on vr at balance, at 0, 27 and 70 C, from the pixel netlist that is simulated."""
 
-import math
 import os
 import re
 import subprocess
 import sys
 from pathlib import Path
+
+from netlist import NetlistError, logical_lines, printed_figures
 
 DEVICES = {"sg13_lv_nmos": ("d", "g", "s", "b"), "sg13_lv_pmos": ("d", "g", "s", "b"), "cap_cmim": ("plus", "minus")}
 PIXEL = "pixel_core"
@@ -24,10 +25,6 @@ PORT_NODES = {
 ARMED = {"vd": "bal", "rst_n": "vdd"}
 
 FIGURE = re.compile(r"^(vr_\w+|vsg_balance_\w+) = (\S+)$", re.M)
-
-
-class NetlistError(Exception):
-    pass
 
 
 class Subckt:
@@ -56,22 +53,6 @@ class Device:
         if set(terminals) <= {"d", "s"}:
             return "channel"
         raise NetlistError(f"{self.path}: {'/'.join(terminals)} on {NET}, neither the gate nor the channel alone")
-
-
-def logical_lines(text):
-    """Lines with comments dropped and continuations joined, in lower case."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split(";", 1)[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+"):
-            if not lines:
-                raise NetlistError("a continuation line opens the netlist")
-            lines[-1] += " " + line.lstrip()[1:]
-        else:
-            lines.append(line.strip())
-    return [line.lower() for line in lines]
 
 
 def split_params(words):
@@ -283,20 +264,7 @@ def expected_figures(devices):
 
 def figures(output, names):
     """The figures of an ngspice log, each once and finite."""
-    found = {}
-    for name, value in FIGURE.findall(output):
-        if name in found:
-            raise NetlistError(f"{name} printed twice")
-        try:
-            found[name] = float(value)
-        except ValueError:
-            raise NetlistError(f"{name} = {value} is not a number") from None
-        if not math.isfinite(found[name]):
-            raise NetlistError(f"{name} = {value} is not finite")
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise NetlistError(f"not printed: {' '.join(missing)}")
-    return {name: found[name] for name in names}
+    return printed_figures(output, FIGURE, names)
 
 
 def main():

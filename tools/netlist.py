@@ -1,0 +1,43 @@
+"""Reading of the SPICE netlists that the pixel's command benches simulate."""
+
+import math
+
+
+class NetlistError(Exception):
+    pass
+
+
+def logical_lines(text):
+    """Lines with comments dropped and continuations joined, in lower case."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";", 1)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+"):
+            if not lines:
+                raise NetlistError("a continuation line opens the netlist")
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line.strip())
+    return [line.lower() for line in lines]
+
+
+def printed_figures(output, pattern, names):
+    """The named figures of a simulator log, each printed once and a finite number."""
+    found = {}
+    for name, value in pattern.findall(output):
+        if name not in names:
+            continue
+        if name in found:
+            raise NetlistError(f"{name} printed twice")
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise NetlistError(f"{name} = {value} is not a number") from None
+        if not math.isfinite(found[name]):
+            raise NetlistError(f"{name} = {value} is not finite")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise NetlistError(f"not printed: {' '.join(missing)}")
+    return {name: found[name] for name in names}
