@@ -8,6 +8,11 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 import stability  # noqa: E402
 
+
+def capacitors_of(path):
+    return stability.capacitors(stability.subcircuits(path), path)
+
+
 PORTS = "vdd vss pd ack hold bias_en vb_pr vb_sf vb_d vb_on vb_off req_on req_off"
 
 SCHEMATIC = """* blocks
@@ -99,7 +104,7 @@ def test_inner_nets_take_the_extracted_names(tmp_path):
 
 def test_extracted_capacitance_known_answer(tmp_path):
     nodes = loops(tmp_path)
-    found = stability.capacitors(write(tmp_path, EXTRACTED))
+    found = capacitors_of(write(tmp_path, EXTRACTED))
     assert femto(stability.loop_capacitors(found, nodes["amplifier"])) == {
         ("0", "d_vd"): 5.0, ("d_con", "d_vd"): 0.5, ("0", "d_vr"): 4.0, ("0", "xd_amp.x"): 1.5,
         ("xd_amp.x", "xd_amp.xsink.n1"): 0.25, ("d_pd", "d_vp"): 0.6, ("0", "d_vp"): 1.0}
@@ -114,7 +119,7 @@ def test_extracted_capacitance_known_answer(tmp_path):
 def test_net_named_as_a_prefix_adds_nothing(tmp_path):
     nodes = loops(tmp_path)
     text = EXTRACTED.replace("Cw0 vd vdd 2f", "Cw0 vdd vss 2f").replace("Cw3 vr vss 4f", "Cw3 vr_b vss 4f")
-    found = stability.capacitors(write(tmp_path, text))
+    found = capacitors_of(write(tmp_path, text))
     lumped = femto(stability.loop_capacitors(found, nodes["amplifier"]))
     assert lumped[("0", "d_vd")] == 3.0
     assert ("0", "d_vr") not in lumped
@@ -124,7 +129,7 @@ def test_net_named_as_a_prefix_adds_nothing(tmp_path):
 def test_schematic_adds_no_capacitance(tmp_path):
     schematic_path = write(tmp_path, SCHEMATIC, "pixel_core.sp")
     nodes = loops(tmp_path)
-    found = stability.capacitors(schematic_path)
+    found = capacitors_of(schematic_path)
     assert found == []
     assert all(stability.loop_capacitors(found, loop) == {} for loop in nodes.values())
 
@@ -169,26 +174,26 @@ def test_project_loops_hold_the_named_nets():
 
 def test_missing_file_fails(tmp_path):
     with pytest.raises(stability.NetlistError, match="no such file"):
-        stability.capacitors(str(tmp_path / "cells.spice"))
+        capacitors_of(str(tmp_path / "cells.spice"))
 
 
 def test_netlist_without_pixel_core_fails(tmp_path):
     path = write(tmp_path, EXTRACTED.replace("pixel_core", "pixel_top"))
     with pytest.raises(stability.NetlistError, match="no .subckt pixel_core"):
-        stability.capacitors(path)
+        capacitors_of(path)
 
 
 @pytest.mark.parametrize("line", ["Cw1 vd vss", "Cw1 vd vss 3ff2", "Cw1 vd vss -3f", "R0 vd vss 1k"])
 def test_garbled_element_fails(tmp_path, line):
     path = write(tmp_path, EXTRACTED.replace("Cw1 vd vss 3e-15", line))
     with pytest.raises(stability.NetlistError):
-        stability.capacitors(path)
+        capacitors_of(path)
 
 
 def test_unclosed_pixel_fails(tmp_path):
     path = write(tmp_path, EXTRACTED.replace(".ends pixel_core\n", ""))
     with pytest.raises(stability.NetlistError, match="never closed"):
-        stability.capacitors(path)
+        capacitors_of(path)
 
 
 def test_figures_must_all_be_printed_as_numbers():

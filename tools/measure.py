@@ -926,10 +926,10 @@ def reset_releases(waves, vdd):
     return crossings(waves.time, held, LOGIC_LEVEL * vdd, rising=False)
 
 
-def first_trip(waves, name, releases, vdd):
-    """Change of ln intensity from the last reset release before the first request on name
-    to that request."""
-    requests = [edge for edge in logic_edges(waves, name, vdd, rising=True) if edge > releases[0]]
+def first_trip(waves, name, edges, releases):
+    """Change of ln intensity from the last reset release before the first request on name,
+    of its rising edges, to that request."""
+    requests = [edge for edge in edges if edge > releases[0]]
     if not requests:
         raise MeasureError(f"{waves.path}: no {name} request after the reset release")
     request = requests[0]
@@ -947,8 +947,8 @@ def run_trip(folder):
     early = [edge for edges in requests.values() for edge in edges if edge <= releases[0]]
     if early:
         raise MeasureError(f"{waves.path}: a request at {early[0]:.6g} s while the pixel is held in reset")
-    report("on_step", first_trip(waves, "req_on", releases, vdd))
-    report("off_step", first_trip(waves, "req_off", releases, vdd))
+    report("on_step", first_trip(waves, "req_on", requests["req_on"], releases))
+    report("off_step", first_trip(waves, "req_off", requests["req_off"], releases))
     report("on_events", len(requests["req_on"]))
     report("off_events", len(requests["req_off"]))
 

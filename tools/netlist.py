@@ -1,6 +1,9 @@
 """Reading of the SPICE netlists that the pixel's command benches simulate."""
 
 import math
+import re
+import subprocess
+from pathlib import Path
 
 
 class NetlistError(Exception):
@@ -41,3 +44,17 @@ def printed_figures(output, pattern, names):
     if missing:
         raise NetlistError(f"not printed: {' '.join(missing)}")
     return {name: found[name] for name in names}
+
+
+def run_deck(folder, name, text):
+    """Writes a deck into folder, runs ngspice on it in batch and returns its log; a non-zero exit
+    or an error line fails."""
+    path = Path(folder, f"{name}.sp")
+    path.write_text(text)
+    log = Path(folder, f"{name}.log")
+    with open(log, "w") as handle:
+        status = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT).returncode
+    output = log.read_text(errors="replace")
+    if status != 0 or re.search(r"(?im)^\s*error", output):
+        raise NetlistError(f"ngspice failed, see {log}")
+    return output

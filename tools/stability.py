@@ -5,11 +5,10 @@ sub-blocks, with the capacitance that the pixel's netlist gives each of their ne
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-from netlist import NetlistError, logical_lines, printed_figures
+from netlist import NetlistError, logical_lines, printed_figures, run_deck
 
 PIXEL = "pixel_core"
 DECK = "benches/stability.sp"
@@ -122,9 +121,8 @@ def loop_nodes(schematic, loop):
     return nodes
 
 
-def capacitors(netlist):
-    """The capacitors of the pixel at its own level, as (net, net, farads)."""
-    subckts = subcircuits(netlist)
+def capacitors(subckts, netlist):
+    """The capacitors of the pixel at its own level in the parsed netlist, as (net, net, farads)."""
     if PIXEL not in subckts:
         raise NetlistError(f"no .subckt {PIXEL} in {netlist}")
     found = []
@@ -225,26 +223,20 @@ def main():
     root = Path.cwd()
     try:
         schematic = subcircuits(SCHEMATIC)
-        found = capacitors(netlist)
+        simulated = subcircuits(netlist)
+        found = capacitors(simulated, netlist)
         lumped, held = {}, {}
         for name, loop in LOOPS.items():
             nodes = loop_nodes(schematic, loop)
             lumped[name] = loop_capacitors(found, nodes)
             held.update(dict.fromkeys(nodes))
         totals = net_totals(found, held)
-        blocks = missing_blocks(schematic, subcircuits(netlist))
+        blocks = missing_blocks(schematic, simulated)
         text = deck(Path(DECK).read_text(), netlist, header, root, blocks, lumped)
 
         for net, value in totals.items():
             print(f"loop net {net}: {value * 1e15:.3f} fF")
-        path = Path(folder, "stability.sp")
-        path.write_text(text)
-        log = Path(folder, "stability.log")
-        with open(log, "w") as handle:
-            status = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT).returncode
-        output = log.read_text(errors="replace")
-        if status != 0 or re.search(r"(?im)^\s*error", output):
-            raise NetlistError(f"ngspice failed, see {log}")
+        output = run_deck(folder, "stability", text)
         values = figures(output)
     except NetlistError as error:
         print(f"stability: {error}", file=sys.stderr)

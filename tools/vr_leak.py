@@ -3,11 +3,10 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-from netlist import NetlistError, logical_lines, printed_figures
+from netlist import NetlistError, logical_lines, printed_figures, run_deck
 
 DEVICES = {"sg13_lv_nmos": ("d", "g", "s", "b"), "sg13_lv_pmos": ("d", "g", "s", "b"), "cap_cmim": ("plus", "minus")}
 PIXEL = "pixel_core"
@@ -280,14 +279,7 @@ def main():
         text = deck(subckts, devices, probed, header, netlist, Path.cwd())
         for device in probed:
             print(f"vr device {device.label}: {device.path}, {device.model}, {device.role}")
-        path = Path(folder, "vr_leak.sp")
-        path.write_text(text)
-        log = Path(folder, "vr_leak.log")
-        with open(log, "w") as handle:
-            status = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT).returncode
-        output = log.read_text(errors="replace")
-        if status != 0 or re.search(r"(?im)^\s*error", output):
-            raise NetlistError(f"ngspice failed, see {log}")
+        output = run_deck(folder, "vr_leak", text)
         for name, value in figures(output, expected_figures(probed)).items():
             print(f"{name} = {value + 0.0:.6g}")
     except NetlistError as error:
