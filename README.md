@@ -127,4 +127,4 @@ Time of each run of the `signoff run signoff/event_channel.toml` of commit 1e281
 
 `signoff run signoff/pixel_core.toml` adds its DRC (about 5 s), LVS and extraction (1 s each), the trip bench at tt (about 20 s) and its fault (about 25 s). The whole sign-off run of both configurations thus takes about 1.2 CPU-hours against 3.5 planned. Every bench is within its plan of 180 s, and 600 s for drift and channel, except wakeup_step at 267 s. The core is drawn with single-finger devices, which the extraction keeps one for one, because the kit's model gives a folded 0.13 um stack less current than the reference it must copy (doc/design_notes.md); the schematic runs of the rows bound to the extracted core stay available as `make schematic-rows`.
 
-The `.ci/run` on a clean clone of commit 1675a0b with shared/ beside it and an empty HOME took 948 s on eight cores with the machine to itself (4,763 s of user CPU, synthesis, layout and unit tests included), its event_channel spec check 855 s, and printed the same figures as the run above.
+The `.ci/run` on a clean clone of commit a8198be with shared/ beside it and an empty HOME took 846 s on eight cores with the machine to itself (4,465 s of user CPU, synthesis, layout and unit tests included), its event_channel spec check 756 s, and printed the same figures as the run above.
