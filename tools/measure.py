@@ -29,8 +29,9 @@ class MeasureError(Exception):
 
 
 class Waveforms:
-    def __init__(self, path):
+    def __init__(self, path, scale="time"):
         self.path = path
+        self.scale = scale
         self.columns = {}
         self._read()
 
@@ -42,8 +43,8 @@ class Waveforms:
         if len(lines) < 3:
             raise MeasureError(f"{self.path}: fewer than two samples")
         names = lines[0]
-        if names[0] != "time" or len(set(names)) != len(names):
-            raise MeasureError(f"{self.path}: header must start with time and name each column once")
+        if names[0] != self.scale or len(set(names)) != len(names):
+            raise MeasureError(f"{self.path}: header must start with {self.scale} and name each column once")
         rows = []
         for number, fields in enumerate(lines[1:], start=2):
             if len(fields) != len(names):
@@ -57,13 +58,13 @@ class Waveforms:
             rows.append(row)
         for index, name in enumerate(names):
             self.columns[name] = [row[index] for row in rows]
-        time = self.columns["time"]
+        time = self.columns[self.scale]
         if any(later < earlier for earlier, later in zip(time, time[1:])):
-            raise MeasureError(f"{self.path}: time runs backwards")
+            raise MeasureError(f"{self.path}: {self.scale} runs backwards")
 
     @property
     def time(self):
-        return self.columns["time"]
+        return self.columns[self.scale]
 
     def __getitem__(self, name):
         for key in (name, f"v({name})"):
@@ -483,6 +484,39 @@ def worst_drift_pct(reference, others):
     if reference == 0:
         raise MeasureError("reference threshold is zero")
     return max(abs(value - reference) / abs(reference) * 100.0 for value in others)
+
+
+def triangle_counts(events, bottom, period):
+    """ON events in the period from a bottom of a triangle of light and OFF events in the period
+    from the top that follows it, as (on, off).  events are (time, sign) in time order."""
+    if period <= 0:
+        raise MeasureError("a triangle needs a positive period")
+    for index, event in enumerate(events):
+        if len(event) != 2 or event[1] not in (1, -1) or not math.isfinite(event[0]):
+            raise MeasureError(f"event {index} is not a time and a sign of 1 or -1")
+        if index and event[0] < events[index - 1][0]:
+            raise MeasureError(f"event {index} comes before the one ahead of it")
+    top = bottom + period / 2
+    on = sum(1 for when, sign in events if sign > 0 and bottom <= when < bottom + period)
+    off = sum(1 for when, sign in events if sign < 0 and top <= when < top + period)
+    return on, off
+
+
+def triangle_thresholds(counts, contrast):
+    """Θ_ON and Θ_OFF of a triangle of light of contrast C from the ON counts of its rising
+    phases and the OFF counts of its falling ones, ln C / (N + 1) on the mean count N over every
+    counted period (Temperature and Parasitic Photocurrent Effects in Dynamic Vision Sensors,
+    Section IV-D, equation (14))."""
+    if contrast <= 1:
+        raise MeasureError(f"a triangle of contrast {contrast} has no rising phase")
+    if not counts:
+        raise MeasureError("no triangle periods counted")
+    for on, off in counts:
+        if not (isinstance(on, int) and isinstance(off, int)) or on < 1 or off < 1:
+            raise MeasureError(f"a triangle period counted {on} ON and {off} OFF events")
+    on_mean = sum(on for on, _ in counts) / len(counts)
+    off_mean = sum(off for _, off in counts) / len(counts)
+    return math.log(contrast) / (on_mean + 1), -math.log(contrast) / (off_mean + 1)
 
 
 def latency(waves, step_time):

@@ -1,0 +1,15 @@
+model comparator trips: vd forced through the comparators' range with the pixel released
+.include $ROOT/benches/model_fixture.sp
+
+vhold hold 0 0
+vlight lnip 0 0
+vforce xpix.vd 0 0.6
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+dc vforce 0.2 1.1 0.001
+wrdata model_trips.txt v(xpix.cmp_on) v(xpix.cmp_off)
+.endc
+.end
