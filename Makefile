@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all sequencer layout unit signoff test channel bench lock clean
+.PHONY: all sequencer layout unit signoff test channel bench lock clean flow
 
 all: sequencer layout
 
@@ -22,6 +22,18 @@ build/layout/pixel_core.gds: layout/pixel_core.py
 
 doc/pixel_core_layout.png: build/layout/pixel_core.gds tools/layout_png.py
 	LAYOUT_GDS=$< LAYOUT_PNG=$@ $(KLAYOUT) -r tools/layout_png.py
+
+SEQUENCER_GDS = build/flow/results/ihp-sg13g2/sequencer/base/6_final.gds
+
+flow:
+	flow/run.sh build/flow
+	$(PYTHON) tools/sequencer_flow.py --no-run --work build/flow
+
+$(SEQUENCER_GDS): rtl/wake_sequencer.sv $(wildcard flow/*)
+	flow/run.sh build/flow
+
+doc/sequencer_layout.png: $(SEQUENCER_GDS) tools/layout_png.py
+	LAYOUT_GDS=$< LAYOUT_PNG=$@ LAYOUT_SIZE=600x600 $(KLAYOUT) -r tools/layout_png.py
 
 unit:
 	$(PYTHON) -m pytest -q tests
