@@ -328,14 +328,96 @@ def test_release_peak_needs_a_release(tmp_path):
         measure.release_peak(measure.Waveforms(str(tmp_path / "release.txt")))
 
 
-def test_latency_known_answer(tmp_path, capsys):
-    def light(time):
-        return 0.0 if time < 200e-6 else min(0.693, 0.693 * (time - 200e-6) / 1e-6)
+# each photocurrent's run with its own delay from the comparator's trip to the request
+LATENCY_DELAYS = {"latency": 300e-6, "latency_300p": 150e-6, "latency_1n": 80e-6, "latency_3n": 40e-6,
+                  "latency_10n": 20e-6}
 
-    rows = Pixel(0.25, -0.25, cmp_to_request=300e-6, cmp_rise=400e-6).run(light, 800e-6)
-    write(tmp_path / "latency.txt", rows)
+
+def latency_files(folder, delays=LATENCY_DELAYS, theta_on=0.25, doubling=0.693, lights=None):
+    """One run a photocurrent, light doubled in 1 us from 200 us; the trip comes 0.36 us into the
+    step, and the request follows at the run's delay."""
+    for name, current in measure.LATENCY_RUNS:
+        base = math.log(current / 1e-9) if lights is None else lights[name]
+
+        def light(time, base=base):
+            return base + (0.0 if time < 200e-6 else min(doubling, doubling * (time - 200e-6) / 1e-6))
+
+        rows = Pixel(theta_on, -0.25, cmp_to_request=delays[name], cmp_rise=400e-6).run(light, 200e-6 + delays[name] + 100e-6)
+        write(folder / f"{name}.txt", rows)
+
+
+def test_latency_known_answer(tmp_path, capsys):
+    latency_files(tmp_path)
     measure.run_latency(str(tmp_path))
-    assert figures(capsys)["latency_us"] == pytest.approx(300.5, abs=2.0)
+    result = figures(capsys)
+    for name, delay in LATENCY_DELAYS.items():
+        assert result[f"{name}_us"] == pytest.approx(1e6 * delay + 0.5, abs=0.5)
+    assert result["protocol_errors"] == 0
+
+
+def test_latency_off_request_in_place_of_on_fails(tmp_path, capsys):
+    # req_on and req_off swapped in two runs, as a light step of the wrong sign would give
+    latency_files(tmp_path)
+    for name in ("latency", "latency_10n"):
+        path = tmp_path / f"{name}.txt"
+        lines = path.read_text().splitlines()
+        names = lines[0].split()
+        on, off = names.index("v(req_on)"), names.index("v(req_off)")
+        swapped = [lines[0]]
+        for line in lines[1:]:
+            fields = line.split()
+            fields[on], fields[off] = fields[off], fields[on]
+            swapped.append(" ".join(fields))
+        path.write_text("\n".join(swapped) + "\n")
+    with pytest.raises(measure.MeasureError, match="no ON request"):
+        measure.run_latency(str(tmp_path))
+    assert capsys.readouterr().out == ""
+
+
+def test_latency_sums_protocol_errors_over_runs(tmp_path, capsys):
+    latency_files(tmp_path)
+    for name in ("latency_300p", "latency_3n"):
+        path = tmp_path / f"{name}.txt"
+        lines = path.read_text().splitlines()
+        off = lines[0].split().index("v(req_off)")
+        for index in range(1, len(lines)):
+            fields = lines[index].split()
+            if 100e-6 <= float(fields[0]) < 101e-6:
+                fields[off] = f"{VDD:.10e}"
+            lines[index] = " ".join(fields)
+        path.write_text("\n".join(lines) + "\n")
+    measure.run_latency(str(tmp_path))
+    result = figures(capsys)
+    assert result["protocol_errors"] == 2
+    assert result["latency_300p_us"] == pytest.approx(150.5, abs=0.5)
+
+
+@pytest.mark.parametrize("name", [name for name, _ in measure.LATENCY_RUNS])
+def test_latency_missing_run_fails(tmp_path, capsys, name):
+    latency_files(tmp_path)
+    os.remove(tmp_path / f"{name}.txt")
+    with pytest.raises(measure.MeasureError, match=f"{name}.txt: no such file"):
+        measure.run_latency(str(tmp_path))
+    assert capsys.readouterr().out == ""
+
+
+def test_latency_run_at_the_wrong_light_fails(tmp_path):
+    # the 1 nA file holding the 100 pA run, as a light parameter left unchanged would give
+    lights = {name: math.log(current / 1e-9) for name, current in measure.LATENCY_RUNS}
+    lights["latency_1n"] = lights["latency"]
+    latency_files(tmp_path, lights=lights)
+    with pytest.raises(measure.MeasureError, match="latency_1n.txt: ln intensity"):
+        measure.run_latency(str(tmp_path))
+
+
+def test_latency_garbled_run_fails(tmp_path):
+    latency_files(tmp_path)
+    path = tmp_path / "latency_3n.txt"
+    lines = path.read_text().splitlines()
+    lines[5] = lines[5].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError, match="not a number"):
+        measure.run_latency(str(tmp_path))
 
 
 def test_channel_counts_and_handshakes(tmp_path, capsys):

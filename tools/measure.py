@@ -642,13 +642,37 @@ def run_drift_currents(folder):
     run_drift(folder, currents=True)
 
 
+LATENCY_RUNS = (
+    ("latency", 100e-12),
+    ("latency_300p", 300e-12),
+    ("latency_1n", 1e-9),
+    ("latency_3n", 3e-9),
+    ("latency_10n", 10e-9),
+)
+PHOTOCURRENT_UNIT = 1e-9   # the bench photodiode gives this current at lnip = 0
+LIGHT_TOLERANCE = 1e-3     # ln intensity before the step may differ this much from its run's
+
+
 def run_latency(folder):
-    waves = Waveforms(os.path.join(folder, "latency.txt"))
-    vdd = supply_level(waves)
-    step = light_step_time(waves, armed_time(waves, vdd))
-    report("latency_us", 1e6 * latency(waves, step))
-    off = logic_edges(waves, "req_off", vdd, rising=True)
-    report("protocol_errors", len(off) + double_requests(waves))
+    """Latency of each photocurrent's run, all read before any is printed, so that a missing or
+    wrong run prints nothing."""
+    latencies, errors = {}, 0
+    for name, current in LATENCY_RUNS:
+        waves = Waveforms(os.path.join(folder, f"{name}.txt"))
+        vdd = supply_level(waves)
+        step = light_step_time(waves, armed_time(waves, vdd))
+
+        # a run that kept another run's light would pass for this one
+        light = waves.value_at("lnip", step)
+        wanted = math.log(current / PHOTOCURRENT_UNIT)
+        if abs(light - wanted) > LIGHT_TOLERANCE:
+            raise MeasureError(f"{waves.path}: ln intensity {light:.6g} before the step, {wanted:.6g} expected")
+
+        latencies[name] = latency(waves, step)
+        errors += len(logic_edges(waves, "req_off", vdd, rising=True)) + double_requests(waves)
+    for name, value in latencies.items():
+        report(f"{name}_us", 1e6 * value)
+    report("protocol_errors", errors)
 
 
 def run_wakeup(folder):
