@@ -1,10 +1,9 @@
 latency: 100 pA, 300 pA, 1 nA, 3 nA and 10 nA each doubled in 1 us on an armed pixel
 .include $ROOT/benches/fixture_pixel.sp
 .param arbiter_delay=100n
-.param light_base=-2.302585
 
 vsupply vdd 0 {vdd}
-vlight lnip 0 pwl(0 {light_base} 300u {light_base} 301u {light_base + 0.693147})
+vlight lnip 0 pwl(0 -2.302585 300u -2.302585 301u -1.609438)
 
 .control
 if $?event_step = 0
@@ -18,12 +17,19 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 
-* one transient for each photocurrent, the latency row's 100 pA first
-foreach light 100p 300p 1n 3n 10n
-  let light_value = ln($light / 1n)
+* ln of the photocurrent over 1 nA before and after each run's doubling
+set runs = ( latency latency_300p latency_1n latency_3n latency_10n )
+set lows = ( -2.302585 -1.203973 0 1.098612 2.302585 )
+set highs = ( -1.609438 -0.510826 0.693147 1.791759 2.995732 )
+foreach index 1 2 3 4 5
   alterparam pace = $&pace_value
-  alterparam light_base = $&light_value
   reset
+
+  * alter rounds the levels to six digits, so the 100 pA run keeps the source as written
+  * and its figure stays that of the one-run bench
+  if $index > 1
+    alter @vlight[pwl] = [ 0 $lows[$index] 300u $lows[$index] 301u $highs[$index] ]
+  end
 
   * reset clears the saves and the stop, so both are set again for every run
   save lnip vdd hold req_on req_off ack
@@ -32,11 +38,7 @@ foreach light 100p 300p 1n 3n 10n
   stop when v(req_on) > 0.95
   tran 0.1u 1.4m 0 $ramp_step
   let armed = v(vdd) - v(hold)
-
-  set file = latency_{$light}.txt
-  if $light = 100p
-    set file = latency.txt
-  end
+  set file = {$runs[$index]}.txt
   wrdata $file v(lnip) v(vdd) armed v(req_on) v(req_off) v(ack)
 end
 .endc
