@@ -333,16 +333,17 @@ LATENCY_DELAYS = {"latency": 300e-6, "latency_300p": 150e-6, "latency_1n": 80e-6
                   "latency_10n": 20e-6}
 
 
-def latency_files(folder, delays=LATENCY_DELAYS, theta_on=0.25, doubling=0.693, lights=None):
+def latency_files(folder, lights=None):
     """One run a photocurrent, light doubled in 1 us from 200 us; the trip comes 0.36 us into the
     step, and the request follows at the run's delay."""
     for name, current in measure.LATENCY_RUNS:
         base = math.log(current / 1e-9) if lights is None else lights[name]
 
         def light(time, base=base):
-            return base + (0.0 if time < 200e-6 else min(doubling, doubling * (time - 200e-6) / 1e-6))
+            return base + (0.0 if time < 200e-6 else min(0.693, 0.693 * (time - 200e-6) / 1e-6))
 
-        rows = Pixel(theta_on, -0.25, cmp_to_request=delays[name], cmp_rise=400e-6).run(light, 200e-6 + delays[name] + 100e-6)
+        delay = LATENCY_DELAYS[name]
+        rows = Pixel(0.25, -0.25, cmp_to_request=delay, cmp_rise=400e-6).run(light, 200e-6 + delay + 100e-6)
         write(folder / f"{name}.txt", rows)
 
 
