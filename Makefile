@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all sequencer layout unit signoff test channel bench lock clean
+.PHONY: all sequencer layout unit signoff test channel bench lock clean datasheet-plots
 
 all: sequencer layout
 
@@ -22,6 +22,17 @@ build/layout/pixel_core.gds: layout/pixel_core.py
 
 doc/pixel_core_layout.png: build/layout/pixel_core.gds tools/layout_png.py
 	LAYOUT_GDS=$< LAYOUT_PNG=$@ $(KLAYOUT) -r tools/layout_png.py
+
+RUN ?= build/signoff/event_channel
+COMMIT ?= HEAD
+LATENCY_RUN ?= $(RUN)
+LATENCY_COMMIT ?= $(COMMIT)
+
+# the datasheet's PNGs in doc/, made from a finished signoff run of signoff/event_channel.toml
+# in RUN at COMMIT, and the latency plot from LATENCY_RUN, a run of the latency bench at its corners
+datasheet-plots:
+	$(PYTHON) tools/datasheet_plots.py --run $(RUN) --commit $(COMMIT) \
+	  --latency-run $(LATENCY_RUN) --latency-commit $(LATENCY_COMMIT)
 
 unit:
 	$(PYTHON) -m pytest -q tests
