@@ -25,8 +25,8 @@ foreach index 1 2 3 4 5
   alterparam pace = $&pace_value
   reset
 
-  * alter rounds the levels to six digits, so the 100 pA run keeps the source as written
-  * and its figure stays that of the one-run bench
+  * alter rounds the levels to six digits, which moves the event's steps, so the
+  * 100 pA run that the latency row reads keeps the source as written
   if $index > 1
     alter @vlight[pwl] = [ 0 $lows[$index] 300u $lows[$index] 301u $highs[$index] ]
   end
