@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all sequencer layout unit signoff test channel bench lock clean flow
+.PHONY: all sequencer layout unit signoff test channel bench lock clean flow datasheet-plots
 
 all: sequencer layout
 
@@ -34,6 +34,17 @@ $(SEQUENCER_GDS): rtl/wake_sequencer.sv $(wildcard flow/*)
 
 doc/sequencer_layout.png: $(SEQUENCER_GDS) tools/layout_png.py
 	LAYOUT_GDS=$< LAYOUT_PNG=$@ LAYOUT_SIZE=600x600 $(KLAYOUT) -r tools/layout_png.py
+
+RUN ?= build/signoff/event_channel
+COMMIT ?= HEAD
+LATENCY_RUN ?= $(RUN)
+LATENCY_COMMIT ?= $(COMMIT)
+
+# the datasheet's PNGs in doc/, made from a finished signoff run of signoff/event_channel.toml
+# in RUN at COMMIT, and the latency plot from LATENCY_RUN, a run of the latency bench at its corners
+datasheet-plots:
+	$(PYTHON) tools/datasheet_plots.py --run $(RUN) --commit $(COMMIT) \
+	  --latency-run $(LATENCY_RUN) --latency-commit $(LATENCY_COMMIT)
 
 unit:
 	$(PYTHON) -m pytest -q tests
