@@ -9,7 +9,7 @@ vforce xpix.vd 0 0.6
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-dc vforce 0.2 1.1 0.001
+dc vforce 0.2 $sweep_top 0.001
 wrdata model_trips.txt v(xpix.cmp_on) v(xpix.cmp_off)
 .endc
 .end

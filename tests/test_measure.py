@@ -981,3 +981,103 @@ def test_request_just_after_the_turn_is_the_ramp_before(tmp_path):
 def test_request_tripped_after_the_turn_is_wrong_sign(tmp_path):
     apex_request_file(tmp_path / "threshold.txt", departure=1.003e-3)
     assert measure.wrong_sign_requests(measure.Waveforms(str(tmp_path / "threshold.txt"))) == 1
+
+
+# triangle of light
+
+CONTRAST = 5.0
+TRIANGLE_RATE = 300.0
+
+
+def triangle_light(position, period):
+    """ln intensity of a 5:1 triangle at a time measured from one of its bottoms."""
+    position %= period
+    half = period / 2
+    depth = math.log(CONTRAST)
+    return -depth / 2 + depth * position / half if position < half else depth / 2 - depth * (position - half) / half
+
+
+def ideal_triangle_run(theta_on, theta_off, offset, periods=3, step=1e-6):
+    """Events of an ideal pixel, with no lag, dead time or leak, on a triangle that starts offset
+    in ln intensity along its rising edge, and the bottom that opens its counted period."""
+    period = 2 * math.log(CONTRAST) / TRIANGLE_RATE
+    shift = offset / TRIANGLE_RATE
+    reference = triangle_light(shift, period)
+    events = []
+    for index in range(1, int(periods * period / step)):
+        when = index * step
+        light = triangle_light(shift + when, period)
+        while light - reference >= theta_on:
+            reference += theta_on
+            events.append((when, 1))
+        while light - reference <= theta_off:
+            reference += theta_off
+            events.append((when, -1))
+    return events, period - shift, period
+
+
+def triangle_estimate(theta_on, theta_off, runs=20, flip=False):
+    counts = []
+    for run in range(runs):
+        events, bottom, period = ideal_triangle_run(theta_on, theta_off, theta_on * run / runs)
+        if flip:
+            events = [(when, -sign) for when, sign in events]
+        counts.append(measure.triangle_counts(events, bottom, period))
+    return measure.triangle_thresholds(counts, CONTRAST)
+
+
+def test_triangle_gives_equal_thresholds():
+    theta_on, theta_off = triangle_estimate(0.25, -0.25)
+    assert theta_on == pytest.approx(0.25, rel=0.03)
+    assert theta_off == pytest.approx(-0.25, rel=0.03)
+
+
+def test_triangle_gives_near_equal_thresholds():
+    theta_on, theta_off = triangle_estimate(0.26, -0.27)
+    assert theta_on == pytest.approx(0.26, rel=0.02)
+    assert theta_off == pytest.approx(-0.27, rel=0.02)
+
+
+def test_triangle_gives_unequal_thresholds_each_on_its_side():
+    # the count correction of one half step each side assumes equal steps, so steps 40% apart
+    # read about 7% closer together
+    theta_on, theta_off = triangle_estimate(0.22, -0.31)
+    assert theta_on == pytest.approx(0.22, rel=0.08)
+    assert theta_off == pytest.approx(-0.31, rel=0.08)
+    theta_on, theta_off = triangle_estimate(0.31, -0.22)
+    assert theta_on == pytest.approx(0.31, rel=0.08)
+    assert theta_off == pytest.approx(-0.22, rel=0.08)
+
+
+def test_triangle_tracks_a_doubled_threshold():
+    small, _ = triangle_estimate(0.2, -0.2)
+    large, _ = triangle_estimate(0.4, -0.4)
+    assert large / small == pytest.approx(2.0, rel=0.06)
+
+
+def test_triangle_reads_signs_from_the_events():
+    theta_on, theta_off = triangle_estimate(0.22, -0.31, flip=True)
+    assert theta_on > 0 > theta_off
+    assert abs(theta_on - 0.22) > 0.05
+
+
+def test_triangle_counts_only_the_counted_period():
+    events = [(0.5, 1), (1.2, 1), (1.7, -1), (2.1, 1), (2.4, -1), (3.1, 1)]
+    assert measure.triangle_counts(events, bottom=1.0, period=2.0) == (2, 1)
+
+
+@pytest.mark.parametrize("events", [
+    [(1.0, 1), (0.5, -1)],
+    [(1.0, 0)],
+    [(float("nan"), 1)],
+    [(1.0,)],
+])
+def test_triangle_counts_refuse_garbled_events(events):
+    with pytest.raises(measure.MeasureError):
+        measure.triangle_counts(events, bottom=0.0, period=2.0)
+
+
+@pytest.mark.parametrize("counts, contrast", [([], 5.0), ([(3, 0)], 5.0), ([(3, 2.5)], 5.0), ([(3, 3)], 1.0)])
+def test_triangle_thresholds_refuse_empty_or_garbled_counts(counts, contrast):
+    with pytest.raises(measure.MeasureError):
+        measure.triangle_thresholds(counts, contrast)

@@ -329,7 +329,7 @@ def main():
         leak = leak_rate(folder, vdd)
         simulate(folder, "amp", header, netlist, root)
         amp = amplifier(folder, balance, leak, vdd)
-        simulate(folder, "trips", header, netlist, root)
+        simulate(folder, "trips", header, netlist, root, {"sweep_top": vdd})
         trips = comparator_trips(folder, balance)
         slope = amp["gain"] * front["front_ratio"] * u_t * RAMP_RATE
         span = LAG_OVERRUN * max(trips.values())
