@@ -1,7 +1,8 @@
-model comparator trips: vd forced through the comparators' range with the pixel released
+model comparator trips: vd forced through the comparators' range
 .include $ROOT/benches/model_fixture.sp
 
-vhold hold 0 0
+* in reset the switch ties vr to the forced vd, which gives vr a dc path at every point
+vhold hold 0 {vdd}
 vlight lnip 0 0
 vforce xpix.vd 0 0.6
 
