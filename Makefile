@@ -10,7 +10,7 @@ all: sequencer layout
 include mk/sequencer.mk
 include mk/checks.mk
 
-sequencer: build/rtl/wake_sequencer.sp
+sequencer: build/rtl/wake_sequencer.sp build/rtl/wake_sequencer.v
 
 KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 

@@ -6,6 +6,7 @@ yosys -import
 set top wake_sequencer
 set source rtl/wake_sequencer.sv
 set netlist build/rtl/wake_sequencer.json
+set gate_netlist build/rtl/wake_sequencer.v
 set liberty $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
 # cells kept out of the logic
@@ -60,3 +61,4 @@ stat -liberty $liberty
 file mkdir [file dirname $netlist]
 select $top
 write_json -selected $netlist
+write_verilog -noattr -selected $gate_netlist
