@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all sequencer layout unit signoff test channel bench lock clean flow datasheet-plots
+.PHONY: all sequencer sequencer-tb layout unit signoff test channel bench lock clean flow datasheet-plots
 
 all: sequencer layout
 
@@ -11,6 +11,10 @@ include mk/sequencer.mk
 include mk/checks.mk
 
 sequencer: build/rtl/wake_sequencer.sp build/rtl/wake_sequencer.v
+
+# the sequencer's testbench on the RTL and on the gate netlist, in build/sequencer_tb
+sequencer-tb: sequencer
+	$(PYTHON) tools/sequencer_tb.py --work build/sequencer_tb
 
 KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
