@@ -303,3 +303,33 @@ A request logic run took 487 to 1699 s of CPU and a threshold run 58 to 90 s. Th
 **The arbiter stand-in was a bistable element.** Its driver was a tanh of 2 mV width with positive feedback from ack, a hysteretic switch that the solver had to flip inside one time step, and stops sat at its edges. A first rebuild kept a driver that switched inside one step (a tanh of 20 uV of a stretcher node), and runs still stopped within 20 ns of ack rising; a driver of 2 mV width on that stretcher gave a fall of 0.6 us, which moved Θ_ON from 0.2328 to 0.2361 through the charge that the reset switch injects as it opens. The stand-in is now a delay line (ack_delay/ln2 both ways), a hold timer that runs for hold_time once the delay line has fallen back, and a state node that is set and cleared with a 20 ns time constant, each a capacitor driven by smooth sources, and a driver that is a tanh of 50 mV width of the state node through 10 kOhm into 50 fF. No source in it feeds back on itself and none jumps, so ack rises in about 5 ns and falls in about 23 ns (10% to 90%, threshold bench at tt) and the truncation control follows each edge; ack still rises about 100 ns after a request. The stops did not all go: the kit's binary still stops some runs at latch flips and ack edges (attempt 8 above).
 
 **The arbiter stand-in held ack for 30 us, not 50 us.** Its hold timer was reset only while the delay line was high, through a 20 ns time constant. Because ack clears the request about 100 ns after it rises, the delay line stays high only a few tens of nanoseconds, the timer kept about 0.4 of its charge, and every acknowledge in the sign-off run of the tree before (threshold, drift, every corner) lasted 29.1 to 31.6 us. At ss_cold 0 C that is 2.6 reset time constants, and an event following a short acknowledge started from an unsettled vd. The timer is now reset through 1 ns, and hold_time is 60 us, five reset time constants at ss_cold (11.8 us, fitted to vd in reset in the drift waveforms at ss_cold, 0 C); every acknowledge of a threshold run at tt then lasts 60.0 us (`make bench BENCH=threshold`). The longer reset moved Θ_ON at tt from 0.2324 to 0.2065 and Θ_OFF from −0.2542 to −0.2415, both toward the ON side by the release kick, which a settled reset no longer partly hides.
+
+## Model
+
+**The triangle read dead time, not threshold, at 1000/s.** The first cut ran the model's 5:1 triangle at the ramp benches' 1000/s. Every event then also costs the request delay (about 34 us at tt) and the 60 us acknowledge, about 0.09 in ln intensity, and equation (14) gave 0.322 for both thresholds against 0.263 on the ramp. The triangle now runs at 300/s, where that dead time is about 0.03 and the leak at tt takes about 5% of Θ_ON, and reads 0.251 and −0.268 at tt (model bench, commit a5f5aa7's successor, extracted core).
+
+**The forced comparator sweep floated vr.** With the pixel released, the dc sweep of vd left vr with no dc path but rshunt, and at ss_cold every point fell back to a transient operating point, about 4 minutes for the sweep. The sweep now holds the pixel in reset, where the switch ties vr to the forced vd, and takes about 10 s at every corner.
+
+**An operating point left a request latch set.** The comparator-lag deck started with hold low, and its operating point came up with req_off set, which blocked the ON request. The deck holds the pixel in reset for 4 us first.
+
+**The I_ON fault at 16 units crashed the threshold measurement.** With N_ON at 2 the ON events lasted about 90 us, shorter than the 120 us that the release-line fit needs, so the bench failed instead of reading a low Θ_ON. The fault gives the splitter 32 units, N_ON 4; the model bench reads Θ_ON 0.179 and the transistors 0.176 there (`signoff sim signoff/event_channel.toml model` on the patched tree).
+
+## Sequencer
+
+The sequencer passes its Icarus testbench on the RTL and on the gate-level netlist in kit cells, with 0 failures in 2892 checks each and 0 unknown outputs over 326 sampled cycles from an all-X start with en low, so the kit's cell models show no X pessimism. A `>` for `>=` in the armed compare (tests/faults/armed_compare.patch) gives 17 failures on each view.
+
+**The stock power grid did not fit a small core.** At 25% utilisation the core is 45 um wide and pdngen stops with PDN-0185, because the TopMetal straps sit 13.6 um in from the core edge. CORE_UTILIZATION 12 gives a die of about 101 um square.
+
+**The flow writes into its working folder.** `make -C $FLOW_HOME` writes scratch files into the flow's own tree. flow/run.sh runs make in the output folder with the stock Makefile named by path.
+
+**The block's density markers.** The kit's minimal KLayout deck flags its 15 whole-chip density rules on a 101 um block. Density belongs to the chip's fill, so the flow bench prints them as chip_density_markers and leaves them out of violations.
+
+**Hold margin.** A 0.2 ns hold margin added 8 delay cells (22% of the area) when the worst hold before repair was +0.081 ns at the fast corner. 0.1 ns adds one.
+
+**A clean router report is empty.** The final route's DRC report has no lines when it is clean, which looks the same as a lost file, so the bench checks its count against the route metrics.
+
+**The clock gate is not timed.** Synthesis merges the gate and the flops' clock inverter into one sg13g2_nand3_1, so the gated_clock net disappears, and OpenSTA times no gating check on the gate's hold input, even with set_clock_gating_check. The gate is safe by construction, because armed changes only after the falling edge that passes through the gate itself, and the testbench checks that no gated edge follows armed.
+
+## Latency against light
+
+**Repeated transients in one deck.** ngspice's `reset` drops the `save` list and the `stop` conditions, so the second run of the latency deck ran unstopped and saved every node; both are set again after each reset. `alter` and `alterparam` round source levels to six digits, and even a braced PWL with the same numbers moved the 100 pA figure in its sixth digit (48.0249 to 48.0254 us at ss_cold), so the 100 pA run keeps its source as written and only the brighter runs are altered.
