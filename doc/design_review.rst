@@ -48,7 +48,7 @@ The plan of the event channel was reviewed by hand calculation before any circui
      - blocks bias_startup and function from a supply ramp
      - en is the reset and must be low while vdd ramps, stated in the datasheet. The startup and channel benches ramp vdd with en low.
      - startup bench, channel bench, sequencer reset test
-     - built into every bench; the startup bench settles at every corner (24.8, 30.6 and 25.4 us), the channel bench stops at ss_cold in the wake-up
+     - met: the startup bench settles at every corner (24.9, 30.6 and 25.4 us), the reset test starts every flop at X with en low and finds no unknown output at any cycle on the RTL or the gate-level netlist, and the datasheet states the rule; the channel bench stops at ss_cold in the wake-up (tool, listed in signoff/pending)
    * - R7
      - A 1 MHz clock running through long decks costs hours of CPU, past the CI limit on two cores.
      - breaks CI time
@@ -66,7 +66,7 @@ The plan of the event channel was reviewed by hand calculation before any circui
      - blocks model_agreement at some corners
      - Agreement on the ramp threshold, the triangle averaged over 20 periods with a stepped start.
      - model bench and its estimator test
-     - not built yet, listed in signoff/pending
+     - met: the model's ramp Θ_ON is within 0.25%, 2.3% and 0.01% of the transistors' at tt, ss_cold and ff_hot; the triangle at 300/s, 20 periods stepped across one threshold, gives 0.251 and −0.268 at tt
    * - C1
      - Requests that follow the comparators fall when the light reverses before a slow acknowledge, and the arbiter then acknowledges an event that has gone or changed sign.
      - loses events under a busy arbiter
@@ -76,9 +76,9 @@ The plan of the event channel was reviewed by hand calculation before any circui
    * - C2
      - Rows that the specification binds to the extracted core (drift, sigma, latency, leak) are judged on the schematic only, so a coupling wire in the layout would pass unseen.
      - hides layout faults
-     - A pixel_core configuration of kind analog with DRC, LVS and those rows on the extracted netlist.
-     - pixel_core analog configuration
-     - not built yet, listed in signoff/pending
+     - A pixel_core configuration of kind analog with DRC, LVS and a short trip bench on the extracted netlist, and every bench of event_channel.toml on the extracted core.
+     - pixel_core analog configuration, event_channel.toml with the layout key
+     - met: DRC clean, LVS match, drift, sigma, latency and leak judged on the extracted core
    * - C3
      - The wake-up rows end at armed, a counter output. With constant light a comparator whose bias is still charging raises no event and passes as quiet.
      - can pass a dead comparator at armed
@@ -208,9 +208,9 @@ The plan of the event channel was reviewed by hand calculation before any circui
    * - G9
      - Slower ramps measure the leak as well as the lag, so a lag fitted from the rates alone comes out far too long.
      - model_agreement and the datasheet's static threshold
-     - The three terms separated, with R_leak from the leak bench and τ from each event's waveform.
-     - `make rates`
-     - built; see G2
+     - The three terms separated, with R_leak from the leak bench and τ from each event's waveform. The model takes R_leak from a leak run and its lags from block simulations at every corner, and its static threshold agrees with the rate runs' within 2% at tt.
+     - `make rates`, model bench
+     - built; see G2 and R9
    * - G10
      - vd_release_peak_mv includes the ramp's own slope.
      - a limit on the kick read from it fails by the ramp

@@ -22,7 +22,7 @@ module event_channel_model #(
     real vdd;
     real vsf_1n;
     real front_ratio;
-    real front_tau_1n;
+    real front_tau;
     real balance;
     real gain;
     real amp_tau;
@@ -62,7 +62,7 @@ module event_channel_model #(
             1: return "vdd";
             2: return "vsf_1n";
             3: return "front_ratio";
-            4: return "front_tau_1n";
+            4: return "front_tau";
             5: return "balance";
             6: return "gain";
             7: return "amp_tau";
@@ -114,7 +114,7 @@ module event_channel_model #(
         vdd = values[1];
         vsf_1n = values[2];
         front_ratio = values[3];
-        front_tau_1n = values[4];
+        front_tau = values[4];
         balance = values[5];
         gain = values[6];
         amp_tau = values[7];
@@ -128,7 +128,7 @@ module event_channel_model #(
         cmp_tau_off = values[15];
         request_delay_on = values[16];
         request_delay_off = values[17];
-        if (front_tau_1n <= 0 || amp_tau <= 0 || cmp_tau_on <= 0 || cmp_tau_off <= 0 || n_on <= 1 || n_off <= 1
+        if (front_tau <= 0 || amp_tau <= 0 || cmp_tau_on <= 0 || cmp_tau_off <= 0 || n_on <= 1 || n_off <= 1
             || kappa_on <= 0 || kappa_off <= 0 || gain <= 0 || front_ratio <= 0)
             $fatal(1, "model: %s: a lag, ratio, slope or gain out of range", path);
     endtask
@@ -162,12 +162,13 @@ module event_channel_model #(
     end
 
     task automatic update;
-        real front_tau;
+        real settle;
 
         // photoreceptor and follower
-        // vsf = vsf_1n + (kappa_sf / kappa_fb) u_t ln(i / 1 nA), with a lag that scales as 1 / i
-        front_tau = front_tau_1n * $exp(-light) / (boost ? BOOST_RATIO : 1.0);
-        vsf = approach(vsf, bias_en ? vsf_1n + front_ratio * u_t * light : 0.0, front_tau);
+        // vsf = vsf_1n + (kappa_sf / kappa_fb) u_t ln(i / 1 nA), behind the loop's lag, which
+        // c_vp at i_pr sets while the vp pole dominates, so it does not follow the light
+        settle = front_tau / (boost ? BOOST_RATIO : 1.0);
+        vsf = approach(vsf, bias_en ? vsf_1n + front_ratio * u_t * light : 0.0, settle);
 
         // differencing amplifier
         // in reset vd sits at balance and vsf is remembered; after release

@@ -136,7 +136,7 @@ def front_end(folder, output, u_t):
     lag = measure.mean(lags)
     if lag <= 0:
         raise BenchError(f"the front end leads the light by {-1e6 * lag:.3g} us")
-    return values, {"vsf_1n": vsf_1n, "front_ratio": slope / u_t, "front_tau_1n": lag}
+    return values, {"vsf_1n": vsf_1n, "front_ratio": slope / u_t, "front_tau": lag}
 
 
 def leak_rate(folder, vdd):

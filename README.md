@@ -52,6 +52,13 @@ Figures marked extracted come from `signoff run signoff/event_channel.toml` on c
 | wrong-sign, double and unprompted requests on the threshold ramps | 0 | tt | 0 | extracted |
 | request logic from a vd stimulus | 0 errors | all | the kit's binary stops at every corner; capped at 100, 50 and 25 ns: 0 at ff_hot, 4, 4 and 3 at tt, 2, 14 and 2 at ss_cold | schematic with its wire-load estimates (commit e60bf52), `make protocol-steps`, capped |
 | leak-event rate (stretch) | at most 10 Hz | ff_hot | 158 Hz | extracted |
+| model against transistors, Θ_ON on the 1000/s ramp | at most 10% | tt, ss_cold, ff_hot | 0.25%, 2.28%, 0.01% | model from block simulations of the extracted core |
+| Θ_ON and Θ_OFF of the model's 5:1 triangle at 300/s | | tt | 0.2515 and −0.2682 | model |
+| leak-event rate f_leak = R_leak/Θ_ON | | tt, ss_cold, ff_hot | 55.0 Hz, 30.6 Hz, 158.4 Hz | model |
+| sequencer testbench failures | 0 | RTL and gate level | 0 in 2892 checks each | Icarus |
+| unknown sequencer outputs after reset | 0 | RTL and gate level | 0 over 326 cycles | Icarus |
+| sequencer routing and DRC violations | 0 | slow and fast | 0 | OpenROAD flow |
+| sequencer worst setup and hold slack, 5% derate | at least 0 ns | slow and fast | 1999.5 ns and 0.115 ns | OpenROAD flow |
 
 The trip bench of signoff/pixel_core.toml gives a first ON step of 0.2791 and a first OFF step of −0.2934 at tt on the extracted core (`signoff run signoff/pixel_core.toml`, commit 1e281a5), against rows of 0.20 to 0.30; with the fault of tests/faults/c2_strap.patch the ON step reads 0.3626 and the fault is caught. The core has 122 devices and 513 fF of extracted wiring capacitance in all.
 
@@ -71,14 +78,29 @@ layout/pixel_core.py draws pixel_core with klayout.db and the kit's PCells, and 
 | pixel_core | circuits/pixel_core.sp, layout/pixel_core.py | photoreceptor, NMOS follower, C1/C2 array (48 and 3 units of 2 um × 2 um cap_cmim) with a stacked PMOS reset switch, differencing amplifier, ON and OFF comparators, reset gate and request latches |
 | wake_sequencer | rtl/wake_sequencer.sv | clock gate, enable synchroniser, boost and settle counts, hold and armed |
 | event_channel | circuits/event_channel.sp | top level, with the sequencer synthesised to sg13g2 cells |
+| model | model/event_channel.sv | real-number SystemVerilog model of bias_gen and pixel_core |
+
+The datasheet for integration is doc/datasheet.md.
 
 The sequencer is synthesised by Yosys (scripts/synth_sequencer.tcl) and turned into a SPICE subcircuit of kit cells by tools/netlist_to_spice.py. The wakeup, wakeup_step, supply, startup and channel benches simulate it with the kit's cell SPICE on the channel's vdd (benches/fixture.sp). Every bench simulates pixel_core as signoff extracts it from the layout, with bias_gen and the sequencer as schematic. The benches whose rows start after armed (threshold, drift, latency, leak, handshake) run bias_gen and pixel_core alone with the top level's wire loads, and drive bias_en, boost and hold from sources through 1 kΩ with 1 ns edges at 30 us, 70 us and 180 us, the times the sequencer gives with the bench clock (benches/fixture_pixel.sp). Benches are plain ngspice decks in benches/. The benches on benches/fixture_pixel.sp run their ramps at steps of up to ramp_step (0.5 us), and a step governor in that fixture holds the steps near event_step (100 ns) or below in the windows where events happen: while a comparator output nears the level at which its gain stage switches, while ack moves and just before the arbiter raises or drops it. The channel and wakeup_step benches, which carry the sequencer, run at ramp_step with a step governor of their own (benches/step_governor.sp) that also holds the steps near event_step from en rising to armed, the startup bench takes 0.25 us throughout, and quiet runs take quiet_step (10 us). Every bench clock stops one cycle after armed. The photodiode is a bench model (benches/photodiode.sp) with 20 fF of junction capacitance and a dark current of 10 fA at 27 C with an activation energy of 0.60 eV. The arbiter stand-in (benches/arbiter.sp) answers about 100 ns after a request through 10 kΩ and 50 fF, and holds ack for 60 us after the request falls. It is built from smooth behavioural sources, because an XSPICE gate makes ngspice tighten its truncation tolerance for the whole deck: a delay line, a hold timer, a state node and a driver, none of which feeds back on itself or jumps, so that ack rises in about 5 ns and falls in about 23 ns (10% to 90%). The stability bench (tools/stability.py) opens the two loops in copies of the schematic's sub-blocks, loads every loop net with the capacitance that the extracted netlist gives it, biases the loops from bias_gen itself and prints the master's voltage at its operating point (master_mv). The request_logic bench drives the comparators, the request logic and the reset switch of the schematic, without wire loads, from a vd stimulus through a high source impedance, on bias lines of its own, with the arbiter stand-in. The vr_leak bench (tools/vr_leak.py) finds the devices on vr in the netlist it simulates and reads the current of each. Event times, thresholds, latency and counts come from tools/measure.py, which every event bench runs on the waveforms it writes.
 
 Θ is taken as the ramp rate times the time from a reset release to the comparator's static trip, marked where the comparator output has left its rest level by 0.1 V, over the first five events of each ramp whose release lies on that ramp at least 50 us after it began. The figure at the request, which adds the comparator's own delay, is printed beside it (theta_on_at_request, theta_off_at_request).
 
+## Model
+
+model/event_channel.sv models bias_gen and pixel_core in real numbers on a fixed step. The follower's output moves by (κ_sf/κ_fb) U_T per e-fold of light behind a lag that scales as 1/I, the differencing amplifier multiplies its move since the last reset release by the closed-loop gain behind its own lag, with the release kick and the leak drift added, and each comparator trips (U_T/κ_c) ln N from balance behind its own lag and raises its request after a delay. It reads its parameters at run time from a file (+model_params=FILE), and none is typed in. The model bench (tools/model_bench.py) makes that file at each corner from block simulations of the netlist that signoff gives it, with the extracted core: a dc sweep and a ramp of light with the pixel in reset (follower slope, its lag, balance, and the bias reference currents through copies of bias_gen's references), a release and a small light ramp that trips nothing (closed-loop gain, kick and amplifier lag), a 20 ms run at constant light (leak drift), a dc sweep of vd forced through the comparators (their static trips), and vd forced along the ramp's slope (comparator lags and request delays). N_ON and N_OFF come from the reference currents and the W/L of the input devices found in the netlist, and κ_c from the trips. It then runs the ON ramp of the threshold bench on transistors and the same ramp on the model in Icarus (tb/model_tb.sv), measures both with tools/measure.py, and prints theta_on_error_pct. It also runs the model's 5:1 triangle at 300/s, twenty runs with the start stepped across one threshold and one whole period counted in each, and reads Θ_ON and Θ_OFF from the mean counts by equation (14) of Temperature and Parasitic Photocurrent Effects in Dynamic Vision Sensors, Section IV-D, and f_leak = R_leak/Θ_ON. The triangle runs slower than the ramps, because each event also costs the request delay and the 60 us acknowledge, about 0.09 at 1000/s.
+
+## Sequencer
+
+tb/wake_sequencer_tb.sv drives the sequencer RTL and the model (with the tt parameters of tests/cases/model_params_tt.txt, made by `make tests/cases/model_params_tt.txt`) and counts failures: bias_en, boost, hold and armed against the counts, en falling at every cycle of the wake-up and after armed, the clock gate closed after armed and in power-down, and an ON and an OFF handshake after armed. Its reset test starts every flop at X with en low and counts every unknown output at every cycle after en's first low. Both run on the RTL and on the synthesised gate-level netlist with the kit's cell models (tools/sequencer_tb.py, `make sequencer-tb`). flow/run.sh takes the sequencer through the kit's stock OpenROAD flow for ihp-sg13g2 with CORNERS = slow fast, and tools/sequencer_flow.py reads its route, DRC and timing reports, timed with a 5% derate one corner at a time (`make flow`; the GDS and ODB stay in build/flow).
+
+![sequencer layout](doc/sequencer_layout.png)
+
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool installed on the machine. Only a run whose last line reads SIGNOFF PASS is signed off. Every open item is listed with its reason in signoff/pending, which the tool prints, and SIGNOFF OPEN means that all that failed is on that list. The other tools are ngspice 45, Yosys with read_slang, KLayout, Magic and Netgen, Python 3 with pytest, and the IHP SG13G2 PDK under $PDK_ROOT.
+The project needs `signoff`, the sign-off tool installed on the machine. Only a run whose last line reads SIGNOFF PASS is signed off. Every open item is listed with its reason in signoff/pending, which the tool prints, and SIGNOFF OPEN means that all that failed is on that list. The other tools are ngspice 45, Yosys with read_slang, KLayout, Magic and Netgen, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, Python 3 with pytest, and the IHP SG13G2 PDK under $PDK_ROOT.
+
+Four planted faults run with the sign-off, each a patch applied to a copy: tests/faults/ion_units.patch gives the I_ON splitter 32 units in place of 64, which moves the model's N_ON and fails theta_on (0.176 at tt); tests/faults/master_resistor.patch draws the master's resistor a tenth as long, which runs every bias about ten times high and fails idd_active (1.41 uA); tests/faults/armed_compare.patch arms one clock late and fails sequencer_bench; and tests/faults/c2_strap.patch, in pixel_core.toml, draws a C1 unit into C2.
 
 Run the channel bench at typical:
 
@@ -104,27 +126,35 @@ These make targets run benches through `signoff sim` and print their figures. Th
 | `make protocol-steps` | the request_logic, threshold and drift benches on the capped build at event steps of 100, 50 and 25 ns, with one table of their protocol error counts |
 | `make crossings` | the startup, stability, latency, threshold and wakeup benches at the crossings of the specification's ranges (ss at 1.08 V and 70 C, ff at 1.08 V and 70 C, ff at 1.32 V and 0 C, ss with fast passives, ff with slow passives), as extra corners of a configuration written under build/checks/crossings |
 | `make rates` | the threshold bench at tt with ramps of 1000, 300 and 100 per second and the leak bench at tt (capped build by default), and the static thresholds separated from the leak and the lag (tools/rates.py) |
+| `make sequencer-tb` | the sequencer testbench and reset test on the RTL and the gate-level netlist, into build/sequencer_tb |
+| `make flow` | the sequencer through the stock OpenROAD flow into build/flow, and its figures |
+| `make doc/sequencer_layout.png` | the picture of the routed sequencer from build/flow |
+| `make tests/cases/model_params_tt.txt` | the model bench at tt, and its parameter file for the testbench |
+| `make datasheet-plots RUN=build/signoff/event_channel` | the datasheet's plots from a finished sign-off run |
 
 ## Run time
 
-Time of each run of the `signoff run signoff/event_channel.toml` of commit 1e281a5 on the extracted core, six runs at a time on eight cores, taken from the run folder's file times (4,317 s in all); the schematic run of commit e60bf52 took 2,805 s on the same count. A run that the kit's binary stopped is marked.
+Time of each run of the `signoff run signoff/event_channel.toml` of commit a0a6b97 on the extracted core, six runs at a time on eight cores, taken from the run folders' file times (4,367 s in all, 4,292 s of user CPU for the whole command, faults included); the run of commit 1e281a5 before the model, the sequencer bench and flow and the latency sweep took 4,317 s on the same count. A run that the kit's binary stopped is marked.
 
 | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| threshold | 116 s | | |
-| threshold, 30 mismatch samples (ON ramp only) | mean 58 s, longest 69 s, 1,749 s in all | | |
-| drift (three temperatures) | 327 s | 329 s | 327 s |
-| latency | 10 s | 11 s | 7 s |
-| handshake | 56 s | 53 s | 45 s |
-| leak | | | 6 s |
-| channel | 238 s | 84 s (stopped) | 35 s (stopped) |
-| wakeup | | 113 s | |
-| wakeup_step | | 267 s | |
-| supply | 118 s | | |
-| startup | 77 s | 83 s | 66 s |
-| stability | 5 s | 8 s | 7 s |
-| request_logic | 67 s (stopped) | 67 s (stopped) | 46 s (stopped) |
+| threshold | 109 s | | |
+| threshold, 30 mismatch samples (ON ramp only) | mean 48 s, longest 56 s, 1,431 s in all | | |
+| drift (three temperatures) | 280 s | 281 s | 296 s |
+| latency (five photocurrents) | 27 s | 32 s | 25 s |
+| handshake | 74 s | 43 s | 40 s |
+| leak | | | 4 s |
+| channel | 206 s | 73 s (stopped) | 30 s (stopped) |
+| wakeup | | 88 s | |
+| wakeup_step | | 228 s | |
+| supply | 100 s | | |
+| startup | 67 s | 76 s | 56 s |
+| stability | 3 s | 7 s | 7 s |
+| request_logic | 53 s (stopped) | 62 s (stopped) | 41 s (stopped) |
+| model (block simulations, transistor ramp, model runs) | 114 s | 104 s | 107 s |
+| sequencer_tb (Icarus, no corner) | 1 s | | |
+| sequencer_flow (OpenROAD, its own slow and fast corners) | 56 s | | |
 
-`signoff run signoff/pixel_core.toml` adds its DRC (about 5 s), LVS and extraction (1 s each), the trip bench at tt (about 20 s) and its fault (about 25 s). The whole sign-off run of both configurations thus takes about 1.2 CPU-hours against 3.5 planned. Every bench is within its plan of 180 s, and 600 s for drift and channel, except wakeup_step at 267 s. The core is drawn with single-finger devices, which the extraction keeps one for one, because the kit's model gives a folded 0.13 um stack less current than the reference it must copy (doc/design_notes.md); the schematic runs of the rows bound to the extracted core stay available as `make schematic-rows`.
+The three planted faults of event_channel.toml took 99 s of wall time in that run. `signoff run signoff/pixel_core.toml` adds its DRC (about 5 s), LVS and extraction (1 s each), the trip bench at tt (about 20 s) and its fault (about 25 s). The whole sign-off run of both configurations thus takes about 1.3 CPU-hours against 3.5 planned. Every bench is within its plan of 180 s, and 600 s for drift and channel, except wakeup_step at 228 s. The core is drawn with single-finger devices, which the extraction keeps one for one, because the kit's model gives a folded 0.13 um stack less current than the reference it must copy (doc/design_notes.md); the schematic runs of the rows bound to the extracted core stay available as `make schematic-rows`.
 
 The `.ci/run` on a clean clone of commit a8198be with shared/ beside it and an empty HOME took 846 s on eight cores with the machine to itself (4,465 s of user CPU, synthesis, layout and unit tests included), its event_channel spec check 756 s, and printed the same figures as the run above.

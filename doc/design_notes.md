@@ -306,7 +306,9 @@ A request logic run took 487 to 1699 s of CPU and a threshold run 58 to 90 s. Th
 
 ## Model
 
-**The triangle read dead time, not threshold, at 1000/s.** The first cut ran the model's 5:1 triangle at the ramp benches' 1000/s. Every event then also costs the request delay (about 34 us at tt) and the 60 us acknowledge, about 0.09 in ln intensity, and equation (14) gave 0.322 for both thresholds against 0.263 on the ramp. The triangle now runs at 300/s, where that dead time is about 0.03 and the leak at tt takes about 5% of Θ_ON, and reads 0.251 and −0.268 at tt (model bench, commit a5f5aa7's successor, extracted core).
+**The triangle read dead time, not threshold, at 1000/s.** The first cut ran the model's 5:1 triangle at the ramp benches' 1000/s. Every event then also costs the request delay (about 34 us at tt) and the 60 us acknowledge, about 0.09 in ln intensity, and equation (14) gave 0.322 for both thresholds against 0.263 on the ramp. The triangle now runs at 300/s, where that dead time is about 0.03 and the leak at tt takes about 5% of Θ_ON, and reads 0.251 and −0.268 at tt (model bench in the sign-off run of commit a0a6b97, extracted core).
+
+**The model's front-end lag followed the light.** The first model scaled the photoreceptor's lag as 1/I, as the pd pole does, so on the ramp from 0.3 nA its lag shrank from event to event and vsf gained on the light. The model's ON events then rose from 0.272 to 0.277 along the ramp at ss_cold while the transistors' stayed at 0.285, and the agreement was 1.30%, 3.48% and 0.75% at tt, ss_cold and ff_hot (sign-off run of commit a0a6b97). Above 100 pA the vp pole dominates and the loop settles with C_vp U_T/(κ² I_pr), which does not depend on the light, as the flat latency against photocurrent shows. With a constant lag the model's events are equal along the ramp, and the same parameters give 0.25%, 2.28% and 0.01%.
 
 **The forced comparator sweep floated vr.** With the pixel released, the dc sweep of vd left vr with no dc path but rshunt, and at ss_cold every point fell back to a transient operating point, about 4 minutes for the sweep. The sweep now holds the pixel in reset, where the switch ties vr to the forced vd, and takes about 10 s at every corner.
 

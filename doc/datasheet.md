@@ -1,0 +1,135 @@
+# Event channel datasheet
+
+The event channel is a hard IP macro on IHP SG13G2 for an always-on motion-wake image sensor. It holds one temporal-contrast pixel, the PTAT bias generator that feeds it and a wake-up sequencer. The pixel raises an ON request when the log intensity on its photodiode has risen by one threshold since its last reset, and an OFF request when it has fallen by one threshold. The array's arbiter acknowledges each request, and the acknowledge resets the pixel.
+
+The thresholds are set by constant-ratio biasing. A self-biased PTAT master is divided by MOS current splitters into the pixel biases, so the thermal voltage cancels in
+
+    Θ_ON  =  (κ_fb / (κ_sf κ_c)) (C2/C1) ln N_ON      N_ON  = (I_ON / I_d) (S_d / S_on)
+    Θ_OFF = −(κ_fb / (κ_sf κ_c)) (C2/C1) ln N_OFF     N_OFF = (I_d / I_OFF) (S_off / S_d)
+
+with C1/C2 = 16, N_ON = 8 and N_OFF = 12.8 (Temperature and Parasitic Photocurrent Effects in Dynamic Vision Sensors, Section III-A). The thresholds are untrimmed.
+
+```
+ clk ─┐
+ en ──┴► wake_sequencer ─ bias_en, boost ─► bias_gen ─ vb_pr vb_sf vb_d vb_on vb_off ─┐
+              │    └──── hold ────────────────────────────────┐                        │
+              └─► armed                                        ▼                        ▼
+ pd ─► photoreceptor ─ vp ─► follower ─ vsf ─► C1 ─ vr ─► diff amp ─ vd ─► ON and OFF ─► req_on
+                                               C2, reset switch ◄─ reset gate   comparators ─► req_off
+ ack ───────────────────────────────────────────────────────────┘
+```
+
+| block | view | contents |
+|---|---|---|
+| bias_gen | circuits/bias_gen.sp | PTAT master (bootstrapped Widlar mirror with an rppd resistor) with a continuous start-up, current splitter, one reference for each pixel bias, boost taps for I_pr and the amplifier sink, power-down clamps |
+| pixel_core | circuits/pixel_core.sp, layout/pixel_core.py | feedback log photoreceptor, NMOS follower, C1/C2 array of 48 and 3 MIM units, stacked PMOS reset switch, differencing amplifier, ON and OFF comparators with current-limited gain stages, reset gate, blocking request latches, power-down clamps |
+| wake_sequencer | rtl/wake_sequencer.sv | clock gate, enable synchroniser, boost and settle counts, hold and armed |
+| model | model/event_channel.sv | real-number model of bias_gen and pixel_core, with its parameters from block simulations at each corner |
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| vdd | supply | 1.08 V to 1.32 V |
+| vss | ground | substrate and return |
+| pd | analog | photodiode cathode, anode at vss; held at vss in power-down |
+| clk | input | wake-up clock, 100 kHz; gated off inside the macro except from en rising to armed |
+| en | input | enable and reset, active high; low is power-down |
+| ack | input | acknowledge from the arbiter, active high; resets the pixel |
+| req_on | output | ON request, active high, held until acknowledged |
+| req_off | output | OFF request, active high, held until acknowledged |
+| armed | output | high once the pixel leaves reset after wake-up |
+
+## Operating conditions
+
+| parameter | minimum | typical | maximum | unit |
+|---|---|---|---|---|
+| supply vdd | 1.08 | 1.20 | 1.32 | V |
+| temperature | 0 | 27 | 70 | C |
+| clock frequency | | 100 | | kHz |
+| photocurrent, characterised | 0.1 | 1 | 10 | nA |
+| acknowledge width after the request falls | 60 | | | us |
+| acknowledge delay after a request | | 0.1 | | us |
+| load on req_on, req_off and ack | | 50 | | fF |
+
+The corners are tt (typical devices, 1.20 V, 27 C), ss_cold (slow devices and passives, 1.08 V, 0 C) and ff_hot (fast devices and passives, 1.32 V, 70 C).
+
+## Electrical characteristics
+
+Figures marked extracted come from `signoff run signoff/event_channel.toml` in the clean-clone CI of commit COMMIT, in which every bench simulates pixel_core as extracted from its layout (Magic, capacitance only) with bias_gen and the sequencer as schematic. Figures marked model come from the model bench of the same run, whose parameters are block simulations of the extracted core at that corner. Figures marked schematic come from the runs named in doc/design_notes.md. Where a row has one corner, the specification sets it there.
+
+| parameter | condition | minimum | typical | maximum | unit | corners | source |
+|---|---|---|---|---|---|---|---|
+| Θ_ON, at the bench ramp | 1 nA, ±1000/s, release to static trip | | 0.2661 | | | tt | extracted |
+| Θ_OFF, at the bench ramp | as above | | −0.2606 | | | tt | extracted |
+| Θ_ON, at the request | as above, release to request | | 0.3008 | | | tt | extracted |
+| Θ_OFF, at the request | as above | | −0.2941 | | | tt | extracted |
+| Θ_ON, static | lag and leak removed | 0.2316 | 0.2316 | 0.2516 | | all | model |
+| Θ_OFF, static | lag and leak removed | −0.2506 | −0.2232 | −0.2202 | | all | model |
+| Θ_ON drift, 0 to 70 C | share of the 27 C value | 2.13 | 2.92 | 2.92 | % | all | extracted |
+| Θ_OFF drift, 0 to 70 C | as above | 0.54 | 3.32 | 12.98 | % | all | extracted |
+| σ(Θ_ON) | 30 mismatch samples | | 0.0152 | | | tt | extracted |
+| latency | 100 pA doubled in 1 us | 33.7 | 38.9 | 48.0 | us | all | extracted |
+| latency | 10 nA doubled in 1 us | 32.0 | 39.1 | 48.6 | us | all | extracted |
+| wake-up, en to armed | 100 pA | | 167.5 | | us | ss_cold | extracted |
+| spurious events in wake-up | to 5 ms after armed | | 0 | | | ss_cold | extracted |
+| active supply current | 1 nA, armed, logic included | | 0.146 | | uA | tt | extracted |
+| power-down supply current | en low, clk running | | 5.30 | | nA | tt | extracted |
+| bias start-up | supply ramp, enable, dip to 0.6 V | 24.9 | 24.9 | 30.6 | us | all | extracted |
+| photoreceptor phase margin | 100 pA and 1 nA | 48.4 | 52.8 | 58.3 | deg | all | extracted wiring |
+| amplifier loop phase margin | with its comparator load | 99.8 | 99.8 | 100.8 | deg | all | extracted wiring |
+| leak drift of vd, referred to light | R_leak at 1 nA | 8.1 | 13.8 | 40.5 | 1/s | all | model |
+| leak event rate | f_leak = R_leak/Θ_ON | 30.6 | 55.0 | 158.4 | Hz | all | model |
+| model against transistors, Θ_ON | same ramp and measure | 0.01 | 0.25 | 2.28 | % | all | model |
+| Θ_ON, 5:1 triangle at 300/s | equation (14), 20 periods | | 0.2515 | | | tt | model |
+| Θ_OFF, 5:1 triangle at 300/s | as above | | −0.2682 | | | tt | model |
+
+Typical is tt, and minimum and maximum are taken over tt, ss_cold and ff_hot where the corners column says all. Extracted wiring marks the stability bench, which opens the loops in the schematic's sub-blocks loaded with the extracted capacitance of each loop net.
+
+Θ is the ramp rate times the time from a reset release to the comparator's static trip, where its output has left its rest level by 0.1 V, over the first five events of each ramp. At 1000/s it holds three terms, Θ(r) = Θ_s (1 ∓ R_leak/r) + r τ: the static threshold Θ_s, the leak, which moves vd toward the ON trip at R_leak = 13.8/s at tt and 40.5/s at ff_hot, and the lag τ of the amplifier and comparator, about 35 us at tt. The static figures above are the comparator trips over the closed-loop gain of the front end and amplifier, less the release kick, from the model bench's block simulations. At tt the threshold bench at 1000, 300 and 100 per second gives static thresholds of 0.2278 and −0.2187 on the schematic (`make rates`), in agreement with the model bench's 0.2316 and −0.2232 within 2%.
+
+The leak event rate is f_leak = R_leak/Θ_ON with the triangle's Θ_ON. At ff_hot the leak bench on the extracted core reads 158 Hz, against a stretch goal of 10 Hz. The leak comes from the gate tunnelling of the amplifier input and the reverse current of one reset switch terminal on vr, about 0.46 pA at ff and 70 C (doc/design_notes.md, Reset node).
+
+![Θ_ON and Θ_OFF against temperature](theta_temperature.png)
+
+![Θ_ON over the mismatch samples](theta_on_histogram.png)
+
+![latency against photocurrent](latency_light.png)
+
+## Handshake
+
+On the 1000/s ramp a request follows its comparator's static trip by about 35 us at tt (the threshold bench's Θ at the request less Θ, over the rate). The first request blocks the other. The arbiter raises ack, the reset gate closes the reset switch, the request falls within a few nanoseconds, and vd returns to balance with a time constant of 11.8 us at ss_cold and 0 C. The arbiter must hold ack high for at least 60 us after the request falls, five of those time constants, and then drop it. The pixel is released when ack falls, and the next threshold is counted from the log intensity at that moment. A request is held for as long as the arbiter takes to answer (the handshake bench holds ack back for 1 ms while the light reverses), and it never falls without an acknowledge.
+
+## Wake-up and power-down
+
+en low is power-down. The sequencer clears asynchronously, its clock gate closes, bias_en falls, the master and splitter gates are clamped, pd and vp are pulled to vss, the pixel is held in reset, and both requests are low. The macro then draws 5.30 nA at tt with clk running.
+
+When en rises, the clock gate opens and the sequencer counts falling edges of clk. After a two-flop synchroniser it raises bias_en and boost, which raises I_pr and the amplifier sink for four clock cycles while vp and C1 slew up from power-down. Boost then falls, and the photoreceptor and amplifier settle for eleven more cycles while hold keeps the pixel in reset. Then hold falls, armed rises, and the clock gate closes. The times depend on where en falls in the clock cycle; the wakeup bench's en, 7.5 us before a falling edge, arms after 167.5 us.
+
+| event | clock falls after en | time at 100 kHz |
+|---|---|---|
+| bias_en and boost rise | 2 | 10 to 20 us |
+| boost falls | 6 | 50 to 60 us |
+| hold falls, armed rises | 17 | 160 to 170 us |
+
+en falling at any time returns the macro to power-down at once. The wake-up waveform below is the wakeup bench at ss_cold, 1.08 V and 0 C with 100 pA of photocurrent.
+
+![wake-up at ss_cold](wakeup.png)
+
+## Integration
+
+- en must be low while vdd ramps. The macro has no power-on reset, and en is its reset.
+- clk may run at all times. It reaches the flops only from en rising to armed.
+- The arbiter must hold ack for at least 60 us after the request falls.
+- The photodiode connects between pd and vss. The benches model it with 20 fF of junction capacitance and a dark current of 10 fA at 27 C with an activation energy of 0.60 eV.
+- Thresholds are specified at 1 nA. Below 100 pA the photoreceptor's phase margin falls, and it was not characterised there.
+
+## Layout
+
+pixel_core is drawn (layout/pixel_core.py, about 12,900 um²); its C1/C2 array of 19 × 5 units of 2 um × 2 um MIM sits over five device rows, with C2 at the centre and a ring of dummies. bias_gen is a schematic. The sequencer goes through the kit's stock OpenROAD flow (flow/run.sh): 30 cells, 600.6 um² of cells on a die of about 101 um square, routed with no violation, with a worst setup slack of 1999.5 ns and a worst hold slack of 0.115 ns at the slow and fast corners with a 5% derate.
+
+![pixel_core layout](pixel_core_layout.png)
+
+![sequencer layout](sequencer_layout.png)
+
+The plots of Θ against temperature, the mismatch histogram, latency against photocurrent and the wake-up waveform are made by `make datasheet-plots` (tools/datasheet_plots.py) from the report and waveform files of the CI run named above. The layout pictures are made by `make doc/pixel_core_layout.png` and `make doc/sequencer_layout.png` from the built GDS.
