@@ -52,7 +52,6 @@ module event_channel_model #(
     real on_age;
     real off_age;
     logic in_reset;
-    logic was_reset;
 
     // parameter file
     localparam int PARAMETERS = 18;
@@ -154,7 +153,6 @@ module event_channel_model #(
         off_age = 0.0;
         req_on = 1'b0;
         req_off = 1'b0;
-        was_reset = 1'b1;
         forever begin
             #(STEP * 1e9);
             update();
@@ -171,8 +169,9 @@ module event_channel_model #(
         vsf = approach(vsf, bias_en ? vsf_1n + front_ratio * u_t * light : 0.0, settle);
 
         // differencing amplifier
-        // in reset vd sits at balance and vsf is remembered; after release
-        // vd = balance + kick - (c1/c2) (vsf - vsf_reference) + leak t, behind its own lag
+        // in reset vd sits at balance and vsf is remembered; after release vd approaches
+        // balance + kick - (c1/c2) (vsf - vsf_reference) + leak t behind its own lag, the kick
+        // being the switch's charge, which lands on vr as the switch opens
         in_reset = hold || ack || !bias_en;
         if (in_reset) begin
             vsf_reference = vsf;
@@ -181,13 +180,11 @@ module event_channel_model #(
             seen_on = 0.0;
             seen_off = 0.0;
         end else begin
-            if (was_reset) vd = balance + kick;
             drift = drift + leak * STEP;
             vd = approach(vd, balance + kick - gain * (vsf - vsf_reference) + drift, amp_tau);
             seen_on = approach(seen_on, vd - balance, cmp_tau_on);
             seen_off = approach(seen_off, vd - balance, cmp_tau_off);
         end
-        was_reset = in_reset;
 
         // comparators
         // each trips at (u_t / kappa_c) ln n away from balance, behind its own lag

@@ -58,6 +58,14 @@ def spice_number(text):
     return float(match[1]) * SPICE_SCALE.get(match[2], 1.0)
 
 
+def parameter_number(text):
+    """A device parameter, which a subcircuit's parameter passes in as {(value)}."""
+    inner = text.strip()
+    while inner[:1] in "{(" and inner[-1:] in "})":
+        inner = inner[1:-1].strip()
+    return spice_number(inner)
+
+
 # input device sizes
 
 def input_sizes(netlist):
@@ -76,9 +84,9 @@ def input_sizes(netlist):
             net = "cmp_off"
         else:
             continue
-        width = spice_number(device.params.get("w", "0"))
-        length = spice_number(device.params.get("l", "0"))
-        copies = spice_number(device.params.get("m", "1")) * spice_number(device.params.get("nf", "1"))
+        width = parameter_number(device.params.get("w", "0"))
+        length = parameter_number(device.params.get("l", "0"))
+        copies = parameter_number(device.params.get("m", "1")) * parameter_number(device.params.get("nf", "1"))
         if width <= 0 or length <= 0:
             raise BenchError(f"{device.path}: no width or length")
         sizes[net] += copies * width / length
