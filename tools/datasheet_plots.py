@@ -10,6 +10,7 @@ import os
 import statistics
 import subprocess
 import sys
+import textwrap
 import tomllib
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -231,8 +232,8 @@ def draw(data, run, latency_run):
     from matplotlib import pyplot
 
     def finish(figure, caption):
-        figure.text(0.01, 0.01, caption, fontsize=5.5, ha="left", va="bottom")
-        figure.tight_layout(rect=(0, 0.04, 1, 1))
+        figure.text(0.01, 0.01, textwrap.fill(caption, 120), fontsize=5.5, ha="left", va="bottom")
+        figure.tight_layout(rect=(0, 0.06, 1, 1))
         buffer = io.BytesIO()
         figure.savefig(buffer, format="png", dpi=DPI, metadata={"Software": None})
         pyplot.close(figure)

@@ -21,7 +21,7 @@ where N combines a current ratio with a device-size ratio (Temperature and Paras
 
 ## Results
 
-Figures marked extracted come from `signoff run signoff/event_channel.toml` on commit 1e281a5, in which every bench simulates pixel_core as signoff extracts it from the layout (Magic, capacitance only) with bias_gen and the sequencer as schematic, and the kit's PSP binary. The stability bench there uses the schematic's sub-blocks loaded with the extracted capacitance of each loop net, and the request_logic bench the schematic's sub-blocks alone. Figures marked schematic come from the schematic with its wire-load estimates, on the runs named in doc/design_notes.md, and capped ones from the same benches outside sign-off with the kit's PSP Verilog-A compiled with its gate-channel factor capped (tools/psp103/gate_channel_cap.patch), for the runs that the kit's binary stops with "timestep too small". Rows that are not met are listed in signoff/pending with the reason.
+Figures marked extracted come from `signoff run signoff/event_channel.toml` in the clean-clone `.ci/run` of commit 02a2dfa (the same figures as the run of commit 1e281a5 for the benches that both carry), in which every bench simulates pixel_core as signoff extracts it from the layout (Magic, capacitance only) with bias_gen and the sequencer as schematic, and the kit's PSP binary. The stability bench there uses the schematic's sub-blocks loaded with the extracted capacitance of each loop net, and the request_logic bench the schematic's sub-blocks alone. Figures marked model come from the model bench of the same run, and those of the sequencer from its testbench and flow there. Figures marked schematic come from the schematic with its wire-load estimates, on the runs named in doc/design_notes.md, and capped ones from the same benches outside sign-off with the kit's PSP Verilog-A compiled with its gate-channel factor capped (tools/psp103/gate_channel_cap.patch), for the runs that the kit's binary stops with "timestep too small". Rows that are not met are listed in signoff/pending with the reason.
 
 | figure | limit | corner | result | source |
 |---|---|---|---|---|
@@ -134,7 +134,7 @@ These make targets run benches through `signoff sim` and print their figures. Th
 
 ## Run time
 
-Time of each run of the `signoff run signoff/event_channel.toml` of commit a0a6b97 on the extracted core, six runs at a time on eight cores, taken from the run folders' file times (4,367 s in all, 4,292 s of user CPU for the whole command, faults included); the run of commit 1e281a5 before the model, the sequencer bench and flow and the latency sweep took 4,317 s on the same count. A run that the kit's binary stopped is marked.
+Time of each run of the `signoff run signoff/event_channel.toml` of commit a0a6b97 on the extracted core, six runs at a time on eight cores, taken from the run folders' file times (4,121 s in all, 4,292 s of user CPU for the whole command, faults included); the run of commit 1e281a5 before the model, the sequencer bench and flow and the latency sweep took 4,317 s on the same count. A run that the kit's binary stopped is marked.
 
 | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -155,6 +155,6 @@ Time of each run of the `signoff run signoff/event_channel.toml` of commit a0a6b
 | sequencer_tb (Icarus, no corner) | 1 s | | |
 | sequencer_flow (OpenROAD, its own slow and fast corners) | 56 s | | |
 
-The three planted faults of event_channel.toml took 99 s of wall time in that run. `signoff run signoff/pixel_core.toml` adds its DRC (about 5 s), LVS and extraction (1 s each), the trip bench at tt (about 20 s) and its fault (about 25 s). The whole sign-off run of both configurations thus takes about 1.3 CPU-hours against 3.5 planned. Every bench is within its plan of 180 s, and 600 s for drift and channel, except wakeup_step at 228 s. The core is drawn with single-finger devices, which the extraction keeps one for one, because the kit's model gives a folded 0.13 um stack less current than the reference it must copy (doc/design_notes.md); the schematic runs of the rows bound to the extracted core stay available as `make schematic-rows`.
+The three planted faults of event_channel.toml took 99 s of wall time in that run. `signoff run signoff/pixel_core.toml` adds its DRC (about 5 s), LVS and extraction (1 s each), the trip bench at tt (about 20 s) and its fault (about 25 s). The whole sign-off run of both configurations thus takes about 1.2 CPU-hours against 3.5 planned. Every bench is within its plan of 180 s, and 600 s for drift and channel, except wakeup_step at 228 s. The core is drawn with single-finger devices, which the extraction keeps one for one, because the kit's model gives a folded 0.13 um stack less current than the reference it must copy (doc/design_notes.md); the schematic runs of the rows bound to the extracted core stay available as `make schematic-rows`.
 
-The `.ci/run` on a clean clone of commit a8198be with shared/ beside it and an empty HOME took 846 s on eight cores with the machine to itself (4,465 s of user CPU, synthesis, layout and unit tests included), its event_channel spec check 756 s, and printed the same figures as the run above.
+The `.ci/run` on a clean clone of commit 02a2dfa with shared/ beside it and an empty HOME took 1,002 s from its first make step to its end on eight cores with the machine to itself (16 minutes 44 seconds with the package installation, 5,135 s of user CPU, synthesis, layout, unit tests and the sequencer's flow included), its event_channel spec check 817 s and its faults 101 s, and printed the same figures as the run above for every bench the two share; the model's figures changed with its photoreceptor lag (doc/design_notes.md, Model).

@@ -56,7 +56,7 @@ The corners are tt (typical devices, 1.20 V, 27 C), ss_cold (slow devices and pa
 
 ## Electrical characteristics
 
-Figures marked extracted come from `signoff run signoff/event_channel.toml` in the clean-clone CI of commit COMMIT, in which every bench simulates pixel_core as extracted from its layout (Magic, capacitance only) with bias_gen and the sequencer as schematic. Figures marked model come from the model bench of the same run, whose parameters are block simulations of the extracted core at that corner. Figures marked schematic come from the runs named in doc/design_notes.md. Where a row has one corner, the specification sets it there.
+Figures marked extracted come from `signoff run signoff/event_channel.toml` in the clean-clone `.ci/run` of commit 02a2dfa, in which every bench simulates pixel_core as extracted from its layout (Magic, capacitance only) with bias_gen and the sequencer as schematic. Figures marked model come from the model bench of the same run, whose parameters are block simulations of the extracted core at that corner. Figures marked schematic come from the runs named in doc/design_notes.md. Where a row has one corner, the specification sets it there.
 
 | parameter | condition | minimum | typical | maximum | unit | corners | source |
 |---|---|---|---|---|---|---|---|
