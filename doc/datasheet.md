@@ -86,7 +86,7 @@ Figures marked extracted come from `signoff run signoff/event_channel.toml` in t
 
 Typical is tt, and minimum and maximum are taken over tt, ss_cold and ff_hot where the corners column says all. Extracted wiring marks the stability bench, which opens the loops in the schematic's sub-blocks loaded with the extracted capacitance of each loop net.
 
-Θ is the ramp rate times the time from a reset release to the comparator's static trip, where its output has left its rest level by 0.1 V, over the first five events of each ramp. At 1000/s it holds three terms, Θ(r) = Θ_s (1 ∓ R_leak/r) + r τ: the static threshold Θ_s, the leak, which moves vd toward the ON trip at R_leak = 13.8/s at tt and 40.5/s at ff_hot, and the lag τ of the amplifier and comparator, about 35 us at tt. The static figures above are the comparator trips over the closed-loop gain of the front end and amplifier, less the release kick, from the model bench's block simulations. At tt the threshold bench at 1000, 300 and 100 per second gives static thresholds of 0.2278 and −0.2187 on the schematic (`make rates`), in agreement with the model bench's 0.2316 and −0.2232 within 2%.
+Θ is the ramp rate times the time from a reset release to the comparator's static trip, where its output has left its rest level by 0.1 V, over the first five events of each ramp. At 1000/s it holds three terms, Θ(r) = Θ_s (1 ∓ R_leak/r) + r τ: the static threshold Θ_s, the leak, which moves vd toward the ON trip at R_leak = 13.8/s at tt and 40.5/s at ff_hot, and the lag τ of the amplifier and comparator, about 37 us at tt (34 us of the amplifier and 3 us of the ON comparator in the model bench). The static figures above are the comparator trips over the closed-loop gain of the front end and amplifier, less the release kick, from the model bench's block simulations. At tt the threshold bench at 1000, 300 and 100 per second gives static thresholds of 0.2278 and −0.2187 on the schematic (`make rates`), in agreement with the model bench's 0.2316 and −0.2232 within 2%.
 
 The leak event rate is f_leak = R_leak/Θ_ON with the triangle's Θ_ON. At ff_hot the leak bench on the extracted core reads 158 Hz, against a stretch goal of 10 Hz. The leak comes from the gate tunnelling of the amplifier input and the reverse current of one reset switch terminal on vr, about 0.46 pA at ff and 70 C (doc/design_notes.md, Reset node).
 
@@ -98,13 +98,13 @@ The leak event rate is f_leak = R_leak/Θ_ON with the triangle's Θ_ON. At ff_ho
 
 ## Handshake
 
-On the 1000/s ramp a request follows its comparator's static trip by about 35 us at tt (the threshold bench's Θ at the request less Θ, over the rate). The first request blocks the other. The arbiter raises ack, the reset gate closes the reset switch, the request falls within a few nanoseconds, and vd returns to balance with a time constant of 11.8 us at ss_cold and 0 C. The arbiter must hold ack high for at least 60 us after the request falls, five of those time constants, and then drop it. The pixel is released when ack falls, and the next threshold is counted from the log intensity at that moment. A request is held for as long as the arbiter takes to answer (the handshake bench holds ack back for 1 ms while the light reverses), and it never falls without an acknowledge.
+On the 1000/s ramp a request follows its comparator's static trip by about 35 us at tt (the threshold bench's Θ at the request less Θ, over the rate). The first request blocks the other. The arbiter raises ack, the reset gate closes the reset switch, the request falls within a few nanoseconds, and vd returns to balance with a time constant of 11.8 us at ss_cold and 0 C. The arbiter must hold ack high for at least 60 us after the request falls, five of those time constants, and then drop it. The pixel is released when ack falls, and the next threshold is counted from the log intensity at that moment. A request is held for as long as the arbiter takes to answer: the handshake bench holds ack back for 1 ms while the light reverses, and at no corner does the request fall before the acknowledge.
 
 ## Wake-up and power-down
 
 en low is power-down. The sequencer clears asynchronously, its clock gate closes, bias_en falls, the master and splitter gates are clamped, pd and vp are pulled to vss, the pixel is held in reset, and both requests are low. The macro then draws 5.30 nA at tt with clk running.
 
-When en rises, the clock gate opens and the sequencer counts falling edges of clk. After a two-flop synchroniser it raises bias_en and boost, which raises I_pr and the amplifier sink for four clock cycles while vp and C1 slew up from power-down. Boost then falls, and the photoreceptor and amplifier settle for eleven more cycles while hold keeps the pixel in reset. Then hold falls, armed rises, and the clock gate closes. The times depend on where en falls in the clock cycle; the wakeup bench's en, 7.5 us before a falling edge, arms after 167.5 us.
+When en rises, the clock gate opens and the sequencer counts falling edges of clk. After a two-flop synchroniser it raises bias_en and boost, which raises I_pr and the amplifier sink for four clock cycles while vp and C1 slew up from power-down. Boost then falls, and the photoreceptor and amplifier settle for eleven more cycles while hold keeps the pixel in reset. Then hold falls, armed rises, and the clock gate closes. The times depend on where en rises in the clock cycle; the wakeup bench's en, 7.5 us before a falling edge, arms after 167.5 us.
 
 | event | clock falls after en | time at 100 kHz |
 |---|---|---|
