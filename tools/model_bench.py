@@ -18,8 +18,8 @@ K_OVER_Q = 8.617333e-5
 RAMP_RATE = 1000.0
 MODEL_STEP = 50e-9
 
-# The triangle runs slower than the ramps, so that the reset after each event (the arbiter's
-# delay and acknowledge, about 0.1 ms) costs under a tenth of a threshold.
+# The triangle runs slower than the ramps, so that the dead time of each event (the request
+# delay and the acknowledge, about 0.1 ms) costs about a tenth of a threshold, not a third.
 CONTRAST = 5.0
 TRIANGLE_RATE = 300.0
 TRIANGLE_STEP = 1e-6
