@@ -8,6 +8,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
 import model_bench  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from model_bench import BenchError  # noqa: E402
+from netlist import NetlistError  # noqa: E402
 
 BALANCE = 0.8
 VDD = 1.2
@@ -54,14 +55,15 @@ def test_input_sizes_need_every_group(tmp_path):
 
 
 @pytest.mark.parametrize("text, value", [("0.24u", 0.24e-6), ("10u", 10e-6), ("2meg", 2e6), ("3", 3.0), ("1.5e-6", 1.5e-6)])
-def test_spice_numbers(text, value):
-    assert model_bench.spice_number(text) == pytest.approx(value)
+def test_parameter_numbers(text, value):
+    assert model_bench.parameter_number(text) == pytest.approx(value)
+    assert model_bench.parameter_number(f"{{({text})}}") == pytest.approx(value)
 
 
 @pytest.mark.parametrize("text", ["u", "{w}", "1.2.3u", ""])
-def test_spice_numbers_refuse_garbled_text(text):
-    with pytest.raises(BenchError):
-        model_bench.spice_number(text)
+def test_parameter_numbers_refuse_garbled_text(text):
+    with pytest.raises(NetlistError):
+        model_bench.parameter_number(text)
 
 
 # amplifier lag

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import measure
 from measure import MeasureError, Waveforms
-from netlist import NetlistError, run_deck
+from netlist import NetlistError, printed_figures, run_deck, spice_value
 from vr_leak import flatten, parse
 
 K_OVER_Q = 8.617333e-5
@@ -44,26 +44,19 @@ LAG_OVERRUN = 1.6
 LAG_START = 10e-6
 LAG_REST = 5e-6
 
-SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+ECHOED = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 
 
 class BenchError(Exception):
     pass
 
 
-def spice_number(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
-    if not match:
-        raise BenchError(f"{text!r} is not a number")
-    return float(match[1]) * SPICE_SCALE.get(match[2], 1.0)
-
-
 def parameter_number(text):
     """A device parameter, which a subcircuit's parameter passes in as {(value)}."""
     inner = text.strip()
-    while inner[:1] in "{(" and inner[-1:] in "})":
+    while inner and inner[0] in "{(" and inner[-1] in "})":
         inner = inner[1:-1].strip()
-    return spice_number(inner)
+    return spice_value(inner)
 
 
 # input device sizes
@@ -116,20 +109,10 @@ def simulate(folder, name, header, netlist, root, values=None):
     return run_deck(folder, f"model_{name}", deck_text(name, header, netlist, root, values))
 
 
-def echoed(output, names):
-    found = {}
-    for name in names:
-        values = re.findall(rf"(?m)^{name} = (\S+)\s*$", output)
-        if len(values) != 1:
-            raise BenchError(f"{name} printed {len(values)} times")
-        found[name] = spice_number(values[0])
-    return found
-
-
 def front_end(folder, output, u_t):
     """Balance, vsf at 1 nA, the follower's slope per e-fold of light as a share of u_t, the
     front end's lag at 1 nA, and the reference currents."""
-    values = echoed(output, ("current_on", "current_d", "current_off", "balance"))
+    values = printed_figures(output, ECHOED, ("current_on", "current_d", "current_off", "balance"))
     table = Waveforms(os.path.join(folder, "model_front_dc.txt"), scale="v-sweep")
     slope, _ = measure.line_fit(table.time, table["xpix.vsf"], -FRONT_SLOPE_SPAN, FRONT_SLOPE_SPAN)
     if slope <= 0:
@@ -339,7 +322,8 @@ def main():
         amp = amplifier(folder, balance, leak, vdd)
         simulate(folder, "trips", header, netlist, root, {"sweep_top": vdd})
         trips = comparator_trips(folder, balance)
-        slope = amp["gain"] * front["front_ratio"] * u_t * RAMP_RATE
+        volts_per_efold = amp["gain"] * front["front_ratio"] * u_t
+        slope = volts_per_efold * RAMP_RATE
         span = LAG_OVERRUN * max(trips.values())
         simulate(folder, "lags", header, netlist, root,
                  {"balance": balance, "slope": slope, "span": span, "end_time": LAG_START + span / slope})
@@ -362,11 +346,11 @@ def main():
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    r_leak = abs(leak) / (params["gain"] * params["front_ratio"] * u_t)
+    r_leak = abs(leak) / volts_per_efold
     for name, value in params.items():
         print(f"{name} = {value:.6g}")
-    print(f"theta_on_static = {(trips['on'] + params['kick']) / (params['gain'] * params['front_ratio'] * u_t):.6g}")
-    print(f"theta_off_static = {-(trips['off'] - params['kick']) / (params['gain'] * params['front_ratio'] * u_t):.6g}")
+    print(f"theta_on_static = {(trips['on'] + params['kick']) / volts_per_efold:.6g}")
+    print(f"theta_off_static = {-(trips['off'] - params['kick']) / volts_per_efold:.6g}")
     print(f"theta_on_transistors = {transistor_theta:.6g}")
     print(f"theta_on_model = {model_theta:.6g}")
     print(f"theta_on_error_pct = {100 * abs(model_theta - transistor_theta) / transistor_theta:.6g}")

@@ -6,8 +6,20 @@ import subprocess
 from pathlib import Path
 
 
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*")
+
+
 class NetlistError(Exception):
     pass
+
+
+def spice_value(word):
+    """A SPICE number with its scale suffix, such as 0.24u or 2meg."""
+    match = NUMBER.fullmatch(word.lower())
+    if not match:
+        raise NetlistError(f"not a value: {word}")
+    return float(match[1]) * SCALE.get(match[2] or "", 1.0)
 
 
 def logical_lines(text):

@@ -8,15 +8,13 @@ import re
 import sys
 from pathlib import Path
 
-from netlist import NetlistError, logical_lines, printed_figures, run_deck
+from netlist import NetlistError, logical_lines, printed_figures, run_deck, spice_value
 
 PIXEL = "pixel_core"
 DECK = "benches/stability.sp"
 SCHEMATIC = "circuits/pixel_core.sp"
 FIGURES = ("master_mv", "pr_phase_margin_deg", "diff_phase_margin_deg")
 REPORTED = ("pd", "vp", "vsf", "vr", "vd", "cmp_on", "cmp_off")
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*")
 FIGURE = re.compile(r"^(\w+) = (.*)$", re.M)
 
 # each loop copy of the deck: its instance of each pixel sub-block, and its node for each pixel net;
@@ -64,13 +62,6 @@ def subcircuits(path):
     if current is not None:
         raise NetlistError(f"{path}: .subckt {current} is never closed")
     return found
-
-
-def spice_value(word):
-    match = NUMBER.fullmatch(word.lower())
-    if not match:
-        raise NetlistError(f"not a value: {word}")
-    return float(match[1]) * SCALE.get(match[2] or "", 1.0)
 
 
 def instance_nodes(words):
