@@ -157,4 +157,4 @@ Time of each run of the `signoff run signoff/event_channel.toml` of commit a0a6b
 
 The three planted faults of event_channel.toml took 99 s of wall time in that run. `signoff run signoff/pixel_core.toml` adds its DRC (about 5 s), LVS and extraction (1 s each), the trip bench at tt (about 20 s) and its fault (about 25 s). The whole sign-off run of both configurations thus takes about 1.2 CPU-hours against 3.5 planned. Every bench is within its plan of 180 s, and 600 s for drift and channel, except wakeup_step at 228 s. The core is drawn with single-finger devices, which the extraction keeps one for one, because the kit's model gives a folded 0.13 um stack less current than the reference it must copy (doc/design_notes.md); the schematic runs of the rows bound to the extracted core stay available as `make schematic-rows`.
 
-The `.ci/run` on a clean clone of commit 02a2dfa with shared/ beside it and an empty HOME took 1,002 s from its first make step to its end on eight cores with the machine to itself (16 minutes 44 seconds with the package installation, 5,135 s of user CPU, synthesis, layout, unit tests and the sequencer's flow included), its event_channel spec check 817 s and its faults 101 s, and printed the same figures as the run above for every bench the two share; the model's figures changed with its photoreceptor lag (doc/design_notes.md, Model).
+The `.ci/run` on a clean clone of commit 02a2dfa with shared/ beside it and an empty HOME took 1,002 s from its first make step to its end on eight cores with the machine to itself (16 minutes 44 seconds with the package installation, 5,135 s of user CPU, synthesis, layout, unit tests and the sequencer's flow included), its event_channel spec check 817 s and its faults 101 s, and printed the same figures as the run above for every bench the two share; the model's figures changed with its photoreceptor lag (doc/design_notes.md, Model). The `.ci/run` of commit 5f430cb, which moved the SPICE value parser into tools/netlist.py, took 936 s from its first make step (15 minutes 40 seconds in all, 4,568 s of user CPU, spec check 729 s, faults 122 s) and printed every figure of spec/values.csv and of the model bench exactly as the run of 02a2dfa.
