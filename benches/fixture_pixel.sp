@@ -27,17 +27,19 @@ rhold hold_source hold 1k
 
 * step governor
 * Two 1 pF nodes carry a sine and a cosine of 1 V and period pace, so that the
-* truncation error of one of them is large at every phase, while a comparator output
-* nears the level at which its gain stage switches, while ack moves, and just
+* truncation error of one of them is large at every phase, while a_on leaves vdd,
+* while cmp_off nears the level at which its gain stage switches, while ack moves, and just
 * before the arbiter raises or drops ack, so the truncation control holds the step near
 * pace/25 or below there; elsewhere the ramps run at the deck's ramp_step (0.5 us).
 * Events need steps of about 100 ns or less with the kit's PSP build.  Each
 * deck sets pace to 20 times its event_step, and the 1% floor keeps the
-* governor's tails from holding the steps between events.
+* governor's tails from holding the steps between events.  The ON side watches
+* the gain stage's output, because cmp_on rests a few tens of millivolts below
+* the level at which that stage switches at ff and 70 c.
 .param pace=2u
 bslow 0 ack_slow i=1p/0.3u*(v(ack) - v(ack_slow))
 cslow ack_slow 0 1p
-bnear near 0 v=max(0, min(1, 0.5*(1 + tanh((v(xpix.cmp_on)/v(vdd) - 0.4)/0.02))
+bnear near 0 v=max(0, min(1, 0.5*(1 + tanh((0.97 - v(xpix.xlogic.a_on)/v(vdd))/0.01))
 + + 0.5*(1 + tanh((0.92 - v(xpix.cmp_off)/v(vdd))/0.01))
 + + 10*abs(v(ack) - v(ack_slow))/v(vdd)
 + + v(ack)/v(vdd)*0.5*(1 + tanh((v(xarb.timer) - 0.95)/0.01))

@@ -23,13 +23,12 @@ set wr_vecnames
 option numdgt=10
 
 * constant light
-* no event is expected, so steps may be twice the quiet limit. a comparator that
-* leaves its rest level after armed ends the run before its output edge, because
-* such an edge needs event steps
+* steps may be twice the quiet limit until an event nears, when the governor
+* holds them near event_step. the first request after armed ends the run
 let drift_step = 2 * $quiet_step
 save lnip vdd hold req_on req_off xpix.vd xpix.cmp_on xpix.cmp_off
-stop when time > 200u when v(xpix.cmp_on) > 0.3
-stop when time > 200u when v(xpix.cmp_off) < 0.75
+stop when time > 200u when v(req_on) > 1.0
+stop when time > 200u when v(req_off) > 1.0
 tran 2u 20m 0 $&drift_step
 let armed = v(vdd) - v(hold)
 let vd = v(xpix.vd)

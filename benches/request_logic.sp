@@ -10,7 +10,10 @@ Xref_on vb_on vb_on 0 pixel_sink w=12u
 Bref_on vdd vb_on i=16n*(temper+273.15)/300.15
 Xref_off vb_off vb_off 0 pixel_sink
 Bref_off vdd vb_off i=(1 - {low_off})*250p*(temper+273.15)/300.15 + {low_off}*100p
+Xref_pr vb_pr vb_pr vdd vdd sg13_lv_pmos w=1u l=2u
+Bref_pr vb_pr 0 i=1n*(temper+273.15)/300.15
 cw_on vb_on 0 30f
+cw_pr vb_pr 0 30f
 cw_off vb_off 0 30f
 
 * hold clears the latches at the start, as the sequencer does before armed
@@ -53,7 +56,7 @@ cvd vd 0 100f
 Xrst vdd 0 vr vd rst_n reset_switch
 Xcon vdd 0 vd cmp_on vb_on comparator_on
 Xcoff vdd 0 vd cmp_off vb_off vb_on comparator_off
-Xlogic vdd 0 ack hold vdd vb_on cmp_on cmp_off rst_n req_on req_off request_logic
+Xlogic vdd 0 ack hold vdd vb_on vb_pr cmp_on cmp_off rst_n req_on req_off request_logic
 Xpwr vdd 0 vdd 0 0 0 vd cmp_on cmp_off power_clamps
 creq_on req_on 0 50f
 creq_off req_off 0 50f
@@ -62,8 +65,8 @@ creq_off req_off 0 50f
 Xarb req_on req_off ack vdd 0 arbiter hold_time=20u
 
 * step governor
-* A 1 pF node carries a sine of 1 V and period pace while a comparator output
-* nears its trip, ack has just moved or the arbiter's hold timer nears the
+* A 1 pF node carries a sine of 1 V and period pace while a_on leaves vdd or
+* cmp_off nears its trip, ack has just moved or the arbiter's hold timer nears the
 * level at which ack falls, so the truncation control holds the step to about
 * 100 ns there and the ramps between events run at long_step.  Events need
 * steps of about 100 ns with the kit's PSP build, and the ramps are most of the
@@ -71,7 +74,7 @@ Xarb req_on req_off ack vdd 0 arbiter hold_time=20u
 * run stopped at the ack edge that followed.
 bslow 0 ack_slow i=1p/2u*(v(ack) - v(ack_slow))
 cslow ack_slow 0 1p
-bnear near 0 v=min(1, 0.5*(1 + tanh((v(cmp_on)/v(vdd) - 0.5)/0.03)) + 0.5*(1 + tanh((0.95 - v(cmp_off)/v(vdd))/0.01)) + 10*abs(v(ack) - v(ack_slow))/v(vdd)
+bnear near 0 v=min(1, 0.5*(1 + tanh((0.97 - v(xlogic.a_on)/v(vdd))/0.01)) + 0.5*(1 + tanh((0.95 - v(cmp_off)/v(vdd))/0.01)) + 10*abs(v(ack) - v(ack_slow))/v(vdd)
 + + v(ack)/v(vdd)*0.5*(1 + tanh((v(xarb.timer) - 0.95)/0.01)))
 bpace pacer 0 v=v(near)*sin(2*pi*time/{pace})
 cpace pacer 0 1p

@@ -11,7 +11,7 @@ bslow 0 ack_slow i=1p/0.3u*(v(ack) - v(ack_slow))
 cslow ack_slow 0 1p
 blight_slow 0 light_slow i=1p/0.3u*(v(lnip) - v(light_slow))
 clight_slow light_slow 0 1p
-bnear near 0 v=max(0, min(1, 0.5*(1 + tanh((v(xdut.xpix.cmp_on)/{vdd} - 0.4)/0.02))
+bnear near 0 v=max(0, min(1, 0.5*(1 + tanh((0.97 - v(xdut.xpix.xlogic.a_on)/{vdd})/0.01))
 + + 0.5*(1 + tanh((0.85 - v(xdut.xpix.cmp_off)/{vdd})/0.01))
 + + 10*abs(v(ack) - v(ack_slow))/{vdd}
 + + v(ack)/{vdd}*0.5*(1 + tanh((v(xarb.timer) - 0.95)/0.01))

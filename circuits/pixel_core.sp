@@ -76,7 +76,7 @@ Xsink x vb_off vss pixel_sink ; 1:1 copy of the bias_gen reference
 .ends comparator_off
 
 * reset gate and request latches
-.subckt request_logic vdd vss ack hold bias_en vb_on cmp_on cmp_off rst_n req_on req_off
+.subckt request_logic vdd vss ack hold bias_en vb_on vb_pr cmp_on cmp_off rst_n req_on req_off
 * reset gate, nor of ack and hold
 Xr1n rst_n ack vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size
 Xr2n rst_n hold vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size
@@ -92,14 +92,17 @@ Xenn en_n bias_en vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size
 Xenp en_n bias_en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum length, twice minimum width
 
 * comparator gain stages
-* Each comparator output drives an inverter whose pull-down is starved from
-* vb_on, so an output resting mid-rail draws a few nanoamps, and then plain
-* inverters, so the set gates and latches see edges of tens of nanoseconds
-* rather than the comparator's microseconds.
-Xgon_p a_on cmp_on vdd vdd sg13_lv_pmos w=0.15u l=0.13u ; minimum size, trips where it passes the tail, about vdd - 0.3 V
+* Each stage trips just past its comparator's rest level, so a request follows
+* the comparator's current balance and not its output swing, which the on input
+* gives only slowly near vdd at ff and 70 c.  The on stage pulls down through an
+* nmos pair against a pull-up from vb_pr, the off stage pulls up through a pmos
+* pair against a tail on vb_on, so an output resting mid-rail draws a nanoamp or
+* a few.  Plain inverters follow, so the set gates and latches see edges of tens
+* of nanoseconds rather than the comparator's microseconds.
+Xgon_h a_on vb_pr vdd vdd sg13_lv_pmos w=1u l=2u ; 1:1 copy of the photoreceptor load, the pair trips at i_pr, 0.13 to 0.4 V on cmp_on
+Xgon_c a_on bias_en vdd vdd sg13_lv_pmos w=0.15u l=2u ; holds a_on high in power-down, long, 15 pA at ff and 70 c when off
 Xgon_n1 a_on cmp_on gon vss sg13_lv_nmos w=0.15u l=0.13u ; two in series leak 90 pA at ff and 70 c while cmp_on rests low, one 290 pA
-Xgon_n2 gon cmp_on t_on vss sg13_lv_nmos w=0.15u l=0.13u ; as Xgon_n1
-Xgon_t t_on vb_on vss vss sg13_lv_nmos w=0.5u l=0.13u ; tail, 1.8 nA at tt, 0.6 nA at ss_cold, 4.1 nA at ff_hot
+Xgon_n2 gon cmp_on vss vss sg13_lv_nmos w=0.15u l=0.13u ; as Xgon_n1
 Xon1n b_on a_on vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size
 Xon1p b_on a_on vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum length, twice minimum width
 Xon2n on_n b_on vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size
@@ -108,7 +111,7 @@ Xon2p on_n b_on vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum length, twice mini
 Xgof_p1 gof cmp_off vdd vdd sg13_lv_pmos w=0.15u l=0.13u ; two in series leak 110 pA at ff and 70 c while cmp_off rests high, one 400 pA
 Xgof_p2 a_off cmp_off gof vdd sg13_lv_pmos w=0.15u l=0.13u ; as Xgof_p1
 Xgof_n a_off cmp_off t_off vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size
-Xgof_t t_off vb_on vss vss sg13_lv_nmos w=0.5u l=0.13u ; tail, as Xgon_t
+Xgof_t t_off vb_on vss vss sg13_lv_nmos w=0.5u l=0.13u ; tail, 1.8 nA at tt, 0.6 nA at ss_cold, 4.1 nA at ff_hot
 Xgof_c a_off en_n gof_c vss clamp_stack ; with the tail off in power-down a_off would float
 Xgof_c7 gof_c en_n vss vss sg13_lv_nmos w=0.15u l=0.13u ; seventh in series, 22 pA at ff and 70 c where six leak 25 pA
 Xof1n b_off a_off vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size
@@ -200,6 +203,6 @@ Xamp vdd vss vr vd vb_d vb_on diff_amp
 Xrst vdd vss vr vd rst_n reset_switch
 Xcon vdd vss vd cmp_on vb_on comparator_on
 Xcoff vdd vss vd cmp_off vb_off vb_on comparator_off
-Xlogic vdd vss ack hold bias_en vb_on cmp_on cmp_off rst_n req_on req_off request_logic
+Xlogic vdd vss ack hold bias_en vb_on vb_pr cmp_on cmp_off rst_n req_on req_off request_logic
 Xpwr vdd vss bias_en pd vp vsf vd cmp_on cmp_off power_clamps
 .ends pixel_core

@@ -489,8 +489,7 @@ gain_n = [
     nmos(0.15, 0.13, "con_c", "pd_en_n", "vss"),
     nmos(0.15, 0.13, "cmp_on", "pd_en_n", "con_c"),
     nmos(0.15, 0.13, "a_on", "cmp_on", "gon"),
-    nmos(0.15, 0.13, "gon", "cmp_on", "t_on"),
-    nmos(0.5, 0.13, "t_on", "vb_on", "vss"),
+    nmos(0.15, 0.13, "gon", "cmp_on", "vss"),
     nmos(0.15, 0.13, "b_on", "a_on", "vss"),
     nmos(0.15, 0.13, "a_off", "cmp_off", "t_off"),
     nmos(0.5, 0.13, "t_off", "vb_on", "vss"),
@@ -500,7 +499,8 @@ gain_n = [
 ]
 gain_p = [
     pmos(0.15, 2.0, "cmp_off", "bias_en", "vdd"),
-    pmos(0.15, 0.13, "a_on", "cmp_on", "vdd"),
+    pmos(1.0, 2.0, "a_on", "vb_pr", "vdd"),
+    pmos(0.15, 2.0, "a_on", "bias_en", "vdd"),
     pmos(0.3, 0.13, "b_on", "a_on", "vdd"),
     pmos(0.15, 0.13, "gof", "cmp_off", "vdd"),
     pmos(0.15, 0.13, "a_off", "cmp_off", "gof"),

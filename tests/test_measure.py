@@ -676,7 +676,7 @@ def test_wakeup_counts_spurious_and_missing_events(tmp_path, capsys):
 
 def test_leak_rate_known_answer(tmp_path, capsys):
     # vd falls 10 mV/s after armed, and every ON trip is a 100 mV fall: 0.1 Hz
-    leak_drift_file(tmp_path, lambda time: VDD)
+    leak_drift_file(tmp_path, lambda time: 0.0)
     with open(tmp_path / "leak_trip.txt", "w") as handle:
         handle.write("time v(lnip) v(vdd) v(en) v(armed) v(req_on) v(req_off) v(ack) vd cmp_on cmp_off\n")
         release = 0.4e-3
@@ -707,19 +707,19 @@ def test_leak_rate_known_answer(tmp_path, capsys):
     assert result["leak_rate_hz"] == pytest.approx(0.1, rel=0.1)
 
 
-def leak_drift_file(tmp_path, cmp_off):
+def leak_drift_file(tmp_path, req_off):
     with open(tmp_path / "leak_drift.txt", "w") as handle:
         handle.write("time v(lnip) v(vdd) v(en) v(armed) v(req_on) v(req_off) vd cmp_on cmp_off\n")
         for index in range(2000):
             time = index * 1e-5
             armed = VDD if time >= 1e-3 else 0.0
-            row = (time, 0.0, VDD, VDD, armed, 0.0, 0.0, 0.8 - 0.01 * time, 0.0, cmp_off(time))
+            row = (time, 0.0, VDD, VDD, armed, 0.0, req_off(time), 0.8 - 0.01 * time, 0.0, VDD)
             handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
 
 
 def test_leak_rate_from_an_early_trip(tmp_path, capsys):
-    # armed at 1 ms, cmp_off leaves its rest level 5 ms later: 200 Hz
-    leak_drift_file(tmp_path, lambda time: VDD if time < 6e-3 else 0.5)
+    # armed at 1 ms, req_off rises 5 ms later: 200 Hz
+    leak_drift_file(tmp_path, lambda time: 0.0 if time < 6e-3 else VDD)
     measure.run_leak(str(tmp_path))
     result = figures(capsys)
     assert result["leak_rate_hz"] == pytest.approx(200.0, rel=0.01)
@@ -727,8 +727,20 @@ def test_leak_rate_from_an_early_trip(tmp_path, capsys):
     assert result["vd_drift_mv_per_s"] == pytest.approx(-10.0, rel=0.01)
 
 
+@pytest.mark.parametrize("on_at, off_at, first", [(4e-3, 6e-3, 4e-3), (6e-3, 4e-3, 4e-3), (0.5e-3, 6e-3, 6e-3)])
+def test_leak_trip_is_the_first_request_after_armed(tmp_path, on_at, off_at, first):
+    with open(tmp_path / "leak_drift.txt", "w") as handle:
+        handle.write("time v(vdd) v(req_on) v(req_off)\n")
+        for index in range(1000):
+            time = index * 1e-5
+            row = (time, VDD, VDD if on_at <= time < on_at + 1e-4 else 0.0, VDD if off_at <= time < off_at + 1e-4 else 0.0)
+            handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
+    waves = measure.Waveforms(str(tmp_path / "leak_drift.txt"))
+    assert measure.leak_trip_time(waves, VDD, 1e-3) == pytest.approx(first, abs=1e-5)
+
+
 def test_leak_without_trip_needs_the_trip_run(tmp_path):
-    leak_drift_file(tmp_path, lambda time: VDD)
+    leak_drift_file(tmp_path, lambda time: 0.0)
     with pytest.raises(measure.MeasureError):
         measure.run_leak(str(tmp_path))
 

@@ -14,8 +14,6 @@ EVENTS_PER_RAMP = 5        # thresholds come from the first events of each ramp
 RAMP_GUARD = 50e-6         # and from none released this soon after the ramp began
 RELEASE_WINDOW = 30e-6     # time after a reset release searched for the largest vd excursion
 MIN_RAMP = 10e-6           # shortest light ramp that the channel bench counts as one
-LEAK_TRIP_ON = 0.3         # cmp_on level, in volts, at which the leak bench ends its drift run
-LEAK_TRIP_OFF = 0.75       # cmp_off level, in volts, likewise
 RAMP_SLOPE_TOLERANCE = 1e-3
 MISMATCH_SENSED_V = 1e-5   # offset of the threshold bench's sense pair that marks a mismatch sample
 LINE_START = 60e-6         # vd's ramp line starts this long after a reset release at the earliest
@@ -800,11 +798,9 @@ def trip_steps(waves, sign):
             for release, _, _, departure, _ in requests]
 
 
-def leak_trip_time(waves, after):
-    """First time after the given one at which a comparator leaves its rest level, as the
-    leak bench's stop conditions see it, or None."""
-    times = [edge for name, level, rising in (("cmp_on", LEAK_TRIP_ON, True), ("cmp_off", LEAK_TRIP_OFF, False))
-             for edge in crossings(waves.time, waves[name], level, rising) if edge > after]
+def leak_trip_time(waves, vdd, after):
+    """First request of either sign after the given time, or None."""
+    times = [edge for name in ("req_on", "req_off") for edge in logic_edges(waves, name, vdd, rising=True) if edge > after]
     return min(times) if times else None
 
 
@@ -812,7 +808,7 @@ def run_leak(folder, guard=1e-3):
     drift_waves = Waveforms(os.path.join(folder, "leak_drift.txt"))
     vdd = supply_level(drift_waves)
     armed = armed_time(drift_waves, vdd)
-    trip = leak_trip_time(drift_waves, armed)
+    trip = leak_trip_time(drift_waves, vdd, armed)
     if trip is not None:
         report("leak_rate_hz", 1.0 / (trip - armed))
         report("leak_trip_ms", 1e3 * (trip - armed))

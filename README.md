@@ -68,7 +68,7 @@ The extracted core's wiring adds about 0.02 to each threshold against the schema
 
 ![pixel_core layout](doc/pixel_core_layout.png)
 
-layout/pixel_core.py draws pixel_core with klayout.db and the kit's PCells, and `make layout` writes build/layout/pixel_core.gds (about 12,900 um²). Five device rows sit under the C1/C2 array: the request logic's NMOS and PMOS, the photoreceptor, follower and power-down clamps, the three sinks interdigitated with their cascodes and the comparator gain stages, and the reset switch with the amplifier and comparator inputs. The array holds 19 × 5 units of 2 um × 2 um MIM, with C1 (48) and C2 (3, at the centre) in the inner 17 × 3 and a ring of dummies on vss. vr is the core's metal 5 bottom plate and reaches the amplifier input and the reset switch through two metal 4 risers; C2 and C1 leave the array on TopMetal2. Each row's channels give a net one metal 2 track, and a metal 3 spine joins a net across channels. signoff/pixel_core.toml holds the drawn core to the kit's KLayout DRC deck, LVS by Magic and netgen, capacitance extraction, and the trip bench (benches/trip.sp), whose rows trip_on and trip_off take the first ON and OFF step after a reset on ramps of 500/s; its fault tests/faults/c2_strap.patch draws a C1 unit into C2. The picture is made by `make doc/pixel_core_layout.png` (tools/layout_png.py) from the built GDS, which is not committed.
+layout/pixel_core.py draws pixel_core with klayout.db and the kit's PCells, and `make layout` writes build/layout/pixel_core.gds (about 13,300 um²). Five device rows sit under the C1/C2 array: the request logic's NMOS and PMOS, the photoreceptor, follower and power-down clamps, the three sinks interdigitated with their cascodes and the comparator gain stages, and the reset switch with the amplifier and comparator inputs. The array holds 19 × 5 units of 2 um × 2 um MIM, with C1 (48) and C2 (3, at the centre) in the inner 17 × 3 and a ring of dummies on vss. vr is the core's metal 5 bottom plate and reaches the amplifier input and the reset switch through two metal 4 risers; C2 and C1 leave the array on TopMetal2. Each row's channels give a net one metal 2 track, and a metal 3 spine joins a net across channels. signoff/pixel_core.toml holds the drawn core to the kit's KLayout DRC deck, LVS by Magic and netgen, capacitance extraction, and the trip bench (benches/trip.sp), whose rows trip_on and trip_off take the first ON and OFF step after a reset on ramps of 500/s; its fault tests/faults/c2_strap.patch draws a C1 unit into C2. The picture is made by `make doc/pixel_core_layout.png` (tools/layout_png.py) from the built GDS, which is not committed.
 
 ## Blocks
 
@@ -82,7 +82,7 @@ layout/pixel_core.py draws pixel_core with klayout.db and the kit's PCells, and 
 
 The datasheet for integration is doc/datasheet.md.
 
-The sequencer is synthesised by Yosys (scripts/synth_sequencer.tcl) and turned into a SPICE subcircuit of kit cells by tools/netlist_to_spice.py. The wakeup, wakeup_step, supply, startup and channel benches simulate it with the kit's cell SPICE on the channel's vdd (benches/fixture.sp). Every bench simulates pixel_core as signoff extracts it from the layout, with bias_gen and the sequencer as schematic. The benches whose rows start after armed (threshold, drift, latency, leak, handshake) run bias_gen and pixel_core alone with the top level's wire loads, and drive bias_en, boost and hold from sources through 1 kΩ with 1 ns edges at 30 us, 70 us and 180 us, the times the sequencer gives with the bench clock (benches/fixture_pixel.sp). Benches are plain ngspice decks in benches/. The benches on benches/fixture_pixel.sp run their ramps at steps of up to ramp_step (0.5 us), and a step governor in that fixture holds the steps near event_step (100 ns) or below in the windows where events happen: while a comparator output nears the level at which its gain stage switches, while ack moves and just before the arbiter raises or drops it. The channel and wakeup_step benches, which carry the sequencer, run at ramp_step with a step governor of their own (benches/step_governor.sp) that also holds the steps near event_step from en rising to armed, the startup bench takes 0.25 us throughout, and quiet runs take quiet_step (10 us). Every bench clock stops one cycle after armed. The photodiode is a bench model (benches/photodiode.sp) with 20 fF of junction capacitance and a dark current of 10 fA at 27 C with an activation energy of 0.60 eV. The arbiter stand-in (benches/arbiter.sp) answers about 100 ns after a request through 10 kΩ and 50 fF, and holds ack for 60 us after the request falls. It is built from smooth behavioural sources, because an XSPICE gate makes ngspice tighten its truncation tolerance for the whole deck: a delay line, a hold timer, a state node and a driver, none of which feeds back on itself or jumps, so that ack rises in about 5 ns and falls in about 23 ns (10% to 90%). The stability bench (tools/stability.py) opens the two loops in copies of the schematic's sub-blocks, loads every loop net with the capacitance that the extracted netlist gives it, biases the loops from bias_gen itself and prints the master's voltage at its operating point (master_mv). The request_logic bench drives the comparators, the request logic and the reset switch of the schematic, without wire loads, from a vd stimulus through a high source impedance, on bias lines of its own, with the arbiter stand-in. The vr_leak bench (tools/vr_leak.py) finds the devices on vr in the netlist it simulates and reads the current of each. Event times, thresholds, latency and counts come from tools/measure.py, which every event bench runs on the waveforms it writes.
+The sequencer is synthesised by Yosys (scripts/synth_sequencer.tcl) and turned into a SPICE subcircuit of kit cells by tools/netlist_to_spice.py. The wakeup, wakeup_step, supply, startup and channel benches simulate it with the kit's cell SPICE on the channel's vdd (benches/fixture.sp). Every bench simulates pixel_core as signoff extracts it from the layout, with bias_gen and the sequencer as schematic. The benches whose rows start after armed (threshold, drift, latency, leak, handshake) run bias_gen and pixel_core alone with the top level's wire loads, and drive bias_en, boost and hold from sources through 1 kΩ with 1 ns edges at 30 us, 70 us and 180 us, the times the sequencer gives with the bench clock (benches/fixture_pixel.sp). Benches are plain ngspice decks in benches/. The benches on benches/fixture_pixel.sp run their ramps at steps of up to ramp_step (0.5 us), and a step governor in that fixture holds the steps near event_step (100 ns) or below in the windows where events happen: while the ON gain stage's output a_on leaves vdd, while cmp_off nears the level at which the OFF gain stage switches, while ack moves and just before the arbiter raises or drops it. The channel and wakeup_step benches, which carry the sequencer, run at ramp_step with a step governor of their own (benches/step_governor.sp) that also holds the steps near event_step from en rising to armed, the startup bench takes 0.25 us throughout, and quiet runs take quiet_step (10 us). Every bench clock stops one cycle after armed. The photodiode is a bench model (benches/photodiode.sp) with 20 fF of junction capacitance and a dark current of 10 fA at 27 C with an activation energy of 0.60 eV. The arbiter stand-in (benches/arbiter.sp) answers about 100 ns after a request through 10 kΩ and 50 fF, and holds ack for 60 us after the request falls. It is built from smooth behavioural sources, because an XSPICE gate makes ngspice tighten its truncation tolerance for the whole deck: a delay line, a hold timer, a state node and a driver, none of which feeds back on itself or jumps, so that ack rises in about 5 ns and falls in about 23 ns (10% to 90%). The stability bench (tools/stability.py) opens the two loops in copies of the schematic's sub-blocks, loads every loop net with the capacitance that the extracted netlist gives it, biases the loops from bias_gen itself and prints the master's voltage at its operating point (master_mv). The request_logic bench drives the comparators, the request logic and the reset switch of the schematic, without wire loads, from a vd stimulus through a high source impedance, on bias lines of its own, with the arbiter stand-in. The vr_leak bench (tools/vr_leak.py) finds the devices on vr in the netlist it simulates and reads the current of each. Event times, thresholds, latency and counts come from tools/measure.py, which every event bench runs on the waveforms it writes.
 
 Θ is taken as the ramp rate times the time from a reset release to the comparator's static trip, marked where the comparator output has left its rest level by 0.1 V, over the first five events of each ramp whose release lies on that ramp at least 50 us after it began. The figure at the request, which adds the comparator's own delay, is printed beside it (theta_on_at_request, theta_off_at_request).
 

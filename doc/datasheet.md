@@ -126,7 +126,7 @@ en falling at any time returns the macro to power-down at once. The wake-up wave
 
 ## Layout
 
-pixel_core is drawn (layout/pixel_core.py, about 12,900 um²); its C1/C2 array of 19 × 5 units of 2 um × 2 um MIM sits over five device rows, with C2 at the centre and a ring of dummies. bias_gen is a schematic. The sequencer goes through the kit's stock OpenROAD flow (flow/run.sh): 30 cells, 600.6 um² of cells on a die of about 101 um square, routed with no violation, with a worst setup slack of 1999.5 ns and a worst hold slack of 0.115 ns at the slow and fast corners with a 5% derate.
+pixel_core is drawn (layout/pixel_core.py, about 13,300 um²); its C1/C2 array of 19 × 5 units of 2 um × 2 um MIM sits over five device rows, with C2 at the centre and a ring of dummies. bias_gen is a schematic. The sequencer goes through the kit's stock OpenROAD flow (flow/run.sh): 30 cells, 600.6 um² of cells on a die of about 101 um square, routed with no violation, with a worst setup slack of 1999.5 ns and a worst hold slack of 0.115 ns at the slow and fast corners with a 5% derate.
 
 ![pixel_core layout](pixel_core_layout.png)
 

@@ -48,6 +48,21 @@ Each entry is a design failure met while building the channel, with its cause an
 
 **Both request latches set at the same instant.** One event could raise req_on and req_off within the same time step, which the blocking set gates should never allow. A latch that regenerates on a slow comparator edge is decided inside one Newton solve, and a coarse step lets it land in either state. The first stage after each comparator is now an inverter whose pull-down is starved from vb_on (1.8 nA at tt), followed by plain inverters, so the set gates and latches see edges of tens of nanoseconds and a comparator output resting mid-rail draws no more than the tail current. The Schmitt triggers went. Double and wrong-sign requests were still seen at reset releases and at events, with the kit's binary and with the capped build. Each latch is now also cleared by the other, so no state of the circuit holds both requests; the wrong-sign requests that remain are latches set with their set input at rest, which the simulator causes (see Simulation).
 
+**The ON request followed its comparator's trip by up to 30 mV of vd at ff and 70 C.** The ON gain stage was a minimum PMOS against a tail on vb_on, so it switched where the PMOS passed the tail, 0.12 V below vdd at ff, 1.32 V, 70 C. The ON input (0.15u/10u at about 17 nA, moderate inversion) leaves saturation there, so cmp_on climbed the last 50 mV only with 15 mV more of vd, and the threshold at the request rose 16% from 27 C to 70 C (0.2573 to 0.2988 with lag and leak removed) while the comparator's departure mark moved 2.9%. A dc sweep of vd forced through the schematic's comparators (bias_gen and pixel_core at ff, 1.32 V) gave the vd between the departure mark (cmp_on 0.1 V above rest) and the gain stage's switch at 0, 27 and 70 C:
+
+| ON gain stage | 0 C | 27 C | 70 C |
+|---|---|---|---|
+| minimum PMOS against a 0.5u tail on vb_on | 5.4 mV | 8.0 mV | 29.2 mV |
+| four minimum PMOS in series | | | 11.8 mV |
+| four in series, tail 2u wide | | | 10.0 mV |
+| one PMOS 0.15u/1u | | | 12.3 mV |
+| NMOS pair against a 1u/2u pull-up on vb_pr | 3.0 mV | 3.8 mV | 3.7 mV |
+| the same with a 2u/2u pull-up | 3.0 mV | 4.3 mV | 5.2 mV |
+
+Weakening the PMOS moves the switch only by n U_T per e-fold of current, so it stays in the compressed top of the swing. The stage now pulls down through the NMOS pair against a copy of the photoreceptor load on vb_pr and switches at 0.13 V on cmp_on at ff and 70 C and about 0.2 to 0.4 V elsewhere, just above the comparator's rest, as the OFF stage switches just below cmp_off's rest. A long PMOS on bias_en holds a_on high in power-down. The row of the pixel's PMOS grew by about 5 um and the core to about 13,300 um².
+
+**The step governor's ON window moved to a_on.** The governor held the steps short while cmp_on was above 0.4 vdd, which the new ON stage never reaches before it switches. At 0.06 vdd the window opened while cmp_on rested a few tens of millivolts below the switch, and 36,000 of a drift run's 43,000 time points at tt were taken under it. The window now opens when a_on falls below 0.97 vdd: a threshold run at tt then takes 32,127 points against 31,393 before the change (`signoff sim` on the extracted core). The leak bench ended its drift run when cmp_on passed 0.3 V, which the new stage no longer waits for, so the arbiter reset the pixel and the run read a drift of 0.18 V/s at ff_hot; it now ends at the first request, which it times. The model bench's leak run stops at cmp_on 0.08 V, below the switch at every corner.
+
 ## Reset node
 
 **The reset dummy drew current out of vr at ff.** The first design cancelled the reset switch's release charge with a half-size PMOS dummy on vr driven in antiphase, and balanced the dummy's gate leakage with a 0.15u/10u PMOS (Xbal) whose gate leaked into vr. With its gate at 0 V the dummy sat over an inverted thin-oxide channel and drew 0.24 to 0.29 pA out of vr at tt and 1.6 to 2.5 pA at ff, six to nine times more, while Xbal, the amplifier input and the switch put 0.1 to 0.5 pA in (one operating point a device, tree of commit 8881b62). The sum changed sign over the corners, from +0.39 pA at tt and 70 C to −1.63 pA at ff and 70 C. At ff_hot vd crept toward the OFF trip at about 0.25 mV/us, the handshake bench's +0.4 ramp raised no ON request, the drift bench found only three ON events at 0 C, and the leak bench read about 1.3 kHz. The dummy and Xbal are gone. vr now carries the amplifier input's gate, one terminal of Xs2 and the bottom plates of C1 and C2, all PMOS or MIM, and no device on it sits over an inverted channel at rest, so every leak into vr has one sign at every corner and temperature.
