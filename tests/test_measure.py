@@ -1,5 +1,6 @@
 import math
 import os
+import shutil
 import sys
 
 import pytest
@@ -21,10 +22,11 @@ ANALOG_COLUMNS = ["vsf", "on_input_ids", "on_input_gm", "on_sink_ids", "off_inpu
 class Pixel:
     """Ideal event pixel: vd follows the follower's move since the last reset release through
     a gain and a first-order lag, and a comparator fires where vd crosses its trip level,
-    which lies one threshold of ln intensity from balance."""
+    which lies one threshold of ln intensity from balance.  A leak moves vd at a constant rate
+    from each release on."""
 
     def __init__(self, theta_on, theta_off, cmp_rise=20e-6, cmp_to_request=10e-6, ack_width=50e-6,
-                 lag=0.0, kicks=(0.0,)):
+                 lag=0.0, kicks=(0.0,), leak=0.0):
         self.theta_on = theta_on
         self.theta_off = theta_off
         self.cmp_rise = cmp_rise
@@ -32,8 +34,9 @@ class Pixel:
         self.ack_width = ack_width
         self.lag = lag
         self.kicks = kicks
+        self.leak = leak
 
-    def run(self, light, end, armed=20e-6):
+    def run(self, light, end, armed=20e-6, step=STEP):
         rows = []
         trip_on = BALANCE - GAIN * FOLLOWER_SLOPE * self.theta_on
         trip_off = BALANCE - GAIN * FOLLOWER_SLOPE * self.theta_off
@@ -42,6 +45,7 @@ class Pixel:
         releases = 0
         moved = response = previous = 0.0
         kick = 0.0
+        released = armed
         time = 0.0
         while time <= end:
             level = light(time)
@@ -52,13 +56,13 @@ class Pixel:
             if start is not None:
                 moved = vsf - start
                 if self.lag > 0:
-                    rate = (moved - previous) / STEP
-                    decay = math.exp(-STEP / self.lag)
+                    rate = (moved - previous) / step
+                    decay = math.exp(-step / self.lag)
                     response = moved - rate * self.lag + (response - previous + rate * self.lag) * decay
                 else:
                     response = moved
                 previous = moved
-            vd = BALANCE + kick - GAIN * response
+            vd = BALANCE + kick - GAIN * response + (self.leak * (time - released) if start is not None else 0.0)
             if trip is None and start is not None:
                 if vd <= trip_on:
                     trip = (time, 1)
@@ -80,6 +84,7 @@ class Pixel:
                     start, moved, response, previous = vsf, 0.0, 0.0, 0.0
                     kick = self.kicks[releases % len(self.kicks)]
                     releases += 1
+                    released = time
                     vd = BALANCE + kick
                 if trip is not None and trip[1] > 0:
                     cmp_on = swing
@@ -91,7 +96,7 @@ class Pixel:
             rows.append((time, level, cmp_on, VDD - cmp_off, req_on, req_off, ack, armed_level,
                          vd, vsf, on_input, abs(on_input) / CMP_SLOPE, CMP_CURRENT,
                          off_input, abs(off_input) / CMP_SLOPE, CMP_CURRENT))
-            time += STEP
+            time += step
         return rows
 
 
@@ -214,40 +219,187 @@ def test_drift_picks_worst_in_both_orders():
     assert measure.worst_drift_pct(-0.25, [-0.24, -0.30]) == pytest.approx(20.0)
 
 
-def test_drift_known_answer(tmp_path, capsys):
-    threshold_file(tmp_path, 0.25, -0.25, name="drift_27.txt", extra=DRIFT_COLUMNS)
-    threshold_file(tmp_path, 0.275, -0.24, name="drift_0.txt", extra=DRIFT_COLUMNS)
-    threshold_file(tmp_path, 0.24, -0.20, name="drift_70.txt", extra=DRIFT_COLUMNS)
-    measure.run_drift_currents(str(tmp_path))
+DRIFT_STEP = 1e-6
+# static thresholds and the leak of vd in V/s at each temperature, falling toward the ON trip;
+# the pixel's vd moves GAIN * FOLLOWER_SLOPE = 0.48 V per ln unit, so the leak is 10, 20 and 40/s
+DRIFT_CASE = {0: (0.275, -0.24, -4.8), 27: (0.25, -0.25, -9.6), 70: (0.24, -0.20, -19.2)}
+
+
+def drift_light(quiet=1.1e-3, flat=200e-6, slow_span=2.0, slow_rate=300.0):
+    """The drift bench's light: constant until quiet, then 2.4 up and 2.8 down at 1000/s and
+    slow_span up and down at slow_rate, with flat between the ramps."""
+    corners = [(0.0, -1.2), (quiet, -1.2)]
+    for level, rate in ((1.2, 1000.0), (-1.6, 1000.0), (-1.6 + slow_span, slow_rate), (-1.6, slow_rate)):
+        when, last = corners[-1]
+        if len(corners) > 2:
+            when += flat
+            corners.append((when, last))
+        corners.append((when + abs(level - last) / rate, level))
+
+    def light(time):
+        for (start, first), (end, last) in zip(corners, corners[1:]):
+            if time <= end:
+                return first + (last - first) * (time - start) / (end - start)
+        return corners[-1][1]
+
+    return light, corners[-1][0]
+
+
+def drift_file(folder, temperature, theta_on=0.25, theta_off=-0.25, leak=-9.6, extra=None, quiet=1.1e-3,
+               slow_span=2.0, slow_rate=300.0, step=DRIFT_STEP, **pixel):
+    light, end = drift_light(quiet=quiet, slow_span=slow_span, slow_rate=slow_rate)
+    rows = Pixel(theta_on, theta_off, leak=leak, **pixel).run(light, end, step=step)
+    write(folder / f"drift_{temperature}.txt", rows, DRIFT_COLUMNS if extra is None else extra)
+
+
+def leave_columns_out(source, target, names):
+    with open(source) as handle:
+        rows = [line.split() for line in handle]
+    kept = [index for index, name in enumerate(rows[0]) if name not in names]
+    with open(target, "w") as handle:
+        handle.writelines(" ".join(row[index] for index in kept) + "\n" for row in rows)
+
+
+@pytest.fixture(scope="module")
+def drift_runs(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("drift")
+    for temperature, (theta_on, theta_off, leak) in DRIFT_CASE.items():
+        drift_file(folder, temperature, theta_on, theta_off, leak)
+    return folder
+
+
+def drift_figures(folder, temperature=27):
+    return measure.drift_temperature(measure.Waveforms(str(folder / f"drift_{temperature}.txt")))
+
+
+def test_drift_known_answer(drift_runs, capsys):
+    measure.run_drift_currents(str(drift_runs))
     result = figures(capsys)
-    assert result["theta_on_drift_pct"] == pytest.approx(10.0, abs=1.0)
-    assert result["theta_off_drift_pct"] == pytest.approx(20.0, abs=1.0)
+    assert result["theta_on_drift_pct"] == pytest.approx(10.0, abs=0.5)
+    assert result["theta_off_drift_pct"] == pytest.approx(20.0, abs=0.5)
+    for temperature, (theta_on, theta_off, leak) in DRIFT_CASE.items():
+        assert result[f"theta_on_{temperature}c"] == pytest.approx(theta_on, rel=0.01)
+        assert result[f"theta_off_{temperature}c"] == pytest.approx(theta_off, rel=0.01)
+        assert result[f"leak_{temperature}c_per_s"] == pytest.approx(-leak / 0.48, rel=0.01)
+        assert result[f"vd_drift_{temperature}c_mv_per_s"] == pytest.approx(1000 * leak, rel=0.01)
+        # the request comes 10 us after the trip
+        assert result[f"lag_on_{temperature}c_us"] == pytest.approx(10.0, abs=1.5)
+        assert result[f"lag_off_{temperature}c_us"] == pytest.approx(10.0, abs=1.5)
+        assert result[f"vd_release_kick_{temperature}c_mv"] == pytest.approx(0.0, abs=0.2)
+    # the leak shortens ON events and lengthens OFF events, more so on the slow ramp
+    assert result["theta_on_request_1000_27c"] == pytest.approx(0.25 * 1000 / 1020 + 0.01, abs=2e-3)
+    assert result["theta_on_request_300_27c"] == pytest.approx(0.25 * 300 / 320 + 0.003, abs=1e-3)
+    assert result["theta_off_request_1000_27c"] == pytest.approx(-0.25 * 1000 / 980 - 0.01, abs=2e-3)
+    assert result["theta_off_request_300_27c"] == pytest.approx(-0.25 * 300 / 280 - 0.003, abs=1e-3)
+    # the departure marker of a 20 us swing lies 1.7 us after the trip
+    assert result["theta_on_trip_27c"] == pytest.approx(0.25 * 1000 / 1020 + 1.7e-3, abs=2e-3)
     assert result["protocol_errors"] == 0
     assert result["vsg_balance_27c_mv"] == pytest.approx(350.0, abs=0.5)
     assert result["on_trip_ic_70c"] == pytest.approx(2.0, abs=0.05)
-    for temperature in (0, 27, 70):
-        assert result[f"vd_release_kick_{temperature}c_mv"] == pytest.approx(0.0, abs=0.2)
-        assert result[f"release_kick_{temperature}c_pct"] == pytest.approx(0.0, abs=0.2)
 
 
-def test_drift_from_nets_alone(tmp_path, capsys):
-    nets = {name: column for name, column in DRIFT_COLUMNS.items() if name == "vr"}
-    for temperature, theta_on in ((0, 0.275), (27, 0.25), (70, 0.24)):
-        threshold_file(tmp_path, theta_on, -0.25, name=f"drift_{temperature}.txt", extra=nets,
-                       leave_out=ANALOG_COLUMNS)
+def test_drift_picks_the_worst_temperature_in_both_orders(drift_runs, tmp_path, capsys):
+    for temperature, other in ((0, 70), (27, 27), (70, 0)):
+        shutil.copy(drift_runs / f"drift_{other}.txt", tmp_path / f"drift_{temperature}.txt")
     measure.run_drift(str(tmp_path))
     result = figures(capsys)
-    assert result["theta_on_drift_pct"] == pytest.approx(10.0, abs=1.0)
+    assert result["theta_on_0c"] == pytest.approx(0.24, rel=0.01)
+    assert result["theta_on_70c"] == pytest.approx(0.275, rel=0.01)
+    assert result["theta_on_drift_pct"] == pytest.approx(10.0, abs=0.5)
+    assert result["theta_off_drift_pct"] == pytest.approx(20.0, abs=0.5)
+
+
+def test_drift_sees_a_doubled_threshold(tmp_path):
+    drift_file(tmp_path, 0, 0.14, -0.14)
+    drift_file(tmp_path, 27, 0.28, -0.28)
+    low, high = drift_figures(tmp_path, 0), drift_figures(tmp_path, 27)
+    assert high[1][0] / low[1][0] == pytest.approx(2.0, rel=0.01)
+    assert high[-1][0] / low[-1][0] == pytest.approx(2.0, rel=0.01)
+
+
+def test_drift_sees_a_doubled_lag(drift_runs, tmp_path):
+    drift_file(tmp_path, 27, cmp_to_request=20e-6)
+    slow, fast = drift_figures(tmp_path), drift_figures(drift_runs)
+    for sign in (1, -1):
+        assert slow[sign][0] == pytest.approx(0.25 * sign, rel=0.01)
+        assert slow[sign][1] == pytest.approx(20e-6, abs=1.5e-6)
+        assert slow[sign][1] - fast[sign][1] == pytest.approx(10e-6, abs=0.5e-6)
+
+
+def test_drift_leak_toward_the_off_trip(drift_runs, tmp_path):
+    drift_file(tmp_path, 27, leak=9.6)
+    toward_off, toward_on = drift_figures(tmp_path), drift_figures(drift_runs)
+    assert toward_off["leak"] == pytest.approx(-20.0, rel=0.01)
+    assert toward_off[1][0] == pytest.approx(0.25, rel=0.01)
+    assert toward_off[-1][0] == pytest.approx(-0.25, rel=0.01)
+    # the slow ramp's requests trade places between the signs
+    assert toward_off["request"][1, 300.0] == pytest.approx(-toward_on["request"][-1, 300.0], rel=0.01)
+    assert toward_off["request"][-1, 300.0] == pytest.approx(-toward_on["request"][1, 300.0], rel=0.01)
+    # the same requests read with the leak of the other sign give another threshold
+    points = [(rate, toward_off["request"][1, rate]) for rate in (1000.0, 300.0)]
+    assert measure.static_and_lag(points, 20.0, 1)[0] != pytest.approx(0.25, rel=0.05)
+
+
+def test_drift_needs_the_slow_rate(tmp_path):
+    drift_file(tmp_path, 0, slow_rate=500.0)
+    with pytest.raises(measure.MeasureError, match="0 ON events at 300/s"):
+        measure.run_drift(str(tmp_path))
+
+
+def test_drift_needs_four_events_on_the_slow_ramps(tmp_path):
+    drift_file(tmp_path, 0, slow_span=0.9)
+    with pytest.raises(measure.MeasureError, match="events at 300/s, 4 needed"):
+        measure.run_drift(str(tmp_path))
+
+
+def test_drift_needs_the_quiet_segment(tmp_path):
+    drift_file(tmp_path, 0, quiet=0.6e-3)
+    with pytest.raises(measure.MeasureError, match="needed for the leak"):
+        measure.run_drift(str(tmp_path))
+
+
+def test_drift_leak_event_in_the_quiet_segment_fails(tmp_path):
+    # a leak of 0.15 V/ms reaches the ON trip, 0.12 V away, 0.8 ms after armed
+    drift_file(tmp_path, 0, leak=-150.0)
+    with pytest.raises(measure.MeasureError, match="in the leak's quiet segment"):
+        measure.run_drift(str(tmp_path))
+
+
+def test_drift_needs_every_temperature(drift_runs, tmp_path):
+    for temperature in (0, 27):
+        shutil.copy(drift_runs / f"drift_{temperature}.txt", tmp_path)
+    with pytest.raises(measure.MeasureError, match="drift_70.txt: no such file"):
+        measure.run_drift(str(tmp_path))
+
+
+def test_drift_garbled_file_fails(drift_runs, tmp_path):
+    for temperature in (0, 27, 70):
+        shutil.copy(drift_runs / f"drift_{temperature}.txt", tmp_path)
+    with open(tmp_path / "drift_27.txt") as handle:
+        lines = handle.readlines()
+    lines[5000] = lines[5000][:40] + "\n"
+    with open(tmp_path / "drift_27.txt", "w") as handle:
+        handle.writelines(lines)
+    with pytest.raises(measure.MeasureError, match="fields for"):
+        measure.run_drift(str(tmp_path))
+
+
+def test_drift_from_nets_alone(drift_runs, tmp_path, capsys):
+    for temperature in (0, 27, 70):
+        leave_columns_out(drift_runs / f"drift_{temperature}.txt", tmp_path / f"drift_{temperature}.txt",
+                          ANALOG_COLUMNS)
+    measure.run_drift(str(tmp_path))
+    result = figures(capsys)
+    assert result["theta_on_drift_pct"] == pytest.approx(10.0, abs=0.5)
     assert not any(name.startswith("on_trip_ic") for name in result)
     with pytest.raises(measure.MeasureError):
         measure.run_drift_currents(str(tmp_path))
 
 
 def test_drift_release_kick_per_temperature(tmp_path, capsys):
-    light, end = ramps(1000.0, 2.6)
     for temperature, kick in ((0, 0.002), (27, 0.005), (70, -0.008)):
-        write(tmp_path / f"drift_{temperature}.txt", Pixel(0.25, -0.25, lag=10e-6, kicks=(kick,)).run(light, end),
-              DRIFT_COLUMNS)
+        # the pixel's lag filter rounds the kick at coarse steps, so these runs take the fine step
+        drift_file(tmp_path, temperature, leak=0.0, lag=10e-6, kicks=(kick,), step=STEP)
     measure.run_drift(str(tmp_path))
     result = figures(capsys)
     assert result["vd_release_kick_0c_mv"] == pytest.approx(2.0, abs=0.2)
@@ -257,9 +409,8 @@ def test_drift_release_kick_per_temperature(tmp_path, capsys):
 
 
 def test_drift_without_amplifier_input_fails(tmp_path):
-    for temperature in (0, 27, 70):
-        threshold_file(tmp_path, 0.25, -0.25, name=f"drift_{temperature}.txt")
-    with pytest.raises(measure.MeasureError):
+    drift_file(tmp_path, 0, extra={})
+    with pytest.raises(measure.MeasureError, match="no column vr"):
         measure.run_drift(str(tmp_path))
 
 

@@ -106,3 +106,50 @@ def test_variant_config_sets_the_rate_beside_the_deck_steps(tmp_path):
 
 def test_rate_runs_refuse_other_benches(tmp_path):
     assert bench_checks.main(["--build", str(tmp_path), "--benches", "threshold", "rates"]) == 1
+
+
+def request_threshold(static, rate, leak_rate, sign, lag):
+    return static * rate / (rate + sign * leak_rate) + rate * lag
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("leak_rate", [25.0, -25.0, 0.0])
+def test_static_and_lag_known_answer(sign, leak_rate):
+    points = [(rate, request_threshold(0.25, rate, leak_rate, sign, 50e-6)) for rate in (1000.0, 300.0)]
+    assert rates.static_and_lag(points, leak_rate, sign) == pytest.approx((0.25, 50e-6), rel=1e-9)
+    assert rates.static_and_lag(points[::-1], leak_rate, sign) == pytest.approx((0.25, 50e-6), rel=1e-9)
+
+
+def test_static_and_lag_sees_double_threshold_and_lag():
+    def solved(static, lag):
+        points = [(rate, request_threshold(static, rate, 25.0, 1, lag)) for rate in (1000.0, 300.0)]
+        return rates.static_and_lag(points, 25.0, 1)
+
+    assert solved(0.5, 50e-6) == pytest.approx((0.5, 50e-6))
+    assert solved(0.25, 100e-6) == pytest.approx((0.25, 100e-6))
+
+
+def test_static_and_lag_takes_the_leak_sign():
+    # an ON leak read as an OFF leak, or the other way, gives another static threshold
+    points = [(rate, request_threshold(0.25, rate, 25.0, 1, 50e-6)) for rate in (1000.0, 300.0)]
+    assert rates.static_and_lag(points, -25.0, 1)[0] != pytest.approx(0.25, rel=0.05)
+    assert rates.static_and_lag(points, 25.0, -1)[0] != pytest.approx(0.25, rel=0.05)
+
+
+def test_leak_share():
+    assert rates.leak_share(300.0, 30.0, 1) == pytest.approx(300.0 / 330.0)
+    assert rates.leak_share(300.0, 30.0, -1) == pytest.approx(300.0 / 270.0)
+    with pytest.raises(rates.SeparationError):
+        rates.leak_share(300.0, 300.0, -1)
+
+
+@pytest.mark.parametrize("points, leak_rate", [
+    ([(1000.0, 0.3)], 0.0),                                  # one rate
+    ([(1000.0, 0.3), (300.0, 0.26), (100.0, 0.25)], 0.0),    # three rates
+    ([(300.0, 0.3), (300.0, 0.26)], 0.0),                    # the same rate twice
+    ([(1000.0, 0.6), (300.0, 0.1)], 0.0),                    # threshold of the wrong sign
+    ([(1000.0, 0.3), (300.0, 0.26)], 400.0),                 # the leak outruns the slow ramp
+])
+def test_static_and_lag_refuses(points, leak_rate):
+    with pytest.raises(rates.SeparationError):
+        rates.static_and_lag(points, leak_rate, -1)

@@ -6,6 +6,8 @@ import math
 import os
 import sys
 
+from rates import SeparationError, static_and_lag
+
 LOGIC_LEVEL = 0.5          # share of vdd at which a digital port is read
 CMP_DEPARTURE_V = 0.1      # comparator output swing that marks its static trip
 ACK_SEEN = 0.1             # share of vdd at which an acknowledge counts as given
@@ -20,6 +22,11 @@ LINE_START = 60e-6         # vd's ramp line starts this long after a reset relea
 LINE_LAGS = 4              # and four amplifier lags after it
 LAG_ITERATIONS = 30        # fits of the ramp lines with the approach of the lag
 BEFORE_RELEASE = 0.2e-6    # vd is read this long before ack falls
+DRIFT_RATES = ((1000.0, EVENTS_PER_RAMP), (300.0, 4))   # drift ramp rates and the events each ramp gives
+RATE_TOLERANCE = 0.02      # a ramp within this share of a drift rate counts as that rate
+QUIET_SETTLE = 300e-6      # the leak fit starts this long after armed
+QUIET_SPAN = 500e-6        # and runs at least this long at constant light
+QUIET_LIGHT = 1e-3         # largest move of ln intensity that counts as constant light
 
 
 class MeasureError(Exception):
@@ -331,11 +338,19 @@ def release_line(waves, release, mark, start=LINE_START, lag=0.0):
 
 def release_lines(waves, sign, count=EVENTS_PER_RAMP, start=LINE_START, lag=0.0):
     """(slope, step) of the first events of each ramp of one sign."""
-    lines = [release_line(waves, release, departure, start, lag)
-             for release, _, _, departure, _ in first_events(ramp_events(waves, sign), count)]
-    if len(lines) < count:
-        raise MeasureError(f"{waves.path}: {len(lines)} {'ON' if sign > 0 else 'OFF'} events, {count} needed")
-    return lines
+    return event_lines(waves, counted_events(waves, sign, count), start, lag)
+
+
+def counted_events(waves, sign, count=EVENTS_PER_RAMP):
+    """The first count events of each ramp of one sign, at least count of them."""
+    events = first_events(ramp_events(waves, sign), count)
+    if len(events) < count:
+        raise MeasureError(f"{waves.path}: {len(events)} {'ON' if sign > 0 else 'OFF'} events, {count} needed")
+    return events
+
+
+def event_lines(waves, events, start=LINE_START, lag=0.0):
+    return [release_line(waves, release, departure, start, lag) for release, _, _, departure, _ in events]
 
 
 def kick_and_lag(on_lines, off_lines):
@@ -351,38 +366,44 @@ def kick_and_lag(on_lines, off_lines):
     return on_step + on_slope * lag, lag
 
 
-def both_lines(waves):
+def both_lines(waves, events=None):
     """Ramp lines of both signs, each fitted with the approach of the amplifier lag that the
-    lines of both signs give, repeated until that lag settles."""
-    lines = {sign: release_lines(waves, sign) for sign in (1, -1)}
-    shortest = min(departure - release for sign in (1, -1)
-                   for release, _, _, departure, _ in first_events(ramp_events(waves, sign)))
+    lines of both signs give, repeated until that lag settles.  events maps each sign to its
+    events, by default the first of each ramp."""
+    if events is None:
+        events = {sign: counted_events(waves, sign) for sign in (1, -1)}
+    lines = {sign: event_lines(waves, events[sign]) for sign in (1, -1)}
+    shortest = min(departure - release for sign in (1, -1) for release, _, _, departure, _ in events[sign])
     lag = kick_and_lag(lines[1], lines[-1])[1]
     for _ in range(LAG_ITERATIONS):
         if lag * LINE_LAGS <= LINE_START:
             return lines
         if 2 * lag > shortest:
             raise MeasureError(f"{waves.path}: an amplifier lag of {1e6 * lag:.3g} us is too long for events of {1e6 * shortest:.3g} us")
-        lines = {sign: release_lines(waves, sign, lag=lag) for sign in (1, -1)}
+        lines = {sign: event_lines(waves, events[sign], lag=lag) for sign in (1, -1)}
         settled, lag = lag, kick_and_lag(lines[1], lines[-1])[1]
         if abs(lag - settled) <= 1e-3 * settled:
             return lines
     raise MeasureError(f"{waves.path}: the amplifier lag did not settle in {LAG_ITERATIONS} fits")
 
 
-def release_kick(waves, lines):
+def release_kick(waves, lines, on_events=None):
     """Worst kick of the first events of each sign, each step with its slope times the common lag
-    added back, and the mean move of vd from release to the ON trip."""
+    added back, and the mean move of vd from release to the ON trip over on_events."""
     _, lag = kick_and_lag(lines[1], lines[-1])
     kick = worst([step + rate * lag for sign in lines for rate, step in lines[sign]])
-    return kick, on_trip_move(waves)
+    return kick, on_trip_move(waves, events=on_events)
 
 
-def on_trip_move(waves, count=EVENTS_PER_RAMP):
-    """Mean move of vd from just before a reset release to the ON comparator's static trip."""
-    events = first_events(ramp_events(waves, 1), count)
-    if len(events) < count:
-        raise MeasureError(f"{waves.path}: {len(events)} ON events, {count} needed for the trip move")
+def on_trip_move(waves, count=EVENTS_PER_RAMP, events=None):
+    """Mean move of vd from just before a reset release to the ON comparator's static trip, over
+    the events given or the first count of each ramp."""
+    if events is None:
+        events = first_events(ramp_events(waves, 1), count)
+        if len(events) < count:
+            raise MeasureError(f"{waves.path}: {len(events)} ON events, {count} needed for the trip move")
+    if not events:
+        raise MeasureError(f"{waves.path}: no ON event for the trip move")
     move = mean([abs(waves.value_at("vd", departure) - waves.value_at("vd", release - BEFORE_RELEASE))
                  for release, _, _, departure, _ in events])
     if move == 0:
@@ -456,12 +477,15 @@ def inversion_coefficient(ratio):
     return max(0.0, ((2.0 / ratio - 1.0) ** 2 - 1.0) / 4.0)
 
 
-def on_trip_inversion(waves, count=EVENTS_PER_RAMP):
-    """Inversion coefficient of the ON comparator input at its static trip, worst of the events.
+def on_trip_inversion(waves, count=EVENTS_PER_RAMP, events=None):
+    """Inversion coefficient of the ON comparator input at its static trip, worst of the events
+    given or of the first count of each ramp.
 
     gm/I in reset, where the input carries a fraction of I_d, stands for weak inversion."""
+    if events is None:
+        events = first_events(ramp_events(waves, 1), count)
     levels = []
-    for release, _, _, departure, _ in first_events(ramp_events(waves, 1), count):
+    for release, _, _, departure, _ in events:
         def gm_over_id(when):
             current = abs(waves.value_at("on_input_ids", when))
             if current <= 0:
@@ -639,33 +663,131 @@ def run_threshold_currents(folder):
     run_threshold(folder, currents=True)
 
 
+def rate_events(waves, sign, rates=DRIFT_RATES):
+    """The first events of each ramp of one sign, as {rate: events} for the rates given as
+    (rate, events per ramp); each rate must bring its count."""
+    events = ramp_events(waves, sign)
+    chosen = {}
+    for rate, count in rates:
+        at_rate = [event for event in events if abs(abs(event[2]) - rate) <= RATE_TOLERANCE * rate]
+        chosen[rate] = first_events(at_rate, count)
+        if len(chosen[rate]) < count:
+            raise MeasureError(f"{waves.path}: {len(chosen[rate])} {'ON' if sign > 0 else 'OFF'} events "
+                               f"at {rate:g}/s, {count} needed")
+    return chosen
+
+
+def quiet_drift(waves, settle=QUIET_SETTLE, span=QUIET_SPAN):
+    """Slope of vd in volts per second at constant light from armed to the first ramp, leaving out
+    settle after armed."""
+    vdd = supply_level(waves)
+    ramps = [segment for segment in ramp_segments(waves.time, waves["lnip"]) if segment[1] - segment[0] > MIN_RAMP]
+    if not ramps:
+        raise MeasureError(f"{waves.path}: no light ramp after the quiet segment")
+    armed, end = armed_time(waves, vdd), ramps[0][0]
+    requests = [edge for name in ("req_on", "req_off") for edge in logic_edges(waves, name, vdd, rising=True)
+                if armed <= edge <= end]
+    if requests:
+        raise MeasureError(f"{waves.path}: a request at {requests[0]:.6g} s in the leak's quiet segment")
+    start = armed + settle
+    if end - start < span:
+        raise MeasureError(f"{waves.path}: {1e6 * max(0.0, end - start):.0f} us of constant light after armed "
+                           f"settles, {1e6 * span:.0f} us needed for the leak")
+    light = [value for when, value in zip(waves.time, waves["lnip"]) if start <= when <= end]
+    if max(light) - min(light) > QUIET_LIGHT:
+        raise MeasureError(f"{waves.path}: the light moves before the first ramp")
+    return slope(waves.time, waves["vd"], start, end)
+
+
+def vd_gain(lines):
+    """Volts of vd per ln unit from the mean ramp slopes, where lines maps (sign, rate) to the
+    (slope, step) lines of that sign and rate.  The leak adds the same slope to both signs."""
+    points = [(-sign * rate, mean([line[0] for line in sign_lines])) for (sign, rate), sign_lines in lines.items()
+              if sign_lines]
+    if len({x for x, _ in points}) < 2:
+        raise MeasureError("the gain of vd needs ramp lines of both signs")
+    middle = mean([x for x, _ in points])
+    spread = sum((x - middle) ** 2 for x, _ in points)
+    level = mean([y for _, y in points])
+    gain = sum((x - middle) * (y - level) for x, y in points) / spread
+    if gain <= 0:
+        raise MeasureError(f"vd moves {gain:.4g} V per ln unit, against the light")
+    return gain
+
+
+def request_point(events):
+    """Mean ramp rate and mean of the rate times the time from release to request, as magnitudes."""
+    return (mean([abs(event[2]) for event in events]),
+            mean([abs(rate * (request - release)) for release, request, rate, _, _ in events]))
+
+
+def drift_temperature(waves, currents=False):
+    """Figures of one temperature's waveforms: Θ_s and τ of each sign from its request thresholds
+    at the drift rates, with the leak R from vd's drift at constant light over its gain."""
+    fast = DRIFT_RATES[0][0]
+    drift = quiet_drift(waves)
+    events = {sign: rate_events(waves, sign) for sign in (1, -1)}
+    chosen = {sign: [event for rate, _ in DRIFT_RATES for event in events[sign][rate]] for sign in (1, -1)}
+    lines = both_lines(waves, chosen)
+    by_rate, taken = {}, {1: 0, -1: 0}
+    for rate, _ in DRIFT_RATES:
+        for sign in (1, -1):
+            count = len(events[sign][rate])
+            by_rate[sign, rate] = lines[sign][taken[sign]:taken[sign] + count]
+            taken[sign] += count
+    gain = vd_gain(by_rate)
+    leak = -drift / gain
+    figures = {"drift": drift, "leak": leak, "request": {}}
+    for sign in (1, -1):
+        points = [request_point(events[sign][rate]) for rate, _ in DRIFT_RATES]
+        try:
+            static, lag = static_and_lag(points, leak, sign)
+        except SeparationError as error:
+            raise MeasureError(f"{waves.path}: {'ON' if sign > 0 else 'OFF'} events: {error}") from None
+        figures[sign] = (sign * static, lag)
+        for (rate, _), (_, theta) in zip(DRIFT_RATES, points):
+            figures["request"][sign, rate] = sign * theta
+        trips = [rate * (departure - release) for release, _, rate, departure, _ in events[sign][fast]]
+        figures["trip", sign] = mean(trips)
+    figures["headroom"] = min(waves.value_at("vdd", departure) - waves.value_at("vd", departure)
+                              for _, _, _, departure, _ in events[-1][fast])
+    figures["vsg"] = balance_vsg(waves)
+    figures["kick"] = release_kick(waves, lines, on_events=events[1][fast])
+    figures["inversion"] = on_trip_inversion(waves, events=events[1][fast]) if currents else None
+    figures["protocol"] = wrong_sign_requests(waves) + double_requests(waves) + unprompted_requests(waves)
+    return figures
+
+
 def run_drift(folder, currents=False):
-    """Drift figures from nets, and with currents the ON input's inversion at its trip,
-    which needs its device current and gm."""
-    figures, kicks = {}, {}
-    protocol = 0
-    for temperature in (0, 27, 70):
-        waves = Waveforms(os.path.join(folder, f"drift_{temperature}.txt"))
-        on, _, _ = thresholds(waves, 1)
-        off, _, headroom = thresholds(waves, -1)
-        if len(on) < EVENTS_PER_RAMP or len(off) < EVENTS_PER_RAMP:
-            raise MeasureError(f"{waves.path}: {len(on)} ON and {len(off)} OFF thresholds, "
-                               f"at least {EVENTS_PER_RAMP} each needed")
-        inversion = on_trip_inversion(waves) if currents else None
-        figures[temperature] = (mean(on), mean(off), min(headroom), balance_vsg(waves), inversion)
-        kicks[temperature] = release_kick(waves, both_lines(waves))
-        protocol += wrong_sign_requests(waves) + double_requests(waves) + unprompted_requests(waves)
-    report("theta_on_drift_pct", worst_drift_pct(figures[27][0], [figures[0][0], figures[70][0]]))
-    report("theta_off_drift_pct", worst_drift_pct(figures[27][1], [figures[0][1], figures[70][1]]))
-    report("protocol_errors", protocol)
-    for temperature, (on, off, headroom, vsg, inversion) in figures.items():
-        report(f"theta_on_{temperature}c", on)
-        report(f"theta_off_{temperature}c", off)
-        report(f"vsg_balance_{temperature}c_mv", 1000 * vsg)
-        report(f"vsd_off_trip_{temperature}c_mv", 1000 * headroom)
+    """Drift of the static thresholds at the request from 27 C to 0 and 70 C, and with currents the
+    ON input's inversion at its trip, which needs its device current and gm."""
+    temperatures = (0, 27, 70)
+    results = {temperature: drift_temperature(Waveforms(os.path.join(folder, f"drift_{temperature}.txt")), currents)
+               for temperature in temperatures}
+    others = [temperature for temperature in temperatures if temperature != 27]
+    for sign, label in ((1, "on"), (-1, "off")):
+        report(f"theta_{label}_drift_pct", worst_drift_pct(results[27][sign][0], [results[t][sign][0] for t in others]))
+    report("protocol_errors", sum(result["protocol"] for result in results.values()))
+    for sign, label in ((1, "on"), (-1, "off")):
+        report(f"theta_{label}_trip_drift_pct",
+               worst_drift_pct(results[27]["trip", sign], [results[t]["trip", sign] for t in others]))
+    for temperature, result in results.items():
+        for sign, label in ((1, "on"), (-1, "off")):
+            report(f"theta_{label}_{temperature}c", result[sign][0])
+        for sign, label in ((1, "on"), (-1, "off")):
+            report(f"lag_{label}_{temperature}c_us", 1e6 * result[sign][1])
+        report(f"leak_{temperature}c_per_s", result["leak"])
+        report(f"vd_drift_{temperature}c_mv_per_s", 1000 * result["drift"])
+        for sign, label in ((1, "on"), (-1, "off")):
+            for rate, _ in DRIFT_RATES:
+                report(f"theta_{label}_request_{rate:g}_{temperature}c", result["request"][sign, rate])
+        for sign, label in ((1, "on"), (-1, "off")):
+            report(f"theta_{label}_trip_{temperature}c", result["trip", sign])
+        report(f"vsg_balance_{temperature}c_mv", 1000 * result["vsg"])
+        report(f"vsd_off_trip_{temperature}c_mv", 1000 * result["headroom"])
         if currents:
-            report(f"on_trip_ic_{temperature}c", inversion)
-    for temperature, (kick, move) in kicks.items():
+            report(f"on_trip_ic_{temperature}c", result["inversion"])
+        kick, move = result["kick"]
         report(f"vd_release_kick_{temperature}c_mv", 1000 * kick)
         report(f"release_kick_{temperature}c_pct", 100 * abs(kick) / move)
 

@@ -12,6 +12,32 @@ def leak_direction(drift):
     return 1 if drift < 0 else -1
 
 
+def leak_share(rate, leak_rate, sign):
+    """Share of Θ_s that a ramp of the given rate must bring to reach the trip of one sign (+1 ON,
+    -1 OFF) while the leak carries vd at leak_rate ln units per second toward the ON trip."""
+    approach = rate + sign * leak_rate
+    if rate <= 0 or approach <= 0:
+        raise SeparationError(f"the leak of {leak_rate:.4g}/s outruns the ramp at {rate:g}/s")
+    return rate / approach
+
+
+def static_and_lag(points, leak_rate, sign):
+    """Θ_s and τ of one sign from the magnitudes of its thresholds at two ramp rates, given as
+    (rate, theta), by |Θ(r)| = Θ_s r / (r + s R) + r τ with R toward the ON trip."""
+    if len(points) != 2:
+        raise SeparationError(f"the separation takes two rates, not {len(points)}")
+    (rate_a, theta_a), (rate_b, theta_b) = points
+    share_a, share_b = leak_share(rate_a, leak_rate, sign), leak_share(rate_b, leak_rate, sign)
+    determinant = share_a * rate_b - share_b * rate_a
+    if abs(determinant) <= 1e-6 * (share_a * rate_b + share_b * rate_a):
+        raise SeparationError(f"the rates {rate_a:g}/s and {rate_b:g}/s cannot tell the lag from the threshold")
+    static = (theta_a * rate_b - theta_b * rate_a) / determinant
+    lag = (share_a * theta_b - share_b * theta_a) / determinant
+    if static <= 0:
+        raise SeparationError(f"the static threshold comes out at {static:.4g}, of the wrong sign")
+    return static, lag
+
+
 def static_thresholds(theta_on, theta_off, rate, lag_on, lag_off, leak_hz, direction):
     """Θ_s of both signs from one ramp rate, and R_leak in ln units per second.
 
@@ -33,9 +59,7 @@ def static_thresholds(theta_on, theta_off, rate, lag_on, lag_off, leak_hz, direc
         raise SeparationError(f"the leak alone reaches the trip before the ramp at {rate:g}/s")
     static = {direction: approached / (1 - leak_hz * approached / rate)}
     leak_rate = leak_hz * static[direction]
-    if leak_rate >= rate:
-        raise SeparationError(f"the leak outruns the ramp at {rate:g}/s")
-    static[-direction] = inputs[-direction] * (1 - leak_rate / rate)
+    static[-direction] = inputs[-direction] / leak_share(rate, direction * leak_rate, -direction)
     return static[1], -static[-1], leak_rate
 
 

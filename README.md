@@ -84,7 +84,9 @@ The datasheet for integration is doc/datasheet.md.
 
 The sequencer is synthesised by Yosys (scripts/synth_sequencer.tcl) and turned into a SPICE subcircuit of kit cells by tools/netlist_to_spice.py. The wakeup, wakeup_step, supply, startup and channel benches simulate it with the kit's cell SPICE on the channel's vdd (benches/fixture.sp). Every bench simulates pixel_core as signoff extracts it from the layout, with bias_gen and the sequencer as schematic. The benches whose rows start after armed (threshold, drift, latency, leak, handshake) run bias_gen and pixel_core alone with the top level's wire loads, and drive bias_en, boost and hold from sources through 1 kΩ with 1 ns edges at 30 us, 70 us and 180 us, the times the sequencer gives with the bench clock (benches/fixture_pixel.sp). Benches are plain ngspice decks in benches/. The benches on benches/fixture_pixel.sp run their ramps at steps of up to ramp_step (0.5 us), and a step governor in that fixture holds the steps near event_step (100 ns) or below in the windows where events happen: while the ON gain stage's output a_on leaves vdd, while cmp_off nears the level at which the OFF gain stage switches, while ack moves and just before the arbiter raises or drops it. The channel and wakeup_step benches, which carry the sequencer, run at ramp_step with a step governor of their own (benches/step_governor.sp) that also holds the steps near event_step from en rising to armed, the startup bench takes 0.25 us throughout, and quiet runs take quiet_step (10 us). Every bench clock stops one cycle after armed. The photodiode is a bench model (benches/photodiode.sp) with 20 fF of junction capacitance and a dark current of 10 fA at 27 C with an activation energy of 0.60 eV. The arbiter stand-in (benches/arbiter.sp) answers about 100 ns after a request through 10 kΩ and 50 fF, and holds ack for 60 us after the request falls. It is built from smooth behavioural sources, because an XSPICE gate makes ngspice tighten its truncation tolerance for the whole deck: a delay line, a hold timer, a state node and a driver, none of which feeds back on itself or jumps, so that ack rises in about 5 ns and falls in about 23 ns (10% to 90%). The stability bench (tools/stability.py) opens the two loops in copies of the schematic's sub-blocks, loads every loop net with the capacitance that the extracted netlist gives it, biases the loops from bias_gen itself and prints the master's voltage at its operating point (master_mv). The request_logic bench drives the comparators, the request logic and the reset switch of the schematic, without wire loads, from a vd stimulus through a high source impedance, on bias lines of its own, with the arbiter stand-in. The vr_leak bench (tools/vr_leak.py) finds the devices on vr in the netlist it simulates and reads the current of each. Event times, thresholds, latency and counts come from tools/measure.py, which every event bench runs on the waveforms it writes.
 
-Θ is taken as the ramp rate times the time from a reset release to the comparator's static trip, marked where the comparator output has left its rest level by 0.1 V, over the first five events of each ramp whose release lies on that ramp at least 50 us after it began. The figure at the request, which adds the comparator's own delay, is printed beside it (theta_on_at_request, theta_off_at_request).
+The threshold bench takes Θ as the ramp rate times the time from a reset release to the comparator's static trip, marked where the comparator output has left its rest level by 0.1 V, over the first five events of each ramp whose release lies on that ramp at least 50 us after it began. The figure at the request, which adds the comparator's own delay, is printed beside it (theta_on_at_request, theta_off_at_request).
+
+The drift bench takes the threshold at the request pin with the lag and the leak removed, at 0, 27 and 70 C in one deck. After armed the light stays constant until 1.1 ms, and the slope of vd from 300 us after armed to the first ramp is the leak drift D. The light then ramps up and down at 1000/s and at 300/s and rests for 200 us at each turn, so that no reset release falls just after a turn. Θ_req is the ramp rate times the time from a reset release to the request, averaged over the first five events of each 1000/s ramp and the first four of each 300/s ramp under the rules above. The ramp lines of vd of both signs give its volts per ln unit g, and R = −D/g is the leak in ln units per second, positive toward the ON trip. For each sign the two rates are then solved for Θ_s and τ in |Θ_req(r)| = Θ_s r/(r + sR) + rτ, with s = +1 for ON and −1 for OFF. theta_on_{T}c and theta_off_{T}c are Θ_s, and theta_on_drift_pct and theta_off_drift_pct their largest move from the 27 C value. The bench also prints τ (lag_on_{T}c_us), R (leak_{T}c_per_s), the request figures of each rate (theta_on_request_1000_{T}c and so on) and the comparator's static trip at 1000/s with its drift (theta_on_trip_{T}c, theta_on_trip_drift_pct), which the drift rows read before. The 300/s ramps run at steps of up to slow_ramp_step (3.2 us) between events, and a second pacer holds the steps on the 1000/s ramps near ramp_step.
 
 ## Model
 
