@@ -1,7 +1,7 @@
 Design review of the event channel
 ===================================
 
-The plan of the event channel was reviewed by hand calculation before any circuit was drawn, and a second reading of the plan and the specification followed. The first cut was then reviewed from its netlists, waveforms and small decks cut from it. Each fault below was shown with a concrete failing case. The table gives the case, its severity, the fix or the reason for none, the run that covers it and its status in the current design. R1 to R9 come from the first reading of the plan, C1 to C4 from the second, F1 to F11 from the review of the first cut, G1 to G10 from the review of the running channel and a second reading of its revised plan, and L1 to L5 from the review of the drawn pixel core. Figures quoted as status come from the benches named in the README, on the extracted core where the README says so.
+The plan of the event channel was reviewed by hand calculation before any circuit was drawn, and a second reading of the plan and the specification followed. The first cut was then reviewed from its netlists, waveforms and small decks cut from it. Each fault below was shown with a concrete failing case. The table gives the case, its severity, the fix or the reason for none, the run that covers it and its status in the current design. R1 to R9 come from the first reading of the plan, C1 to C4 from the second, F1 to F11 from the review of the first cut, G1 to G11 from the review of the running channel and a second reading of its revised plan, and L1 to L5 from the review of the drawn pixel core. Figures quoted as status come from the benches named in the README, on the extracted core where the README says so.
 
 .. list-table::
    :header-rows: 1
@@ -217,6 +217,12 @@ The plan of the event channel was reviewed by hand calculation before any circui
      - The kick read as the step of vd at release with the ramp's slope and the amplifier's lag removed, printed by the threshold and drift benches.
      - threshold and drift benches
      - 6.4% of ΔV_ON at tt; over 0, 27 and 70 C 6.7, 6.4 and 6.0% at tt, 3.5, 3.3 and 3.3% at ss_cold, 9.5, 8.7 and 7.2% at ff_hot
+   * - G11
+     - At ff, 70 C the ON gain stage switched 0.12 V below vdd, past the ON input's saturation.
+     - theta_on_drift 21% at ff_hot
+     - NMOS pair against a vb_pr pull-up, switching near cmp_on's rest.
+     - drift bench
+     - met, 4.47%
    * - L1
      - The first drawing folded the ON sink, the amplifier sink and their cascodes into 3 um fingers. In the kit's model a stack of four 0.13 um devices in 3 um fingers carries 1.30 nA where the 12 um stack of its bias reference carries 2.71 nA at the same gate voltage, so the ON comparator tripped 45 mV early.
      - theta_on at tt: 0.191 on the extracted core

@@ -48,7 +48,7 @@ Each entry is a design failure met while building the channel, with its cause an
 
 **Both request latches set at the same instant.** One event could raise req_on and req_off within the same time step, which the blocking set gates should never allow. A latch that regenerates on a slow comparator edge is decided inside one Newton solve, and a coarse step lets it land in either state. The first stage after each comparator is now an inverter whose pull-down is starved from vb_on (1.8 nA at tt), followed by plain inverters, so the set gates and latches see edges of tens of nanoseconds and a comparator output resting mid-rail draws no more than the tail current. The Schmitt triggers went. Double and wrong-sign requests were still seen at reset releases and at events, with the kit's binary and with the capped build. Each latch is now also cleared by the other, so no state of the circuit holds both requests; the wrong-sign requests that remain are latches set with their set input at rest, which the simulator causes (see Simulation).
 
-**The ON request followed its comparator's trip by up to 30 mV of vd at ff and 70 C.** The ON gain stage was a minimum PMOS against a tail on vb_on, so it switched where the PMOS passed the tail, 0.12 V below vdd at ff, 1.32 V, 70 C. The ON input (0.15u/10u at about 17 nA, moderate inversion) leaves saturation there, so cmp_on climbed the last 50 mV only with 15 mV more of vd, and the threshold at the request rose 16% from 27 C to 70 C (0.2573 to 0.2988 with lag and leak removed) while the comparator's departure mark moved 2.9%. A dc sweep of vd forced through the schematic's comparators (bias_gen and pixel_core at ff, 1.32 V) gave the vd between the departure mark (cmp_on 0.1 V above rest) and the gain stage's switch at 0, 27 and 70 C:
+**The ON request followed its comparator's trip by up to 30 mV of vd at ff and 70 C.** The ON gain stage was a minimum PMOS against a tail on vb_on, so it switched where the PMOS passed the tail, 0.12 V below vdd at ff, 1.32 V, 70 C. The ON input (0.15u/10u at about 17 nA, moderate inversion) leaves saturation there, so cmp_on climbed the last 50 mV only with 15 mV more of vd. The drift bench at the request (lag and leak removed, extracted core, ff_hot) read Θ_ON 0.2507, 0.2632 and 0.3180 at 0, 27 and 70 C, a drift of 20.8%, while the comparator's departure mark moved 2.9%. A dc sweep of vd forced through the schematic's comparators (bias_gen and pixel_core at ff, 1.32 V) gave the vd between the departure mark (cmp_on 0.1 V above rest) and the gain stage's switch at 0, 27 and 70 C:
 
 | ON gain stage | 0 C | 27 C | 70 C |
 |---|---|---|---|
@@ -59,7 +59,9 @@ Each entry is a design failure met while building the channel, with its cause an
 | NMOS pair against a 1u/2u pull-up on vb_pr | 3.0 mV | 3.8 mV | 3.7 mV |
 | the same with a 2u/2u pull-up | 3.0 mV | 4.3 mV | 5.2 mV |
 
-Weakening the PMOS moves the switch only by n U_T per e-fold of current, so it stays in the compressed top of the swing. The stage now pulls down through the NMOS pair against a copy of the photoreceptor load on vb_pr and switches at 0.13 V on cmp_on at ff and 70 C and about 0.2 to 0.4 V elsewhere, just above the comparator's rest, as the OFF stage switches just below cmp_off's rest. A long PMOS on bias_en holds a_on high in power-down. The row of the pixel's PMOS grew by about 5 um and the core to about 13,300 um².
+Weakening the PMOS moves the switch only by n U_T per e-fold of current, so it stays in the compressed top of the swing. The stage now pulls down through the NMOS pair against a copy of the photoreceptor load on vb_pr and switches at 0.13 V on cmp_on at ff and 70 C and about 0.2 to 0.4 V elsewhere, just above the comparator's rest, as the OFF stage switches just below cmp_off's rest. A long PMOS on bias_en holds a_on high in power-down. The row of the pixel's PMOS grew by about 5 um and the core to about 13,300 um². The same drift bench then read Θ_ON 0.2424, 0.2533 and 0.2646, a drift of 4.47% (4.11% at ff, 1.2 V), and a lag of 27 to 31 us against 26 to 45 us before. The OFF side, which the change leaves alone, moves 21.6% there (next note).
+
+**The drift rows read the comparator's departure mark.** The drift bench took Θ at the point where the comparator output had left its rest level by 0.1 V on 1000/s ramps, which does not decide whether a request is raised. It now takes the threshold at the request pin: after armed the light holds for the leak drift of vd, then ramps at 1000/s and 300/s in both directions, and each sign's static threshold and lag are solved from the two rates with the leak in its exact form (README). On the extracted core at ff_hot, before the ON gain stage changed, it read drifts of 20.8% for ON and 21.6% for OFF, where the departure mark gave 2.9% and 13.0%. The OFF drift stays at 21.6% (0.2124 to 0.2583) after the change. Its departure mark moves 12.7% of that, and the two-rate solve gives an OFF lag of 9.5 us at 70 C against 36 us at 27 C, because Θ_OFF at the request is larger at 300/s (0.3068) than at 1000/s (0.2799), which the measured leak of 45/s only partly explains. The amplifier input has 160 mV of V_SD at the OFF trip there (R4 in the design review). The row is pending and no attempt on it is recorded yet.
 
 **The step governor's ON window moved to a_on.** The governor held the steps short while cmp_on was above 0.4 vdd, which the new ON stage never reaches before it switches. At 0.06 vdd the window opened while cmp_on rested a few tens of millivolts below the switch, and 36,000 of a drift run's 43,000 time points at tt were taken under it. The window now opens when a_on falls below 0.97 vdd: a threshold run at tt then takes 32,127 points against 31,393 before the change (`signoff sim` on the extracted core). The leak bench ended its drift run when cmp_on passed 0.3 V, which the new stage no longer waits for, so the arbiter reset the pixel and the run read a drift of 0.18 V/s at ff_hot; it now ends at the first request, which it times. The model bench's leak run stops at cmp_on 0.08 V, below the switch at every corner.
 
