@@ -21,40 +21,41 @@ where N combines a current ratio with a device-size ratio (Temperature and Paras
 
 ## Results
 
-Figures marked extracted come from `signoff run signoff/event_channel.toml` in the clean-clone `.ci/run` of commit 02a2dfa (the same figures as the run of commit 1e281a5 for the benches that both carry), in which every bench simulates pixel_core as signoff extracts it from the layout (Magic, capacitance only) with bias_gen and the sequencer as schematic, and the kit's PSP binary. The stability bench there uses the schematic's sub-blocks loaded with the extracted capacitance of each loop net, and the request_logic bench the schematic's sub-blocks alone. Figures marked model come from the model bench of the same run, and those of the sequencer from its testbench and flow there. Figures marked schematic come from the schematic with its wire-load estimates, on the runs named in doc/design_notes.md, and capped ones from the same benches outside sign-off with the kit's PSP Verilog-A compiled with its gate-channel factor capped (tools/psp103/gate_channel_cap.patch), for the runs that the kit's binary stops with "timestep too small". Rows that are not met are listed in signoff/pending with the reason.
+Figures marked extracted come from `signoff run signoff/event_channel.toml` in the clean-clone `.ci/run` of commit 2439257 (rows it does not run keep the figures of the run of commit 02a2dfa), in which every bench simulates pixel_core as signoff extracts it from the layout (Magic, capacitance only) with bias_gen and the sequencer as schematic, and the kit's PSP binary. The stability bench there uses the schematic's sub-blocks loaded with the extracted capacitance of each loop net, and the request_logic bench the schematic's sub-blocks alone. Figures marked model come from the model bench of the same run, and those of the sequencer from its testbench and flow there. Figures marked schematic come from the schematic with its wire-load estimates, on the runs named in doc/design_notes.md, and capped ones from the same benches outside sign-off with the kit's PSP Verilog-A compiled with its gate-channel factor capped (tools/psp103/gate_channel_cap.patch), for the runs that the kit's binary stops with "timestep too small". Rows that are not met are listed in signoff/pending with the reason.
 
 | figure | limit | corner | result | source |
 |---|---|---|---|---|
-| Θ_ON at 1 nA, 1000/s | 0.20 to 0.30 | tt | 0.2661 (0.3008 at the request) | extracted |
-| Θ_OFF at 1 nA, 1000/s | −0.30 to −0.20 | tt | −0.2606 (−0.2941 at the request) | extracted |
-| Θ_ON over the mismatch run | σ at most 0.03 | tt | σ 0.0152 over 30 samples | extracted |
-| Θ_ON drift, 0 to 70 C | at most 15% | tt, ss_cold, ff_hot | 2.92%, 2.13%, 2.89% | extracted |
-| Θ_OFF drift, 0 to 70 C | at most 15% | tt, ss_cold, ff_hot | 3.32%, 0.54%, 12.98% | extracted |
+| Θ_ON at 1 nA, 1000/s | 0.20 to 0.30 | tt | 0.2642 (0.2812 at the request) | extracted |
+| Θ_OFF at 1 nA, 1000/s | −0.30 to −0.20 | tt | −0.2625 (−0.2972 at the request) | extracted |
+| Θ_ON over the mismatch run | σ at most 0.03 | tt | σ 0.0195 over 30 samples | extracted |
+| Θ_ON drift at the request, 0 to 70 C, lag and leak removed | at most 15% | tt, ss_cold, ff_hot, ff at 1.2 V | 5.70%, 4.20%, 4.47%, 4.11% | extracted |
+| Θ_OFF drift at the request, 0 to 70 C, lag and leak removed | at most 15% | tt, ss_cold, ff_hot, ff at 1.2 V | 3.10%, 0.23%, 21.6% (pending), 22.1% (pending) | extracted |
+| drift of the comparators' static trip at 1000/s, ON and OFF (internal marker) | | tt, ss_cold, ff_hot | 3.24% and 3.26%, 3.00% and 0.55%, 2.98% and 12.7% | extracted |
 | protocol errors of the drift bench | 0 | tt, ss_cold, ff_hot | 0, 0, 0 | extracted |
-| release kick, share of ΔV_ON at 0/27/70 C | below 10% | tt, ss_cold, ff_hot | 5.8/4.9/4.2%, 4.1/3.6/3.0%, 7.0/6.1/4.7% | extracted |
+| release kick, share of ΔV_ON at 0/27/70 C | below 10% | tt, ss_cold, ff_hot | 6.4/5.6/4.7%, 7.0/6.0/5.0%, 6.9/6.1/5.5% | extracted |
 | amplifier V_SG at balance, 0/27/70 C | | tt, ss_cold, ff_hot | 364/353/336 mV, 425/413/394 mV, 291/281/270 mV | extracted |
-| amplifier V_SD at the OFF trip, 0/27/70 C | at least 7 U_T | tt, ss_cold, ff_hot | 270/250/217 mV, 323/302/268 mV, 211/191/160 mV (5.4 U_T at ff and 70 C) | extracted |
+| amplifier V_SD at the OFF trip, 0/27/70 C | at least 7 U_T | tt, ss_cold, ff_hot | 270/250/216 mV, 323/302/267 mV, 210/191/160 mV (5.4 U_T at ff and 70 C) | extracted |
 | current into vr at 70 C | | tt, ss_cold, ff_hot | 0.28 pA, 0.18 pA, 0.46 pA | extracted, vr_leak bench (doc/design_notes.md) |
 | static Θ_ON and Θ_OFF, leak and lag separated | | tt | 0.2278 and −0.2187 (means over 1000, 300 and 100/s) | schematic, `make rates`, capped |
-| latency, 100 pA doubled | at most 1000 us | tt, ss_cold, ff_hot | 38.9 us, 48.0 us, 33.7 us | extracted |
+| latency, 100 pA doubled | at most 1000 us | tt, ss_cold, ff_hot | 31.6 us, 39.5 us, 25.8 us | extracted |
 | wake-up, en to armed | at most 200 us | ss_cold | 167.5 us | extracted |
 | spurious events in wake-up | 0 | ss_cold | 0 | extracted |
-| vp drift over 5 ms after armed | | ss_cold | 0.002 mV | extracted |
-| first OFF and ON request after a step of ∓0.375 | within 300 us | ss_cold | 101.6 us and 80.7 us, no other request | extracted |
+| vp drift over 5 ms after armed | | ss_cold | 0.026 mV | extracted |
+| first OFF and ON request after a step of ∓0.375 | within 300 us | ss_cold | 102.8 us and 70.8 us, no other request | extracted |
 | active supply current, 1 nA | at most 0.6 uA | tt | 0.1461 uA | extracted |
 | power-down supply current, clk running | at most 10 nA | tt | 5.30 nA | extracted |
 | photoreceptor phase margin | at least 45° | tt, ss_cold, ff_hot | 52.8°, 58.3°, 48.4° | extracted wiring on schematic devices |
 | amplifier loop phase margin | at least 45° | tt, ss_cold, ff_hot | 99.8°, 100.0°, 100.8° | extracted wiring on schematic devices |
-| channel function | 0 errors | tt | 0 errors, 3 ON and 3 OFF events | extracted |
-| channel function | 0 errors | ss_cold, ff_hot | the kit's binary stops at 135 us at ss_cold and at 70 us at ff_hot; capped, 1 error at ss_cold (a req_on runt of one time point at the 100 ns event step, 0 errors at 50 and 25 ns) and 0 errors at ff_hot (3 ON, 3 OFF events) | extracted, capped |
+| channel function | 0 errors | tt, ff_hot | 0 errors, 3 ON and 3 OFF events at each | extracted |
+| channel function | 0 errors | ss_cold | the kit's binary stops at 135 us; capped, 1 error (a req_on runt of one time point at the 100 ns event step, 0 errors at 50 and 25 ns) | extracted, capped |
 | master start-up, including a dip to 0.6 V | at most 100 us | tt, ss_cold, ff_hot | 24.9 us, 30.6 us, 25.4 us (dip 6.0 us, 6.6 us, 4.7 us) | extracted |
 | ON request held through a 1 ms acknowledge delay | 0 errors | tt, ss_cold, ff_hot | 0, 0, 0 | extracted |
 | wrong-sign, double and unprompted requests on the threshold ramps | 0 | tt | 0 | extracted |
 | request logic from a vd stimulus | 0 errors | all | the kit's binary stops at every corner; capped at 100, 50 and 25 ns: 0 at ff_hot, 4, 4 and 3 at tt, 2, 14 and 2 at ss_cold | schematic with its wire-load estimates (commit e60bf52), `make protocol-steps`, capped |
-| leak-event rate (stretch) | at most 10 Hz | ff_hot | 158 Hz | extracted |
-| model against transistors, Θ_ON on the 1000/s ramp | at most 10% | tt, ss_cold, ff_hot | 0.25%, 2.28%, 0.01% | model from block simulations of the extracted core |
+| leak-event rate (stretch) | at most 10 Hz | ff_hot | 164 Hz | extracted |
+| model against transistors, Θ_ON on the 1000/s ramp | at most 10% | tt, ss_cold, ff_hot | 0.33%, 0.08%, 0.12% | model from block simulations of the extracted core |
 | Θ_ON and Θ_OFF of the model's 5:1 triangle at 300/s | | tt | 0.2515 and −0.2682 | model |
-| leak-event rate f_leak = R_leak/Θ_ON | | tt, ss_cold, ff_hot | 55.0 Hz, 30.6 Hz, 158.4 Hz | model |
+| leak-event rate f_leak = R_leak/Θ_ON | | tt, ss_cold, ff_hot | 55.9 Hz, 31.4 Hz, 169.7 Hz | model |
 | sequencer testbench failures | 0 | RTL and gate level | 0 in 2892 checks each | Icarus |
 | unknown sequencer outputs after reset | 0 | RTL and gate level | 0 over 326 cycles | Icarus |
 | sequencer routing and DRC violations | 0 | slow and fast | 0 | OpenROAD flow |
@@ -86,7 +87,7 @@ The sequencer is synthesised by Yosys (scripts/synth_sequencer.tcl) and turned i
 
 The threshold bench takes Θ as the ramp rate times the time from a reset release to the comparator's static trip, marked where the comparator output has left its rest level by 0.1 V, over the first five events of each ramp whose release lies on that ramp at least 50 us after it began. The figure at the request, which adds the comparator's own delay, is printed beside it (theta_on_at_request, theta_off_at_request).
 
-The drift bench takes the threshold at the request pin with the lag and the leak removed, at 0, 27 and 70 C in one deck. After armed the light stays constant until 1.1 ms, and the slope of vd from 300 us after armed to the first ramp is the leak drift D. The light then ramps up and down at 1000/s and at 300/s and rests for 200 us at each turn, so that no reset release falls just after a turn. Θ_req is the ramp rate times the time from a reset release to the request, averaged over the first five events of each 1000/s ramp and the first four of each 300/s ramp under the rules above. The ramp lines of vd of both signs give its volts per ln unit g, and R = −D/g is the leak in ln units per second, positive toward the ON trip. For each sign the two rates are then solved for Θ_s and τ in |Θ_req(r)| = Θ_s r/(r + sR) + rτ, with s = +1 for ON and −1 for OFF. theta_on_{T}c and theta_off_{T}c are Θ_s, and theta_on_drift_pct and theta_off_drift_pct their largest move from the 27 C value. The bench also prints τ (lag_on_{T}c_us), R (leak_{T}c_per_s), the request figures of each rate (theta_on_request_1000_{T}c and so on) and the comparator's static trip at 1000/s with its drift (theta_on_trip_{T}c, theta_on_trip_drift_pct), which the drift rows read before. The 300/s ramps run at steps of up to slow_ramp_step (3.2 us) between events, and a second pacer holds the steps on the 1000/s ramps near ramp_step.
+The drift bench takes the threshold at the request pin with the lag and the leak removed, at 0, 27 and 70 C in one deck. After armed the light stays constant until 1.1 ms, and the slope of vd from 300 us after armed to the first ramp is the leak drift D. The light then ramps up and down at 1000/s and at 300/s and rests for 200 us at each turn, so that no reset release falls just after a turn. Θ_req is the ramp rate times the time from a reset release to the request, averaged over the first five events of each 1000/s ramp and the first four of each 300/s ramp under the rules above. The ramp lines of vd of both signs give its volts per ln unit g, and R = −D/g is the leak in ln units per second, positive toward the ON trip. For each sign the two rates are then solved for Θ_s and τ in |Θ_req(r)| = Θ_s r/(r + sR) + rτ, with s = +1 for ON and −1 for OFF. theta_on_{T}c and theta_off_{T}c are Θ_s, and theta_on_drift_pct and theta_off_drift_pct their largest move from the 27 C value. The bench also prints τ (lag_on_{T}c_us), R (leak_{T}c_per_s), the request figures of each rate (theta_on_request_1000_{T}c and so on) and the comparator's static trip at 1000/s with its drift (theta_on_trip_{T}c, theta_on_trip_drift_pct) as an internal marker. The 300/s ramps run at steps of up to slow_ramp_step (3.2 us) between events, and a second pacer holds the steps on the 1000/s ramps near ramp_step.
 
 ## Model
 
@@ -159,4 +160,4 @@ Time of each run of the `signoff run signoff/event_channel.toml` of commit a0a6b
 
 The three planted faults of event_channel.toml took 99 s of wall time in that run. `signoff run signoff/pixel_core.toml` adds its DRC (about 5 s), LVS and extraction (1 s each), the trip bench at tt (about 20 s) and its fault (about 25 s). The whole sign-off run of both configurations thus takes about 1.2 CPU-hours against 3.5 planned. Every bench is within its plan of 180 s, and 600 s for drift and channel, except wakeup_step at 228 s. The core is drawn with single-finger devices, which the extraction keeps one for one, because the kit's model gives a folded 0.13 um stack less current than the reference it must copy (doc/design_notes.md); the schematic runs of the rows bound to the extracted core stay available as `make schematic-rows`.
 
-The `.ci/run` on a clean clone of commit 02a2dfa with shared/ beside it and an empty HOME took 1,002 s from its first make step to its end on eight cores with the machine to itself (16 minutes 44 seconds with the package installation, 5,135 s of user CPU, synthesis, layout, unit tests and the sequencer's flow included), its event_channel spec check 817 s and its faults 101 s, and printed the same figures as the run above for every bench the two share; the model's figures changed with its photoreceptor lag (doc/design_notes.md, Model). The `.ci/run` of commit 5f430cb, which moved the SPICE value parser into tools/netlist.py, took 936 s from its first make step (15 minutes 40 seconds in all, 4,568 s of user CPU, spec check 729 s, faults 122 s) and printed every figure of spec/values.csv and of the model bench exactly as the run of 02a2dfa.
+The `.ci/run` on a clean clone of commit 2439257 with shared/ beside it and an empty HOME took 1 hour 7 minutes (18,026 s of user CPU) on eight cores shared with other simulations, its event_channel spec check 3,630 s and its faults 215 s. The drift bench with two ramp rates takes about four times the CPU of the single-rate bench it replaced, and it now runs at ff_hot with 1.2 V as well.
