@@ -114,6 +114,11 @@ def logic_edges(waves, name, vdd, rising):
     return crossings(waves.time, waves[name], LOGIC_LEVEL * vdd, rising)
 
 
+def request_edges(waves, vdd):
+    """Rising edges of both requests, in time order."""
+    return sorted(edge for name in ("req_on", "req_off") for edge in logic_edges(waves, name, vdd, rising=True))
+
+
 def supply_level(waves):
     vdd = max(waves["vdd"])
     if vdd <= 0:
@@ -685,8 +690,7 @@ def quiet_drift(waves, settle=QUIET_SETTLE, span=QUIET_SPAN):
     if not ramps:
         raise MeasureError(f"{waves.path}: no light ramp after the quiet segment")
     armed, end = armed_time(waves, vdd), ramps[0][0]
-    requests = [edge for name in ("req_on", "req_off") for edge in logic_edges(waves, name, vdd, rising=True)
-                if armed <= edge <= end]
+    requests = [edge for edge in request_edges(waves, vdd) if armed <= edge <= end]
     if requests:
         raise MeasureError(f"{waves.path}: a request at {requests[0]:.6g} s in the leak's quiet segment")
     start = armed + settle
@@ -834,7 +838,7 @@ def run_wakeup(folder):
     vdd = supply_level(waves)
     enable = enable_time(waves, vdd)
     armed = armed_time(waves, vdd)
-    requests = [edge for name in ("req_on", "req_off") for edge in logic_edges(waves, name, vdd, rising=True)]
+    requests = request_edges(waves, vdd)
     report("wake_us", 1e6 * (armed - enable))
     report("spurious_events", count_in(requests, enable, waves.time[-1] + 1))
     vp_armed = waves.value_at("vp", armed)
@@ -922,8 +926,7 @@ def trip_steps(waves, sign):
 
 def leak_trip_time(waves, vdd, after):
     """First request of either sign after the given time, or None."""
-    times = [edge for name in ("req_on", "req_off") for edge in logic_edges(waves, name, vdd, rising=True) if edge > after]
-    return min(times) if times else None
+    return next((edge for edge in request_edges(waves, vdd) if edge > after), None)
 
 
 def run_leak(folder, guard=1e-3):
