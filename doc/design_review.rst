@@ -88,9 +88,9 @@ The plan of the event channel was reviewed by hand calculation before any circui
    * - C4
      - Θ taken at the request includes the comparator's own delay, which at 250 pA and 1000/s adds about 0.04 to |Θ_OFF|.
      - hides an out-of-window slow-light threshold
-     - Θ is taken at the comparator's static trip, marked where its output has left its rest level by 0.1 V. The figure at the request is printed beside it.
-     - threshold and drift benches (theta_*_at_request beside theta_*)
-     - fixed in tools/measure.py with its tests; Θ_ON reads 0.245 at the static trip and 0.271 at the request at tt
+     - Θ is referred to the request. The drift bench solves ramps at 1000/s and 300/s for the static threshold with the lag rτ and the leak removed; the comparator's static trip is printed beside as an internal marker.
+     - drift bench (theta_*_{T}c, lag_*_{T}c_us), threshold bench (theta_*_at_request beside theta_*)
+     - fixed in tools/measure.py and tools/rates.py with their tests; at tt Θ_ON reads 0.2476 static, 0.2812 at the request at 1000/s and 0.2642 at the marker
    * - F1
      - Event benches stop with "timestep too small" at single events, in 30 of 39 runs of the first cut's threshold deck at tt. The kit's PSP 103.6 binary has an unbounded gate-channel current factor, so a Newton overshoot at a fast event makes the gate current explode.
      - blocks every event row

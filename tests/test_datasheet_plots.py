@@ -19,9 +19,10 @@ def write_figures(path, figures):
             handle.write(f"{name} = {value:.6g}\n")
 
 
-def theta(corner, sign, temperature):
-    """Unequal thresholds that tell corner, sign and temperature apart."""
-    value = 0.25 + 0.01 * datasheet_plots.CORNERS.index(corner) + 0.0001 * temperature
+def theta(folder, sign, temperature):
+    """Unequal thresholds that tell drift run, sign and temperature apart."""
+    folders = [name for name, _ in datasheet_plots.DRIFT_RUNS]
+    value = 0.25 + 0.01 * folders.index(folder) + 0.0001 * temperature
     return value if sign == "on" else -value - 0.005
 
 
@@ -44,16 +45,18 @@ def make_run(folder, drawn=True):
     (folder / "netlists" / "bias_gen.schematic.spice").write_text("* bias_gen\n")
     (folder / "report.json").write_text(json.dumps({"inputs": {"build/unknown.gds": "0" * 64}}))
     spec = folder / "spec"
-    for corner in datasheet_plots.CORNERS:
-        write_figures(str(spec / "drift" / corner / "post.log"),
-                      {f"theta_{sign}_{temperature}c": theta(corner, sign, temperature)
+    for name, _ in datasheet_plots.DRIFT_RUNS:
+        write_figures(str(spec / "drift" / name / "post.log"),
+                      {f"theta_{sign}_{temperature}c": theta(name, sign, temperature)
                        for temperature in datasheet_plots.TEMPERATURES for sign in ("on", "off")})
+    for corner in datasheet_plots.CORNERS:
         latencies = {f"{name}_us": 10.0 * (index + 1) + datasheet_plots.CORNERS.index(corner)
                      for index, (name, _) in enumerate(datasheet_plots.measure.LATENCY_RUNS)}
         write_figures(str(spec / "latency" / corner / "post.log"), {**latencies, "protocol_errors": 0})
     for index in range(1, SAMPLES + 1):
         write_figures(str(spec / "threshold" / f"tt_sample_{index}" / "post.log"),
-                      {"theta_on": 0.26 + 0.001 * (index - 15), "on_thresholds": 5})
+                      {"theta_on": 0.2 + 0.001 * index, "on_thresholds": 5,
+                       "theta_on_at_request": 0.26 + 0.001 * (index - 15)})
     wakeup = spec / "wakeup" / "ss_cold"
     wakeup.mkdir(parents=True)
     with open(wakeup / "wakeup.txt", "w") as handle:
@@ -75,6 +78,8 @@ def test_known_answers(tmp_path):
     assert on == pytest.approx([0.26, 0.2627, 0.2670])
     assert off == pytest.approx([-0.265, -0.2677, -0.2720])
     assert data["theta_temperature"]["ff_hot"][0][0] == pytest.approx(0.27)
+    assert data["theta_temperature"]["ff_hot at 1.2 V"][1] == pytest.approx([-0.285, -0.2877, -0.2920])
+    assert list(data["theta_temperature"]) == ["tt", "ss_cold", "ff_hot", "ff_hot at 1.2 V"]
 
     samples = data["theta_on_histogram"]
     assert len(samples) == SAMPLES
@@ -108,6 +113,7 @@ def test_schematic_core_is_named(tmp_path):
     "report.json",
     "netlists/bias_gen.schematic.spice",
     "spec/drift/ff_hot/post.log",
+    "spec/drift/ff_hot_vdd_1.2/post.log",
     "spec/threshold/tt_sample_17/post.log",
     "spec/latency/ss_cold/post.log",
     "spec/wakeup/ss_cold/wakeup.txt",
@@ -132,7 +138,8 @@ def test_missing_sample_folder_fails(tmp_path):
 @pytest.mark.parametrize("path, name", [
     ("spec/drift/tt/post.log", "theta_off_70c"),
     ("spec/latency/ff_hot/post.log", "latency_3n_us"),
-    ("spec/threshold/tt_sample_3/post.log", "theta_on"),
+    ("spec/drift/ff_hot_vdd_1.2/post.log", "theta_on_0c"),
+    ("spec/threshold/tt_sample_3/post.log", "theta_on_at_request"),
 ])
 def test_missing_figure_fails(tmp_path, path, name):
     folder = make_run(tmp_path / "build" / "full")

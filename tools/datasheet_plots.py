@@ -19,6 +19,8 @@ import measure  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LIMITS = os.path.join(ROOT, "signoff", "event_channel.limits.toml")
 CORNERS = ("tt", "ss_cold", "ff_hot")
+# the drift bench's run folders and their legend labels: the three corners and ff_hot at 1.2 V
+DRIFT_RUNS = (("tt", "tt"), ("ss_cold", "ss_cold"), ("ff_hot", "ff_hot"), ("ff_hot_vdd_1.2", "ff_hot at 1.2 V"))
 TEMPERATURES = (0, 27, 70)
 WAKEUP_CORNER = "ss_cold"
 LOGIC_COLUMNS = ("en", "bias_en", "boost", "hold", "armed", "req_on", "req_off", "ack")
@@ -144,12 +146,13 @@ class Run:
 
 
 def theta_temperature(run):
-    """{corner: (theta_on, theta_off)}, each a list over TEMPERATURES."""
+    """{label: (theta_on, theta_off)}, each a list over TEMPERATURES of the drift bench's static
+    thresholds at the request (theta_{sign}_{T}c, lag and leak removed)."""
     data = {}
-    for corner in CORNERS:
-        path = run.bench("drift", corner, "post.log")
+    for folder, label in DRIFT_RUNS:
+        path = run.bench("drift", folder, "post.log")
         figures = read_figures(path)
-        data[corner] = tuple([value_of(figures, f"theta_{sign}_{temperature}c", path)
+        data[label] = tuple([value_of(figures, f"theta_{sign}_{temperature}c", path)
                               for temperature in TEMPERATURES] for sign in ("on", "off"))
     return data
 
@@ -164,6 +167,7 @@ def sample_count():
 
 
 def theta_on_samples(run, count):
+    """Θ_ON at the request (theta_on_at_request) of each mismatch sample of the threshold bench."""
     folder = os.path.join(run.folder, "spec", "threshold")
     found = [name for name in os.listdir(folder) if name.startswith("tt_sample_")] if os.path.isdir(folder) else []
     if len(found) != count:
@@ -171,7 +175,7 @@ def theta_on_samples(run, count):
     values = []
     for index in range(1, count + 1):
         path = run.bench("threshold", f"tt_sample_{index}", "post.log")
-        values.append(value_of(read_figures(path), "theta_on", path))
+        values.append(value_of(read_figures(path), "theta_on_at_request", path))
     return values
 
 
@@ -243,17 +247,17 @@ def draw(data, run, latency_run):
 
     # thresholds against temperature
     figure, (on_axes, off_axes) = pyplot.subplots(1, 2, figsize=(WIDTH, HEIGHT), sharex=True)
-    for corner, (on, off) in data["theta_temperature"].items():
-        on_axes.plot(TEMPERATURES, on, marker="o", label=corner)
-        off_axes.plot(TEMPERATURES, off, marker="o", label=corner)
+    for label, (on, off) in data["theta_temperature"].items():
+        on_axes.plot(TEMPERATURES, on, marker="o", markersize=4, linewidth=1, label=label)
+        off_axes.plot(TEMPERATURES, off, marker="o", markersize=4, linewidth=1, label=label)
     for axes, name in ((on_axes, "Θ_ON"), (off_axes, "Θ_OFF")):
         axes.set_title(name, fontsize=9)
         axes.set_xlabel("temperature (°C)")
         axes.set_xticks(TEMPERATURES)
-        axes.grid(alpha=0.3)
-        axes.legend(fontsize=7)
+        axes.grid(color="0.85", linewidth=0.6)
+    off_axes.legend(fontsize=7)
     on_axes.set_ylabel("change of ln intensity")
-    figure.suptitle("Contrast thresholds against temperature, drift bench", fontsize=10)
+    figure.suptitle("Static thresholds at the request, lag and leak removed, drift bench", fontsize=10)
     pictures["theta_temperature"] = finish(figure, run.caption())
 
     # mismatch histogram
@@ -263,9 +267,9 @@ def draw(data, run, latency_run):
     axes.hist(values, bins=10, color="tab:blue", alpha=0.7,
               label=f"{len(values)} samples, mean {mean:.4f}, sigma {sigma:.4f}")
     axes.axvline(mean, color="black", linewidth=1)
-    axes.set_xlabel("Θ_ON (change of ln intensity)")
+    axes.set_xlabel("Θ_ON at the request, 1000/s (change of ln intensity)")
     axes.set_ylabel("samples")
-    axes.set_title("Θ_ON over the threshold bench's mismatch samples at tt", fontsize=10)
+    axes.set_title("Θ_ON at the request over the threshold bench's mismatch samples at tt", fontsize=10)
     axes.legend(fontsize=8)
     pictures["theta_on_histogram"] = finish(figure, run.caption())
 

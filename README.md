@@ -21,13 +21,13 @@ where N combines a current ratio with a device-size ratio (Temperature and Paras
 
 ## Results
 
-Figures marked extracted come from `signoff run signoff/event_channel.toml` in the clean-clone `.ci/run` of commit 2439257 (rows it does not run keep the figures of the run of commit 02a2dfa), in which every bench simulates pixel_core as signoff extracts it from the layout (Magic, capacitance only) with bias_gen and the sequencer as schematic, and the kit's PSP binary. The stability bench there uses the schematic's sub-blocks loaded with the extracted capacitance of each loop net, and the request_logic bench the schematic's sub-blocks alone. Figures marked model come from the model bench of the same run, and those of the sequencer from its testbench and flow there. Figures marked schematic come from the schematic with its wire-load estimates, on the runs named in doc/design_notes.md, and capped ones from the same benches outside sign-off with the kit's PSP Verilog-A compiled with its gate-channel factor capped (tools/psp103/gate_channel_cap.patch), for the runs that the kit's binary stops with "timestep too small". Rows that are not met are listed in signoff/pending with the reason.
+Figures marked extracted come from `signoff run signoff/event_channel.toml` in the clean-clone `.ci/run` of commit 2439257, in which every bench simulates pixel_core as signoff extracts it from the layout (Magic, capacitance only) with bias_gen and the sequencer as schematic, and the kit's PSP binary. The stability bench there uses the schematic's sub-blocks loaded with the extracted capacitance of each loop net, and the request_logic bench the schematic's sub-blocks alone. Figures marked model come from the model bench of the same run, and those of the sequencer from its testbench and flow there. Figures marked schematic come from the schematic with its wire-load estimates, on the runs named in doc/design_notes.md, and capped ones from the same benches outside sign-off with the kit's PSP Verilog-A compiled with its gate-channel factor capped (tools/psp103/gate_channel_cap.patch), for the runs that the kit's binary stops with "timestep too small". Rows that are not met are listed in signoff/pending with the reason.
 
 | figure | limit | corner | result | source |
 |---|---|---|---|---|
-| Θ_ON at 1 nA, 1000/s | 0.20 to 0.30 | tt | 0.2642 (0.2812 at the request) | extracted |
-| Θ_OFF at 1 nA, 1000/s | −0.30 to −0.20 | tt | −0.2625 (−0.2972 at the request) | extracted |
-| Θ_ON over the mismatch run | σ at most 0.03 | tt | σ 0.0195 over 30 samples | extracted |
+| Θ_ON at 1 nA, 1000/s, at the request | 0.20 to 0.30 | tt | 0.2812 (0.2642 at the comparator's static trip, an internal marker, which the sign-off row reads) | extracted |
+| Θ_OFF at 1 nA, 1000/s, at the request | −0.30 to −0.20 | tt | −0.2972 (−0.2625 at the comparator's static trip, which the sign-off row reads) | extracted |
+| Θ_ON over the mismatch run | σ at most 0.03 | tt | σ 0.0199 at the request (tools/datasheet_plots.py) and 0.0195 at the static trip (the sign-off row's), over 30 samples | extracted |
 | Θ_ON drift at the request, 0 to 70 C, lag and leak removed | at most 15% | tt, ss_cold, ff_hot, ff at 1.2 V | 5.70%, 4.20%, 4.47%, 4.11% | extracted |
 | Θ_OFF drift at the request, 0 to 70 C, lag and leak removed | at most 15% | tt, ss_cold, ff_hot, ff at 1.2 V | 3.10%, 0.23%, 21.6% (pending), 22.1% (pending) | extracted |
 | drift of the comparators' static trip at 1000/s, ON and OFF (internal marker) | | tt, ss_cold, ff_hot | 3.24% and 3.26%, 3.00% and 0.55%, 2.98% and 12.7% | extracted |
@@ -43,21 +43,21 @@ Figures marked extracted come from `signoff run signoff/event_channel.toml` in t
 | vp drift over 5 ms after armed | | ss_cold | 0.026 mV | extracted |
 | first OFF and ON request after a step of ∓0.375 | within 300 us | ss_cold | 102.8 us and 70.8 us, no other request | extracted |
 | active supply current, 1 nA | at most 0.6 uA | tt | 0.1461 uA | extracted |
-| power-down supply current, clk running | at most 10 nA | tt | 5.30 nA | extracted |
+| power-down supply current, clk running | at most 10 nA | tt | 5.32 nA | extracted |
 | photoreceptor phase margin | at least 45° | tt, ss_cold, ff_hot | 52.8°, 58.3°, 48.4° | extracted wiring on schematic devices |
-| amplifier loop phase margin | at least 45° | tt, ss_cold, ff_hot | 99.8°, 100.0°, 100.8° | extracted wiring on schematic devices |
+| amplifier loop phase margin | at least 45° | tt, ss_cold, ff_hot | 99.9°, 100.0°, 100.8° | extracted wiring on schematic devices |
 | channel function | 0 errors | tt, ff_hot | 0 errors, 3 ON and 3 OFF events at each | extracted |
 | channel function | 0 errors | ss_cold | the kit's binary stops at 135 us; capped, 1 error (a req_on runt of one time point at the 100 ns event step, 0 errors at 50 and 25 ns) | extracted, capped |
-| master start-up, including a dip to 0.6 V | at most 100 us | tt, ss_cold, ff_hot | 24.9 us, 30.6 us, 25.4 us (dip 6.0 us, 6.6 us, 4.7 us) | extracted |
+| master start-up, including a dip to 0.6 V | at most 100 us | tt, ss_cold, ff_hot | 24.6 us, 30.6 us, 25.4 us (dip 5.9 us, 6.6 us, 4.9 us) | extracted |
 | ON request held through a 1 ms acknowledge delay | 0 errors | tt, ss_cold, ff_hot | 0, 0, 0 | extracted |
 | wrong-sign, double and unprompted requests on the threshold ramps | 0 | tt | 0 | extracted |
 | request logic from a vd stimulus | 0 errors | all | the kit's binary stops at every corner; capped at 100, 50 and 25 ns: 0 at ff_hot, 4, 4 and 3 at tt, 2, 14 and 2 at ss_cold | schematic with its wire-load estimates (commit e60bf52), `make protocol-steps`, capped |
 | leak-event rate (stretch) | at most 10 Hz | ff_hot | 164 Hz | extracted |
 | model against transistors, Θ_ON on the 1000/s ramp | at most 10% | tt, ss_cold, ff_hot | 0.33%, 0.08%, 0.12% | model from block simulations of the extracted core |
-| Θ_ON and Θ_OFF of the model's 5:1 triangle at 300/s | | tt | 0.2515 and −0.2682 | model |
+| Θ_ON and Θ_OFF of the model's 5:1 triangle at 300/s | | tt | 0.2476 and −0.2682 | model |
 | leak-event rate f_leak = R_leak/Θ_ON | | tt, ss_cold, ff_hot | 55.9 Hz, 31.4 Hz, 169.7 Hz | model |
-| sequencer testbench failures | 0 | RTL and gate level | 0 in 2892 checks each | Icarus |
-| unknown sequencer outputs after reset | 0 | RTL and gate level | 0 over 326 cycles | Icarus |
+| sequencer testbench failures | 0 | RTL and gate level | 0 in 2883 checks each | Icarus |
+| unknown sequencer outputs after reset | 0 | RTL and gate level | 0 over 325 cycles | Icarus |
 | sequencer routing and DRC violations | 0 | slow and fast | 0 | OpenROAD flow |
 | sequencer worst setup and hold slack, 5% derate | at least 0 ns | slow and fast | 1999.5 ns and 0.115 ns | OpenROAD flow |
 
@@ -85,7 +85,7 @@ The datasheet for integration is doc/datasheet.md.
 
 The sequencer is synthesised by Yosys (scripts/synth_sequencer.tcl) and turned into a SPICE subcircuit of kit cells by tools/netlist_to_spice.py. The wakeup, wakeup_step, supply, startup and channel benches simulate it with the kit's cell SPICE on the channel's vdd (benches/fixture.sp). Every bench simulates pixel_core as signoff extracts it from the layout, with bias_gen and the sequencer as schematic. The benches whose rows start after armed (threshold, drift, latency, leak, handshake) run bias_gen and pixel_core alone with the top level's wire loads, and drive bias_en, boost and hold from sources through 1 kΩ with 1 ns edges at 30 us, 70 us and 180 us, the times the sequencer gives with the bench clock (benches/fixture_pixel.sp). Benches are plain ngspice decks in benches/. The benches on benches/fixture_pixel.sp run their ramps at steps of up to ramp_step (0.5 us), and a step governor in that fixture holds the steps near event_step (100 ns) or below in the windows where events happen: while the ON gain stage's output a_on leaves vdd, while cmp_off nears the level at which the OFF gain stage switches, while ack moves and just before the arbiter raises or drops it. The channel and wakeup_step benches, which carry the sequencer, run at ramp_step with a step governor of their own (benches/step_governor.sp) that also holds the steps near event_step from en rising to armed, the startup bench takes 0.25 us throughout, and quiet runs take quiet_step (10 us). Every bench clock stops one cycle after armed. The photodiode is a bench model (benches/photodiode.sp) with 20 fF of junction capacitance and a dark current of 10 fA at 27 C with an activation energy of 0.60 eV. The arbiter stand-in (benches/arbiter.sp) answers about 100 ns after a request through 10 kΩ and 50 fF, and holds ack for 60 us after the request falls. It is built from smooth behavioural sources, because an XSPICE gate makes ngspice tighten its truncation tolerance for the whole deck: a delay line, a hold timer, a state node and a driver, none of which feeds back on itself or jumps, so that ack rises in about 5 ns and falls in about 23 ns (10% to 90%). The stability bench (tools/stability.py) opens the two loops in copies of the schematic's sub-blocks, loads every loop net with the capacitance that the extracted netlist gives it, biases the loops from bias_gen itself and prints the master's voltage at its operating point (master_mv). The request_logic bench drives the comparators, the request logic and the reset switch of the schematic, without wire loads, from a vd stimulus through a high source impedance, on bias lines of its own, with the arbiter stand-in. The vr_leak bench (tools/vr_leak.py) finds the devices on vr in the netlist it simulates and reads the current of each. Event times, thresholds, latency and counts come from tools/measure.py, which every event bench runs on the waveforms it writes.
 
-The threshold bench takes Θ as the ramp rate times the time from a reset release to the comparator's static trip, marked where the comparator output has left its rest level by 0.1 V, over the first five events of each ramp whose release lies on that ramp at least 50 us after it began. The figure at the request, which adds the comparator's own delay, is printed beside it (theta_on_at_request, theta_off_at_request).
+Θ is referred to the request pin: the change of ln intensity from a reset release to the rising edge of the request. The threshold bench takes it as the ramp rate times the time from a reset release to the request (theta_on_at_request, theta_off_at_request), over the first five events of each ramp whose release lies on that ramp at least 50 us after it began. It also prints, as theta_on and theta_off, an internal marker: the same time taken to the comparator's static trip, where the comparator output has left its rest level by 0.1 V. The sign-off rows theta_on, theta_off and theta_on_sigma read that marker.
 
 The drift bench takes the threshold at the request pin with the lag and the leak removed, at 0, 27 and 70 C in one deck. After armed the light stays constant until 1.1 ms, and the slope of vd from 300 us after armed to the first ramp is the leak drift D. The light then ramps up and down at 1000/s and at 300/s and rests for 200 us at each turn, so that no reset release falls just after a turn. Θ_req is the ramp rate times the time from a reset release to the request, averaged over the first five events of each 1000/s ramp and the first four of each 300/s ramp under the rules above. The ramp lines of vd of both signs give its volts per ln unit g, and R = −D/g is the leak in ln units per second, positive toward the ON trip. For each sign the two rates are then solved for Θ_s and τ in |Θ_req(r)| = Θ_s r/(r + sR) + rτ, with s = +1 for ON and −1 for OFF. theta_on_{T}c and theta_off_{T}c are Θ_s, and theta_on_drift_pct and theta_off_drift_pct their largest move from the 27 C value. The bench also prints τ (lag_on_{T}c_us), R (leak_{T}c_per_s), the request figures of each rate (theta_on_request_1000_{T}c and so on) and the comparator's static trip at 1000/s with its drift (theta_on_trip_{T}c, theta_on_trip_drift_pct) as an internal marker. The 300/s ramps run at steps of up to slow_ramp_step (3.2 us) between events, and a second pacer holds the steps on the 1000/s ramps near ramp_step.
 

@@ -61,7 +61,7 @@ Each entry is a design failure met while building the channel, with its cause an
 
 Weakening the PMOS moves the switch only by n U_T per e-fold of current, so it stays in the compressed top of the swing. The stage now pulls down through the NMOS pair against a copy of the photoreceptor load on vb_pr and switches at 0.13 V on cmp_on at ff and 70 C and about 0.2 to 0.4 V elsewhere, just above the comparator's rest, as the OFF stage switches just below cmp_off's rest. A long PMOS on bias_en holds a_on high in power-down. The row of the pixel's PMOS grew by about 5 um and the core to about 13,300 um². The same drift bench then read Θ_ON 0.2424, 0.2533 and 0.2646, a drift of 4.47% (4.11% at ff, 1.2 V), and a lag of 27 to 31 us against 26 to 45 us before. The OFF side, which the change leaves alone, moves 21.6% there (next note).
 
-**The drift rows read the comparator's departure mark.** The drift bench took Θ at the point where the comparator output had left its rest level by 0.1 V on 1000/s ramps, which does not decide whether a request is raised. It now takes the threshold at the request pin: after armed the light holds for the leak drift of vd, then ramps at 1000/s and 300/s in both directions, and each sign's static threshold and lag are solved from the two rates with the leak in its exact form (README). On the extracted core at ff_hot, before the ON gain stage changed, it read drifts of 20.8% for ON and 21.6% for OFF, where the departure mark gave 2.9% and 13.0%. The OFF drift stays at 21.6% (0.2124 to 0.2583) after the change. Its departure mark moves 12.7% of that, and the two-rate solve gives an OFF lag of 9.5 us at 70 C against 36 us at 27 C, because Θ_OFF at the request is larger at 300/s (0.3068) than at 1000/s (0.2799), which the measured leak of 45/s only partly explains. The amplifier input has 160 mV of V_SD at the OFF trip there (R4 in the design review). The row is pending and no attempt on it is recorded yet.
+**The drift rows read the comparator's departure mark.** The drift bench took Θ at the point where the comparator output had left its rest level by 0.1 V on 1000/s ramps, which does not decide whether a request is raised. It now takes the threshold at the request pin: after armed the light holds for the leak drift of vd, then ramps at 1000/s and 300/s in both directions, and each sign's static threshold and lag are solved from the two rates with the leak in its exact form (README). On the extracted core at ff_hot, before the ON gain stage changed, it read drifts of 20.8% for ON and 21.6% for OFF, where the departure mark gave 2.9% and 13.0%. The OFF drift stays at 21.6% (0.2124 to 0.2583) after the change. Its departure mark moves 12.7% of that, and the two-rate solve gives an OFF lag of 9.5 us at 70 C against 36 us at 27 C, because Θ_OFF at the request is larger at 300/s (0.3068) than at 1000/s (0.2799), which the measured leak of 45/s only partly explains. The amplifier input has 160 mV of V_SD at the OFF trip there (R4 in the design review). The row is pending and no attempt on it is recorded yet. The datasheet and the README had also defined Θ itself at the departure mark, and gave the drift rows there; both now refer Θ to the request pin and name the mark an internal marker, which the sign-off's window and sigma rows still read (0.2642 against 0.2812 at the request for Θ_ON at tt).
 
 **The step governor's ON window moved to a_on.** The governor held the steps short while cmp_on was above 0.4 vdd, which the new ON stage never reaches before it switches. At 0.06 vdd the window opened while cmp_on rested a few tens of millivolts below the switch, and 36,000 of a drift run's 43,000 time points at tt were taken under it. The window now opens when a_on falls below 0.97 vdd: a threshold run at tt then takes 32,127 points against 31,393 before the change (`signoff sim` on the extracted core). The leak bench ended its drift run when cmp_on passed 0.3 V, which the new stage no longer waits for, so the arbiter reset the pixel and the run read a drift of 0.18 V/s at ff_hot; it now ends at the first request, which it times. The model bench's leak run stops at cmp_on 0.08 V, below the switch at every corner.
 
