@@ -79,7 +79,7 @@ The corners are tt (typical devices, 1.20 V, 27 C), ss_cold (slow devices and pa
 | bias start-up | supply ramp, enable, dip to 0.6 V | 24.6 | 24.6 | 30.6 | us | all | extracted |
 | photoreceptor phase margin | 100 pA and 1 nA | 48.4 | 52.8 | 58.3 | deg | all | extracted wiring |
 | amplifier loop phase margin | with its comparator load | 99.9 | 99.9 | 100.8 | deg | all | extracted wiring |
-| leak drift R_leak | 1 nA, 27 C, constant light | 8.1 | 13.8 | 40.8 | 1/s | all | model |
+| leak drift R_leak | 1 nA, constant light, at the corner's temperature | 8.1 | 13.8 | 40.8 | 1/s | all | model |
 | leak event rate | f_leak = R_leak/Θ_ON | 31.4 | 55.9 | 169.7 | Hz | all | model |
 | model against transistors, Θ_ON | same ramp and measure, at the comparator's static trip | 0.08 | 0.33 | 0.33 | % | all | model |
 | Θ_ON, 5:1 triangle at 300/s | equation (14), 20 periods | | 0.2476 | | | tt | model |
