@@ -341,11 +341,6 @@ def release_line(waves, release, mark, start=LINE_START, lag=0.0):
     return rate, value - rate * start - waves.value_at("vd", release - BEFORE_RELEASE)
 
 
-def release_lines(waves, sign, count=EVENTS_PER_RAMP, start=LINE_START, lag=0.0):
-    """(slope, step) of the first events of each ramp of one sign."""
-    return event_lines(waves, counted_events(waves, sign, count), start, lag)
-
-
 def counted_events(waves, sign, count=EVENTS_PER_RAMP):
     """The first count events of each ramp of one sign, at least count of them."""
     events = first_events(ramp_events(waves, sign), count)
@@ -400,13 +395,11 @@ def release_kick(waves, lines, on_events=None):
     return kick, on_trip_move(waves, events=on_events)
 
 
-def on_trip_move(waves, count=EVENTS_PER_RAMP, events=None):
+def on_trip_move(waves, events=None):
     """Mean move of vd from just before a reset release to the ON comparator's static trip, over
-    the events given or the first count of each ramp."""
+    the events given or the first of each ramp."""
     if events is None:
-        events = first_events(ramp_events(waves, 1), count)
-        if len(events) < count:
-            raise MeasureError(f"{waves.path}: {len(events)} ON events, {count} needed for the trip move")
+        events = counted_events(waves, 1)
     if not events:
         raise MeasureError(f"{waves.path}: no ON event for the trip move")
     move = mean([abs(waves.value_at("vd", departure) - waves.value_at("vd", release - BEFORE_RELEASE))
@@ -482,13 +475,10 @@ def inversion_coefficient(ratio):
     return max(0.0, ((2.0 / ratio - 1.0) ** 2 - 1.0) / 4.0)
 
 
-def on_trip_inversion(waves, count=EVENTS_PER_RAMP, events=None):
-    """Inversion coefficient of the ON comparator input at its static trip, worst of the events
-    given or of the first count of each ramp.
+def on_trip_inversion(waves, events):
+    """Inversion coefficient of the ON comparator input at its static trip, worst of the events.
 
     gm/I in reset, where the input carries a fraction of I_d, stands for weak inversion."""
-    if events is None:
-        events = first_events(ramp_events(waves, 1), count)
     levels = []
     for release, _, _, departure, _ in events:
         def gm_over_id(when):
@@ -757,7 +747,7 @@ def drift_temperature(waves, currents=False):
                               for _, _, _, departure, _ in events[-1][fast])
     figures["vsg"] = balance_vsg(waves)
     figures["kick"] = release_kick(waves, lines, on_events=events[1][fast])
-    figures["inversion"] = on_trip_inversion(waves, events=events[1][fast]) if currents else None
+    figures["inversion"] = on_trip_inversion(waves, events[1][fast]) if currents else None
     figures["protocol"] = wrong_sign_requests(waves) + double_requests(waves) + unprompted_requests(waves)
     return figures
 
