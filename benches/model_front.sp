@@ -12,7 +12,7 @@ xcopy_on copy_on vb_on 0 bias_gen_ref w=12u
 ecopy_d copy_d 0 vb_d 0 1
 xcopy_d copy_d vb_d 0 bias_gen_ref w=6u
 ecopy_off copy_off 0 vb_off 0 1
-xcopy_off copy_off vb_off 0 bias_gen_ref
+xcopy_off copy_off vb_off 0 bias_gen_ref w=1.5u
 
 .control
 set wr_singlescale

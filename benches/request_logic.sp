@@ -53,10 +53,10 @@ rdrive drive vd {rsource}
 cvd vd 0 100f
 
 * comparators and request logic
-Xrst vdd 0 vr vd rst_n reset_switch
+Xrst vdd 0 vr vd rst_n rst reset_switch
 Xcon vdd 0 vd cmp_on vb_on comparator_on
 Xcoff vdd 0 vd cmp_off vb_off vb_on comparator_off
-Xlogic vdd 0 ack hold vdd vb_on vb_pr cmp_on cmp_off rst_n req_on req_off request_logic
+Xlogic vdd 0 ack hold vdd vb_on vb_pr cmp_on cmp_off rst_n rst req_on req_off request_logic
 Xpwr vdd 0 vdd 0 0 0 vd cmp_on cmp_off power_clamps
 creq_on req_on 0 50f
 creq_off req_off 0 50f

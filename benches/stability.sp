@@ -31,7 +31,7 @@ Xd_sf vdd 0 d_vp d_vsf vb_sf follower
 Xd_cap 0 d_vsf d_vr d_vd coupling_caps
 vd_inject d_gate d_vr dc 0 ac 1
 Xd_amp vdd 0 d_gate d_vd vb_d vb_on diff_amp
-Xd_switch vdd 0 d_vr d_vd vdd reset_switch
+Xd_switch vdd 0 d_vr d_vd vdd 0 reset_switch
 Xd_on vdd 0 d_vd d_con vb_on comparator_on
 Xd_off vdd 0 d_vd d_coff vb_off vb_on comparator_off
 Xd_clamps vdd 0 vdd d_pd d_vp d_vsf d_vd d_con d_coff power_clamps

@@ -22,8 +22,8 @@ save lnip vdd hold req_on req_off ack xpix.vsf xpix.vd xpix.cmp_on xpix.cmp_off 
 
 * the comparators' device currents give their static trip
 save @n.xpix.xcon.xin.nsg13_lv_pmos[ids] @n.xpix.xcon.xin.nsg13_lv_pmos[gm] @n.xpix.xcon.xcas.nsg13_lv_nmos[ids]
-save @n.xpix.xcoff.xin1.nsg13_lv_pmos[ids] @n.xpix.xcoff.xin2.nsg13_lv_pmos[ids] @n.xpix.xcoff.xcas.nsg13_lv_nmos[ids]
-save @n.xpix.xcoff.xin1.nsg13_lv_pmos[gm] @n.xpix.xcoff.xin2.nsg13_lv_pmos[gm]
+save @n.xpix.xcoff.xin1.nsg13_lv_pmos[ids] @n.xpix.xcoff.xin2.nsg13_lv_pmos[ids] @n.xpix.xcoff.xin3.nsg13_lv_pmos[ids] @n.xpix.xcoff.xcas.nsg13_lv_nmos[ids]
+save @n.xpix.xcoff.xin1.nsg13_lv_pmos[gm] @n.xpix.xcoff.xin2.nsg13_lv_pmos[gm] @n.xpix.xcoff.xin3.nsg13_lv_pmos[gm]
 stop when time > $&sample_stop when v(mismatch) > 1e-5
 tran 0.1u $&stop_time 0 $ramp_step
 let armed = v(vdd) - v(hold)
@@ -34,8 +34,8 @@ let vsf = v(xpix.vsf)
 let on_input_ids = @n.xpix.xcon.xin.nsg13_lv_pmos[ids]
 let on_input_gm = @n.xpix.xcon.xin.nsg13_lv_pmos[gm]
 let on_sink_ids = @n.xpix.xcon.xcas.nsg13_lv_nmos[ids]
-let off_input_ids = @n.xpix.xcoff.xin1.nsg13_lv_pmos[ids] + @n.xpix.xcoff.xin2.nsg13_lv_pmos[ids]
-let off_input_gm = @n.xpix.xcoff.xin1.nsg13_lv_pmos[gm] + @n.xpix.xcoff.xin2.nsg13_lv_pmos[gm]
+let off_input_ids = @n.xpix.xcoff.xin1.nsg13_lv_pmos[ids] + @n.xpix.xcoff.xin2.nsg13_lv_pmos[ids] + @n.xpix.xcoff.xin3.nsg13_lv_pmos[ids]
+let off_input_gm = @n.xpix.xcoff.xin1.nsg13_lv_pmos[gm] + @n.xpix.xcoff.xin2.nsg13_lv_pmos[gm] + @n.xpix.xcoff.xin3.nsg13_lv_pmos[gm]
 let off_sink_ids = @n.xpix.xcoff.xcas.nsg13_lv_nmos[ids]
 set wr_singlescale
 set wr_vecnames

@@ -89,7 +89,7 @@ xref_pr vb_pr vb_pr vdd vdd sg13_lv_pmos w=1u l=2u ; size of the pixel load
 xref_sf vb_sf vb_sf vss bias_gen_ref ; same stack as the pixel sink
 xref_d vb_d vb_d vss bias_gen_ref w=6u ; same stack as the pixel sink, 3.1 um2 for matching
 xref_on vb_on vb_on vss bias_gen_ref w=12u ; same stack as the pixel on sink, 6.2 um2 because the on comparator trips in moderate inversion
-xref_off vb_off vb_off vss bias_gen_ref ; same stack as the pixel sink
+xref_off vb_off vb_off vss bias_gen_ref w=1.5u ; same stack as the pixel off sink, at the density of xref_d so that both sit at one gate voltage and drain voltage
 
 * power-down clamps
 * the line clamps return to clamp_return rather than vss. it sits at vdd while

@@ -55,9 +55,14 @@ Xsink x vb_d vss pixel_sink w=6u ; 3.1 um2 of gate, sets N_ON with the on sink a
 * vr carries only the amplifier input and Xs2, both pmos with no inverted
 * channel at rest, so every leak into vr has one sign over the corners.  A
 * dummy with its gate at 0 v drew up to 2.5 pa out of vr at ff and 70 c.
-.subckt reset_switch vdd vss vr vd rst_n
-Xs1 vd rst_n s1 vdd sg13_lv_pmos w=0.15u l=0.13u ; minimum size, well on vdd so body effect cuts the off-state leakage
-Xs2 s1 rst_n vr vdd sg13_lv_pmos w=0.15u l=0.13u ; as Xs1, the loop moves its release charge onto c2
+* The switch on vd is an nmos on rst.  A pmos there sees vd - vdd on its
+* gate, so as vd rises to the off trip its leakage into s1, and through Xs2
+* into vr, grew from 0.22 pa at balance to 0.84 pa at the trip at ff and
+* 70 c.  The nmos sits 1 v below its source when off, and the switch then
+* puts 46 fa into vr at balance and at the trip alike.
+.subckt reset_switch vdd vss vr vd rst_n rst
+Xs1 vd rst s1 vss sg13_lv_nmos w=0.15u l=0.3u ; minimum width, its off leakage does not follow vd; at 0.13u the kit's binary stopped wakeup_step at an on request at ss_cold
+Xs2 s1 rst_n vr vdd sg13_lv_pmos w=0.15u l=0.13u ; minimum size, well on vdd so body effect cuts the off-state leakage, the loop moves its release charge onto c2
 .ends reset_switch
 
 * on comparator
@@ -68,22 +73,28 @@ Xsink x vb_on vss pixel_sink w=12u ; 6.2 um2 of gate, its error counts about twi
 .ends comparator_on
 
 * off comparator
+* Three units of the amplifier input and a sink at a quarter of i_d give
+* n_off = 12.  Inputs of the amplifier's own width keep the trip a ratio of
+* current densities in one device, whose step is the same at every process
+* corner; a wider input adds a threshold difference that changes with the
+* corner and with temperature.
 .subckt comparator_off vdd vss vd cmp_off vb_off vb_on
-Xin1 cmp_off vd vdd vdd sg13_lv_pmos w=0.24u l=10u ; with Xin2 3.2 amplifier inputs, sets n_off
-Xin2 cmp_off vd vdd vdd sg13_lv_pmos w=0.24u l=10u ; as Xin1
+Xin1 cmp_off vd vdd vdd sg13_lv_pmos w=0.15u l=10u ; amplifier input unit, with Xin2 and Xin3 three units set n_off
+Xin2 cmp_off vd vdd vdd sg13_lv_pmos w=0.15u l=10u ; as Xin1
+Xin3 cmp_off vd vdd vdd sg13_lv_pmos w=0.15u l=10u ; as Xin1
 Xcas cmp_off vb_on x vss sg13_lv_nmos w=1u l=2u ; cascode on vb_on, sink drain at the same voltage as the amplifier sink
-Xsink x vb_off vss pixel_sink ; 1:1 copy of the bias_gen reference
+Xsink x vb_off vss pixel_sink w=1.5u ; copy of the bias_gen reference at the amplifier sink's current density, so both references sit at one gate voltage
 .ends comparator_off
 
 * reset gate and request latches
-.subckt request_logic vdd vss ack hold bias_en vb_on vb_pr cmp_on cmp_off rst_n req_on req_off
+.subckt request_logic vdd vss ack hold bias_en vb_on vb_pr cmp_on cmp_off rst_n rst req_on req_off
 * reset gate, nor of ack and hold
 Xr1n rst_n ack vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size
 Xr2n rst_n hold vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size
 Xr1p r1 ack vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum length, twice minimum width
 Xr2p rst_n hold r1 vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum length, twice minimum width
 
-* latch reset
+* latch reset, and the gate of the reset switch on vd
 Xcn rst rst_n vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum size
 Xcp rst rst_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum length, twice minimum width
 
@@ -200,9 +211,9 @@ Xfb vdd vss vp pd photoreceptor_feedback
 Xsf vdd vss vp vsf vb_sf follower
 Xcap vss vsf vr vd coupling_caps
 Xamp vdd vss vr vd vb_d vb_on diff_amp
-Xrst vdd vss vr vd rst_n reset_switch
+Xrst vdd vss vr vd rst_n rst reset_switch
 Xcon vdd vss vd cmp_on vb_on comparator_on
 Xcoff vdd vss vd cmp_off vb_off vb_on comparator_off
-Xlogic vdd vss ack hold bias_en vb_on vb_pr cmp_on cmp_off rst_n req_on req_off request_logic
+Xlogic vdd vss ack hold bias_en vb_on vb_pr cmp_on cmp_off rst_n rst req_on req_off request_logic
 Xpwr vdd vss bias_en pd vp vsf vd cmp_on cmp_off power_clamps
 .ends pixel_core

@@ -1,7 +1,7 @@
 Design review of the event channel
 ===================================
 
-The plan of the event channel was reviewed by hand calculation before any circuit was drawn, and a second reading of the plan and the specification followed. The first cut was then reviewed from its netlists, waveforms and small decks cut from it. Each fault below was shown with a concrete failing case. The table gives the case, its severity, the fix or the reason for none, the run that covers it and its status in the current design. R1 to R9 come from the first reading of the plan, C1 to C4 from the second, F1 to F11 from the review of the first cut, G1 to G11 from the review of the running channel and a second reading of its revised plan, and L1 to L5 from the review of the drawn pixel core. Figures quoted as status come from the benches named in the README, on the extracted core where the README says so.
+The plan of the event channel was reviewed by hand calculation before any circuit was drawn, and a second reading of the plan and the specification followed. The first cut was then reviewed from its netlists, waveforms and small decks cut from it. Each fault below was shown with a concrete failing case. The table gives the case, its severity, the fix or the reason for none, the run that covers it and its status in the current design. R1 to R9 come from the first reading of the plan, C1 to C4 from the second, F1 to F11 from the review of the first cut, G1 to G11 from the review of the running channel and a second reading of its revised plan, and L1 to L6 from the review of the drawn pixel core. Figures quoted as status come from the benches named in the README, on the extracted core where the README says so.
 
 .. list-table::
    :header-rows: 1
@@ -40,7 +40,7 @@ The plan of the event channel was reviewed by hand calculation before any circui
    * - R5
      - A long reset switch injects about one ON threshold at ff, 1.32 V, and the pixel fires again after every acknowledge. A minimum switch still gives a fixed offset in volts against a PTAT threshold.
      - blocks threshold and function rows with a long switch
-     - Minimum stacked PMOS switch; the dummy went with G1, and C2 of three units divides the switch's own charge.
+     - Minimum switch, an NMOS on vd and a PMOS on vr (L6); the dummy went with G1, and C2 of three units divides the switch's own charge.
      - threshold bench (vd_step_release_mv), drift rows, channel bench
      - kick 7.2 mV at tt, 6.4% of ΔV_ON, read with the ramp removed (G10)
    * - R6
@@ -253,3 +253,9 @@ The plan of the event channel was reviewed by hand calculation before any circui
      - Not fixed; the row is pending for the kit's stops and the runts at ss_cold already.
      - request_logic bench
      - open
+   * - L6
+     - Θ_OFF drifted 21.6% at ff_hot: the vd-side PMOS switch leaked into vr near the OFF trip; OFF inputs were wider.
+     - blocks theta_off_drift
+     - NMOS switch on vd; OFF inputs of amplifier units; OFF sink at I_d's density.
+     - drift bench
+     - met (README)

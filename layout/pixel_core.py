@@ -472,13 +472,14 @@ front_n = [
 
 amp_sink = stack("n", 6.0, "amp_x", "vb_d", "vss", 4, "amp_s")
 on_sink = stack("n", 12.0, "on_x", "vb_on", "vss", 4, "on_s")
-off_sink = stack("n", 1.0, "off_x", "vb_off", "vss", 4, "off_s")
+off_sink = stack("n", 1.5, "off_x", "vb_off", "vss", 4, "off_s")
 sinks = [nmos(1.0, 0.13, "vss", "vss", "vss")]
 for number in range(4):
     sinks += [amp_sink[number], on_sink[number], off_sink[number]]
 sinks += [nmos(1.0, 0.13, "vss", "vss", "vss")]
 sinks += [
     nmos(4.0, 2.0, "vd", "vb_on", "amp_x"),
+    nmos(0.15, 0.3, "vd", "rst", "rst_s1"),  # reset switch on vd, beside the amplifier's cascode on vd
     nmos(10.0, 1.0, "cmp_on", "vb_on", "on_x"),
     nmos(1.0, 2.0, "cmp_off", "vb_on", "off_x"),
 ]
@@ -507,18 +508,20 @@ gain_p = [
     pmos(0.3, 0.13, "b_off", "a_off", "vdd"),
 ]
 
-# reset switch, amplifier and comparator inputs, pull-ups
+# reset switch on vr, amplifier and comparator inputs, pull-ups
+# the three OFF input units sit on both sides of the amplifier and ON inputs,
+# all of one size, between dummies of that size
 
 inputs_p = [
     pmos(0.15, 0.13, "rst_s1", "rst_n", "vr"),
-    pmos(0.15, 0.13, "vd", "rst_n", "rst_s1"),
     pmos(0.15, 2.0, "vdd", "bias_en", "vd"),
-    pmos(0.24, 10.0, "vdd", "vdd", "vdd"),
+    pmos(0.15, 10.0, "vdd", "vdd", "vdd"),
+    pmos(0.15, 10.0, "cmp_off", "vd", "vdd"),
     pmos(0.15, 10.0, "vdd", "vr", "vd", gate_up=True),
-    pmos(0.24, 10.0, "cmp_off", "vd", "vdd"),
-    pmos(0.24, 10.0, "vdd", "vd", "cmp_off"),
+    pmos(0.15, 10.0, "vdd", "vd", "cmp_off"),
     pmos(0.15, 10.0, "cmp_on", "vd", "vdd"),
-    pmos(0.24, 10.0, "vdd", "vdd", "vdd"),
+    pmos(0.15, 10.0, "cmp_off", "vd", "vdd"),
+    pmos(0.15, 10.0, "vdd", "vdd", "vdd"),
     pmos(0.3, 0.13, "pd_en_n", "bias_en", "vdd"),
     pmos(1.0, 2.0, "vp", "vb_pr", "vdd"),
 ]

@@ -72,7 +72,7 @@ rates: sequencer capped-model $(SCHEMATIC_CONFIG)
 	  rates --model $(MODEL) --capped $(CAPPED_DIR) --values "$(RATES)"
 
 # one schematic-only bench of benches/schematic.toml (threshold_currents, drift_currents,
-# clamps, matching) at CORNER with SAMPLES, on the schematic, into build/schematic/BENCH.CORNER
+# clamps, matching, off_trip) at CORNER with SAMPLES, on the schematic, into build/schematic/BENCH.CORNER
 schematic-bench: sequencer $(SCHEMATIC_CONFIG)
 	signoff sim $(SCHEMATIC_CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES) --schematic \
 	  --out build/schematic/$(BENCH).$(CORNER)

@@ -107,6 +107,15 @@ def test_flat_deck_follows_inner_nets(tmp_path):
     assert "xcopy_3 bal vdd float_0 vdd sg13_lv_pmos w=1.5e-07 l=1.3e-07" in text.splitlines()
 
 
+def test_nmos_switch_on_rst_is_copied_off(tmp_path):
+    """A switch device on vd gated by rst, high in reset, sits with its gate low in the armed copy."""
+    flat = FLAT.replace("X2 vd rst_n xrst_s1 vdd sg13_lv_pmos", "X2 vd rst xrst_s1 vss sg13_lv_nmos")
+    subckts, everything, probed = devices(tmp_path, flat)
+    lines = vr_leak.deck(subckts, everything, probed, "header.spice", "cells.spice", "/root").splitlines()
+    assert "xcopy_3 bal 0 float_0 0 sg13_lv_nmos w=1.5e-07 l=1.3e-07" in lines
+    assert not any("xpix.rst" in line for line in lines)
+
+
 def test_missing_file_fails(tmp_path):
     with pytest.raises(vr_leak.NetlistError, match="no such file"):
         vr_leak.parse(str(tmp_path / "cells.spice"))

@@ -19,9 +19,9 @@ PORT_NODES = {
     "vb_sf": "vb_sf", "vb_d": "vb_d", "vb_on": "vb_on", "vb_off": "vb_off", "req_on": "req_on", "req_off": "req_off",
 }
 
-# the copies see the pixel as armed at balance, with vd at vr's level and the reset switch off,
-# which the pixel in reset cannot show
-ARMED = {"vd": "bal", "rst_n": "vdd"}
+# the copies see the pixel as armed at balance, with vd at vr's level and the reset switch off
+# (rst_n high, rst low), which the pixel in reset cannot show
+ARMED = {"vd": "bal", "rst_n": "vdd", "rst": "0"}
 
 FIGURE = re.compile(r"^(vr_\w+|vsg_balance_\w+) = (\S+)$", re.M)
 
@@ -182,7 +182,7 @@ def pixel_line(subckts):
 def copy_lines(devices, probed, ports):
     """Copies of the probed devices, each vr terminal taking the balance through a probe of its own,
     with their floating helpers; other terminals follow the pixel's nets, but for the armed
-    pixel's vd and rst_n."""
+    pixel's vd, rst_n and rst."""
     helpers, floating = floating_helpers(devices, probed, ports)
     followed, lines = {}, []
     for index, device in enumerate(probed + helpers):

@@ -69,14 +69,14 @@ The extracted core's wiring adds about 0.02 to each threshold against the schema
 
 ![pixel_core layout](doc/pixel_core_layout.png)
 
-layout/pixel_core.py draws pixel_core with klayout.db and the kit's PCells, and `make layout` writes build/layout/pixel_core.gds (about 13,300 um²). Five device rows sit under the C1/C2 array: the request logic's NMOS and PMOS, the photoreceptor, follower and power-down clamps, the three sinks interdigitated with their cascodes and the comparator gain stages, and the reset switch with the amplifier and comparator inputs. The array holds 19 × 5 units of 2 um × 2 um MIM, with C1 (48) and C2 (3, at the centre) in the inner 17 × 3 and a ring of dummies on vss. vr is the core's metal 5 bottom plate and reaches the amplifier input and the reset switch through two metal 4 risers; C2 and C1 leave the array on TopMetal2. Each row's channels give a net one metal 2 track, and a metal 3 spine joins a net across channels. signoff/pixel_core.toml holds the drawn core to the kit's KLayout DRC deck, LVS by Magic and netgen, capacitance extraction, and the trip bench (benches/trip.sp), whose rows trip_on and trip_off take the first ON and OFF step after a reset on ramps of 500/s; its fault tests/faults/c2_strap.patch draws a C1 unit into C2. The picture is made by `make doc/pixel_core_layout.png` (tools/layout_png.py) from the built GDS, which is not committed.
+layout/pixel_core.py draws pixel_core with klayout.db and the kit's PCells, and `make layout` writes build/layout/pixel_core.gds (about 14,400 um²). Five device rows sit under the C1/C2 array: the request logic's NMOS and PMOS, the photoreceptor, follower and power-down clamps, the three sinks interdigitated with their cascodes, the reset switch's NMOS and the comparator gain stages, and the reset switch's PMOS with the amplifier and comparator inputs, five of one 0.15u/10u size between two dummies of that size. The array holds 19 × 5 units of 2 um × 2 um MIM, with C1 (48) and C2 (3, at the centre) in the inner 17 × 3 and a ring of dummies on vss. vr is the core's metal 5 bottom plate and reaches the amplifier input and the reset switch through two metal 4 risers; C2 and C1 leave the array on TopMetal2. Each row's channels give a net one metal 2 track, and a metal 3 spine joins a net across channels. signoff/pixel_core.toml holds the drawn core to the kit's KLayout DRC deck, LVS by Magic and netgen, capacitance extraction, and the trip bench (benches/trip.sp), whose rows trip_on and trip_off take the first ON and OFF step after a reset on ramps of 500/s; its fault tests/faults/c2_strap.patch draws a C1 unit into C2. The picture is made by `make doc/pixel_core_layout.png` (tools/layout_png.py) from the built GDS, which is not committed.
 
 ## Blocks
 
 | block | source | contents |
 |---|---|---|
 | bias_gen | circuits/bias_gen.sp | PTAT master with start-up, splitter, one reference for each pixel bias, boost taps for I_pr and the amplifier sink, power-down clamps |
-| pixel_core | circuits/pixel_core.sp, layout/pixel_core.py | photoreceptor, NMOS follower, C1/C2 array (48 and 3 units of 2 um × 2 um cap_cmim) with a stacked PMOS reset switch, differencing amplifier, ON and OFF comparators, reset gate and request latches |
+| pixel_core | circuits/pixel_core.sp, layout/pixel_core.py | photoreceptor, NMOS follower, C1/C2 array (48 and 3 units of 2 um × 2 um cap_cmim) with a reset switch of an NMOS on vd and a PMOS on vr, differencing amplifier, ON and OFF comparators, reset gate and request latches |
 | wake_sequencer | rtl/wake_sequencer.sv | clock gate, enable synchroniser, boost and settle counts, hold and armed |
 | event_channel | circuits/event_channel.sp | top level, with the sequencer synthesised to sg13g2 cells |
 | model | model/event_channel.sv | real-number SystemVerilog model of bias_gen and pixel_core |
@@ -123,7 +123,7 @@ These make targets run benches through `signoff sim` and print their figures. Th
 |---|---|
 | `make capped-check BENCHES="threshold" CORNERS="tt" SAMPLES=30` | the benches with the kit's PSP Verilog-A compiled with x capped at 20 in its gate-channel current (a linked copy of the kit under build/psp103_capped carries it), MODEL=kit or both for comparison |
 | `make schematic-rows` | the rows bound to the extracted core on the schematic instead (drift at tt, ss_cold and ff_hot, threshold at tt with its 30 samples, latency at the three corners, leak at ff_hot), two runs at a time, into one table in build/schematic-rows/rows.txt; over an hour of CPU |
-| `make schematic-bench BENCH=clamps CORNER=ff_hot` | a bench that probes device currents, which only the schematic carries (clamps, matching, threshold_currents, drift_currents) |
+| `make schematic-bench BENCH=clamps CORNER=ff_hot` | a bench that probes device currents, which only the schematic carries (clamps, matching, threshold_currents, drift_currents), or copies of the schematic's sub-blocks (off_trip: the OFF comparator's trip above balance and the reset switch's current into vr against vd, at 0, 27 and 70 C) |
 | `make numerics BENCHES="threshold latency"` | each bench at tt with the CI settings and with reltol, abstol and chgtol ten times tighter and the deck's step limits halved, side by side |
 | `make step-limits BENCHES="threshold" STEPS="80n 100n 125n"` | each bench with event_step set to each value (the request_logic bench takes its step through its governor's period, 20 times the step) |
 | `make protocol-steps` | the request_logic, threshold and drift benches on the capped build at event steps of 100, 50 and 25 ns, with one table of their protocol error counts |

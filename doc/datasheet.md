@@ -7,7 +7,7 @@ The thresholds are set by constant-ratio biasing. A self-biased PTAT master is d
     Θ_ON  =  (κ_fb / (κ_sf κ_c)) (C2/C1) ln N_ON      N_ON  = (I_ON / I_d) (S_d / S_on)
     Θ_OFF = −(κ_fb / (κ_sf κ_c)) (C2/C1) ln N_OFF     N_OFF = (I_d / I_OFF) (S_off / S_d)
 
-with C1/C2 = 16, N_ON = 8 and N_OFF = 12.8 (Temperature and Parasitic Photocurrent Effects in Dynamic Vision Sensors, Section III-A). The thresholds are untrimmed.
+with C1/C2 = 16, N_ON = 8 and N_OFF = 12 (Temperature and Parasitic Photocurrent Effects in Dynamic Vision Sensors, Section III-A). The thresholds are untrimmed.
 
 ```
  clk ─┐
@@ -22,7 +22,7 @@ with C1/C2 = 16, N_ON = 8 and N_OFF = 12.8 (Temperature and Parasitic Photocurre
 | block | view | contents |
 |---|---|---|
 | bias_gen | circuits/bias_gen.sp | PTAT master (bootstrapped Widlar mirror with an rppd resistor) with a continuous start-up, current splitter, one reference for each pixel bias, boost taps for I_pr and the amplifier sink, power-down clamps |
-| pixel_core | circuits/pixel_core.sp, layout/pixel_core.py | feedback log photoreceptor, NMOS follower, C1/C2 array of 48 and 3 MIM units, stacked PMOS reset switch, differencing amplifier, ON and OFF comparators with current-limited gain stages, reset gate, blocking request latches, power-down clamps |
+| pixel_core | circuits/pixel_core.sp, layout/pixel_core.py | feedback log photoreceptor, NMOS follower, C1/C2 array of 48 and 3 MIM units, reset switch of an NMOS on vd and a PMOS on vr, differencing amplifier, ON and OFF comparators with current-limited gain stages, reset gate, blocking request latches, power-down clamps |
 | wake_sequencer | rtl/wake_sequencer.sv | clock gate, enable synchroniser, boost and settle counts, hold and armed |
 | model | model/event_channel.sv | real-number model of bias_gen and pixel_core, with its parameters from block simulations at each corner |
 
@@ -129,7 +129,7 @@ en falling at any time returns the macro to power-down at once. The wake-up wave
 
 ## Layout
 
-pixel_core is drawn (layout/pixel_core.py, about 13,300 um²); its C1/C2 array of 19 × 5 units of 2 um × 2 um MIM sits over five device rows, with C2 at the centre and a ring of dummies. bias_gen is a schematic. The sequencer goes through the kit's stock OpenROAD flow (flow/run.sh): 30 cells, 600.6 um² of cells on a die of about 101 um square, routed with no violation, with a worst setup slack of 1999.5 ns and a worst hold slack of 0.115 ns at the slow and fast corners with a 5% derate.
+pixel_core is drawn (layout/pixel_core.py, about 14,400 um²); its C1/C2 array of 19 × 5 units of 2 um × 2 um MIM sits over five device rows, with C2 at the centre and a ring of dummies. bias_gen is a schematic. The sequencer goes through the kit's stock OpenROAD flow (flow/run.sh): 30 cells, 600.6 um² of cells on a die of about 101 um square, routed with no violation, with a worst setup slack of 1999.5 ns and a worst hold slack of 0.115 ns at the slow and fast corners with a 5% derate.
 
 ![pixel_core layout](pixel_core_layout.png)
 

@@ -61,7 +61,26 @@ Each entry is a design failure met while building the channel, with its cause an
 
 Weakening the PMOS moves the switch only by n U_T per e-fold of current, so it stays in the compressed top of the swing. The stage now pulls down through the NMOS pair against a copy of the photoreceptor load on vb_pr and switches at 0.13 V on cmp_on at ff and 70 C and about 0.2 to 0.4 V elsewhere, just above the comparator's rest, as the OFF stage switches just below cmp_off's rest. A long PMOS on bias_en holds a_on high in power-down. The row of the pixel's PMOS grew by about 5 um and the core to about 13,300 um². The same drift bench then read Θ_ON 0.2424, 0.2533 and 0.2646, a drift of 4.47% (4.11% at ff, 1.2 V), and a lag of 27 to 31 us against 26 to 45 us before. The OFF side, which the change leaves alone, moves 21.6% there (next note).
 
-**The drift rows read the comparator's departure mark.** The drift bench took Θ at the point where the comparator output had left its rest level by 0.1 V on 1000/s ramps, which does not decide whether a request is raised. It now takes the threshold at the request pin: after armed the light holds for the leak drift of vd, then ramps at 1000/s and 300/s in both directions, and each sign's static threshold and lag are solved from the two rates with the leak in its exact form (README). On the extracted core at ff_hot, before the ON gain stage changed, it read drifts of 20.8% for ON and 21.6% for OFF, where the departure mark gave 2.9% and 13.0%. The OFF drift stays at 21.6% (0.2124 to 0.2583) after the change. Its departure mark moves 12.7% of that, and the two-rate solve gives an OFF lag of 9.5 us at 70 C against 36 us at 27 C, because Θ_OFF at the request is larger at 300/s (0.3068) than at 1000/s (0.2799), which the measured leak of 45/s only partly explains. The amplifier input has 160 mV of V_SD at the OFF trip there (R4 in the design review). The row is pending and no attempt on it is recorded yet. The datasheet and the README had also defined Θ itself at the departure mark, and gave the drift rows there; both now refer Θ to the request pin and name the mark an internal marker, which the sign-off's window and sigma rows still read (0.2642 against 0.2812 at the request for Θ_ON at tt).
+**The drift rows read the comparator's departure mark.** The drift bench took Θ at the point where the comparator output had left its rest level by 0.1 V on 1000/s ramps, which does not decide whether a request is raised. It now takes the threshold at the request pin: after armed the light holds for the leak drift of vd, then ramps at 1000/s and 300/s in both directions, and each sign's static threshold and lag are solved from the two rates with the leak in its exact form (README). On the extracted core at ff_hot, before the ON gain stage changed, it read drifts of 20.8% for ON and 21.6% for OFF, where the departure mark gave 2.9% and 13.0%. The OFF drift stays at 21.6% (0.2124 to 0.2583) after the change. Its departure mark moves 12.7% of that, and the two-rate solve gives an OFF lag of 9.5 us at 70 C against 36 us at 27 C, because Θ_OFF at the request is larger at 300/s (0.3068) than at 1000/s (0.2799), which the measured leak of 45/s only partly explains. The amplifier input has 160 mV of V_SD at the OFF trip there (R4 in the design review). The next note locates the cause and gives the attempts. The datasheet and the README had also defined Θ itself at the departure mark, and gave the drift rows there; both now refer Θ to the request pin and name the mark an internal marker, which the sign-off's window and sigma rows still read (0.2642 against 0.2812 at the request for Θ_ON at tt).
+
+**The OFF threshold rose 21.6% from 27 to 70 C at ff.** Three causes add up there, each found on the schematic (bias_gen and pixel_core at ff, 1.32 V) and each pointing the same way.
+
+- The OFF inputs were two 0.24u/10u devices against the amplifier's 0.15u/10u. The narrow-channel threshold of the two widths differs, and differently at each corner, so the trip is not a ratio of current densities in one device: the trip's step above balance was 96.9, 104.2 and 85.0 mV at tt, ss_cold and ff_hot at 27 C, and at ff_hot it rose 24.5% from 27 to 70 C (to 105.8 mV), where U_T rises 14.3% and the amplifier's gain from ln intensity to vd about 7%. The OFF input is now three 0.15u/10u units, and the step is 87.5, 85.7 and 90.4 mV, rising 17.1%, 16.8% and 19.8% to 70 C (`make schematic-bench BENCH=off_trip CORNER=...`, a dc sweep of vd through a copy of the comparator and its gain stage, on the tree before and on this one).
+- The I_d and I_OFF references in bias_gen sat at different current densities, so at different gate voltages (70 and 105 mV at ff and 70 C), both below 4 U_T of drain voltage while the pixel sinks' drains sit at about 0.15 V. The copy ratio I_d/I_OFF moved from 4.14 to 4.42 from 27 to 70 C at ff (4.11 to 4.17 at tt). The OFF sink and its reference are now 1.5u wide, at the density of the I_d pair.
+- The PMOS reset switch on vd sees vd − vdd on its gate, so its leakage into the node between the two switches, and from there through the switch on vr into vr, grew as vd rose to the OFF trip, from 0.22 pA at balance to 0.84 pA at the trip at ff and 70 C (`make schematic-bench BENCH=off_trip CORNER=ff_hot` on the tree before). Over an OFF event that leak works against OFF and grows with the event's length, more at 300/s than at 1000/s, so the drift bench's two-rate solve, which removes only the constant leak measured at rest, read it as static threshold and as a lag falling to 9.5 us at 70 C. The switch on vd is now an NMOS on rst, 1 V below its source when off, and the switch puts 46 fA into vr at balance and at the trip alike, with the NMOS at 0.13 um and at 0.3 um (35 and 41 fA at 0 and 27 C; 3 to 82 fA at tt and ss_cold, all into vr). It also cancels part of the PMOS switch's release charge: the kick at tt fell from 7.2 to 4.5 mV (threshold bench, extracted).
+
+A transient deck of the schematic at ff, 1.32 V with the reset switch replaced by an ideal one (not kept) put the amplifier's gain at 70 C at 0.516 V per ln unit for a 0.19 OFF step against 0.503 with the PMOS switch, so the switch's leak was also most of the gain that seemed lost at the OFF trip; the rest is the amplifier input's V_SD there (R4). The attempts, each on the drift bench at ff_hot and at ff, 1.2 V, on the extracted core:
+
+| attempt | change | Θ_OFF at 0, 27 and 70 C, ff_hot | theta_off_drift | theta_off_drift_ff_1v2 | run |
+|---|---|---|---|---|---|
+| before | inputs 2 × 0.24u/10u, OFF sink 1u, PMOS switch on vd | −0.2041, −0.2124, −0.2583 | 21.6% | 22.1% | `signoff sim signoff/event_channel.toml drift --corner ff_hot`, kit binary, tree of commit a113d2f |
+| 1 | inputs 3 × 0.15u/10u (N_OFF 12), OFF sink and reference 1.5u | −0.2243, −0.2301, −0.2744 | 19.3% | 20.0% | the same with the capped build |
+| 2 | 1 and the switch on vd an NMOS on rst, 0.15u/0.13u | −0.2164, −0.2222, −0.2439 | 9.75% | 10.2% | the same with the kit binary |
+| 3 | 2 with the NMOS 0.15u/0.3u | in the README | in the README | in the README | sign-off run of the clean-clone CI (README) |
+
+With the NMOS at 0.13 um the kit's binary stopped the wakeup_step bench at ss_cold at 267.9 us, as the ON request rose after the step up, at event steps of 80 and 100 ns (`signoff sim signoff/event_channel.toml wakeup_step --corner ss_cold` and `make step-limits BENCHES=wakeup_step CORNERS=ss_cold MODEL=kit STEPS="80n 125n"`); it finished at 125 ns with no error, and so did the capped build at 100 ns (first OFF and ON requests 95.9 and 72.8 us after the steps). The deck of that run with its extracted netlist cut to the step up and run by hand stopped at the same time; with the NMOS 0.3 um long, and with the PMOS switch back, it finished, and with the NMOS 0.3 um wide it stopped at 268.6 us. The 0.3 um NMOS finished the same deck at 50, 80, 100 and 125 ns, and it is the design (attempt 3); the estimates of the thresholds and the kick on the schematic moved by less than 0.2 mV.
+
+Attempt 3 is the design. Θ_ON drift at ff_hot was 4.47% before; the figures of every corner are in the README.
 
 **The step governor's ON window moved to a_on.** The governor held the steps short while cmp_on was above 0.4 vdd, which the new ON stage never reaches before it switches. At 0.06 vdd the window opened while cmp_on rested a few tens of millivolts below the switch, and 36,000 of a drift run's 43,000 time points at tt were taken under it. The window now opens when a_on falls below 0.97 vdd: a threshold run at tt then takes 32,127 points against 31,393 before the change (`signoff sim` on the extracted core). The leak bench ended its drift run when cmp_on passed 0.3 V, which the new stage no longer waits for, so the arbiter reset the pixel and the run read a drift of 0.18 V/s at ff_hot; it now ends at the first request, which it times. The model bench's leak run stops at cmp_on 0.08 V, below the switch at every corner.
 
@@ -330,6 +349,8 @@ A request logic run took 487 to 1699 s of CPU and a threshold run 58 to 90 s. Th
 **The forced comparator sweep floated vr.** With the pixel released, the dc sweep of vd left vr with no dc path but rshunt, and at ss_cold every point fell back to a transient operating point, about 4 minutes for the sweep. The sweep now holds the pixel in reset, where the switch ties vr to the forced vd, and takes about 10 s at every corner.
 
 **An operating point left a request latch set.** The comparator-lag deck started with hold low, and its operating point came up with req_off set, which blocked the ON request. The deck holds the pixel in reset for 4 us first.
+
+**The enabled operating point of the model decks needs more Newton iterations.** With the OFF comparator and the reset switch of the L6 fix, the model bench's leak run at tt stopped with "timestep too small" at 1.39 ms (kit binary, extracted core). Its operating point had failed Newton's default 100 iterations and both gmin steppings; after the source stepping that followed, the floating middle nodes of off stacks (the vb_d and vb_off clamps among them) drifted from the first microseconds, and vd rose by 75 mV/ms toward the OFF trip instead of falling by about 6 mV/ms as the leak makes it. The capped build showed the same rise, so the stop was not the cause. The same deck with 1000 iterations converged without stepping and gave the normal fall to the ON leak event at 16.9 ms; so did the tree before the change, and the same netlist with a 0.5 um switch on vd, each with the default. benches/model_fixture.sp now sets itl1 = 1000.
 
 **The I_ON fault at 16 units crashed the threshold measurement.** With N_ON at 2 the ON events lasted about 90 us, shorter than the 120 us that the release-line fit needs, so the bench failed instead of reading a low Θ_ON. The fault gives the splitter 32 units, N_ON 4; the model bench reads Θ_ON 0.179 and the transistors 0.176 there (`signoff sim signoff/event_channel.toml model` on the patched tree).
 
