@@ -28,8 +28,8 @@ Figures marked extracted come from `signoff run signoff/event_channel.toml` in t
 | Θ_ON at 1 nA, 1000/s, at the request | 0.20 to 0.30 | tt | 0.2812 (0.2642 at the comparator's static trip, an internal marker, which the sign-off row reads) | extracted |
 | Θ_OFF at 1 nA, 1000/s, at the request | −0.30 to −0.20 | tt | −0.2972 (−0.2625 at the comparator's static trip, which the sign-off row reads) | extracted |
 | Θ_ON over the mismatch run | σ at most 0.03 | tt | σ 0.0199 at the request (tools/datasheet_plots.py) and 0.0195 at the static trip (the sign-off row's), over 30 samples | extracted |
-| Θ_ON drift at the request, 0 to 70 C, lag and leak removed | at most 15% | tt, ss_cold, ff_hot, ff at 1.2 V | 5.70%, 4.20%, 4.47%, 4.11% | extracted |
-| Θ_OFF drift at the request, 0 to 70 C, lag and leak removed | at most 15% | tt, ss_cold, ff_hot, ff at 1.2 V | 3.10%, 0.23%, 21.6% (pending), 22.1% (pending) | extracted |
+| Θ_ON drift at the request, 0 to 70 C, lag and leak removed | at most 15% | tt, ss_cold, ff_hot, ff at 1.2 V | 5.15%, 4.07%, 4.39%, 4.22% (clean-clone CI of commit 0bfa151) | extracted |
+| Θ_OFF drift at the request, 0 to 70 C, lag and leak removed | at most 15% | tt, ss_cold, ff_hot, ff at 1.2 V | 2.58%, 0.54%, 9.45%, 9.88% (clean-clone CI of commit 0bfa151) | extracted |
 | drift of the comparators' static trip at 1000/s, ON and OFF (internal marker) | | tt, ss_cold, ff_hot | 3.24% and 3.26%, 3.00% and 0.55%, 2.98% and 12.7% | extracted |
 | protocol errors of the drift bench | 0 | tt, ss_cold, ff_hot | 0, 0, 0 | extracted |
 | release kick, share of ΔV_ON at 0/27/70 C | below 10% | tt, ss_cold, ff_hot | 6.4/5.6/4.7%, 7.0/6.0/5.0%, 6.9/6.1/5.5% | extracted |

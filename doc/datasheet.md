@@ -64,8 +64,8 @@ The corners are tt (typical devices, 1.20 V, 27 C), ss_cold (slow devices and pa
 | Θ_OFF at the request | 1 nA, −1000/s ramp | | −0.2972 | | | tt | extracted |
 | Θ_ON, static | 1 nA, 27 C, at the request, lag and leak removed | 0.2476 | 0.2476 | 0.2667 | | all | extracted |
 | Θ_OFF, static | as above | −0.2842 | −0.2423 | −0.2124 | | all | extracted |
-| Θ_ON drift, 0 to 70 C | static Θ_ON, largest move from its 27 C value | 4.11 | 5.70 | 5.70 | % | all, ff_hot at 1.2 V | extracted |
-| Θ_OFF drift, 0 to 70 C | as above; above the 15% limit at ff_hot | 0.23 | 3.10 | 22.1 | % | all, ff_hot at 1.2 V | extracted |
+| Θ_ON drift, 0 to 70 C | static Θ_ON, largest move from its 27 C value (clean-clone CI of commit 0bfa151) | 4.07 | 5.15 | 5.15 | % | all, ff_hot at 1.2 V | extracted |
+| Θ_OFF drift, 0 to 70 C | as above (clean-clone CI of commit 0bfa151) | 0.54 | 2.58 | 9.88 | % | all, ff_hot at 1.2 V | extracted |
 | lag, ON | light crossing the static Θ_ON to req_on, 27 C | 30.2 | 37.2 | 42.5 | us | all | extracted |
 | lag, OFF | as above, to req_off | 36.3 | 51.4 | 66.8 | us | all | extracted |
 | leak drift of vd, referred to light | 1 nA, 27 C, constant light after armed | 8.2 | 14.2 | 25.8 | 1/s | all | extracted |
@@ -87,7 +87,7 @@ The corners are tt (typical devices, 1.20 V, 27 C), ss_cold (slow devices and pa
 
 Typical is tt, and minimum and maximum are taken over tt, ss_cold and ff_hot where the corners column says all, and over ff_hot at 1.2 V as well where it is named. Extracted wiring marks the stability bench, which opens the loops in the schematic's sub-blocks loaded with the extracted capacitance of each loop net. σ(Θ_ON) at the request is taken by tools/datasheet_plots.py over the 30 samples' figures at the request.
 
-The Θ_OFF drift is 21.6% at ff_hot and 22.1% at ff_hot with 1.2 V, above the specification's 15%: Θ_OFF moves from −0.2124 at 27 C to −0.2583 at 70 C there. Both figures are open in signoff/pending. At tt and ss_cold it is 3.10% and 0.23%, and Θ_ON's drift is at most 5.70% everywhere.
+In the clean-clone CI of commit 0bfa151 the Θ_OFF drift is 9.45% at ff_hot (−0.2224 at 27 C, −0.2434 at 70 C) and 9.88% at ff_hot with 1.2 V, 2.58% at tt and 0.54% at ss_cold, and Θ_ON's drift is at most 5.15%. The other rows of this table still give the figures of the CI of commit 2439257, before the OFF comparator and reset switch changed (doc/design_notes.md).
 
 On a ramp of rate r the threshold at the request holds three terms, |Θ_req(r)| = Θ_s r/(r + sR) + rτ, with s = +1 for ON and −1 for OFF: the static threshold Θ_s, the leak R, which moves vd toward the ON trip, and the lag τ of the amplifier, the comparator and its gain stage. The drift bench measures R at constant light and Θ_req on ramps at 1000/s and 300/s of both signs at 0, 27 and 70 C, and solves Θ_s and τ from the two rates; the static and drift rows are its Θ_s, the lag rows its τ. At 70 C R is 15.6/s at ss_cold, 24.5/s at tt and 45.1/s at ff_hot. The 1000/s figures at tt are the threshold bench's, over the first five events of each ramp; the window rows of the specification are judged there on the threshold bench's internal marker, the comparator's static trip where its output has left its rest level by 0.1 V, which reads 0.2642 and −0.2625, about 17 us and 35 us ahead of the requests.
 
