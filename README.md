@@ -21,49 +21,49 @@ where N combines a current ratio with a device-size ratio (Temperature and Paras
 
 ## Results
 
-Figures marked extracted come from `signoff run signoff/event_channel.toml` in the clean-clone `.ci/run` of commit 2439257, in which every bench simulates pixel_core as signoff extracts it from the layout (Magic, capacitance only) with bias_gen and the sequencer as schematic, and the kit's PSP binary. The stability bench there uses the schematic's sub-blocks loaded with the extracted capacitance of each loop net, and the request_logic bench the schematic's sub-blocks alone. Figures marked model come from the model bench of the same run, and those of the sequencer from its testbench and flow there. Figures marked schematic come from the schematic with its wire-load estimates, on the runs named in doc/design_notes.md, and capped ones from the same benches outside sign-off with the kit's PSP Verilog-A compiled with its gate-channel factor capped (tools/psp103/gate_channel_cap.patch), for the runs that the kit's binary stops with "timestep too small". Rows that are not met are listed in signoff/pending with the reason.
+Figures marked extracted come from `signoff run signoff/event_channel.toml` in the clean-clone `.ci/run` of commit 0bfa151, in which every bench simulates pixel_core as signoff extracts it from the layout (Magic, capacitance only) with bias_gen and the sequencer as schematic, and the kit's PSP binary. The stability bench there uses the schematic's sub-blocks loaded with the extracted capacitance of each loop net, and the request_logic bench the schematic's sub-blocks alone. Figures marked model come from the model bench of the same run, and those of the sequencer from its testbench and flow there. Figures marked schematic come from the schematic with its wire-load estimates, on the runs named in doc/design_notes.md, and capped ones from the same benches outside sign-off with the kit's PSP Verilog-A compiled with its gate-channel factor capped (tools/psp103/gate_channel_cap.patch), for the runs that the kit's binary stops with "timestep too small". Rows that are not met are listed in signoff/pending with the reason.
 
 | figure | limit | corner | result | source |
 |---|---|---|---|---|
-| Θ_ON at 1 nA, 1000/s, at the request | 0.20 to 0.30 | tt | 0.2812 (0.2642 at the comparator's static trip, an internal marker, which the sign-off row reads) | extracted |
-| Θ_OFF at 1 nA, 1000/s, at the request | −0.30 to −0.20 | tt | −0.2972 (−0.2625 at the comparator's static trip, which the sign-off row reads) | extracted |
-| Θ_ON over the mismatch run | σ at most 0.03 | tt | σ 0.0199 at the request (tools/datasheet_plots.py) and 0.0195 at the static trip (the sign-off row's), over 30 samples | extracted |
-| Θ_ON drift at the request, 0 to 70 C, lag and leak removed | at most 15% | tt, ss_cold, ff_hot, ff at 1.2 V | 5.15%, 4.07%, 4.39%, 4.22% (clean-clone CI of commit 0bfa151) | extracted |
-| Θ_OFF drift at the request, 0 to 70 C, lag and leak removed | at most 15% | tt, ss_cold, ff_hot, ff at 1.2 V | 2.58%, 0.54%, 9.45%, 9.88% (clean-clone CI of commit 0bfa151) | extracted |
-| drift of the comparators' static trip at 1000/s, ON and OFF (internal marker) | | tt, ss_cold, ff_hot | 3.24% and 3.26%, 3.00% and 0.55%, 2.98% and 12.7% | extracted |
+| Θ_ON at 1 nA, 1000/s, at the request | 0.20 to 0.30 | tt | 0.2869 (0.2693 at the comparator's static trip, an internal marker, which the sign-off row reads) | extracted |
+| Θ_OFF at 1 nA, 1000/s, at the request | −0.30 to −0.20 | tt | −0.2831 (−0.2442 at the comparator's static trip, which the sign-off row reads) | extracted |
+| Θ_ON over the mismatch run | σ at most 0.03 | tt | σ 0.0213 at the static trip (the sign-off row's), over 30 samples; σ at the request was not taken from this run | extracted |
+| Θ_ON drift at the request, 0 to 70 C, lag and leak removed | at most 15% | tt, ss_cold, ff_hot, ff at 1.2 V | 5.15%, 4.07%, 4.39%, 4.22% | extracted |
+| Θ_OFF drift at the request, 0 to 70 C, lag and leak removed | at most 15% | tt, ss_cold, ff_hot, ff at 1.2 V | 2.58%, 0.54%, 9.45%, 9.88% | extracted |
+| drift of the comparators' static trip at 1000/s, ON and OFF (internal marker) | | tt, ss_cold, ff_hot | 3.12% and 2.40%, 2.72% and 0.49%, 2.80% and 7.23% | extracted |
 | protocol errors of the drift bench | 0 | tt, ss_cold, ff_hot | 0, 0, 0 | extracted |
-| release kick, share of ΔV_ON at 0/27/70 C | below 10% | tt, ss_cold, ff_hot | 6.4/5.6/4.7%, 7.0/6.0/5.0%, 6.9/6.1/5.5% | extracted |
+| release kick, share of ΔV_ON at 0/27/70 C | below 10% | tt, ss_cold, ff_hot | 5.1/4.5/3.7%, 6.0/4.8/3.9%, 5.5/4.8/4.0% | extracted |
 | amplifier V_SG at balance, 0/27/70 C | | tt, ss_cold, ff_hot | 364/353/336 mV, 425/413/394 mV, 291/281/270 mV | extracted |
-| amplifier V_SD at the OFF trip, 0/27/70 C | at least 7 U_T | tt, ss_cold, ff_hot | 270/250/216 mV, 323/302/267 mV, 210/191/160 mV (5.4 U_T at ff and 70 C) | extracted |
-| current into vr at 70 C | | tt, ss_cold, ff_hot | 0.28 pA, 0.18 pA, 0.46 pA | extracted, vr_leak bench (doc/design_notes.md) |
-| static Θ_ON and Θ_OFF, leak and lag separated | | tt | 0.2278 and −0.2187 (means over 1000, 300 and 100/s) | schematic, `make rates`, capped |
-| latency, 100 pA doubled | at most 1000 us | tt, ss_cold, ff_hot | 31.6 us, 39.5 us, 25.8 us | extracted |
+| amplifier V_SD at the OFF trip, 0/27/70 C | at least 7 U_T | tt, ss_cold, ff_hot | 276/257/226 mV, 338/319/286 mV, 202/184/156 mV (5.3 U_T at ff and 70 C) | extracted |
+| current into vr at 70 C | | tt, ss_cold, ff_hot | 0.24 pA, 0.16 pA, 0.31 pA | extracted, `signoff sim signoff/event_channel.toml vr_leak` on commit 0bfa151, outside CI (no row runs it) |
+| static Θ_ON and Θ_OFF, leak and lag separated | | tt | 0.2278 and −0.2187 (means over 1000, 300 and 100/s), on the tree before the OFF comparator and reset switch changed | schematic, `make rates`, capped, commit c3b16e8 |
+| latency, 100 pA doubled | at most 1000 us | tt, ss_cold, ff_hot | 32.1 us, 40.1 us, 26.3 us | extracted |
 | wake-up, en to armed | at most 200 us | ss_cold | 167.5 us | extracted |
 | spurious events in wake-up | 0 | ss_cold | 0 | extracted |
-| vp drift over 5 ms after armed | | ss_cold | 0.026 mV | extracted |
-| first OFF and ON request after a step of ∓0.375 | within 300 us | ss_cold | 102.8 us and 70.8 us, no other request | extracted |
-| active supply current, 1 nA | at most 0.6 uA | tt | 0.1461 uA | extracted |
-| power-down supply current, clk running | at most 10 nA | tt | 5.32 nA | extracted |
-| photoreceptor phase margin | at least 45° | tt, ss_cold, ff_hot | 52.8°, 58.3°, 48.4° | extracted wiring on schematic devices |
-| amplifier loop phase margin | at least 45° | tt, ss_cold, ff_hot | 99.9°, 100.0°, 100.8° | extracted wiring on schematic devices |
+| vp drift over 5 ms after armed | | ss_cold | 0.025 mV | extracted |
+| first OFF and ON request after a step of ∓0.375 | within 300 us | ss_cold | 95.7 us and 72.9 us, no other request | extracted |
+| active supply current, 1 nA | at most 0.6 uA | tt | 0.1460 uA | extracted |
+| power-down supply current, clk running | at most 10 nA | tt | 5.34 nA | extracted |
+| photoreceptor phase margin | at least 45° | tt, ss_cold, ff_hot | 53.5°, 59.2°, 48.5° | extracted wiring on schematic devices |
+| amplifier loop phase margin | at least 45° | tt, ss_cold, ff_hot | 99.8°, 100.2°, 100.6° | extracted wiring on schematic devices |
 | channel function | 0 errors | tt, ff_hot | 0 errors, 3 ON and 3 OFF events at each | extracted |
 | channel function | 0 errors | ss_cold | the kit's binary stops at 135 us; capped, 1 error (a req_on runt of one time point at the 100 ns event step, 0 errors at 50 and 25 ns) | extracted, capped |
-| master start-up, including a dip to 0.6 V | at most 100 us | tt, ss_cold, ff_hot | 24.6 us, 30.6 us, 25.4 us (dip 5.9 us, 6.6 us, 4.9 us) | extracted |
+| master start-up, including a dip to 0.6 V | at most 100 us | tt, ss_cold, ff_hot | 24.8 us, 30.3 us, 25.4 us (dip 5.8 us, 6.4 us, 4.8 us) | extracted |
 | ON request held through a 1 ms acknowledge delay | 0 errors | tt, ss_cold, ff_hot | 0, 0, 0 | extracted |
 | wrong-sign, double and unprompted requests on the threshold ramps | 0 | tt | 0 | extracted |
 | request logic from a vd stimulus | 0 errors | all | the kit's binary stops at every corner; capped at 100, 50 and 25 ns: 0 at ff_hot, 4, 4 and 3 at tt, 2, 14 and 2 at ss_cold | schematic with its wire-load estimates (commit e60bf52), `make protocol-steps`, capped |
-| leak-event rate (stretch) | at most 10 Hz | ff_hot | 164 Hz | extracted |
-| model against transistors, Θ_ON on the 1000/s ramp | at most 10% | tt, ss_cold, ff_hot | 0.33%, 0.08%, 0.12% | model from block simulations of the extracted core |
-| Θ_ON and Θ_OFF of the model's 5:1 triangle at 300/s | | tt | 0.2476 and −0.2682 | model |
-| leak-event rate f_leak = R_leak/Θ_ON | | tt, ss_cold, ff_hot | 55.9 Hz, 31.4 Hz, 169.7 Hz | model |
-| sequencer testbench failures | 0 | RTL and gate level | 0 in 2883 checks each | Icarus |
-| unknown sequencer outputs after reset | 0 | RTL and gate level | 0 over 325 cycles | Icarus |
+| leak-event rate (stretch) | at most 10 Hz | ff_hot | 115 Hz | extracted |
+| model against transistors, Θ_ON on the 1000/s ramp | at most 10% | tt, ss_cold, ff_hot | 0.18%, 0.89%, 0.39% | model from block simulations of the extracted core |
+| Θ_ON and Θ_OFF of the model's 5:1 triangle at 300/s | | tt | 0.2457 and −0.2457 | model |
+| leak-event rate f_leak = R_leak/Θ_ON | | tt, ss_cold, ff_hot | 55.1 Hz, 30.7 Hz, 113.1 Hz | model |
+| sequencer testbench failures | 0 | RTL and gate level | 0 in 2883 checks each | Icarus, CI of commit 2439257 |
+| unknown sequencer outputs after reset | 0 | RTL and gate level | 0 over 325 cycles | Icarus, CI of commit 2439257 |
 | sequencer routing and DRC violations | 0 | slow and fast | 0 | OpenROAD flow |
 | sequencer worst setup and hold slack, 5% derate | at least 0 ns | slow and fast | 1999.5 ns and 0.115 ns | OpenROAD flow |
 
-The trip bench of signoff/pixel_core.toml gives a first ON step of 0.2791 and a first OFF step of −0.2934 at tt on the extracted core (`signoff run signoff/pixel_core.toml`, commit 1e281a5), against rows of 0.20 to 0.30; with the fault of tests/faults/c2_strap.patch the ON step reads 0.3626 and the fault is caught. The core has 122 devices and 513 fF of extracted wiring capacitance in all.
+The trip bench of signoff/pixel_core.toml gives a first ON step of 0.2724 and a first OFF step of −0.2786 at tt on the extracted core (`signoff run signoff/pixel_core.toml` in the same CI), against rows of 0.20 to 0.30; with the fault of tests/faults/c2_strap.patch the ON step reads 0.3626 and the fault is caught. The core has 122 devices and 513 fF of extracted wiring capacitance in all.
 
-The extracted core's wiring adds about 0.02 to each threshold against the schematic (0.2442 and −0.2384 at tt on the same commit with --schematic), because the comparator outputs carry about 18 fF where the schematic's estimate was 1 fF, and the comparators take longer to leave their rest level. The thresholds stay inside the window.
+The extracted core's wiring adds about 0.026 to Θ_ON and 0.029 to |Θ_OFF| against the schematic (0.2435 and −0.2151 at tt on commit 0bfa151 with --schematic, `signoff sim signoff/event_channel.toml threshold --corner tt --samples 0 --schematic`), mostly because the comparator outputs carry about 18 fF where the schematic's estimate was 1 fF, and the comparators take longer to leave their rest level. The thresholds stay inside the window.
 
 ## Layout
 
